@@ -1,0 +1,27 @@
+# ==============================================================================
+# build.tcl : builds every atilay cell from source
+# ==============================================================================
+
+lappend auto_path [file dirname [file normalize [info script]]]
+package require atilay
+
+units internal
+snap internal
+drc off
+
+# RF transistors, each inside a guard ring
+set cells {}
+foreach {w l nf} {
+    2.0  0.15  16
+    2.0  0.30  32
+    2.0  0.15  64
+} {
+    set device [atilay::rf_nfet w $w l $l nf $nf]
+    lappend cells [atilay::ptap_ring cell $device]
+}
+
+foreach cell $cells {
+    atilay::write_gds $cell
+}
+puts "built: $cells"
+quit -noprompt

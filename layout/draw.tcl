@@ -1,0 +1,175 @@
+# ==============================================================================
+# draw.tcl : Magic paint, label and file helpers for atilay
+# ==============================================================================
+
+namespace eval atilay {
+    variable build_dir build
+    variable port_index 0
+}
+
+# ------------------------------------------------------------------------------
+# Coordinates
+# ------------------------------------------------------------------------------
+
+# Magic's internal unit on sky130A is 0.005 um once the magicrc has scaled
+# the grid; every coordinate goes through here so that none lands off grid.
+proc atilay::iu {um} {
+    set steps [expr {$um / 0.005}]
+    set whole [expr {round($steps)}]
+    if {abs($steps - $whole) > 1e-6} {
+        error "atilay: coordinate $um um is off the 0.005 um grid"
+    }
+    return $whole
+}
+
+proc atilay::snap_up {um} {
+    return [expr {ceil($um / 0.005 - 1e-6) * 0.005}]
+}
+
+proc atilay::fmt {um} {
+    return [format %.3f $um]
+}
+
+# ------------------------------------------------------------------------------
+# Painting
+# ------------------------------------------------------------------------------
+
+proc atilay::rect {layer x1 y1 x2 y2} {
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    paint $layer
+}
+
+# Squares of a contact layer along a line, centred in the span [from, to].
+# Returns the number of squares drawn.
+proc atilay::contact_row {layer dir from to across_lo size space} {
+    set count [expr {int(floor(($to - $from + $space) / ($size + $space) + 1e-9))}]
+    if {$count < 1} {
+        return 0
+    }
+    set used [expr {$count * $size + ($count - 1) * $space}]
+    set start [snap_up [expr {$from + ($to - $from - $used) / 2.0}]]
+    for {set i 0} {$i < $count} {incr i} {
+        set lo [expr {$start + $i * ($size + $space)}]
+        if {$dir eq "x"} {
+            rect $layer $lo $across_lo [expr {$lo + $size}] [expr {$across_lo + $size}]
+        } else {
+            rect $layer $across_lo $lo [expr {$across_lo + $size}] [expr {$lo + $size}]
+        }
+    }
+    return $count
+}
+
+proc atilay::pin {name layer x1 y1 x2 y2} {
+    variable port_index
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    label $name c $layer
+    port make [incr port_index]
+}
+
+proc atilay::new_cell {name} {
+    variable port_index
+    set port_index 0
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        cellname create $name
+    }
+    load $name -silent
+    select top cell
+    erase *
+    box values 0 0 0 0
+}
+
+proc atilay::cell_bbox {} {
+    select top cell
+    set values [box values]
+    set bbox {}
+    foreach value $values {
+        lappend bbox [expr {$value * 0.005}]
+    }
+    return $bbox
+}
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+proc atilay::out_path {kind name suffix} {
+    variable build_dir
+    set dir [file join $build_dir $kind]
+    file mkdir $dir
+    return [file join $dir $name$suffix]
+}
+
+proc atilay::write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc atilay::save_cell {name} {
+    variable build_dir
+    set dir [file join $build_dir mag]
+    file mkdir $dir [file join $build_dir gds]
+    cellname filepath $name $dir
+    save
+}
+
+proc atilay::write_gds {name} {
+    variable build_dir
+    load $name -silent
+    gds write [out_path gds $name .gds]
+}
+
+# Report lines are "key = value" so that benches and tests read them alike.
+proc atilay::write_report {name figures} {
+    set text ""
+    foreach {key value} $figures {
+        append text "$key = $value\n"
+    }
+    write_text [out_path report $name .rpt] $text
+}
+
+# ------------------------------------------------------------------------------
+# Tap ring
+# ------------------------------------------------------------------------------
+
+# A closed p-tap ring of the given width whose inner edge is the box
+# (x1 y1 x2 y2), contacted to li and covered in met1. Top and bottom rows
+# run the full length; the side columns stop clear of the corner contacts.
+proc atilay::tap_ring {x1 y1 x2 y2 width} {
+    set licon [rule licon_size]
+    set mcon [rule mcon_size]
+    set xo1 [expr {$x1 - $width}]
+    set yo1 [expr {$y1 - $width}]
+    set xo2 [expr {$x2 + $width}]
+    set yo2 [expr {$y2 + $width}]
+    set sides [list \
+        [list $xo1 $yo1 $xo2 $y1] [list $xo1 $y2 $xo2 $yo2] \
+        [list $xo1 $y1 $x1 $y2] [list $x2 $y1 $xo2 $y2]]
+
+    foreach side $sides {
+        rect psubdiff {*}$side
+    }
+
+    # contacts, centred across the ring
+    set inset [expr {($width - $licon) / 2.0}]
+    foreach row_at [list [expr {$yo1 + $inset}] [expr {$y2 + $inset}]] {
+        contact_row psc x [expr {$xo1 + $inset}] [expr {$xo2 - $inset}] \
+            $row_at $licon [rule licon_space]
+        contact_row mcon x [expr {$xo1 + $inset}] [expr {$xo2 - $inset}] \
+            $row_at $mcon [rule mcon_space]
+    }
+    set clear_licon [expr {[rule licon_space] - $inset}]
+    set clear_mcon [expr {[rule mcon_space] - $inset}]
+    foreach col_at [list [expr {$xo1 + $inset}] [expr {$x2 + $inset}]] {
+        contact_row psc y [expr {$y1 + $clear_licon}] [expr {$y2 - $clear_licon}] \
+            $col_at $licon [rule licon_space]
+        contact_row mcon y [expr {$y1 + $clear_mcon}] [expr {$y2 - $clear_mcon}] \
+            $col_at $mcon [rule mcon_space]
+    }
+
+    foreach side $sides {
+        rect locali {*}$side
+        rect metal1 {*}$side
+    }
+    return [list $xo1 $yo1 $xo2 $yo2]
+}

@@ -1,0 +1,10 @@
+# ==============================================================================
+# pkgIndex.tcl : package index of the atilay layout library
+# ==============================================================================
+
+package ifneeded atilay 0.1 [list apply {{dir} {
+    foreach file {rules draw rf_nfet ptap_ring} {
+        source [file join $dir $file.tcl]
+    }
+    package provide atilay 0.1
+}} $dir]

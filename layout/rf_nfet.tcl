@@ -1,0 +1,272 @@
+# ==============================================================================
+# rf_nfet.tcl : multi-finger nfet_01v8 with gates strapped at both ends
+# ==============================================================================
+
+namespace eval atilay::rf_nfet_impl {
+    variable defaults {
+        w       2.0
+        l       0.15
+        nf      16
+        name    ""
+        strap   0.5
+        bus     0.6
+        ring    0.3
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+proc atilay::rf_nfet_params {arglist} {
+    set p [params rf_nfet $rf_nfet_impl::defaults $arglist]
+    dict with p {}
+
+    check_number rf_nfet w $w [rule nfet_w_min] [rule nfet_w_max] nfet_w_min
+    check_grid   rf_nfet w $w
+    check_number rf_nfet l $l [rule nfet_l_min] [rule nfet_l_max] nfet_l_min
+    check_grid   rf_nfet l $l
+    check_count  rf_nfet nf $nf 1 [rule nf_max]
+    foreach key {strap bus ring} minimum {0.26 0.26 0.27} {
+        check_number rf_nfet $key [dict get $p $key] $minimum 20.0
+        check_grid   rf_nfet $key [dict get $p $key]
+    }
+    if {$name eq ""} {
+        dict set p name [rf_nfet_name $w $l $nf]
+    }
+    check_name rf_nfet name [dict get $p name]
+    return $p
+}
+
+proc atilay::rf_nfet_name {w l nf} {
+    set tag [string map {. p} [format "w%.2f_l%.2f" $w $l]]
+    return "rf_nfet_${tag}_nf$nf"
+}
+
+# ------------------------------------------------------------------------------
+# Geometry
+# ------------------------------------------------------------------------------
+
+# Every position the drawing and the gate resistance need, in um. Fingers
+# run along y; diffusion spans x 0..xd and y 0..w.
+proc atilay::rf_nfet_geometry {p} {
+    dict with p {}
+    set licon [rule licon_size]
+    set mcon [rule mcon_size]
+    set to_gate [rule licon_to_gate]
+    set half_m1 [expr {([rule via_size] + 2 * [rule m1_via_encl]) / 2.0}]
+    set pitch_cut [expr {$mcon + [rule mcon_space]}]
+
+    # along x
+    set sd_in [expr {2 * $to_gate + $licon}]
+    set sd_out [snap_up [expr {max([rule diff_past_gate], $to_gate + $licon + [rule diff_licon_end])}]]
+    set pitch [expr {$l + $sd_in}]
+    set xd [expr {2 * $sd_out + $nf * $l + ($nf - 1) * $sd_in}]
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$sd_out + $i * $pitch}]
+    }
+    set centres [list [expr {$sd_out - $to_gate - $licon / 2.0}]]
+    for {set j 1} {$j < $nf} {incr j} {
+        lappend centres [expr {$sd_out + $j * $pitch - $sd_in / 2.0}]
+    }
+    lappend centres [expr {$xd - [lindex $centres 0]}]
+
+    # gate straps: stacked licon and mcon at the mcon pitch
+    set strap_x1 $sd_out
+    set strap_x2 [expr {$xd - $sd_out}]
+    set shortfall [expr {$licon + 2 * [rule poly_licon_encl] - ($strap_x2 - $strap_x1)}]
+    if {$shortfall > 0} {
+        set strap_x1 [expr {$strap_x1 - [snap_up [expr {$shortfall / 2.0}]]}]
+        set strap_x2 [expr {$xd - $strap_x1}]
+    }
+    set cut_from [expr {$strap_x1 + [rule poly_licon_encl]}]
+    set cut_to [expr {$strap_x2 - [rule poly_licon_encl]}]
+    set cuts [expr {int(floor(($cut_to - $cut_from + [rule mcon_space]) / $pitch_cut + 1e-9))}]
+    set cut_row [expr {[rule poly_endcap] + [rule poly_licon_end]}]
+    set poly_strap [expr {$cut_row + $licon + [rule poly_licon_end]}]
+    set m1_strap [expr {$cut_row - [rule m1_mcon_encl]}]
+    set bar_gap [expr {$half_m1 + 0.2}]
+    set bar_x1 [expr {[lindex $centres 0] - $bar_gap - $strap}]
+    set bar_x2 [expr {[lindex $centres end] + $bar_gap + $strap}]
+    set reach [expr {$m1_strap + $strap}]
+
+    # source and drain columns
+    set span_lo [rule diff_licon_encl]
+    set span_hi [expr {$w - [rule diff_licon_encl]}]
+    set sd_cuts [expr {int(floor(($span_hi - $span_lo + [rule licon_space]) / ($licon + [rule licon_space]) + 1e-9))}]
+    set mcon_cuts [expr {int(floor(($span_hi - $span_lo + [rule mcon_space]) / $pitch_cut + 1e-9))}]
+    set m1_half [expr {max(($mcon_cuts * $pitch_cut - [rule mcon_space]) / 2.0 + [rule m1_mcon_end],
+                           $half_m1 + [rule m1_via_end] - [rule m1_via_encl] + 0.03)}]
+    set m1_col_lo [snap_up [expr {$w / 2.0 - $m1_half}]]
+    set m1_col_hi [expr {$w - $m1_col_lo}]
+
+    set box [list $bar_x1 [expr {-$reach - $bus}] $bar_x2 [expr {$w + $reach + $bus}]]
+    set ring_box [list [expr {[lindex $box 0] - $ring}] [expr {[lindex $box 1] - $ring}] \
+                       [expr {[lindex $box 2] + $ring}] [expr {[lindex $box 3] + $ring}]]
+
+    return [dict create \
+        pitch $pitch xd $xd gates $gates centres $centres \
+        strap_x1 $strap_x1 strap_x2 $strap_x2 cut_from $cut_from cut_to $cut_to \
+        cuts $cuts cut_row $cut_row poly_strap $poly_strap m1_strap $m1_strap \
+        bar_x1 $bar_x1 bar_x2 $bar_x2 reach $reach half_m1 $half_m1 \
+        span_lo $span_lo span_hi $span_hi sd_cuts $sd_cuts mcon_cuts $mcon_cuts \
+        m1_col_lo $m1_col_lo m1_col_hi $m1_col_hi box $box ring_box $ring_box]
+}
+
+# ------------------------------------------------------------------------------
+# Gate resistance
+# ------------------------------------------------------------------------------
+
+# Terms of the small-signal gate resistance, in Ohm. Each finger is fed at
+# both ends, so its distributed poly counts R/12; each end path (endcap,
+# licon, li, mcon, met1 strap) counts half, the two ends being in parallel.
+# The met1 straps are fed from the labelled left bar only, so each strap
+# counts a third of its resistance over the span of the fingers.
+proc atilay::rf_nfet_rg {p} {
+    set g [rf_nfet_geometry $p]
+    dict with p {}
+    set rsh_poly [rule rsh_poly]
+    set cuts [dict get $g cuts]
+    set span [expr {[dict get $g strap_x2] - [dict get $g strap_x1]}]
+    set li_len [expr {[dict get $g cut_to] - [dict get $g cut_from] + 2 * [rule li_licon_end]}]
+
+    set finger [expr {$rsh_poly * $w / (12.0 * $l * $nf)}]
+    set endcap [expr {$rsh_poly * [rule poly_endcap] / $l / $nf}]
+    set licon [expr {[rule r_licon_poly] / $cuts}]
+    set li [expr {[rule rsh_li] * [rule licon_size] / 2.0 / $li_len}]
+    set mcon [expr {[rule r_mcon] / $cuts}]
+    set lead [expr {[dict get $g strap_x1] - [dict get $g bar_x1] - $strap}]
+    set m1 [expr {[rule rsh_m1] * ($lead + $span / 3.0) / $strap}]
+    set bar [expr {[rule rsh_m1] * ($w / 2.0 + [dict get $g reach] - $strap / 2.0) / $strap / 2.0}]
+
+    set terms [dict create \
+        finger  $finger \
+        endcap  [expr {$endcap / 2.0}] \
+        licon   [expr {$licon / 2.0}] \
+        li      [expr {$li / 2.0}] \
+        mcon    [expr {$mcon / 2.0}] \
+        strap   [expr {$m1 / 2.0}] \
+        bar     [expr {$bar / 2.0}]]
+    set total 0.0
+    foreach value [dict values $terms] {
+        set total [expr {$total + $value}]
+    }
+    dict set terms total $total
+    return $terms
+}
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+proc atilay::rf_nfet {args} {
+    set p [rf_nfet_params $args]
+    set g [rf_nfet_geometry $p]
+    set rg [rf_nfet_rg $p]
+    dict with p {}
+    dict with g {}
+    set licon [rule licon_size]
+    set mcon [rule mcon_size]
+
+    new_cell $name
+
+    # diffusion and gate fingers
+    rect ndiff 0 0 $xd $w
+    foreach x $gates {
+        rect poly $x [expr {-$poly_strap}] [expr {$x + $l}] [expr {$w + $poly_strap}]
+    }
+
+    # gate straps at both ends
+    foreach sign {1 -1} {
+        set base [expr {$sign > 0 ? $w : 0.0}]
+        set edge [expr {$base + $sign * [rule poly_endcap]}]
+        set far [expr {$base + $sign * $poly_strap}]
+        rect poly $strap_x1 [expr {min($edge, $far)}] $strap_x2 [expr {max($edge, $far)}]
+        set row [expr {$sign > 0 ? $base + $cut_row : $base - $cut_row - $licon}]
+        contact_row pc x $cut_from $cut_to $row $licon [rule mcon_space]
+        contact_row mcon x $cut_from $cut_to $row $mcon [rule mcon_space]
+        rect locali [expr {$cut_from - [rule li_licon_end]}] $row \
+            [expr {$cut_to + [rule li_licon_end]}] [expr {$row + $licon}]
+        set near [expr {$base + $sign * $m1_strap}]
+        set outer [expr {$base + $sign * $reach}]
+        rect metal1 $bar_x1 [expr {min($near, $outer)}] $bar_x2 [expr {max($near, $outer)}]
+    }
+    rect metal1 $bar_x1 [expr {-$reach}] [expr {$bar_x1 + $strap}] [expr {$w + $reach}]
+    rect metal1 [expr {$bar_x2 - $strap}] [expr {-$reach}] $bar_x2 [expr {$w + $reach}]
+
+    # source and drain columns up to met2
+    set half_li [expr {$licon / 2.0}]
+    set via_lo [expr {$m1_col_lo + [rule m1_via_end] - [rule m1_via_encl]}]
+    set via_hi [expr {$m1_col_hi - [rule m1_via_end] + [rule m1_via_encl]}]
+    set sources {}
+    set drains {}
+    set j 0
+    foreach xc $centres {
+        set x1 [expr {$xc - $half_li}]
+        contact_row ndc y $span_lo $span_hi $x1 $licon [rule licon_space]
+        set used [expr {$sd_cuts * $licon + ($sd_cuts - 1) * [rule licon_space]}]
+        set first [snap_up [expr {$span_lo + ($span_hi - $span_lo - $used) / 2.0}]]
+        rect locali $x1 [expr {$first - [rule li_licon_end]}] \
+            [expr {$x1 + $licon}] [expr {$first + $used + [rule li_licon_end]}]
+        contact_row mcon y $span_lo $span_hi $x1 $mcon [rule mcon_space]
+        rect metal1 [expr {$xc - $half_m1}] $m1_col_lo [expr {$xc + $half_m1}] $m1_col_hi
+        rect via1 [expr {$xc - $half_m1}] $via_lo [expr {$xc + $half_m1}] $via_hi
+        if {$j % 2 == 0} {
+            rect metal2 [expr {$xc - $half_m1}] [expr {-$reach}] [expr {$xc + $half_m1}] $m1_col_hi
+            lappend sources $xc
+        } else {
+            rect metal2 [expr {$xc - $half_m1}] $m1_col_lo [expr {$xc + $half_m1}] [expr {$w + $reach}]
+            lappend drains $xc
+        }
+        incr j
+    }
+
+    # source bus below, drain bus above
+    set s_x1 [expr {[lindex $sources 0] - $half_m1}]
+    set s_x2 [expr {[lindex $sources end] + $half_m1}]
+    set d_x1 [expr {[lindex $drains 0] - $half_m1}]
+    set d_x2 [expr {[lindex $drains end] + $half_m1}]
+    rect metal2 $s_x1 [expr {-$reach - $bus}] $s_x2 [expr {-$reach}]
+    rect metal2 $d_x1 [expr {$w + $reach}] $d_x2 [expr {$w + $reach + $bus}]
+
+    # own body ring
+    tap_ring {*}$ring_box [rule ring_width]
+    lassign $ring_box rx1 ry1 rx2 ry2
+    set rw [rule ring_width]
+
+    # ports
+    pin D metal2 $d_x1 [expr {$w + $reach}] $d_x2 [expr {$w + $reach + $bus}]
+    pin G metal1 $bar_x1 [expr {$w / 2.0 - 0.1}] [expr {$bar_x1 + $strap}] [expr {$w / 2.0 + 0.1}]
+    pin S metal2 $s_x1 [expr {-$reach - $bus}] $s_x2 [expr {-$reach}]
+    pin B metal1 $rx1 [expr {$ry1 - $rw}] $rx2 $ry1
+
+    save_cell $name
+    rf_nfet_views $p $rg
+    return $name
+}
+
+# ------------------------------------------------------------------------------
+# Netlist and report
+# ------------------------------------------------------------------------------
+
+proc atilay::rf_nfet_views {p rg} {
+    dict with p {}
+    set total [format %.3f [dict get $rg total]]
+    set text "* $name : nfet_01v8, $nf fingers of [fmt $w] um at [fmt $l] um\n"
+    append text "* gate resistance rg_ohm = $total (atilay::rf_nfet, contacts at both ends)\n"
+    append text ".subckt $name D G S B\n"
+    for {set i 1} {$i <= $nf} {incr i} {
+        append text "XF$i D G S B sky130_fd_pr__nfet_01v8 w=$w l=$l\n"
+    }
+    append text ".ends $name\n"
+    write_text [out_path netlist $name .spice] $text
+
+    set figures [list cell $name w_um $w l_um $l nf $nf rg_ohm $total]
+    dict for {key value} $rg {
+        if {$key ne "total"} {
+            lappend figures rg_${key}_ohm [format %.4f $value]
+        }
+    }
+    write_report $name $figures
+}

@@ -1,0 +1,130 @@
+# ==============================================================================
+# rules.tcl : sky130 drawing rules and sheet values for atilay
+# ==============================================================================
+
+namespace eval atilay {
+    variable rules {
+        grid               {0.005   "manufacturing grid"}
+        nfet_w_min         {0.42    "nfet_01v8 finger width, smallest binned"}
+        nfet_w_max         {100.0   "nfet_01v8 finger width, largest binned"}
+        nfet_l_min         {0.15    "poly.1a"}
+        nfet_l_max         {100.0   "nfet_01v8 length, largest binned"}
+        nf_max             {256     "finger count kept by the builder"}
+        poly_space         {0.21    "poly.2"}
+        poly_endcap        {0.13    "poly.8"}
+        diff_past_gate     {0.25    "poly.7"}
+        licon_size         {0.17    "licon.1"}
+        licon_space        {0.17    "licon.2"}
+        licon_to_gate      {0.055   "licon.11"}
+        diff_licon_encl    {0.04    "licon.5a"}
+        diff_licon_end     {0.06    "licon.5c"}
+        poly_licon_encl    {0.05    "licon.8"}
+        poly_licon_end     {0.08    "licon.8a"}
+        pc_to_diff         {0.19    "licon.14"}
+        tap_licon_end      {0.12    "licon.7"}
+        li_width           {0.17    "li.1"}
+        li_space           {0.17    "li.3"}
+        li_licon_end       {0.08    "li.5"}
+        mcon_size          {0.17    "ct.1"}
+        mcon_space         {0.19    "ct.2"}
+        m1_width           {0.14    "m1.1"}
+        m1_space           {0.14    "m1.2"}
+        m1_mcon_encl       {0.03    "m1.4"}
+        m1_mcon_end        {0.06    "m1.5"}
+        via_size           {0.15    "via.1a"}
+        via_space          {0.17    "via.2"}
+        m1_via_encl        {0.055   "via.4a"}
+        m1_via_end         {0.085   "via.5a"}
+        m2_width           {0.14    "m2.1"}
+        m2_space           {0.14    "m2.2"}
+        m2_via_end         {0.085   "m2.5"}
+        diff_tap_space     {0.27    "diff/tap.3"}
+        ring_width         {0.41    "tap ring, licon.7 on both sides"}
+        rsh_poly           {48.2    "poly sheet, Ohm/sq (kit extraction table)"}
+        rsh_li             {12.8    "li sheet, Ohm/sq"}
+        rsh_m1             {0.125   "met1 sheet, Ohm/sq"}
+        rsh_m2             {0.125   "met2 sheet, Ohm/sq"}
+        r_licon_poly       {152.0   "licon on poly, Ohm per cut"}
+        r_mcon             {9.3     "mcon, Ohm per cut"}
+        r_via              {4.5     "via, Ohm per cut"}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Rule access
+# ------------------------------------------------------------------------------
+
+proc atilay::rule {name} {
+    variable rules
+    if {![dict exists $rules $name]} {
+        error "atilay: no rule named $name"
+    }
+    return [lindex [dict get $rules $name] 0]
+}
+
+proc atilay::rule_name {name} {
+    variable rules
+    return [lindex [dict get $rules $name] 1]
+}
+
+# ------------------------------------------------------------------------------
+# Parameter checks
+# ------------------------------------------------------------------------------
+
+# Merge named arguments over defaults; unknown or unpaired names stop.
+proc atilay::params {procname defaults arglist} {
+    if {[catch {llength $arglist} count]} {
+        error "$procname: parameter list is not a Tcl list"
+    }
+    if {$count % 2 != 0} {
+        error "$procname: parameter list \"$arglist\" has a name without a value"
+    }
+    set merged $defaults
+    foreach {key value} $arglist {
+        set key [string trimleft $key -]
+        if {![dict exists $defaults $key]} {
+            error "$procname: unknown parameter \"$key\" (known: [dict keys $defaults])"
+        }
+        dict set merged $key $value
+    }
+    return $merged
+}
+
+proc atilay::check_number {procname key value min max {rulekey ""}} {
+    if {![string is double -strict $value]} {
+        error "$procname: $key = \"$value\" is not a number"
+    }
+    set why [expr {$rulekey eq "" ? "" : " ([rule_name $rulekey])"}]
+    if {$value < $min - 1e-9} {
+        error "$procname: $key = $value is under $min$why"
+    }
+    if {$value > $max + 1e-9} {
+        error "$procname: $key = $value is over $max$why"
+    }
+}
+
+proc atilay::check_grid {procname key value} {
+    set grid [rule grid]
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$procname: $key = $value is off the $grid um grid"
+    }
+}
+
+proc atilay::check_count {procname key value min max} {
+    if {![string is integer -strict $value]} {
+        error "$procname: $key = \"$value\" is not a whole number"
+    }
+    if {$value < $min} {
+        error "$procname: $key = $value is under $min"
+    }
+    if {$value > $max} {
+        error "$procname: $key = $value is over $max"
+    }
+}
+
+proc atilay::check_name {procname key value} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+        error "$procname: $key = \"$value\" is not a cell or net name"
+    }
+}
