@@ -19,9 +19,9 @@ proc atilay::ptap_ring_params {arglist} {
         error "ptap_ring: cell is not given"
     }
     check_name   ptap_ring cell $cell
-    check_number ptap_ring clearance $clearance [rule diff_tap_space] 100.0 diff_tap_space
+    check_number ptap_ring clearance $clearance diff_tap_space 100.0
     check_grid   ptap_ring clearance $clearance
-    check_number ptap_ring width $width [rule ring_width] 20.0 ring_width
+    check_number ptap_ring width $width ring_width 20.0
     check_grid   ptap_ring width $width
     check_name   ptap_ring net $net
     if {$name eq ""} {
@@ -75,8 +75,8 @@ proc atilay::ptap_ring {args} {
 
     new_cell $name
     box values 0 0 0 0
-    getcell $cell child 0 0
-    select cell [lindex [cellname list children $name] 0]
+    set use [getcell $cell child 0 0]
+    select cell $use
     set bbox {}
     foreach value [box values] {
         lappend bbox [expr {$value * 0.005}]

@@ -22,9 +22,9 @@ proc atilay::rf_nfet_params {arglist} {
     set p [params rf_nfet $rf_nfet_impl::defaults $arglist]
     dict with p {}
 
-    check_number rf_nfet w $w [rule nfet_w_min] [rule nfet_w_max] nfet_w_min
+    check_number rf_nfet w $w nfet_w_min nfet_w_max
     check_grid   rf_nfet w $w
-    check_number rf_nfet l $l [rule nfet_l_min] [rule nfet_l_max] nfet_l_min
+    check_number rf_nfet l $l nfet_l_min nfet_l_max
     check_grid   rf_nfet l $l
     check_count  rf_nfet nf $nf 1 [rule nf_max]
     foreach key {strap bus ring} minimum {0.26 0.26 0.27} {
@@ -147,12 +147,18 @@ proc atilay::rf_nfet_rg {p} {
         li      [expr {$li / 2.0}] \
         mcon    [expr {$mcon / 2.0}] \
         strap   [expr {$m1 / 2.0}] \
-        bar     [expr {$bar / 2.0}]]
+        bar     $bar]
     set total 0.0
     foreach value [dict values $terms] {
         set total [expr {$total + $value}]
     }
+
+    # Magic's extraction ties each finger's gate to one node at its middle,
+    # so the extracted network holds R/4 of each finger where the line
+    # fed at both ends gives R/12.
+    set lumped [expr {$total + 2.0 * $finger}]
     dict set terms total $total
+    dict set terms lumped $lumped
     return $terms
 }
 
@@ -262,9 +268,10 @@ proc atilay::rf_nfet_views {p rg} {
     append text ".ends $name\n"
     write_text [out_path netlist $name .spice] $text
 
-    set figures [list cell $name w_um $w l_um $l nf $nf rg_ohm $total]
+    set figures [list cell $name w_um $w l_um $l nf $nf rg_ohm $total \
+        rg_lumped_ohm [format %.3f [dict get $rg lumped]]]
     dict for {key value} $rg {
-        if {$key ne "total"} {
+        if {$key ni {total lumped}} {
             lappend figures rg_${key}_ohm [format %.4f $value]
         }
     }

@@ -90,16 +90,24 @@ proc atilay::params {procname defaults arglist} {
     return $merged
 }
 
-proc atilay::check_number {procname key value min max {rulekey ""}} {
+# Bounds are numbers or rule keys; a rule key also names the rule.
+proc atilay::check_number {procname key value min max} {
+    variable rules
     if {![string is double -strict $value]} {
         error "$procname: $key = \"$value\" is not a number"
     }
-    set why [expr {$rulekey eq "" ? "" : " ([rule_name $rulekey])"}]
+    foreach bound {min max} {
+        set why($bound) ""
+        if {[dict exists $rules [set $bound]]} {
+            set why($bound) " ([rule_name [set $bound]])"
+            set $bound [rule [set $bound]]
+        }
+    }
     if {$value < $min - 1e-9} {
-        error "$procname: $key = $value is under $min$why"
+        error "$procname: $key = $value is under $min$why(min)"
     }
     if {$value > $max + 1e-9} {
-        error "$procname: $key = $value is over $max$why"
+        error "$procname: $key = $value is over $max$why(max)"
     }
 }
 

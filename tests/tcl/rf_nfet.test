@@ -1,0 +1,133 @@
+# ==============================================================================
+# rf_nfet.test : parameter checks, drawing and gate resistance of rf_nfet
+# ==============================================================================
+
+source [file join [file dirname [info script]] setup.tcl]
+
+# ------------------------------------------------------------------------------
+# Out-of-rule parameters
+# ------------------------------------------------------------------------------
+
+test rf_nfet_w_under {finger width just under the binned minimum} {
+    error_of {atilay::rf_nfet w 0.41}
+} {rf_nfet: w = 0.41 is under 0.42 (nfet_01v8 finger width, smallest binned)}
+
+test rf_nfet_w_at {finger width at the binned minimum} {
+    dict get [atilay::rf_nfet_params {w 0.42}] w
+} 0.42
+
+test rf_nfet_w_over {finger width just over the binned maximum} {
+    error_of {atilay::rf_nfet w 100.005}
+} {rf_nfet: w = 100.005 is over 100.0 (nfet_01v8 finger width, largest binned)}
+
+test rf_nfet_l_under {length just under poly.1a} {
+    error_of {atilay::rf_nfet l 0.14}
+} {rf_nfet: l = 0.14 is under 0.15 (poly.1a)}
+
+test rf_nfet_nf_zero {no fingers} {
+    error_of {atilay::rf_nfet nf 0}
+} {rf_nfet: nf = 0 is under 1}
+
+test rf_nfet_nf_over {one finger past the builder's count} {
+    error_of {atilay::rf_nfet nf 257}
+} {rf_nfet: nf = 257 is over 256}
+
+test rf_nfet_nf_fraction {a fractional finger count} {
+    error_of {atilay::rf_nfet nf 2.5}
+} {rf_nfet: nf = "2.5" is not a whole number}
+
+test rf_nfet_w_off_grid {finger width off the manufacturing grid} {
+    error_of {atilay::rf_nfet w 2.003}
+} {rf_nfet: w = 2.003 is off the 0.005 um grid}
+
+test rf_nfet_l_off_grid {length off the manufacturing grid} {
+    error_of {atilay::rf_nfet l 0.152}
+} {rf_nfet: l = 0.152 is off the 0.005 um grid}
+
+test rf_nfet_strap_under {gate strap too narrow for its vias} {
+    error_of {atilay::rf_nfet strap 0.255}
+} {rf_nfet: strap = 0.255 is under 0.26}
+
+test rf_nfet_w_text {finger width that is not a number} {
+    error_of {atilay::rf_nfet w wide}
+} {rf_nfet: w = "wide" is not a number}
+
+# ------------------------------------------------------------------------------
+# Garbled parameter lists
+# ------------------------------------------------------------------------------
+
+test rf_nfet_odd_list {a name without its value} {
+    error_of {atilay::rf_nfet w 2.0 l}
+} {rf_nfet: parameter list "w 2.0 l" has a name without a value}
+
+test rf_nfet_unknown {a misspelt parameter} {
+    error_of {atilay::rf_nfet width 2.0}
+} {rf_nfet: unknown parameter "width" (known: w l nf name strap bus ring)}
+
+test rf_nfet_not_list {a parameter list with an open brace} {
+    error_of {atilay::rf_nfet_params "w \{2.0"}
+} {rf_nfet: parameter list is not a Tcl list}
+
+test rf_nfet_bad_name {a cell name that Magic and SPICE cannot share} {
+    error_of {atilay::rf_nfet name 2bad}
+} {rf_nfet: name = "2bad" is not a cell or net name}
+
+test rf_nfet_nothing_drawn {a rejected call leaves no cell behind} {
+    catch {atilay::rf_nfet w 0.41 name rejected_cell}
+    expr {"rejected_cell" in [cellname list allcells]}
+} 0
+
+# ------------------------------------------------------------------------------
+# Drawing and views
+# ------------------------------------------------------------------------------
+
+test rf_nfet_smallest {one finger at the smallest size draws and writes its views} {
+    set name [atilay::rf_nfet w 0.42 l 0.15 nf 1 name t_rf_min]
+    set netlist [join [figures::read_lines build/test/netlist/t_rf_min.spice] \n]
+    list $name [regexp -all {\nXF\d+ D G S B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} $netlist] \
+        [llength [atilay::mag_ports t_rf_min]] \
+        [expr {[figures::value build/test/report/t_rf_min.rpt rg_ohm] > 0}]
+} {t_rf_min 1 4 1}
+
+test rf_nfet_ports {ports in order, each on metal} {
+    set ports {}
+    foreach entry [atilay::mag_ports t_rf_min] {
+        lappend ports [lrange $entry 0 1]
+    }
+    set ports
+} {{D metal2} {G metal1} {S metal2} {B metal1}}
+
+test rf_nfet_fingers {every finger written to the netlist} {
+    atilay::rf_nfet w 1.0 l 0.3 nf 5 name t_rf_five
+    regexp -all {\nXF\d+ } [join [figures::read_lines build/test/netlist/t_rf_five.spice] \n]
+} 5
+
+# ------------------------------------------------------------------------------
+# Gate resistance against a hand calculation
+# ------------------------------------------------------------------------------
+
+# The input device, 16 fingers of 2 um at 0.15 um. By hand from its
+# geometry: diffusion 7.17 um long, gate straps 6.6 um with 6.5 um for
+# cuts, so floor((6.5 + 0.19) / 0.36) = 18 stacked licon and mcon cuts per
+# strap; li strap 6.66 um; met1 lead 0.47 um from the bar, straps 0.5 um;
+# bar path 1 + 0.68 - 0.25 um from the label to each strap.
+test rf_nfet_rg_hand {gate resistance of the input device by hand} {
+    set finger [expr {48.2 * 2.0 / (12 * 0.15 * 16)}]
+    set endcap [expr {48.2 * 0.13 / 0.15 / 16 / 2}]
+    set licon  [expr {152.0 / 18 / 2}]
+    set li     [expr {12.8 * 0.085 / 6.66 / 2}]
+    set mcon   [expr {9.3 / 18 / 2}]
+    set strap  [expr {0.125 * (0.47 + 6.6 / 3) / 0.5 / 2}]
+    set bar    [expr {0.125 * (1.0 + 0.68 - 0.25) / 0.5 / 2}]
+    set hand [expr {$finger + $endcap + $licon + $li + $mcon + $strap + $bar}]
+    set computed [dict get [atilay::rf_nfet_rg [atilay::rf_nfet_params {w 2.0 l 0.15 nf 16}]] total]
+    list [format %.3f $hand] [expr {abs($computed - $hand) / $hand < 1e-3}]
+} {9.727 1}
+
+test rf_nfet_rg_halved {halving the fingers doubles the finger and contact terms} {
+    set full [atilay::rf_nfet_rg [atilay::rf_nfet_params {nf 16}]]
+    set half [atilay::rf_nfet_rg [atilay::rf_nfet_params {nf 8}]]
+    format %.3f [expr {[dict get $half finger] / [dict get $full finger]}]
+} 2.000
+
+cleanupTests
