@@ -7,11 +7,11 @@ source [file join [file dirname [info script]] setup.tcl]
 set cases [file join $root tests cases figures]
 
 test figures_values {every value of a name, in order} {
-    figures::values $cases/run.log rg_ohm
+    figures::values $cases/run_log.txt rg_ohm
 } {15.6442 6.46815 5.65339}
 
 test figures_meas_line {a measure line with padding} {
-    figures::value $cases/run.log rg_nf16
+    figures::value $cases/run_log.txt rg_nf16
 } 15.64416
 
 test figures_report {a report line} {
@@ -27,16 +27,16 @@ test figures_missing_file {a missing file fails} {
 } "figures: $cases/absent.log is missing or unreadable"
 
 test figures_missing_name {a figure that was never printed fails} {
-    error_of {figures::values $cases/run.log ft_ghz}
-} "figures: $cases/run.log has no figure ft_ghz"
+    error_of {figures::values $cases/run_log.txt ft_ghz}
+} "figures: $cases/run_log.txt has no figure ft_ghz"
 
 test figures_garbled {a figure without a number fails} {
-    error_of {figures::values $cases/garbled.log rg_ohm}
-} "figures: rg_ohm in $cases/garbled.log reads \"failed\", not a number"
+    error_of {figures::values $cases/garbled_log.txt rg_ohm}
+} "figures: rg_ohm in $cases/garbled_log.txt reads \"failed\", not a number"
 
 test figures_twice {one value asked for, three printed} {
-    error_of {figures::value $cases/run.log rg_ohm}
-} "figures: $cases/run.log has rg_ohm 3 times"
+    error_of {figures::value $cases/run_log.txt rg_ohm}
+} "figures: $cases/run_log.txt has rg_ohm 3 times"
 
 # ------------------------------------------------------------------------------
 # Tolerance, just past each side
