@@ -4,11 +4,14 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
+source [file join $root tests tcl runner.tcl]
 set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set folder [expr {[info exists ::env(ATILAY_TESTS)] ? $::env(ATILAY_TESTS) : "tests/tcl"}]
+set pending [expr {[info exists ::env(ATILAY_PENDING)] ? $::env(ATILAY_PENDING) : "signoff/pending"}]
 
 # Each file runs in a Magic of its own, so that no cell or state leaks.
 set text ""
-foreach file [lsort [glob -directory [file join $root tests tcl] *.test]] {
+foreach file [lsort [glob -nocomplain -directory [file join $root $folder] *.test]] {
     set ::env(ATILAY_TEST) $file
     if {[catch {exec magic -dnull -noconsole -rcfile $rcfile [file join $root tests tcl one.tcl] 2>@1} output]} {
         append output "\n==== [file rootname [file tail $file]] FAILED (Magic stopped: $::errorCode)"
@@ -17,55 +20,25 @@ foreach file [lsort [glob -directory [file join $root tests tcl] *.test]] {
 }
 puts $text
 
-set passed {}
-set failed {}
-foreach line [split $text \n] {
-    if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
-        lappend passed $name
-    } elseif {[regexp {^==== (\S+) FAILED} $line -> name]} {
-        lappend failed $name
-    }
+set results [runner::results $text]
+if {[catch {runner::listed $pending} listed]} {
+    puts $listed
+    puts "0 passed, 1 failed"
+    exit 1
 }
-
-# Own misses stand in signoff/pending as tests:NAME.
-set listed {}
-set handle [open signoff/pending]
-foreach line [split [read $handle] \n] {
-    if {[regexp {^tests:(\S+)} $line -> name]} {
-        lappend listed $name
-    }
-}
-close $handle
-
-set misses {}
-set unlisted {}
-foreach name [lsort -unique $failed] {
-    if {$name in $listed} {
-        lappend misses $name
-    } else {
-        lappend unlisted $name
-    }
-}
-set stale {}
-foreach name $listed {
-    if {$name in $passed} {
-        lappend stale $name
-    }
-}
-
+set verdict [runner::weigh $results $listed]
+dict with verdict {}
 if {[llength $misses]} {
-    puts "listed misses (signoff/pending): [join $misses {, }]"
+    puts "listed misses ($pending): [join $misses {, }]"
 }
 if {[llength $stale]} {
-    puts "listed as missing but passed, so the row must go: [join $stale {, }]"
+    puts "listed as missing but not failing, so the row must go: [join $stale {, }]"
 }
 if {[llength $unlisted]} {
     puts "failed: [join $unlisted {, }]"
 }
-set bad [expr {[llength $unlisted] + [llength $stale]}]
-if {![llength $passed] && ![llength $failed]} {
+if {![llength [dict get $results passed]] && ![llength [dict get $results failed]]} {
     puts "no test ran"
-    set bad 1
 }
-puts "[llength $passed] passed, [llength $unlisted] failed"
+puts "[llength [dict get $results passed]] passed, [expr {[llength $unlisted] + [llength $stale]}] failed"
 exit [expr {$bad ? 1 : 0}]

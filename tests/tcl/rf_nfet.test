@@ -106,12 +106,12 @@ test rf_nfet_fingers {every finger written to the netlist} {
 # Gate resistance against a hand calculation
 # ------------------------------------------------------------------------------
 
-# The input device, 16 fingers of 2 um at 0.15 um. By hand from its
+# The input device, 16 fingers of 2 um at 0.15 um. Worked from its
 # geometry: diffusion 7.17 um long, gate straps 6.6 um with 6.5 um for
 # cuts, so floor((6.5 + 0.19) / 0.36) = 18 stacked licon and mcon cuts per
 # strap; li strap 6.66 um; met1 lead 0.47 um from the bar, straps 0.5 um;
 # bar path 1 + 0.68 - 0.25 um from the label to each strap.
-test rf_nfet_rg_hand {gate resistance of the input device by hand} {
+test rf_nfet_rg_hand {gate resistance of the input device from its geometry} {
     set finger [expr {48.2 * 2.0 / (12 * 0.15 * 16)}]
     set endcap [expr {48.2 * 0.13 / 0.15 / 16 / 2}]
     set licon  [expr {152.0 / 18 / 2}]
@@ -129,5 +129,50 @@ test rf_nfet_rg_halved {halving the fingers doubles the finger and contact terms
     set half [atilay::rf_nfet_rg [atilay::rf_nfet_params {nf 8}]]
     format %.3f [expr {[dict get $half finger] / [dict get $full finger]}]
 } 2.000
+
+# ------------------------------------------------------------------------------
+# Design rules across the parameter range
+# ------------------------------------------------------------------------------
+
+proc drc_errors {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    return [drc list count total]
+}
+
+test rf_nfet_drc_control {Magic's full rules see a met1 spacing cut} {
+    atilay::new_cell t_drc_control
+    atilay::rect metal1 0 0 1 1
+    atilay::rect metal1 1.1 0 2 1
+    expr {[drc_errors t_drc_control] > 0}
+} 1
+
+test rf_nfet_drc_sweep {no rule error at the corners of the parameter range} {
+    set dirty {}
+    foreach {w l nf} {
+        0.42  0.15  1
+        0.42  0.15  2
+        0.50  0.15  3
+        0.60  0.18  1
+        1.00  0.30  5
+        3.30  0.50  7
+        7.00  0.15  4
+        2.00  1.00  2
+        0.42  2.00  1
+    } {
+        set device [atilay::rf_nfet w $w l $l nf $nf]
+        set ring [atilay::ptap_ring cell $device clearance 0.27]
+        foreach cell [list $device $ring] {
+            set count [drc_errors $cell]
+            if {$count != 0} {
+                lappend dirty "$cell $count"
+            }
+        }
+    }
+    set dirty
+} {}
 
 cleanupTests

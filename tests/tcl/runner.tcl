@@ -1,0 +1,66 @@
+# ==============================================================================
+# runner.tcl : tallies tcltest output against the listed misses
+# ==============================================================================
+
+namespace eval runner {}
+
+# Names of passed and failed tests in tcltest's verbose output.
+proc runner::results {text} {
+    set passed {}
+    set failed {}
+    foreach line [split $text \n] {
+        if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
+            lappend passed $name
+        } elseif {[regexp {^==== (\S+) FAILED} $line -> name]} {
+            lappend failed $name
+        }
+    }
+    return [dict create passed [lsort -unique $passed] failed [lsort -unique $failed]]
+}
+
+# Own misses stand in the pending list as tests:NAME.
+proc runner::listed {path} {
+    if {![file readable $path]} {
+        error "runner: pending list $path is missing or unreadable"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp {^tests:(\S*)} $line -> name]} {
+            if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+                error "runner: pending row \"$line\" names no test"
+            }
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# A failure not listed, a listed test that passed or never ran, and a run
+# with no test at all each fail the whole run.
+proc runner::weigh {results listed} {
+    set passed [dict get $results passed]
+    set failed [dict get $results failed]
+    set misses {}
+    set unlisted {}
+    set stale {}
+    foreach name $failed {
+        if {$name in $listed} {
+            lappend misses $name
+        } else {
+            lappend unlisted $name
+        }
+    }
+    foreach name $listed {
+        if {$name ni $failed} {
+            lappend stale $name
+        }
+    }
+    set bad [expr {[llength $unlisted] + [llength $stale]}]
+    if {![llength $passed] && ![llength $failed]} {
+        incr bad
+    }
+    return [dict create misses $misses unlisted $unlisted stale $stale bad $bad]
+}
