@@ -6,11 +6,32 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all layout test signoff pending clean
+.PHONY: all setup layout test signoff pending clean
 
 all: signoff
 
-layout:
+# Tools that come with the machine are checked; Debian packages and the
+# Python packages are installed where missing.
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@for tool in magic netgen ngspice klayout signoff; do \
+		command -v $$tool > /dev/null || { echo "$$tool is not on PATH"; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/sky130A || { echo "no sky130A under $(PDK_ROOT)"; exit 1; }
+	@missing=""; \
+	command -v tclsh > /dev/null || missing="$$missing tcl"; \
+	command -v rsync > /dev/null || missing="$$missing rsync"; \
+	python3 -c 'import venv, ensurepip' 2> /dev/null || missing="$$missing python3-venv"; \
+	if [ -n "$$missing" ]; then \
+		apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
+	fi
+	python3 -m venv .venv
+	.venv/bin/python -m pip install -q -r requirements.txt
+	mkdir -p build
+	touch $@
+
+layout: setup
 	mkdir -p build
 	$(MAGIC) layout/build.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@grep "^built:" build/layout.log

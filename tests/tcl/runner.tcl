@@ -2,6 +2,8 @@
 # runner.tcl : tallies tcltest output against the listed misses
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] .. .. benches figures.tcl]
+
 namespace eval runner {}
 
 # Names of passed and failed tests in tcltest's verbose output.
@@ -20,14 +22,8 @@ proc runner::results {text} {
 
 # Own misses stand in the pending list as tests:NAME.
 proc runner::listed {path} {
-    if {![file readable $path]} {
-        error "runner: pending list $path is missing or unreadable"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set names {}
-    foreach line [split $text \n] {
+    foreach line [figures::read_lines $path] {
         if {[regexp {^tests:(\S*)} $line -> name]} {
             if {![regexp {^[A-Za-z0-9_]+$} $name]} {
                 error "runner: pending row \"$line\" names no test"

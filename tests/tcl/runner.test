@@ -18,7 +18,7 @@ test runner_listed {tests rows only} {
 
 test runner_listed_missing {a missing pending list fails} {
     error_of {runner::listed $cases/absent}
-} "runner: pending list $cases/absent is missing or unreadable"
+} "figures: $cases/absent is missing or unreadable"
 
 test runner_listed_garbled {a tests row without a name fails} {
     set path [file join $root build test garbled_pending]

@@ -24,16 +24,18 @@ section 3:
 | `make` | builds every layout and netlist from source, then runs `signoff run` on each configuration |
 | `make test` | builds the layouts and runs the Tcl tests |
 
-`make layout` builds alone, writing `build/mag`, `build/gds`, `build/netlist`
-(subcircuits) and `build/report` (computed figures). `make pending` prints the
-open items. CI runs `.ci/run`, which installs what is missing, runs
-`make test`, builds, runs `signoff run` on both configurations and prints
-`signoff/pending`.
+Both first run `make setup`, which checks the tools that come with the
+machine, installs the Debian packages of section 3 where they are missing,
+and puts the packages of `requirements.txt` into `.venv`. `make layout`
+builds alone, writing `build/mag`, `build/gds`, `build/netlist` (subcircuits)
+and `build/report` (computed figures). `make pending` prints the open items.
+CI runs `.ci/run`, which runs `make test`, builds, runs `signoff run` on both
+configurations, prints `signoff/pending` and fails when a run fails.
 
 ## 3. Tools
 
 The project needs the tools below. All of them come with the machine except
-the Debian packages, which `.ci/run` installs where missing.
+the Debian packages, which `make setup` installs where missing.
 
 | Tool | Use |
 |---|---|
