@@ -30,6 +30,13 @@ test ptap_ring_unbuilt_cell {a child that was never built} {
     error_of {atilay::ptap_ring cell nokit_cell}
 } {ptap_ring: cell nokit_cell has no saved layout at build/test/mag/nokit_cell.mag}
 
+test ptap_ring_no_ports {a child whose labels are not ports} {
+    set atilay::build_dir tests/cases/mag_noports
+    set message [error_of {atilay::ptap_ring cell t_noports}]
+    set atilay::build_dir build/test
+    set message
+} {ptap_ring: cell t_noports has no ports in tests/cases/mag_noports/mag/t_noports.mag}
+
 test ptap_ring_odd_list {a name without its value} {
     error_of {atilay::ptap_ring cell}
 } {ptap_ring: parameter list "cell" has a name without a value}

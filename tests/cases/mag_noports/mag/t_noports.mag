@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< metal1 >>
+rect 0 0 100 100
+<< labels >>
+rlabel metal1 0 0 100 100 0 A
+<< end >>
