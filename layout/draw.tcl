@@ -40,11 +40,11 @@ proc atilay::rect {layer x1 y1 x2 y2} {
 }
 
 # Squares of a contact layer along a line, centred in the span [from, to].
-# Returns the number of squares drawn.
+# Returns the count and the extent {count lo hi} along the line.
 proc atilay::contact_row {layer dir from to across_lo size space} {
     set count [expr {int(floor(($to - $from + $space) / ($size + $space) + 1e-9))}]
     if {$count < 1} {
-        return 0
+        return [list 0 $from $from]
     }
     set used [expr {$count * $size + ($count - 1) * $space}]
     set start [snap_up [expr {$from + ($to - $from - $used) / 2.0}]]
@@ -56,7 +56,7 @@ proc atilay::contact_row {layer dir from to across_lo size space} {
             rect $layer $across_lo $lo [expr {$across_lo + $size}] [expr {$lo + $size}]
         }
     }
-    return $count
+    return [list $count $start [expr {$start + $used}]]
 }
 
 proc atilay::pin {name layer x1 y1 x2 y2} {
@@ -78,13 +78,18 @@ proc atilay::new_cell {name} {
     box values 0 0 0 0
 }
 
-proc atilay::cell_bbox {} {
-    select top cell
-    set values [box values]
+# Bounding box in um of a cell use, or of the top cell.
+proc atilay::cell_bbox {{use ""}} {
+    if {$use eq ""} {
+        select top cell
+    } else {
+        select cell $use
+    }
     set bbox {}
-    foreach value $values {
+    foreach value [box values] {
         lappend bbox [expr {$value * 0.005}]
     }
+    select clear
     return $bbox
 }
 

@@ -75,14 +75,7 @@ proc atilay::ptap_ring {args} {
 
     new_cell $name
     box values 0 0 0 0
-    set use [getcell $cell child 0 0]
-    select cell $use
-    set bbox {}
-    foreach value [box values] {
-        lappend bbox [expr {$value * 0.005}]
-    }
-    select clear
-    lassign $bbox x1 y1 x2 y2
+    lassign [cell_bbox [getcell $cell child 0 0]] x1 y1 x2 y2
     set outer [tap_ring [expr {$x1 - $clearance}] [expr {$y1 - $clearance}] \
                         [expr {$x2 + $clearance}] [expr {$y2 + $clearance}] $width]
     lassign $outer rx1 ry1 rx2 ry2

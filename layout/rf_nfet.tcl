@@ -94,7 +94,6 @@ proc atilay::rf_nfet_geometry {p} {
     # source and drain columns
     set span_lo [rule diff_licon_encl]
     set span_hi [expr {$w - [rule diff_licon_encl]}]
-    set sd_cuts [expr {int(floor(($span_hi - $span_lo + [rule licon_space]) / ($licon + [rule licon_space]) + 1e-9))}]
     set mcon_cuts [expr {int(floor(($span_hi - $span_lo + [rule mcon_space]) / $pitch_cut + 1e-9))}]
     set m1_half [expr {max(($mcon_cuts * $pitch_cut - [rule mcon_space]) / 2.0 + [rule m1_mcon_end],
                            $half_m1 + [rule m1_via_end] - [rule m1_via_encl] + 0.03)}]
@@ -110,7 +109,7 @@ proc atilay::rf_nfet_geometry {p} {
         strap_x1 $strap_x1 strap_x2 $strap_x2 cut_from $cut_from cut_to $cut_to \
         cuts $cuts cut_row $cut_row poly_strap $poly_strap m1_strap $m1_strap \
         bar_x1 $bar_x1 bar_x2 $bar_x2 reach $reach half_m1 $half_m1 \
-        span_lo $span_lo span_hi $span_hi sd_cuts $sd_cuts mcon_cuts $mcon_cuts \
+        span_lo $span_lo span_hi $span_hi mcon_cuts $mcon_cuts \
         m1_col_lo $m1_col_lo m1_col_hi $m1_col_hi box $box ring_box $ring_box]
 }
 
@@ -210,11 +209,9 @@ proc atilay::rf_nfet {args} {
     set j 0
     foreach xc $centres {
         set x1 [expr {$xc - $half_li}]
-        contact_row ndc y $span_lo $span_hi $x1 $licon [rule licon_space]
-        set used [expr {$sd_cuts * $licon + ($sd_cuts - 1) * [rule licon_space]}]
-        set first [snap_up [expr {$span_lo + ($span_hi - $span_lo - $used) / 2.0}]]
+        lassign [contact_row ndc y $span_lo $span_hi $x1 $licon [rule licon_space]] -> first last
         rect locali $x1 [expr {$first - [rule li_licon_end]}] \
-            [expr {$x1 + $licon}] [expr {$first + $used + [rule li_licon_end]}]
+            [expr {$x1 + $licon}] [expr {$last + [rule li_licon_end]}]
         contact_row mcon y $span_lo $span_hi $x1 $mcon [rule mcon_space]
         rect metal1 [expr {$xc - $half_m1}] $m1_col_lo [expr {$xc + $half_m1}] $m1_col_hi
         rect via1 [expr {$xc - $half_m1}] $via_lo [expr {$xc + $half_m1}] $via_hi
