@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup layout test signoff pending clean
+.PHONY: all setup layout test signoff pending tree clean
 
 all: signoff
 
@@ -26,9 +26,9 @@ build/setup.stamp: requirements.txt
 	if [ -n "$$missing" ]; then \
 		apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
 	fi
-	python3 -m venv .venv
-	.venv/bin/python -m pip install -q -r requirements.txt
 	mkdir -p build
+	python3 -m venv build/venv
+	build/venv/bin/python -m pip install -q -r requirements.txt
 	touch $@
 
 layout: setup
@@ -49,6 +49,12 @@ signoff: layout
 
 pending:
 	@cat signoff/pending
+
+# Files outside build/ that git does not track or that differ from the commit.
+# CI compares this list before and after its run, so that nothing is written
+# outside build/.
+tree:
+	@list=$$(git status --porcelain --ignored) && printf '%s' "$$list" | sed '/^!! build\/$$/d'
 
 clean:
 	rm -rf build

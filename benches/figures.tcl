@@ -42,13 +42,17 @@ proc figures::value {path name} {
     return [lindex $found 0]
 }
 
-# Relative difference of a reported figure from a simulated one.
-proc figures::deviation {reported simulated} {
-    foreach value [list $reported $simulated] {
+proc figures::numbers {args} {
+    foreach value $args {
         if {![string is double -strict $value]} {
             error "figures: \"$value\" is not a number"
         }
     }
+}
+
+# Relative difference of a reported figure from a simulated one.
+proc figures::deviation {reported simulated} {
+    numbers $reported $simulated
     if {$simulated == 0} {
         error "figures: simulated value is zero"
     }
@@ -57,4 +61,10 @@ proc figures::deviation {reported simulated} {
 
 proc figures::within {reported simulated tolerance} {
     return [expr {abs([deviation $reported $simulated]) <= $tolerance}]
+}
+
+# Absolute difference, for figures in dB.
+proc figures::near {value reference tolerance} {
+    numbers $value $reference $tolerance
+    return [expr {abs($value - $reference) <= $tolerance}]
 }

@@ -129,11 +129,14 @@ the work since (11) are listed below.
        with a series capacitor of Q 1000; 1.5 dB needs Q 600 and a lossless
        capacitor. Every bench so far made both parts lossless
      - high
-     - Every LNA bench gives the shunt inductor Q = 200 and the series
-       capacitor Q = 1000 at 200 MHz. The step-up impedance is chosen again
-       with these losses before the LNA is sized
-     - offchip.test (tests:offchip_loss, open until the step-up is chosen
-       again in the hand analysis)
+     - Every off-chip part in an LNA bench is a stated real part (capacitors
+       of Q = 1000 with 0.5 nH, any inductor of Q = 200, at 200 MHz). The
+       network was chosen again with these losses: the coil is tuned by a
+       shunt capacitor, so the gate sees 2.91 kOhm and the network alone
+       costs 0.18 dB at 27 C
+     - offchip.test: offchip_loss keeps the first plan's 4.02 dB as a listed
+       miss (tests:offchip_loss); tuned_coil_qc1000 and tuned_coil_qc500 hold
+       the chosen network to (Q_coil/Q_C)(T/290 K) within 0.01 dB
    * - 11
      - The extraction lumps each finger's gate at its middle
      - The rc-extracted input device reads 15.6 Ohm of gate resistance at

@@ -19,6 +19,10 @@ foreach file [lsort [glob -nocomplain -directory [file join $root $folder] *.tes
     append text "---- $file\n$output\n"
 }
 puts $text
+file mkdir build/test
+set handle [open build/test/results.txt w]
+puts $handle $text
+close $handle
 
 set results [runner::results $text]
 if {[catch {runner::listed $pending} listed]} {

@@ -70,4 +70,28 @@ test figures_text {a value that is not a number fails} {
     error_of {figures::within 1.0 nan? 0.25}
 } {figures: "nan?" is not a number}
 
+# ------------------------------------------------------------------------------
+# Absolute tolerance in dB, just past each side
+# ------------------------------------------------------------------------------
+
+test figures_near_high {0.0099 dB over passes} {
+    figures::near 0.1919 0.182 0.01
+} 1
+
+test figures_near_past_high {0.0101 dB over fails} {
+    figures::near 0.1921 0.182 0.01
+} 0
+
+test figures_near_low {0.0099 dB under passes} {
+    figures::near 0.1721 0.182 0.01
+} 1
+
+test figures_near_past_low {0.0101 dB under fails} {
+    figures::near 0.1719 0.182 0.01
+} 0
+
+test figures_near_text {a reference that is not a number fails} {
+    error_of {figures::near 0.182 {} 0.01}
+} {figures: "" is not a number}
+
 cleanupTests

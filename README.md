@@ -26,11 +26,15 @@ section 3:
 
 Both first run `make setup`, which checks the tools that come with the
 machine, installs the Debian packages of section 3 where they are missing,
-and puts the packages of `requirements.txt` into `.venv`. `make layout`
+and puts the packages of `requirements.txt` into `build/venv`. `make layout`
 builds alone, writing `build/mag`, `build/gds`, `build/netlist` (subcircuits)
 and `build/report` (computed figures). `make pending` prints the open items.
-CI runs `.ci/run`, which runs `make test`, builds, runs `signoff run` on both
-configurations, prints `signoff/pending` and fails when a run fails.
+Every target and test writes under `build/` only, and `make clean` removes
+it. CI runs `.ci/run`, which runs `make test`, builds, runs `signoff run` on
+both configurations, prints `signoff/pending` and fails when a run fails.
+It also fails when anything was written outside `build/`. For that check,
+`make tree` lists the files outside `build/` that git does not track or that
+differ from the commit, and CI compares that list before and after its run.
 
 ## 3. Tools
 
@@ -46,6 +50,7 @@ the Debian packages, which `make setup` installs where missing.
 | KLayout | the kit's DRC deck inside `signoff` |
 | tclsh 8.6 with tcltest | the test runner (Debian package tcl) |
 | Python 3 with venv | packages of `requirements.txt`, none yet (Debian package python3-venv) |
+| git | the list of files written outside `build/` (`make tree`) |
 | GNU make, rsync | entry points, and the copy of the locked specification |
 | sky130A under `$PDK_ROOT` | layers, rules, models (default `/opt/pdk`) |
 
@@ -136,19 +141,45 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 Open items, each own test case that misses, and their reasons are in
 `signoff/pending`. Two own cases miss at present. The extracted input device
 reads 15.6 Ohm of gate resistance against the 9.73 Ohm of the finger line,
-because of the lumped extraction of section 4.1. The off-chip input network
-of the plan, with parts of realistic Q, costs 4.0 dB on its own (section 6).
+because of the lumped extraction of section 4.1. The first plan's 100 kOhm
+input network costs 4.0 dB on its own with parts of stated Q. That case is
+kept as the record of why the network was chosen again (section 6).
 
 ## 6. Low-noise amplifier
 
 The amplifier is not built yet. Its specification, corners and rows are in
 `signoff/lna.limits.toml`, and its design review in `doc/design_review.rst`.
 
-Every LNA bench gives the off-chip parts a stated loss: the shunt inductor a
-Q of 200 and the series capacitor a Q of 1000, both at 200 MHz. With these
-losses the 100 kOhm step-up of the plan gives 4.0 dB from the input network
-alone (`tests/cases/offchip_loss.sp`), so the step-up impedance is chosen
-again, with the losses included, before the amplifier is sized.
+The receive coil (1.7 Ohm in series with 56 nH, Q = 41.4 at 200 MHz) is
+tuned to 200 MHz by an off-chip capacitor across it, so the amplifier sees
+the coil's own parallel equivalent of 2.91 kOhm. The coil's cold end is
+grounded and its loop holds nothing but the coil and the tuning capacitor.
+An off-chip blocking capacitor couples the tuned node to IN, and an off-chip
+1 MOhm resistor feeds the gate bias from VBIAS to IN. Every LNA bench will
+include this one bench network, whose off-chip parts are stated real parts.
+Each capacitor carries 0.5 nH in series and a series resistance of X/1000 at
+200 MHz (Q = 1000) or 50 mOhm, whichever is larger, and the bias resistor is
+noisy.
+
+The tuning capacitor's loss sets the floor of the noise factor,
+F - 1 = (Q_coil/Q_C)(T/290 K), where the capacitor's loss sits at the
+circuit's temperature and the coil's noise is counted at 290 K. The noise
+figures of the input network alone, with a noiseless amplifier, are listed
+below. They are from `make test` (offchip.test). The tuned coil runs at 27 C
+and the first plan's network at 290 K.
+
+| Network | Source seen by the amplifier | Off-chip parts | Network noise figure (dB) | Formula (dB) | Deck |
+|---|---|---|---|---|---|
+| Coil tuned by a shunt capacitor (chosen) | 2.91 kOhm | capacitor Q 1000 | 0.1822 | 0.1822 | `tests/cases/tuned_coil.sp` |
+| Coil tuned by a shunt capacitor | 2.91 kOhm | capacitor Q 500 | 0.3570 | 0.3570 | `tests/cases/tuned_coil.sp` |
+| First plan: series capacitor, then shunt inductor | 100 kOhm | capacitor Q 1000, inductor Q 200 | 4.02 | 4.02 | `tests/cases/offchip_loss.sp` |
+
+The tuned-coil cases must lie within 0.01 dB of the formula. The Q 500 case
+doubles the loss term, so that a halved loss term, or a loss resistor held at
+290 K in place of the circuit's temperature, fails at least one of the two. The
+first plan's case fails the 1.5 dB row and stays listed in `signoff/pending`
+as `tests:offchip_loss`. The network study with the amplifier's noise, the
+gate feed and the bench network subcircuit come with the hand analysis.
 
 ## 7. Tests
 
@@ -156,7 +187,9 @@ again, with the losses included, before the amplifier is sized.
 tests cover each out-of-range parameter of both procedures, a garbled
 parameter list, the drawn ports and netlists, the gate resistance of the input
 device against a calculation of its geometry, the reported gate resistance
-against the extracted simulation within 25 %, and the off-chip network's
-noise figure. A test that fails and is listed in `signoff/pending` as
-`tests:NAME` is reported as a listed miss and does not fail the run. A listed
-test that passes does, so that its row is removed.
+against the extracted simulation within 25 %, the noise figure of both
+off-chip networks of section 6, and the list of files written outside
+`build/` (`make tree`, on small repositories of its own). The runner keeps
+its transcript in `build/test/results.txt`. A test that fails and is listed
+in `signoff/pending` as `tests:NAME` is reported as a listed miss and does
+not fail the run. A listed test that passes does, so that its row is removed.
