@@ -6,9 +6,9 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup layout test signoff pending tree clean
+.PHONY: all setup layout analysis figures test signoff pending tree clean
 
-all: signoff
+all: analysis signoff
 
 # Tools that come with the machine are checked; Debian packages and the
 # Python packages are installed where missing.
@@ -35,6 +35,15 @@ layout: setup
 	mkdir -p build
 	$(MAGIC) layout/build.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@grep "^built:" build/layout.log
+
+# Hand analysis figures and its ngspice cross-checks, in build/analysis.
+analysis: setup
+	PYTHONDONTWRITEBYTECODE=1 build/venv/bin/python -m analysis.report build/analysis > /dev/null
+	@echo "written: build/analysis/report.txt"
+
+# The committed plots of doc/hand_analysis.rst; CI does not run this.
+figures: setup
+	PYTHONDONTWRITEBYTECODE=1 build/venv/bin/python -m analysis.plots doc/figures
 
 test: layout
 	tclsh tests/tcl/all.tcl

@@ -7,23 +7,37 @@ atilay: design review of the front end
 
 The plan of the 200 MHz receive front end was reviewed before any design work,
 in three passes that each hunted one kind of failure: ordinary operation,
-limits and mode changes, and budgets. A second review read the plan and the
-specification again and filed its cases as an issue. This table keeps every
-finding of both, with the failing case, its severity, the fix taken and the
-test or run that covers it. A finding whose part is not built yet names the
-row of signoff/pending that holds it open.
+limits and mode changes, and budgets. A second look at the plan and the
+specification found that its lossless off-chip parts hid the first input
+network's own noise (finding 10), and the input network was chosen again with
+stated losses. One fresh reviewer, given only the requirements and the changed
+plan, then worked cases through it with small ngspice runs on the kit's models
+(findings 12 to 16). This table keeps every finding, with the failing case,
+its severity, the fix taken and the test or run that covers it. A finding
+whose part is not built yet names the row of signoff/pending that holds it
+open.
 
 The first review also checked and found sound the coil equivalent and the
 L-section values, the tank Q and the 8 fF half-bandwidth, the gate resistance
 formula, the noise figure definition with the source written noisy=0, the
 sign of the isolation figure, the catch of an open cascode gate, the supply
-current, the bias drift with an ideal reference current and the area.
+current, the bias drift with an ideal reference current and the area. The
+second review found sound the coil equivalent (2915 Ohm, 56.03 nH, 11.30 pF),
+the tank's loss floor, the loaded Q of 39.75, the half-bandwidth of 2.51 MHz
+and 284 fF, the 32.0 dB magnification, the 63 ns decay, the network table and
+its crossover near 450 Ohm of amplifier noise resistance, the 9 fF coupling
+budget, the cost of degeneration per ohm, the gate resistance of a 128-finger
+device, the noise figure formula, the absence of negative input conductance
+from 1 MHz to 20 GHz at four corners, the high-gain corner and the supply
+current. It also noted that a coil connected to the gate at DC passes
+gradient-switching pickup to the gate, which the blocking capacitor of
+finding 14 removes.
 
 2. Findings
 ===========
 
-The findings of the first review (1 to 9), of the second review (10) and of
-the work since (11) are listed below.
+The findings of the first review (1 to 9), of the second look (10), of the
+work since (11) and of the second review (12 to 16) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -44,9 +58,12 @@ the work since (11) are listed below.
      - high
      - No resistor on the input node. The gate bias comes from the replica
        through the VBIAS pin and the off-chip shunt inductor
-     - Sectioned-line case of the hand analysis (unbuilt:analysis); noise
-       bench at all eleven corners (lna:spec:nf); LVS of the LNA with only
-       M1's gate on IN (unbuilt:lna_layout)
+     - test_poly_feed.py: a res_high_po line of 32 kit devices reads
+       4.71 uS at IN, and one device 0.93 uS; on the tuned coil it adds
+       0.014 to F - 1 against 0.003 for the off-chip resistor, which the
+       plan now uses (second review). Noise bench at all eleven corners
+       (lna:spec:nf); LVS of the LNA with only M1's gate on IN
+       (unbuilt:lna_layout)
    * - 2
      - res_xhigh_po is noiseless and drift-free in ngspice
      - Its body is a voltage-dependent expression: 5 MOhm gave 1.9 nV/rtHz
@@ -149,3 +166,64 @@ the work since (11) are listed below.
        resistance noise, which is on the safe side
      - rg.test: rg_simulated misses (tests:rg_simulated) and
        rg_lumped_simulated passes within 5 %
+   * - 12
+     - The candidate runs out of drain headroom at 1.62 V
+     - At ss, res high, 125 C the kit's res_high_po reads 595 Ohm for a
+       500 Ohm load; M2 has Vds 0.227 V against Vdsat 0.299 V, isolation
+       falls to 23.1 dB, the gain to 4.0 dB under typical and the input
+       capacitance moves by 156 fF. The candidate was quoted from three
+       corners with an ideal load
+     - high
+     - The design point is sized at that crossing first, with RL at its
+       ss, res high, 125 C value in the drain-side line, and every candidate
+       is quoted from all eleven corners with the kit's resistor and the
+       4 fF coupling budget
+     - Headroom and isolation of the design point at all eleven corners
+       (unbuilt:analysis); isolation row over corners (lna:spec:isolation)
+   * - 13
+     - The fitted ring-down cannot see a slow tail
+     - A fit between 10 % and 0.01 % of the peak ends about 600 ns after the
+       burst; with a 7 us tail of 9e-5 of the peak it reports 1.4e-6 where
+       the true ratio is 0.87
+     - high
+     - The envelope is read directly at 1 us and 2 us, valid only when the
+       1 us reading stands 100 times above the floor of a run without the
+       burst
+     - Planted-tail cases of the kick reading with the kick bench
+       (unbuilt:lna_benches); ring-down row (lna:spec:ringdown)
+   * - 14
+     - A bypass capacitor in the coil's loop adds its series resistance to
+       the source
+     - With the bias fed through the coil, a 10 nF bypass of 50 to 100 mOhm
+       and 0.7 nH sat in series with the 1.7 Ohm coil and gave 0.47 to
+       0.59 dB at tt against 0.34 dB
+     - medium
+     - The coil's cold end is grounded; a blocking capacitor couples the
+       tank to IN and an off-chip 1 MOhm resistor feeds the bias. Every
+       off-chip capacitor carries 0.5 nH and an ESR of X/1000 or 50 mOhm
+     - test_network.py: the bias through the coil gives 0.3036 dB alone
+       against 0.1899 dB for the chosen feed (test_network_feed_choice), its
+       loop term equals r/Rcoil (test_network_loop_resistance), and both
+       agree with ngspice .noise within 0.05 dB
+       (test_network_ngspice_coil_feed, test_network_ngspice_bench);
+       test_bench_network.py holds the bench network subcircuit to the hand
+       values
+   * - 15
+     - Halving M1 no longer fails a binding row
+     - M1 of 64 fingers gave 45.2 dB and 0.68 dB at tt, 44.6 dB and 0.96 dB
+       at ss 125 C, against rows of 18 dB and 1.5 dB
+     - medium
+     - The own model check (gain about 7 dB off the design point, F - 1
+       doubled) is the catch, in two fault entries; the design is not
+       weakened
+     - The two input_fingers_halved entries (unbuilt:input_fingers_halved);
+       the halved predictions in the design point file (unbuilt:analysis)
+   * - 16
+     - A plain diode replica misses the bias current and its drift
+     - A 16:1 diode replica with an ideal reference gave 1.35 mA where
+       1.9 mA was meant and drifted by -15.5 % to +13.4 % over corners
+     - medium
+     - The replica holds its drain at M1's drain voltage
+     - Predicted bias current and drift of the design point
+       (unbuilt:analysis); bias drift goal and mismatch row
+       (lna:goals:bias_drift, lna:spec:bias_mismatch)

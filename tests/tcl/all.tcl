@@ -18,6 +18,21 @@ foreach file [lsort [glob -nocomplain -directory [file join $root $folder] *.tes
     }
     append text "---- $file\n$output\n"
 }
+# Python tests under pytest in the project's venv. Exit 1 means that tests
+# failed, which the tally weighs; any other failure stops the run.
+set python [file join $root build venv bin python]
+set pytests [expr {[info exists ::env(ATILAY_PYTESTS)] ? $::env(ATILAY_PYTESTS) : "tests/python"}]
+if {[catch {
+    exec env PYTHONDONTWRITEBYTECODE=1 $python -m pytest -v -p no:cacheprovider \
+        [file join $root $pytests] 2>@1
+} output options]} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1} {
+        append output "\n==== pytest FAILED (pytest stopped: $code)"
+    }
+}
+append text "---- $pytests\n$output\n"
+
 puts $text
 file mkdir build/test
 set handle [open build/test/results.txt w]

@@ -6,7 +6,8 @@ source [file join [file dirname [file normalize [info script]]] .. .. benches fi
 
 namespace eval runner {}
 
-# Names of passed and failed tests in tcltest's verbose output.
+# Names of passed and failed tests in the verbose output of tcltest and of
+# pytest. A pytest error in set-up or tear-down counts as a failure.
 proc runner::results {text} {
     set passed {}
     set failed {}
@@ -15,6 +16,12 @@ proc runner::results {text} {
             lappend passed $name
         } elseif {[regexp {^==== (\S+) FAILED} $line -> name]} {
             lappend failed $name
+        } elseif {[regexp {^\S+\.py::(\S+) (PASSED|FAILED|ERROR)} $line -> name verdict]} {
+            if {$verdict eq "PASSED"} {
+                lappend passed $name
+            } else {
+                lappend failed $name
+            }
         }
     }
     return [dict create passed [lsort -unique $passed] failed [lsort -unique $failed]]

@@ -12,6 +12,16 @@ test runner_results {passed and failed names, each once} {
     runner::results $output
 } {passed {a c} failed b}
 
+set pytest "tests/python/test_a.py::test_d PASSED \[ 33%\]
+tests/python/test_a.py::test_e FAILED \[ 66%\]
+tests/python/test_a.py::test_f PASSED \[100%\]
+tests/python/test_a.py::test_f ERROR \[100%\]
+FAILED tests/python/test_a.py::test_e - assert 1 == 2"
+
+test runner_results_pytest {pytest verdicts; an error in tear-down fails} {
+    runner::results $pytest
+} {passed {test_d test_f} failed {test_e test_f}}
+
 test runner_listed {tests rows only} {
     runner::listed $cases/listed
 } sample_miss
@@ -48,10 +58,11 @@ test runner_nothing {a run with no test fails} {
     dict get [runner::weigh [runner::results ""] {}] bad
 } 1
 
-proc run_all {pending} {
+proc run_all {pending {pytests tests/cases/runner/python}} {
     global root cases
     set code [catch {
         exec env ATILAY_TESTS=tests/cases/runner/tests ATILAY_PENDING=$pending \
+            ATILAY_PYTESTS=$pytests \
             tclsh [file join $root tests tcl all.tcl]
     } output]
     return [list $code [lsearch -inline -regexp [split $output \n] {^\d+ passed}]]
@@ -59,10 +70,14 @@ proc run_all {pending} {
 
 test runner_whole_listed {the whole runner passes a listed miss} {
     run_all tests/cases/runner/listed
-} {0 {1 passed, 0 failed}}
+} {0 {2 passed, 0 failed}}
 
 test runner_whole_unlisted {the whole runner fails an unlisted one} {
     run_all tests/cases/runner/unlisted
+} {1 {2 passed, 1 failed}}
+
+test runner_whole_pytest_stopped {pytest that cannot run fails the run} {
+    run_all tests/cases/runner/listed tests/cases/runner/absent
 } {1 {1 passed, 1 failed}}
 
 cleanupTests

@@ -1,0 +1,89 @@
+# ==============================================================================
+# inputs.py : reads and checks the stated inputs
+# ==============================================================================
+
+import math
+import os
+import tomllib
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+DEFAULT = HERE / "inputs.toml"
+
+# Every key that the analysis reads, by table.
+KEYS = {
+    "source": ["frequency", "coil_r", "coil_l", "temp"],
+    "parts": ["esl", "q_cap", "esr_floor", "q_ind", "r_bias", "c_block",
+              "c_bypass", "c_amp"],
+    "study": ["rp_min", "rp_max", "rp_points", "rn", "rn_design", "rp_first"],
+    "note": ["w_eff", "v_on", "gamma", "delta", "c", "r_opt", "l_opt",
+             "nf_eq1", "nf_eq5"],
+    "note.assumed": ["t_ox", "length", "mobility", "v_sat", "r_sheet",
+                     "finger", "r_source"],
+    "poly_feed": ["resistance", "width", "r_sheet", "sections"],
+}
+
+# Values that may be zero; every other number must be positive.
+SIGNED = {("source", "temp"), ("study", "rn")}
+
+
+class InputError(Exception):
+    pass
+
+
+def kit_root(kit):
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = pdk_root / kit
+    if not (root / "libs.tech" / "ngspice").is_dir():
+        raise InputError(f"inputs: kit {kit!r} has no libs.tech/ngspice under {pdk_root}")
+    return root
+
+
+def _number(path, table, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise InputError(f"inputs: {path} [{table}] {key} = {value!r} is not a number")
+    if (table, key) not in SIGNED and value <= 0:
+        raise InputError(f"inputs: {path} [{table}] {key} = {value!r} must be positive")
+    return float(value)
+
+
+def load(path=DEFAULT):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"inputs: cannot read {path}: {error.strerror}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"inputs: {path} is not TOML: {error}") from None
+
+    kit = data.get("kit")
+    if not isinstance(kit, str):
+        raise InputError(f"inputs: {path} names no kit")
+    result = {"kit": kit, "kit_root": kit_root(kit)}
+
+    for table, keys in KEYS.items():
+        section = data
+        for part in table.split("."):
+            section = section.get(part) if isinstance(section, dict) else None
+        if not isinstance(section, dict):
+            raise InputError(f"inputs: {path} has no table [{table}]")
+        values = {}
+        for key in keys:
+            if key not in section:
+                raise InputError(f"inputs: {path} [{table}] has no {key}")
+            value = section[key]
+            if isinstance(value, list):
+                if not value:
+                    raise InputError(f"inputs: {path} [{table}] {key} is empty")
+                values[key] = [_number(path, table, key, item) for item in value]
+            else:
+                values[key] = _number(path, table, key, value)
+        result[table] = values
+
+    if result["study"]["rp_min"] >= result["study"]["rp_max"]:
+        raise InputError(f"inputs: {path} [study] rp_min must lie below rp_max")
+    if any(value < 0 for value in result["study"]["rn"]):
+        raise InputError(f"inputs: {path} [study] rn holds a negative value")
+    return result

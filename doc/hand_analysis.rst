@@ -1,0 +1,500 @@
+==================================================
+atilay: hand analysis of the 200 MHz LNA, part 1
+==================================================
+
+1. Design
+=========
+
+The low-noise amplifier is sized by hand analysis before it is drawn. This
+part settles the input network. The coil (1.7 Ohm in series with 56 nH) is
+tuned by an off-chip shunt capacitor, so the gate sees the coil's own
+parallel equivalent of 2.91 kOhm. The gate is coupled to the tank by a 47 pF
+blocking capacitor and biased from VBIAS through an off-chip 1 MOhm resistor.
+With every off-chip part written as a stated real part, this network adds
+0.190 dB on its own at 27 C, and 0.390 dB with an amplifier of 130 Ohm noise
+resistance. No step-up of the source resistance does better for any
+amplifier noise resistance below 454 Ohm.
+
+The analysis is the Python package analysis/ (numpy and scipy). Its stated
+inputs are in analysis/inputs.toml. ``make analysis`` writes every figure of
+this document to build/analysis/report.txt and runs its ngspice
+cross-checks, one run folder each. ``make test`` runs the same cross-checks as
+pytest cases. ``make figures`` regenerates the plots in doc/figures, which are
+committed with their generator, analysis/plots.py. Every figure below is
+from ``make analysis`` on the commit that carries this document unless a test
+is named.
+
+The device data over corners, the stage model and the design point follow in
+part 2.
+
+2. Noise factor of the common-source stage
+==========================================
+
+2.1 Formulas
+------------
+
+The formulas are those of the technical note Common-Source LNA: Noise, with
+gamma = 2/3, delta = 4/3 and c = j0.395 as the note states. analysis/note.py
+holds the simplified Eq. (1), the full sum of Eq. (5) term by term from
+Eq. (6) to Eq. (32) (drain noise, induced gate noise, gate resistance, source
+resistance, correlation and the source term), and G_opt and B_opt of
+Eq. (33) and Eq. (34).
+
+The note prints Eq. (16) with a minus sign before Z_src, and the sign is
+carried into Eq. (17) to Eq. (19). KCL on Fig. 3 gives a plus sign, because
+the source impedance is in series with Rg and Z_in2 around the gate
+resistance's noise current. A nodal solution of Fig. 3 (analysis/note.py,
+``nodal``) is the second calculation. With Rs = 0, where the note's other
+approximations are exact, it agrees with the plus sign to 1e-9 and not with
+the printed one (test_note_gate_resistance_sign). Eq. (5) is kept as printed
+to reproduce the note, and ``printed=False`` gives the corrected form, which
+part 2 uses. With Rs above zero, Eq. (5) and the nodal solution still differ
+slightly, because Eq. (6) leaves out the degeneration of the drain noise and
+Eq. (10) injects the induced gate noise at the gate alone.
+
+The formulas are held by the tests below (tests/python/test_note.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Holds
+   * - test_note_noiseless_device
+     - F = 1 by Eq. (1), Eq. (5) and the nodal solution with gamma = delta = 0 and Rg = Rs = 0
+   * - test_note_eq5_is_eq1_without_rg_and_rs
+     - Eq. (5) equals Eq. (1) with Rg = Rs = 0, as Sec. III says of the first three sources
+   * - test_note_gate_resistance_sign
+     - the plus sign of Eq. (16) against the nodal solution
+   * - test_note_gate_resistance_per_ohm
+     - each ohm of Rg costs 1/Re(Z_src)
+   * - test_note_optimum_is_least_eq1
+     - G_opt and B_opt within 1 % of the numerical minimum of Eq. (1); the opposite sign of B_opt lies far from it
+
+2.2 Device of the note
+----------------------
+
+The note gives W_eff = 840 um and V_on = 250 mV but not its device model,
+which the companion note on gain defines and which is not available here.
+The device is therefore the square law with velocity saturation,
+alpha = (1 + rho/2)/(1 + rho)^2 with rho = V_on/(E_sat L), g_do = mu C_ox
+(W/L) V_on, g_m = alpha g_do and C_gs = (2/3) C_ox W L. The parameters that
+the note does not give were assumed as listed below, once and without
+adjustment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Assumed value
+     - Basis
+   * - Gate oxide
+     - 4.1 nm (C_ox = 8.42 fF/um2)
+     - a typical 0.18 um thin oxide
+   * - Channel length
+     - 0.18 um
+     - drawn length, no reduction
+   * - Effective electron mobility
+     - 400 cm2/(V s)
+     - typical at moderate field
+   * - Saturation velocity
+     - 1e5 m/s (E_sat L = 0.90 V)
+     - electron saturation velocity
+   * - Gate resistance
+     - 0.44 Ohm
+     - silicided poly of 8 Ohm/sq, fingers of 5 um contacted at one end, R_sheet W_f/(3 n L)
+   * - Source resistance
+     - 0.36 Ohm
+     - 300 Ohm um over the width
+   * - L_src,p of the optimum source
+     - 712.9 nH
+     - the note's Fig. 6 gives the optimum source as a figure only; the inductance of its Fig. 9 is taken as that of Fig. 6
+
+2.3 Reproduced figures
+----------------------
+
+The figures of Sec. IV by the assumed device are listed below against the
+note's. The noise figures are taken at the note's source (2826 Ohm with
+712.9 nH).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Note
+     - Assumed device
+     - Deviation
+   * - R_opt by Eq. (33)
+     - 2826 Ohm
+     - 2313 Ohm
+     - -18.2 %
+   * - L_src,p by Eq. (34)
+     - 712.9 nH
+     - 635.2 nH
+     - -10.9 %
+   * - NF by Eq. (1)
+     - 0.01165 dB
+     - 0.01415 dB
+     - +21.4 %
+   * - NF by Eq. (5), as printed
+     - 0.02131 dB
+     - 0.02075 dB
+     - -2.6 %
+   * - NF by Eq. (5), plus sign of Eq. (16)
+     - 0.02131 dB
+     - 0.02788 dB
+     - +30.9 %
+   * - NF by the nodal solution
+     - 0.02131 dB
+     - 0.02756 dB
+     - +29.3 %
+
+The note's own figures fix the device more closely than the assumptions do.
+R_opt and L_src,p give alpha and C_gs through Eq. (33) and Eq. (34), the
+Eq. (1) figure then gives g_m, and E_sat L follows from alpha. Rg and Rs keep
+the ratio of the assumed geometry and are scaled until Eq. (5) as printed
+gives 0.02131 dB. The two devices are compared below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity at 840 um, 250 mV
+     - Assumed
+     - Implied by the note's figures
+   * - alpha
+     - 0.698
+     - 0.632
+   * - C_gs
+     - 849 fF
+     - 767 fF
+   * - g_m
+     - 274 mS
+     - 278 mS
+   * - Rg
+     - 0.44 Ohm
+     - 0.52 Ohm
+   * - Rs
+     - 0.36 Ohm
+     - 0.42 Ohm
+
+Most of the deviation of R_opt comes from C_gs (11 % high, which a shorter
+effective channel would remove) and from alpha (10 % high). The implied
+device reproduces the note exactly where it was drawn from
+(test_note_implied_device_round_trip), so it is only a test of the tables
+below, which it was not fitted to.
+
+Table I of the note is reproduced by Eq. (5) with the implied device, over
+V_on at W_eff = 840 um and L_src,p = 712.9 nH. Each cell gives the
+reproduced figure over the note's, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rp
+     - 100 mV
+     - 150 mV
+     - 200 mV
+     - 250 mV
+   * - 10 kOhm
+     - 0.077/0.072
+     - 0.060/0.056
+     - 0.053/0.049
+     - 0.049/0.045
+   * - 50 kOhm
+     - 0.358/0.333
+     - 0.282/0.261
+     - 0.246/0.227
+     - 0.227/0.209
+   * - 100 kOhm
+     - 0.689/0.641
+     - 0.546/0.506
+     - 0.478/0.442
+     - 0.442/0.407
+
+Every cell lies 7 % to 9 % above the note (test_note_table_1_implied, 10 %
+bar). With the assumed device the cells lie 11 % to 34 % above.
+
+Table II is reproduced at Rp = 100 kOhm. Each cell gives the width of least
+Eq. (5) over the note's width, and the figure at that width over the note's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L_src,p
+     - 100 mV
+     - 150 mV
+     - 200 mV
+     - 250 mV
+   * - 500 nH
+     - 1178/1240 um, 0.950/1.06 dB
+     - 1240/1240 um, 0.754/0.88 dB
+     - 1292/1240 um, 0.648/0.80 dB
+     - 1335/1240 um, 0.579/0.77 dB
+   * - 700 nH
+     - 842/880 um, 0.699/0.67 dB
+     - 886/880 um, 0.552/0.52 dB
+     - 923/880 um, 0.472/0.45 dB
+     - 954/880 um, 0.421/0.42 dB
+   * - 900 nH
+     - 655/720 um, 0.554/0.53 dB
+     - 689/720 um, 0.435/0.39 dB
+     - 718/720 um, 0.372/0.32 dB
+     - 742/720 um, 0.331/0.28 dB
+
+The widths lie within 10 % of the note's. The figures lie within 20 % except
+at 500 nH and 250 mV, which reads 0.579 dB against 0.77 dB (25 % under) at
+its own best width and 0.596 dB at the note's width (23 % under). These two
+cases miss and are listed in signoff/pending (tests:test_note_table_2_implied,
+tests:test_note_table_2_at_note_width). The trends of both tables hold for
+both devices (test_note_table_trends). The figure falls as V_on rises and
+rises with Rp. It falls as L_src,p rises, and so does the width at which it
+is least.
+
+The plot below shows Eq. (5) against width at 250 mV with the implied device,
+in the manner of the note's Fig. 10, with the note's Table II points.
+
+.. image:: figures/note_widths.png
+
+3. Coil
+=======
+
+The coil's parallel equivalent at 200 MHz is listed below, from its formula and
+an ngspice AC impedance sweep of 150 MHz to 250 MHz
+(test_coil_equivalent_ngspice, 1 % bar).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Hand
+     - ngspice
+   * - Parallel resistance
+     - 2914.7 Ohm
+     - 2914.74 Ohm
+   * - Parallel inductance
+     - 56.033 nH
+     - 56.0327 nH
+   * - Capacitance for resonance
+     - 11.30 pF
+     - \ 
+   * - Unloaded Q
+     - 41.4
+     - \ 
+
+4. Input network
+================
+
+4.1 Stated parts
+----------------
+
+Every off-chip part is a stated real part at 27 C, the temperature of the
+study. A capacitor is its capacitance with 0.5 nH in series and an ESR of
+X/1000 at 200 MHz or 50 mOhm, whichever is larger. An inductor has an ESR of
+X/200. The bias resistor is noisy. The coil's 1.7 Ohm is counted at 290 K,
+as the benches count it, so that F = 1 + (every other noise)/(4 k 290 K
+Rcoil) at the gate.
+
+The networks are ladders of one-ports (analysis/network.py). The branch is
+the coil with any part in its loop, then come the shunt parts at the tank,
+the blocking capacitor and the parts at IN. Each part's noise is
+4 k T Re(Z) at its place, and its share of F - 1 follows from the transfer
+of that place to the gate, which is exact for the ladder. The amplifier is a
+capacitance at IN with a noise voltage of 4 k 290 K Rn behind it, so at
+resonance its share is close to Rn over the parallel resistance at the gate.
+Each network is tuned by its shunt element so that IN is resonant at
+200 MHz.
+
+4.2 Networks compared
+---------------------
+
+The step-ups compared are listed below, with the amplifier's input
+capacitance at zero, so that all of the tuning capacitance is the lossy
+part. Rp is the parallel resistance of the coil with the parts in its loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - Rp
+     - NF alone
+     - NF with Rn = 130 Ohm
+   * - Coil tuned by a shunt capacitor
+     - 2.91 kOhm
+     - 0.184 dB
+     - 0.381 dB
+   * - Series inductor, then shunt capacitor
+     - 5 kOhm
+     - 0.550 dB
+     - 0.667 dB
+   * - Series inductor, then shunt capacitor
+     - 10 kOhm
+     - 1.177 dB
+     - 1.237 dB
+   * - Series inductor, then shunt capacitor
+     - 30 kOhm
+     - 2.658 dB
+     - 2.678 dB
+   * - Series capacitor, then shunt inductor (the first plan)
+     - 100 kOhm
+     - 4.431 dB
+     - 4.442 dB
+   * - Series capacitor, then shunt capacitor (a step-down)
+     - 1 kOhm
+     - 0.257 dB
+     - 0.801 dB
+
+The first plan's network reads 4.43 dB here against the 4.02 dB of
+tests/cases/offchip_loss.sp, because the stated parts carry 0.5 nH on the
+series capacitor, the tuning is all inductor, and the parts sit at 27 C in
+place of 290 K.
+
+The plot below gives the noise figure of the best network at each Rp from
+1 kOhm to 100 kOhm, for amplifier noise resistances of 25 Ohm to 1 kOhm. The
+step just below 2.91 kOhm is the 50 mOhm floor of the series capacitor's
+ESR, and the kink near 45 kOhm is where the series capacitor with a shunt
+inductor overtakes the series inductor.
+
+.. image:: figures/network_choice.png
+
+The tuned coil is the best network up to an amplifier noise resistance of
+454 Ohm, above which a small step-up starts to pay. A step-up to 5 kOhm
+breaks even with the tuned coil at 684 Ohm. The best Rp is 3.16 kOhm for
+Rn = 500 Ohm and 5.0 kOhm for 1 kOhm. The candidate of the plan has about
+130 Ohm, so the study confirms the tuned coil (test_network_chosen). With a
+noisy enough amplifier the pick changes (test_network_study_can_overturn).
+
+4.3 Gate feed
+-------------
+
+The gate feeds are compared on the tuned coil with the candidate's 404 fF at
+IN. Each row gives the noise figure of the network alone and with
+Rn = 130 Ohm, and the share of F - 1 that the feed adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed
+     - NF alone
+     - NF with Rn = 130 Ohm
+     - Feed's share of F - 1
+   * - Blocking capacitor 47 pF and off-chip 1 MOhm (chosen)
+     - 0.190 dB
+     - 0.390 dB
+     - 0.0030 (bias resistor) + 0.00006 (blocking capacitor)
+   * - Bias through the coil, 10 nF bypass at its cold end
+     - 0.304 dB
+     - 0.503 dB
+     - 0.0304 (bypass ESR in the coil's loop)
+   * - Blocking capacitor and an on-chip res_high_po line of 1.1 MOhm
+     - 0.235 dB
+     - 0.438 dB
+     - 0.0140 (line conductance)
+
+The bypass capacitor's 50 mOhm adds its value over 1.7 Ohm to F - 1, which is
+second-review finding 14. The on-chip line is drawn as 32 kit devices in
+series (analysis/poly_feed.py), because one device lumps its capacitance at
+its ends and reads 0.93 uS where the sectioned line reads 4.71 uS (16
+devices read 4.59 uS). The chosen feed's share stays inside the 0.005 budget
+(test_network_feed_choice).
+
+4.4 Check against ngspice
+-------------------------
+
+The network-alone figures are held against ngspice .noise of the same
+networks, drawn from the same parts, with a noiseless probe at IN and the
+method of tests/cases/tuned_coil.sp (tests/python/test_network.py,
+test_poly_feed.py, 0.05 dB bar). The gain to IN is held within 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - Hand
+     - ngspice
+   * - Chosen network with its feed and 404 fF
+     - 0.18991 dB
+     - 0.18991 dB
+   * - Series inductor at 10 kOhm
+     - 1.17696 dB
+     - 1.17696 dB
+   * - Bias through the coil (series resistance in the coil's loop)
+     - 0.30365 dB
+     - 0.30364 dB
+   * - First plan at 100 kOhm
+     - 4.43097 dB
+     - 4.43097 dB
+   * - On-chip poly line feed, kit models
+     - 0.2354 dB
+     - 0.2354 dB
+
+The ladder is exact, so the two agree to the last digit. The simple loss sum
+of section 4.5 is the hand figure that is not exact.
+
+4.5 Bench network
+-----------------
+
+benches/bench_network.sp is the one subcircuit of the chosen network that
+every LNA bench includes. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - emf
+     - hot side of the coil's EMF, which the bench drives against ground (the coil's cold end)
+   * - in
+     - the LNA input, behind the blocking capacitor
+   * - vbias
+     - the bias pin, through the 1 MOhm resistor to in
+
+Its parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Description
+   * - ctune
+     - 10.806 pF
+     - tuning capacitance; the default resonates 404 fF at IN
+   * - cblock
+     - 47 pF
+     - blocking capacitance
+   * - rbias
+     - 1 MOhm
+     - bias resistance
+
+Rcoil is written noisy=0, so each bench counts the source's noise as
+4 k 290 K Rcoil. The tuning capacitance is computed for the input
+capacitance of the typical extracted LNA once it exists. The tests below
+hold the subcircuit to its hand values with the LNA replaced by 404 fF
+(tests/python/test_bench_network.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Hand
+     - ngspice
+     - Bar
+   * - Resistance at IN at 200 MHz
+     - 2748.5 Ohm
+     - 2748.4 Ohm
+     - 1 %
+   * - Resonance at IN
+     - 200 MHz
+     - 200.00 MHz
+     - 1 %
+   * - Noise figure alone, against the loss sum (T/290 K)(G_tune Rp + n^2 Rp/R_b + r_block/Rp)
+     - 0.18975 dB
+     - 0.18991 dB
+     - 0.02 dB
+   * - Default ctune against the analysis
+     - 10.806 pF
+     - \ 
+     - 0.1 %
+
+The resistance at IN is the coil's 2914.7 Ohm in parallel with the tuning
+capacitor's loss, stepped down by the square of the capacitive divider
+n = C_block/(C_block + C_in) and in parallel with the bias resistor.

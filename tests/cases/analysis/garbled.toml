@@ -1,0 +1,4 @@
+# inputs with a broken table header
+kit = "sky130A"
+[source
+frequency = 200e6

@@ -12,7 +12,9 @@ cell or kit generator is used. The library loads in Magic as
 
 The first primitives are the RF transistor of the amplifier's input and
 cascode devices and the p-tap guard ring around it. The amplifier, its bias
-and the remaining primitives follow (section 6).
+and the remaining primitives follow (section 6). The hand analysis, which
+chose the input network and will size the amplifier, is the Python package
+`analysis/`.
 
 ## 2. Set-up
 
@@ -21,16 +23,19 @@ section 3:
 
 | Command | Result |
 |---|---|
-| `make` | builds every layout and netlist from source, then runs `signoff run` on each configuration |
-| `make test` | builds the layouts and runs the Tcl tests |
+| `make` | builds every layout and netlist from source, writes the hand analysis figures, then runs `signoff run` on each configuration |
+| `make test` | builds the layouts and runs the Tcl and Python tests |
 
 Both first run `make setup`, which checks the tools that come with the
 machine, installs the Debian packages of section 3 where they are missing,
 and puts the packages of `requirements.txt` into `build/venv`. `make layout`
 builds alone, writing `build/mag`, `build/gds`, `build/netlist` (subcircuits)
-and `build/report` (computed figures). `make pending` prints the open items.
-Every target and test writes under `build/` only, and `make clean` removes
-it. CI runs `.ci/run`, which runs `make test`, builds, runs `signoff run` on
+and `build/report` (computed figures). `make analysis` writes the figures of
+the hand analysis to `build/analysis/report.txt` and runs its ngspice
+cross-checks. `make pending` prints the open items. Every target and test
+writes under `build/` only, except `make figures`, which regenerates the
+committed plots in `doc/figures` and which CI does not run. `make clean`
+removes `build/`. CI runs `.ci/run`, which runs `make test`, builds, runs `signoff run` on
 both configurations, prints `signoff/pending` and fails when a run fails.
 It also fails when anything was written outside `build/`. For that check,
 `make tree` lists the files outside `build/` that git does not track or that
@@ -49,7 +54,8 @@ the Debian packages, which `make setup` installs where missing.
 | ngspice 45 | benches and test decks |
 | KLayout | the kit's DRC deck inside `signoff` |
 | tclsh 8.6 with tcltest | the test runner (Debian package tcl) |
-| Python 3 with venv | packages of `requirements.txt`, none yet (Debian package python3-venv) |
+| Python 3.11 with venv | the hand analysis and its tests (Debian package python3-venv) |
+| numpy, scipy, matplotlib, pytest | from PyPI into `build/venv`, at the versions of `requirements.txt` |
 | git | the list of files written outside `build/` (`make tree`) |
 | GNU make, rsync | entry points, and the copy of the locked specification |
 | sky130A under `$PDK_ROOT` | layers, rules, models (default `/opt/pdk`) |
@@ -139,16 +145,21 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 | signoff/lna.toml | SIGNOFF OPEN: the amplifier is declared with no layout or schematic, so every row runs and stands open |
 
 Open items, each own test case that misses, and their reasons are in
-`signoff/pending`. Two own cases miss at present. The extracted input device
+`signoff/pending`. Four own cases miss at present. The extracted input device
 reads 15.6 Ohm of gate resistance against the 9.73 Ohm of the finger line,
 because of the lumped extraction of section 4.1. The first plan's 100 kOhm
 input network costs 4.0 dB on its own with parts of stated Q. That case is
-kept as the record of why the network was chosen again (section 6).
+kept as the record of why the network was chosen again (section 6). One
+point of the reference note's Table II (500 nH, 250 mV) is reproduced 23 % to
+25 % under the note's figure, against a 20 % bar, in two cases
+(`doc/hand_analysis.rst`, section 2.3).
 
 ## 6. Low-noise amplifier
 
 The amplifier is not built yet. Its specification, corners and rows are in
-`signoff/lna.limits.toml`, and its design review in `doc/design_review.rst`.
+`signoff/lna.limits.toml`, its design review in `doc/design_review.rst`, and
+the first part of its hand analysis (the note's noise factor, the coil and
+the input network) in `doc/hand_analysis.rst`.
 
 The receive coil (1.7 Ohm in series with 56 nH, Q = 41.4 at 200 MHz) is
 tuned to 200 MHz by an off-chip capacitor across it, so the amplifier sees
@@ -156,7 +167,8 @@ the coil's own parallel equivalent of 2.91 kOhm. The coil's cold end is
 grounded and its loop holds nothing but the coil and the tuning capacitor.
 An off-chip blocking capacitor couples the tuned node to IN, and an off-chip
 1 MOhm resistor feeds the gate bias from VBIAS to IN. Every LNA bench will
-include this one bench network, whose off-chip parts are stated real parts.
+include this one bench network, `benches/bench_network.sp`, whose off-chip
+parts are stated real parts.
 Each capacitor carries 0.5 nH in series and a series resistance of X/1000 at
 200 MHz (Q = 1000) or 50 mOhm, whichever is larger, and the bias resistor is
 noisy.
@@ -178,18 +190,32 @@ The tuned-coil cases must lie within 0.01 dB of the formula. The Q 500 case
 doubles the loss term, so that a halved loss term, or a loss resistor held at
 290 K in place of the circuit's temperature, fails at least one of the two. The
 first plan's case fails the 1.5 dB row and stays listed in `signoff/pending`
-as `tests:offchip_loss`. The network study with the amplifier's noise, the
-gate feed and the bench network subcircuit come with the hand analysis.
+as `tests:offchip_loss`.
+
+The network study of `doc/hand_analysis.rst` (section 4) confirms the choice
+with the amplifier's noise included. The tuned coil is the best network for
+every amplifier noise resistance up to 454 Ohm, and the candidate has about
+130 Ohm. With the 47 pF blocking capacitor, the 1 MOhm bias resistor and
+404 fF at IN, the bench network adds 0.190 dB on its own. A bias fed through
+the coil would add 0.304 dB, and an on-chip res_high_po bias line 0.235 dB.
 
 ## 7. Tests
 
-`make test` runs every `tests/tcl/*.test` file in a Magic of its own. The
+`make test` runs every `tests/tcl/*.test` file in a Magic of its own, then
+the Python tests of `tests/python` under pytest in `build/venv`. The Tcl
 tests cover each out-of-range parameter of both procedures, a garbled
 parameter list, the drawn ports and netlists, the gate resistance of the input
 device against a calculation of its geometry, the reported gate resistance
 against the extracted simulation within 25 %, the noise figure of both
 off-chip networks of section 6, and the list of files written outside
-`build/` (`make tree`, on small repositories of its own). The runner keeps
-its transcript in `build/test/results.txt`. A test that fails and is listed
+`build/` (`make tree`, on small repositories of its own). The Python tests
+cover the formulas of the reference note at points of known value, the
+reproduction of its figures, the reading of the stated inputs (a missing or
+garbled file and the kit name nokit fail), the coil equivalent and every
+compared network against ngspice, the bench network subcircuit against its
+hand values, and each tolerance just past its edge on both sides. Their
+ngspice runs use one thread and a folder of their own under
+`build/test/python`. The runner keeps its transcript in
+`build/test/results.txt`. A test that fails and is listed
 in `signoff/pending` as `tests:NAME` is reported as a listed miss and does
 not fail the run. A listed test that passes does, so that its row is removed.
