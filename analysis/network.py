@@ -182,7 +182,7 @@ def tune(network, slot, make, low, high):
     return network
 
 
-def _capacitor_range(parts):
+def capacitor_range(parts):
     # below the part's own resonance, with room for the ESL
     return 1e-16, 0.5 / (parts.omega ** 2 * parts.stated["esl"])
 
@@ -204,7 +204,7 @@ def tuned_coil(parts, cin=0.0, feed=None):
     elif feed is not None:
         raise ValueError(f"network: unknown feed {feed!r}")
     return tune(network, "shunt", lambda c: parts.capacitor("C_tune", c),
-                *_capacitor_range(parts))
+                *capacitor_range(parts))
 
 
 def _stepped(network, make, low, high, rp):
@@ -227,7 +227,7 @@ def series_inductor(parts, rp, cin=0.0):
     network = Network("series inductor, shunt capacitor", parts, cin=cin)
     _stepped(network, lambda l: parts.inductor("L_series", l), 0.0, 1e-5, rp)
     return tune(network, "shunt", lambda c: parts.capacitor("C_tune", c),
-                *_capacitor_range(parts))
+                *capacitor_range(parts))
 
 
 def series_capacitor(parts, rp, cin=0.0):
@@ -244,7 +244,7 @@ def series_capacitor(parts, rp, cin=0.0):
         network.name = "series capacitor, shunt capacitor"
         _stepped(network, make, zero * (1 + 1e-9), 1e-6, rp)
         return tune(network, "shunt", lambda c: parts.capacitor("C_tune", c),
-                    *_capacitor_range(parts))
+                    *capacitor_range(parts))
     network.name = "series capacitor, shunt inductor"
     _stepped(network, make, 1e-16, zero * (1 - 1e-9), rp)
     return tune(network, "shunt", lambda l: parts.inductor("L_shunt", l), 1e-10, 1e-3)

@@ -8,13 +8,12 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import inputs as stated  # noqa: E402
-import numpy as np  # noqa: E402
-
 from . import network as net  # noqa: E402
 from . import note  # noqa: E402
 from . import study  # noqa: E402

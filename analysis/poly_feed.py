@@ -75,7 +75,7 @@ def tuned_coil(parts, y_line, cin=0.0):
     members = (parts.resistor("R_line", 1 / y_line.real),
                net.Part("C_line", "C", y_line.imag / parts.omega))
     network.at_in.append(net.Part("R_poly_line", "P", 0.0, members=members))
-    lo, hi = net._capacitor_range(parts)
+    lo, hi = net.capacitor_range(parts)
     return net.tune(network, "shunt", lambda c: parts.capacitor("C_tune", c), lo, hi)
 
 

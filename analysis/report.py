@@ -4,11 +4,11 @@
 # python -m analysis.report FOLDER writes FOLDER/report.txt and runs the
 # ngspice cross-checks in FOLDER/spice/NAME, one folder a run.
 
-import math
 import sys
 from pathlib import Path
 
 from . import inputs as stated
+from . import compare
 from . import network as net
 from . import note
 from . import poly_feed
@@ -90,12 +90,16 @@ def lines_of(inputs, folder):
     add(f"bench_gain = {bench.gain():.4g}")
 
     add("# ngspice .noise of the same networks, network alone")
+    checks = []
     for name, network in study.cross_check_networks(inputs).items():
         log = spice.run(net.netlist(network), Path(folder) / "spice" / name)
         simulated = spice.value(log, "nf_db")
         hand = net.db(network.noise_factor())
+        checks.append((name, hand, simulated))
         add(f"check_{name} = {hand:.5f} dB  ngspice {simulated:.5f} dB  "
             f"difference {hand - simulated:+.5f} dB")
+    name, hand, simulated = compare.worst(checks)
+    add(f"check_worst = {abs(hand - simulated):.6f} dB  ({name}; bar 0.05 dB)")
     return out
 
 

@@ -25,7 +25,7 @@ def table(inputs):
     parts = net.Parts(inputs)
     rn = inputs["study"]["rn_design"]
     networks = [net.tuned_coil(parts)]
-    for rp in (5e3, 10e3, 30e3):
+    for rp in (3e3, 5e3, 10e3, 30e3):
         networks.append(net.series_inductor(parts, rp))
     networks.append(net.series_capacitor(parts, inputs["study"]["rp_first"]))
     networks.append(net.series_capacitor(parts, 1e3))
@@ -46,33 +46,12 @@ def feeds(inputs):
 
 def rp_grid(inputs):
     study = inputs["study"]
-    grid = np.geomspace(study["rp_min"], study["rp_max"], int(study["rp_points"]))
-    return grid
-
-
-def sweep(inputs):
-    """Noise figure (dB) of the best network at each Rp, for each Rn."""
-    parts = net.Parts(inputs)
-    own = net.coil_equivalent(parts.coil_r, parts.coil_l, parts.omega)[0]
-    grid = sorted(set(rp_grid(inputs)) | {own})
-    curves = {}
-    for rn in inputs["study"]["rn"]:
-        points = []
-        for rp in grid:
-            choice = net.best([(n.name, n.noise_factor(rn)) for n in net.step_up(parts, rp)])
-            points.append((rp, net.db(choice[1]), choice[0]))
-        curves[rn] = points
-    return curves
-
-
-def best_rp(inputs, rn):
-    """Rp and network of the least noise figure over the sweep, for one Rn."""
-    points = sweep_one(inputs, rn)
-    label = min(points, key=lambda point: point[1])
-    return label
+    return np.geomspace(study["rp_min"], study["rp_max"], int(study["rp_points"]))
 
 
 def sweep_one(inputs, rn):
+    """(Rp, NF in dB, network) of the best network at each Rp, the coil's own
+    Rp included, for one amplifier noise resistance."""
     parts = net.Parts(inputs)
     own = net.coil_equivalent(parts.coil_r, parts.coil_l, parts.omega)[0]
     points = []
@@ -80,6 +59,15 @@ def sweep_one(inputs, rn):
         choice = net.best([(n.name, n.noise_factor(rn)) for n in net.step_up(parts, rp)])
         points.append((rp, net.db(choice[1]), choice[0]))
     return points
+
+
+def sweep(inputs):
+    return {rn: sweep_one(inputs, rn) for rn in inputs["study"]["rn"]}
+
+
+def best_rp(inputs, rn):
+    """The point of least noise figure over the sweep, for one Rn."""
+    return min(sweep_one(inputs, rn), key=lambda point: point[1])
 
 
 def break_even(inputs, rp):

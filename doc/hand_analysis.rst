@@ -322,6 +322,10 @@ part. Rp is the parallel resistance of the coil with the parts in its loop.
      - 0.184 dB
      - 0.381 dB
    * - Series inductor, then shunt capacitor
+     - 3 kOhm
+     - 0.201 dB
+     - 0.393 dB
+   * - Series inductor, then shunt capacitor
      - 5 kOhm
      - 0.550 dB
      - 0.667 dB

@@ -2,7 +2,6 @@
 # test_network.py : coil equivalent and input networks
 # ==============================================================================
 
-import math
 
 import pytest
 
