@@ -14,6 +14,8 @@ from dataclasses import dataclass, field
 
 from scipy.optimize import brentq
 
+from .note import db  # noqa: F401, re-exported for the study and the report
+
 T0 = 290.0
 KELVIN = 273.15
 
@@ -150,10 +152,6 @@ class Network:
         """v(IN) over the coil EMF."""
         h_t = self._transfers()[0]
         return abs(h_t / self.branch())
-
-
-def db(factor):
-    return 10 * math.log10(factor)
 
 
 # ------------------------------------------------------------------------------
