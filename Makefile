@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup layout analysis figures test signoff pending tree clean
+.PHONY: all setup layout analysis design-point device-data figures test signoff pending tree clean
 
 all: analysis signoff
 
@@ -36,14 +36,29 @@ layout: setup
 	$(MAGIC) layout/build.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@grep "^built:" build/layout.log
 
-# Hand analysis figures and its ngspice cross-checks, in build/analysis.
-analysis: setup
-	PYTHONDONTWRITEBYTECODE=1 build/venv/bin/python -m analysis.report build/analysis > /dev/null
-	@echo "written: build/analysis/report.txt"
+PYTHON := PYTHONDONTWRITEBYTECODE=1 build/venv/bin/python
 
-# The committed plots of doc/hand_analysis.rst; CI does not run this.
+# Hand analysis figures, the device data of the CI cut and the design point
+# against ngspice at every corner, in build/analysis.
+analysis: setup
+	$(PYTHON) -m analysis.report build/analysis > /dev/null
+	$(PYTHON) -m analysis.sweep build/analysis
+	$(PYTHON) -m analysis.model_check analysis/design_point.json build/analysis > /dev/null
+	@echo "written: build/analysis/report.txt device_data.csv model_check.txt"
+
+# The committed design point; make test holds the file to a fresh run.
+design-point: setup
+	$(PYTHON) -m analysis.design analysis/design_point.json
+
+# Device data at every corner, width, length and density; CI does not run this.
+device-data: setup
+	$(PYTHON) -m analysis.sweep build/device_data --full
+	@echo "written: build/device_data/device_data.csv"
+
+# The committed plots and tables of doc/hand_analysis.rst; CI does not run this.
 figures: setup
-	PYTHONDONTWRITEBYTECODE=1 build/venv/bin/python -m analysis.plots doc/figures
+	$(PYTHON) -m analysis.plots doc/figures
+	$(PYTHON) -m analysis.tables doc/tables
 
 test: layout
 	tclsh tests/tcl/all.tcl

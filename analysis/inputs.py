@@ -21,7 +21,16 @@ KEYS = {
     "note.assumed": ["t_ox", "length", "mobility", "v_sat", "r_sheet",
                      "finger", "r_source"],
     "poly_feed": ["resistance", "width", "r_sheet", "sections"],
+    "design": ["m1_w", "m1_l", "m1_fingers", "m2_w", "m2_l", "m2_fingers", "ratio",
+               "current", "rl_w", "rl_parallel", "rl_start", "shift_w", "shift_start",
+               "mim_w", "mim_l", "mim_count", "c_coupling", "c_load", "margin", "iref_tolerance",
+               "sizing_corner", "passes"],
+    "sweep": ["lengths", "widths", "densities", "vds", "ci_corners",
+              "ci_lengths", "ci_widths", "ci_densities", "map_fingers", "map_currents"],
 }
+
+# Values that are names, not numbers.
+NAMES = {("design", "sizing_corner"), ("sweep", "ci_corners")}
 
 # Values that may be zero; every other number must be positive.
 SIGNED = {("source", "temp"), ("study", "rn")}
@@ -74,6 +83,12 @@ def load(path=DEFAULT):
             if key not in section:
                 raise InputError(f"inputs: {path} [{table}] has no {key}")
             value = section[key]
+            if (table, key) in NAMES:
+                items = value if isinstance(value, list) else [value]
+                if not items or not all(isinstance(v, str) and v for v in items):
+                    raise InputError(f"inputs: {path} [{table}] {key} = {value!r} is not a name")
+                values[key] = value
+                continue
             if isinstance(value, list):
                 if not value:
                     raise InputError(f"inputs: {path} [{table}] {key} is empty")

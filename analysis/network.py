@@ -8,9 +8,10 @@
 # IN with the parts at IN. The amplifier is a capacitance at IN with a noise
 # voltage of 4 k 290 K Rn behind it.
 
+import copy
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from scipy.optimize import brentq
 
@@ -79,6 +80,7 @@ class Network:
     block: Part = None                              # from T to IN
     at_in: list = field(default_factory=list)       # at IN
     cin: float = 0.0                                # amplifier input capacitance
+    gin: float = 0.0                                # its input conductance, noiseless
 
     # impedances at the frequency of the inputs
     def _z(self, part):
@@ -94,7 +96,7 @@ class Network:
         return abs(z) ** 2 / z.real
 
     def _y_amp(self):
-        return 1j * self.parts.omega * self.cin
+        return self.gin + 1j * self.parts.omega * self.cin
 
     def _y_t(self):
         return 1 / self.branch() + sum(1 / self._z(p) for p in self.shunt)
@@ -148,10 +150,23 @@ class Network:
     def noise_factor(self, rn=0.0):
         return 1 + sum(self.terms(rn).values())
 
-    def gain(self):
-        """v(IN) over the coil EMF."""
+    def transfer(self):
+        """v(IN) over the coil EMF, complex."""
         h_t = self._transfers()[0]
-        return abs(h_t / self.branch())
+        return h_t / self.branch()
+
+    def gain(self):
+        return abs(self.transfer())
+
+    def open_transfer(self):
+        """v(IN) over the coil EMF with the amplifier taken away."""
+        return replace(self, cin=0.0, gin=0.0).transfer()
+
+    def at(self, frequency):
+        """The same parts, their ESR kept, at another frequency."""
+        parts = copy.copy(self.parts)
+        parts.omega = 2 * math.pi * frequency
+        return replace(self, parts=parts)
 
 
 # ------------------------------------------------------------------------------

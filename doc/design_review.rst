@@ -12,7 +12,11 @@ specification found that its lossless off-chip parts hid the first input
 network's own noise (finding 10), and the input network was chosen again with
 stated losses. One fresh reviewer, given only the requirements and the changed
 plan, then worked cases through it with small ngspice runs on the kit's models
-(findings 12 to 16). This table keeps every finding, with the failing case,
+(findings 12 to 16). The hand analysis then replaced the plan's diode stack
+for the cascode gate with a level shift in the replica's own stack, and a
+third fresh reviewer, given only the requirements, the plan and that change,
+hunted failures of it in three passes with small ngspice runs (findings 17 to
+22). This table keeps every finding, with the failing case,
 its severity, the fix taken and the test or run that covers it. A finding
 whose part is not built yet names the row of signoff/pending that holds it
 open.
@@ -37,7 +41,11 @@ finding 14 removes.
 ===========
 
 The findings of the first review (1 to 9), of the second look (10), of the
-work since (11) and of the second review (12 to 16) are listed below.
+work since (11 and 23), of the second review (12 to 16) and of the third
+review (17 to 22) are listed below. The figures of findings 17 to 22 are
+from the third reviewer's own runs, whose devices were single instances of
+the whole width with diffusion areas, RL one res_high_po of 5.73 um and M2
+of 64 fingers.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +187,9 @@ work since (11) and of the second review (12 to 16) are listed below.
        is quoted from all eleven corners with the kit's resistor and the
        4 fF coupling budget
      - Headroom and isolation of the design point at all eleven corners
-       (unbuilt:analysis); isolation row over corners (lna:spec:isolation)
+       (test_design_budget, test_check_design_point_at_every_corner); the
+       crossing run of test_stage_crossing_of_finding_12; isolation row over
+       corners (lna:spec:isolation)
    * - 13
      - The fitted ring-down cannot see a slow tail
      - A fit between 10 % and 0.01 % of the peak ends about 600 ns after the
@@ -217,7 +227,8 @@ work since (11) and of the second review (12 to 16) are listed below.
        doubled) is the catch, in two fault entries; the design is not
        weakened
      - The two input_fingers_halved entries (unbuilt:input_fingers_halved);
-       the halved predictions in the design point file (unbuilt:analysis)
+       the halved predictions in the design point file
+       (test_design_halved_predictions)
    * - 16
      - A plain diode replica misses the bias current and its drift
      - A 16:1 diode replica with an ideal reference gave 1.35 mA where
@@ -225,5 +236,86 @@ work since (11) and of the second review (12 to 16) are listed below.
      - medium
      - The replica holds its drain at M1's drain voltage
      - Predicted bias current and drift of the design point
-       (unbuilt:analysis); bias drift goal and mismatch row
+       (test_design_budget[bias_drift]); bias drift goal and mismatch row
        (lna:goals:bias_drift, lna:spec:bias_mismatch)
+   * - 17
+     - The cascode gate rises with IREF while the load's drop grows eight
+       times as fast, so M2 is squeezed from both sides at ss_hot
+     - At ss_hot isolation was 33.24 dB at the stated IREF, 31.68 dB at
+       +5 %, 28.61 dB at +10 % and 21.05 dB at +20 %; M2's Vds - Vdsat fell
+       from 0.151 V to 0.023 V at +10 %. The mismatch sample of the highest
+       current read 31.92 dB with 0.094 V
+     - high
+     - The design point is sized so that each margin stays above 0.1 V with
+       IREF off by 5 %, an assumed accuracy of the reference's source. At
+       +10 % M2's margin still falls to 0.040 V (isolation 31.0 dB)
+     - test_design_budget[margin2_iref], test_stage_iref_tolerance_at_crossing
+       (5 % high and low pass); test_stage_iref_ten_percent_high_at_crossing
+       misses and stays listed (tests:test_stage_iref_ten_percent_high_at_crossing)
+   * - 18
+     - The IREF pin sits at VCAS and leaves the reference's source little
+       compliance
+     - VDD - VCAS was 0.317 V at ss_cold and 0.365 V at ss_hot. A simple
+       pfet mirror as a stand-in source moved the bias current by 2.6 % to
+       5 % between 1.62 V and 1.98 V at ss_cold
+     - medium
+     - The IREF pin's voltage (VCAS, 1.00 V to 1.19 V over the corners) is
+       stated with the design point; the benches keep the ideal IREF of the
+       specification
+     - Headroom table of doc/hand_analysis.rst (VCAS at every corner); an op
+       bench with a compliance-limited IREF with the benches
+       (unbuilt:lna_benches)
+   * - 19
+     - The predicted drift of the bias current depends on the device form
+     - The reviewer's form gave 1.8907 mA (sf_hot) to 1.9306 mA (fs_cold),
+       -0.5 % to +1.6 %, against the design point's -0.1 % to +0.6 % with one
+       kit device a finger. The kit's corner shift of Vth scales with device
+       width, so 16 and 128 fingers do not track exactly
+     - low
+     - The design point quotes its own form, the form of the rf_nfet
+       netlist; the extracted netlist decides
+     - Bias drift goal and mismatch row (lna:goals:bias_drift,
+       lna:spec:bias_mismatch)
+   * - 20
+     - The change text's claims of headroom and X were loose
+     - With 64 fingers M1's margin was 0.148 V at ff_hot; with 96 fingers M2's
+       was 0.146 V at ss_hot and X ran from 0.278 V to 0.377 V
+     - low
+     - The design point quotes its own margins at every corner, and the
+       generator sizes them
+     - test_design_budget[margin1], test_design_budget[margin2]
+   * - 21
+     - Six MIM units on VCAS leave 166 Ohm at 200 MHz and cost isolation
+     - Against an ideal AC ground on VCAS, isolation was 0.45 dB to 0.68 dB
+       lower
+     - low
+     - Twelve units on VCAS and on VBIAS each (83 Ohm)
+     - Isolation of the comparison with ngspice at every corner
+       (test_check_design_point_at_every_corner)
+   * - 22
+     - Mismatch takes M1 over the 2 mA budget line
+     - The largest of 40 samples was 2.043 mA at ss_cold and 2.045 mA at
+       ff_cold
+     - low
+     - None: the budget holds the stated current; sigma/mean was 0.031 to
+       0.035 against the 0.05 of the row
+     - Mismatch row (lna:spec:bias_mismatch)
+   * - 23
+     - Series sources at the gate cost more than R/Rp, and M1's drain noise
+       returns through Cgd1
+     - A resistance between the tank and the gate costs
+       (Rg/Rp)(1 + (omega C_in Rp)^2) in F - 1 (2.8 times Rg/Rp at 364 fF),
+       because the gate capacitance is part of the tank. M1's drain noise
+       moves X, Cgd1 carries it into the 2.7 kOhm input node and M1
+       amplifies it again, which raised the channel term by 10 % to 12 % for
+       128 fingers of M1 and by 25 % for 192, with 64 of M2. At ss_hot the
+       series sources came to 0.052 for 128 and 64 fingers against the 0.05
+       budget
+     - medium
+     - The hand model solves the stage's three nodes with the kit's
+       admittances. M1 has 112 fingers and M2 192, which brings the series
+       sources to 0.049 at ss_hot
+     - Each noise term against ngspice within 30 % at every corner
+       (test_check_design_point_at_every_corner);
+       test_design_budget[gate_series]
+

@@ -1,6 +1,6 @@
-==================================================
-atilay: hand analysis of the 200 MHz LNA, part 1
-==================================================
+==========================================
+atilay: hand analysis of the 200 MHz LNA
+==========================================
 
 1. Design
 =========
@@ -24,8 +24,18 @@ committed with their generator, analysis/plots.py. Every figure below is
 from ``make analysis`` on the commit that carries this document unless a test
 is named.
 
-The device data over corners, the stage model and the design point follow in
-part 2.
+Sections 5 to 9 size the amplifier. M1 has 112 fingers of 2 um at 0.15 um
+and carries 1.9 mA; the cascode M2 has 192 fingers of 2 um at 0.3 um; the
+load is 4 strings of res_high_po (436 Ohm at tt); IREF of 237.5 uA biases
+both through a replica scaled down by 8 and a res_high_po level shift. The
+hand model predicts 0.28 dB to 0.52 dB of noise figure, 49.8 dB to 53.5 dB of
+gain and at least 35.0 dB of isolation with the 4 fF coupling budget over
+the eleven corners, and every budget of the plan's section 4 closes at every
+corner. The sizes and predictions are in
+analysis/design_point.json, which ``make design-point`` writes
+(analysis/design.py) and which ``make test`` holds to a fresh run of that
+generator. The tables of sections 5 to 9 are generated into doc/tables by
+``make figures`` (analysis/tables.py) from the committed design point.
 
 2. Noise factor of the common-source stage
 ==========================================
@@ -48,7 +58,7 @@ resistance's noise current. A nodal solution of Fig. 3 (analysis/note.py,
 approximations are exact, it agrees with the plus sign to 1e-9 and not with
 the printed one (test_note_gate_resistance_sign). Eq. (5) is kept as printed
 to reproduce the note, and ``printed=False`` gives the corrected form, which
-part 2 uses. With Rs above zero, Eq. (5) and the nodal solution still differ
+the stage model uses (section 6). With Rs above zero, Eq. (5) and the nodal solution still differ
 slightly, because Eq. (6) leaves out the degeneration of the drain noise and
 Eq. (10) injects the induced gate noise at the gate alone.
 
@@ -502,3 +512,415 @@ hold the subcircuit to its hand values with the LNA replaced by 404 fF
 The resistance at IN is the coil's 2914.7 Ohm in parallel with the tuning
 capacitor's loss, stepped down by the square of the capacitive divider
 n = C_block/(C_block + C_in) and in parallel with the bias resistor.
+
+5. Device data
+==============
+
+5.1 Probes
+----------
+
+Every device figure is read from sky130.lib.spice (the kit's combined
+models) at the corners of signoff/lna.limits.toml, with the process, resistor
+and capacitor sections and the temperature of each corner
+(analysis/corners.py). A probe (analysis/device.py) holds one kit finger of
+nfet_01v8 at a drain current and Vds, or as a diode, and reads:
+
+- gm, gds, gmb, Vth and Vdsat from the operating point, and g_do from a copy
+  with Vds = 0;
+- the terminal admittances of four copies at 200 MHz, each with one terminal
+  driven, which give Cgg, Cgs, Cgd, Cgb and the drain and source
+  capacitances with overlap included;
+- the channel ("id") and flicker ("1overf") entries of .noise at 200 MHz,
+  with the drain current read through a 1 V/A source.
+
+Each finger of an rf_nfet netlist is its own kit device, so a whole device
+is one finger scaled by the finger count (test_device_fingers_scale holds
+four drawn fingers to one finger times four within 0.1 %). The probes are
+held to second simulations at one bias (tests/python/test_device.py):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second simulation
+     - Bar
+   * - gm
+     - slope of Id over Vgs between two operating points 2 % apart
+     - 1 %
+   * - Cgg
+     - mean gate current of a 10 mV gate ramp over 10 ns
+     - 3 %
+   * - Drain noise
+     - .noise read across a noiseless 1 kOhm drain resistor
+     - 3 %
+
+5.2 Data at the design's density
+--------------------------------
+
+The table below gives one finger of 2 um at 7 uA/um and Vds = 0.5 V at three
+corners. The full sweep over finger width (1, 2 and 4 um), length (0.15, 0.3
+and 0.5 um), density (1 to 35 uA/um) and every corner is written by
+``make device-data`` to build/device_data/device_data.csv. CI runs a cut of
+18 points (tests/python/test_sweep.py).
+
+.. include:: tables/device_data.rst
+
+The kit's channel noise over 4 k T gm lies between 1.1 and 2.2, well above the
+2/3 of the note, and it rises with length. Flicker at 200 MHz adds 7 % to
+104 % of the channel term, most at the shortest length and at ff_cold. Even
+with its flicker, the shortest length has the least drain noise over gm^2 at
+a given current, because its channel term and its gm/Id are both the best,
+so M1 is drawn at 0.15 um.
+
+6. Stage model
+==============
+
+6.1 Circuit
+-----------
+
+The stage and its bias are listed below. Every device is a kit device, and
+the netlist of the stage is written by analysis/stage.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Nodes
+     - Device
+   * - M1
+     - drain X, gate IN, source VSS
+     - nfet_01v8, fingers of 2 um at 0.15 um
+   * - M2
+     - drain OUT, gate VCAS, source X
+     - nfet_01v8, fingers of 2 um at 0.3 um
+   * - RL
+     - VDDA to OUT
+     - res_high_po strings of 1.41 um
+   * - R_shift
+     - VCAS to VBIAS
+     - res_high_po of 1.41 um
+   * - M2r
+     - drain VBIAS, gate VCAS, source XR
+     - M2 scaled down by the ratio
+   * - M1r
+     - drain XR, gate VBIAS, source VSS
+     - M1 scaled down by the ratio
+   * - Decoupling
+     - VCAS and VBIAS to VSS
+     - cap_mim_m3_1, 12 units of 20 um by 20 um on each
+
+IREF enters VCAS and flows through R_shift, M2r and M1r to ground. M1r's gate
+is M2r's drain, so the replica pair is a cascoded diode. M2 and M2r share
+their gate and their current density, so X sits at XR and M1 carries the
+ratio times IREF with its drain at the replica's drain voltage (finding 16).
+The level shift sets X = VBIAS + IREF R_shift - Vgs2, which leaves M1 and M2
+their Vdsat plus a margin at every corner. A stack of two diodes, as the plan
+first had it, puts VCAS at Vgs1 + Vgs2, about 1.75 V at ss_cold, above the
+1.62 V supply. An nfet-only library cannot feed a separate stack from the one
+reference current, so the cascode gate is taken from the replica's own
+stack. One fresh reviewer hunted failures of the change (design review,
+findings 17 to 22). VBIAS reaches IN through the off-chip 1 MOhm resistor,
+and VDDB carries no bias current in this form. The IREF pin sits at VCAS,
+1.00 V to 1.19 V over the corners, which the reference current's source must
+allow (finding 18).
+
+6.2 Model
+---------
+
+The bias comes first (analysis/stage.py, ``bias``). The replica carries IREF
+exactly, so VBIAS is Vgs of M1r at XR. VCAS is VBIAS plus IREF times R_shift
+at the corner, and X and XR follow from Vgs of M2 and M2r at their drain and
+bulk voltages. M1's current moves by gm1 times the difference of its Vgs at X
+from VBIAS. The probes are rerun at each new bias until no voltage moves by
+more than 0.2 mV.
+
+The small-signal model is the circuit of nodes IN, X and OUT with the probes'
+admittances of M1 and M2, the load's admittance at 200 MHz, the 250 fF bench
+load and the 4 fF coupling from OUT to IN. VCAS and every bulk are at AC
+ground. The bench network of section 4.5 is attached at IN with the
+committed tuning capacitance and its parts at the corner's temperature. The
+model gives the gain from the EMF to OUT, the input admittance with the
+Miller terms of Cgd1 and the coupling, and each noise term as the output
+noise of its source over that of the coil. The isolation is v(OUT) over
+v(IN) for a current into OUT with the EMF shorted.
+
+Two terms have no counterpart in the kit's model and are reported as
+hand-only. The gate resistance of M1 is the value that atilay::rf_nfet
+computes for its size (3.51 Ohm for 112 fingers, the rg_ohm of its report),
+in series between IN and the gate. Induced gate noise and its correlation
+come from Eq. (5) of the note with delta = 4/3 and c = j0.395, with the
+kit's gm, g_do and Cgs and the kit's gamma.
+
+The model shows two effects that the plan's rule of thumb leaves out:
+
+- A series resistance between the tank and the gate costs
+  (Rg/Rp)(1 + (omega C_in Rp)^2) in F - 1, not Rg/Rp, because the gate
+  capacitance is part of the resonant tank. At the design point's 364 fF
+  that is 2.8 times Rg/Rp, and at 644 fF (192 fingers) 6.5 times.
+- M1's drain noise moves node X by about i_d/(gm2 + gmb2), and Cgd1 carries
+  that into the 2.7 kOhm input node, where M1 amplifies it again. With M2 of
+  64 fingers this raised the channel term by 10 % to 12 % for 128 fingers of
+  M1 and by 25 % for 192, against the same term without the return path;
+  |1 + j (gm1/(gm2 + gmb2)) omega Cgd1 R_node|^2 gives 8 % and 20 %. The
+  cascode's own noise reaches the output the same way. A wide M2 shrinks
+  both, which is why M2 has 192 fingers; at the design point the return
+  path adds 2 % or less.
+
+6.3 Headroom lines
+------------------
+
+The drain-side line is (Vdsat1 + 0.1 V) + (Vdsat2 + 0.1 V) + Id RL with RL at
+the corner's own value, against VDD - 0.12 V (1.5 V at 1.62 V). The
+gate-side lower line is Vdsat1 + 0.1 V + Vgs2 at its Vsb, against VCAS, and
+the upper line VCAS <= VDD - 0.1 V. No degeneration is used, so Id Rdeg is
+zero. The reverse path through the cascode is
+gds2/(gm2 + gmb2) omega Cgd1 R_node, with R_node the impedance at IN.
+
+7. Design point
+===============
+
+7.1 Sizes
+---------
+
+The sizes of analysis/design_point.json are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Basis
+   * - M1
+     - 112 fingers, 2 um, 0.15 um
+     - least channel term at the sizing corner with M2 of 192 fingers
+       (section 7.2)
+   * - M2
+     - 192 fingers, 2 um, 0.3 um
+     - the plan's L of at least 0.3 um; a wide M2 lowers Vdsat2 and the
+       re-injection of section 6.2
+   * - M1 current
+     - 1.9 mA, the ratio 8 times IREF of 237.5 uA
+     - the plan's 2 mA in M1 and 0.3 mA for bias
+   * - Replica
+     - M1r 14 fingers, M2r 24 fingers
+     - M1 and M2 over the ratio
+   * - RL
+     - 4 strings of one res_high_po of 1.41 um
+     - sized by the generator, section 7.2
+   * - R_shift
+     - one res_high_po of 1.41 um
+     - sized by the generator, section 7.2
+   * - Rdeg
+     - none
+     - each ohm costs about 3.4e-4 in F - 1, and the gain spread closes
+       without it
+   * - Blocking capacitance
+     - 47 pF
+     - the stated part
+   * - Tuning capacitance
+     - from the typical input capacitance of the hand model
+     - resonates IN at 200 MHz; the extracted netlist will set the committed
+       bench value
+   * - Decoupling
+     - 12 MIM units of 20 um by 20 um on VCAS and on VBIAS each
+     - 83 Ohm at 200 MHz (finding 21)
+
+7.2 Sizing
+----------
+
+The generator (analysis/design.py) sizes R_shift and RL from the margins. A
+first pass at ss, res high, 125 C and 1.62 V (the crossing of finding 12)
+sets them there, and three passes over every corner follow. Each pass moves
+R_shift so that the least M1 margin over the corners is 0.15 V, and RL so
+that the least M2 margin is 0.15 V, or more where IREF off by 5 % would take
+it under 0.1 V. The 5 % is an assumed accuracy of the reference current's
+source (finding 17).
+
+The finger counts were chosen from runs of the same generator with the
+finger counts of its inputs changed, listed below with each term at its
+worst corner (ss_hot for the series sources, ff_hot for the load and
+cascode). The rows above the last three predate the 5 % IREF tolerance and
+the twelve decoupling units, which move these terms by under 2 % (compare
+112 and 192 fingers in both forms).
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1 fingers
+     - M2 fingers
+     - Series sources at the gate (budget 0.05)
+     - Load and cascode (budget 0.005)
+     - Noise figure (dB)
+     - Isolation (dB)
+   * - 96
+     - 64
+     - 0.0510
+     - 0.0057
+     - 0.533
+     - 34.34
+   * - 128
+     - 64
+     - 0.0518
+     - 0.0064
+     - 0.530
+     - 33.64
+   * - 160
+     - 64
+     - 0.0552
+     - 0.0075
+     - 0.543
+     - 33.02
+   * - 192
+     - 64
+     - 0.0609
+     - 0.0089
+     - 0.569
+     - 32.46
+   * - 96
+     - 96
+     - 0.0504
+     - 0.0053
+     - 0.529
+     - 34.69
+   * - 128
+     - 96
+     - 0.0506
+     - 0.0058
+     - 0.523
+     - 34.07
+   * - 112
+     - 112
+     - 0.0499
+     - 0.0053
+     - 0.522
+     - 34.49
+   * - 96
+     - 128
+     - 0.0501
+     - 0.0050
+     - 0.527
+     - 34.87
+   * - 112
+     - 128
+     - 0.0497
+     - 0.0052
+     - 0.520
+     - 34.58
+   * - 128
+     - 128
+     - 0.0500
+     - 0.0055
+     - 0.519
+     - 34.30
+   * - 112
+     - 192
+     - 0.0493
+     - 0.0049
+     - 0.517
+     - 34.80
+   * - 96
+     - 192
+     - 0.0498
+     - 0.0048
+     - 0.524
+     - 35.22
+   * - 112 (design point)
+     - 192
+     - 0.0492
+     - 0.0050
+     - 0.517
+     - 34.97
+   * - 112
+     - 256
+     - 0.0490
+     - 0.0049
+     - 0.515
+     - 35.07
+
+More M1 fingers raise gm but also Cgd1 and C_in, which raise the return path
+and the gate resistance's cost, so the series sources at ss_hot are least
+near 112 fingers. A wider M2 helps both budgets, and 192 fingers close them;
+256 gain under 2 % more and reach the rf_nfet procedure's limit of 256
+fingers. The noise map below shows the M1 trade at the design point's IR
+drops.
+
+.. image:: figures/nf_map.png
+
+The map is made by ``make figures`` (analysis/plots.py) from the committed
+design point, with the tank tuned to each point's input capacitance. The
+dotted lines are constant current, and the star is the design point.
+
+7.3 Predicted figures
+---------------------
+
+The figures that the hand model predicts at every corner are listed below.
+The noise figure with the kit's terms is the one that ngspice can show. The
+noise figure with all terms adds the gate resistance, induced gate noise and
+correlation.
+
+.. include:: tables/design_figures.rst
+
+The noise terms (F - 1) at every corner are listed below.
+
+.. include:: tables/design_terms.rst
+
+The bias and headroom at every corner are listed below. The gain against
+frequency follows in the figure after the table, from ``make figures``: the
+hand model at three corners as lines and ngspice as points.
+
+.. include:: tables/design_headroom.rst
+
+.. image:: figures/gain_frequency.png
+
+7.4 Budgets
+-----------
+
+Each budget of the plan's section 4 at its worst corner is listed below,
+with the margins of M1 and M2 for IREF off by 5 %. Every one closes
+(test_design_budget, one case each).
+
+.. include:: tables/design_closing.rst
+
+7.5 Halved input device
+-----------------------
+
+The design point file also holds the predictions for M1 with half its
+fingers and the replica kept, which the input_fingers_halved fault will be
+held to. Halving M1 halves its current with gm and Cgs, so the gain falls by
+6.9 dB to 7.2 dB and F - 1 grows 1.9 to 2.0 times, far past the model
+check's bars of 1.5 dB and 30 % (test_design_halved_predictions).
+
+.. include:: tables/design_halved.rst
+
+8. Comparison with ngspice
+==========================
+
+The stage of the design point is simulated in the bench network at every
+corner (analysis/stage_sim.py), with the kit's devices, resistors and MIM
+capacitors, the replica and an ideal IREF, the 250 fF load and the 4 fF
+coupling from OUT to the gate. gm1 is read from the stage's operating point,
+and Cgs and Cgd from a probe at the simulated bias. C_in is the input
+admittance read through a 0 V source at the gate. The noise entries of
+ngspice are grouped by device: M1's "id" entries against the channel term,
+its "1overf" entries against flicker on their own, and each resistor's entries
+against its thermal term. The entries must sum to the output noise within
+1e-6, or the run fails. R_shift, the replica and the kit devices' remaining
+entries are in ngspice only, and each adds under 1e-4 to F - 1. gm1, Cgs1 and
+Cgd1 agree within 0.1 %, because the hand figures come from the same kit
+device at the predicted bias; their comparison holds the bias prediction,
+and the gain, C_in and noise terms hold the composition of the stage. The
+plan sets no bar for the bias current, the margins and the isolation, which
+are compared against bars set here (5 %, 0.02 V and 1.5 dB). The hand model
+holds VCAS at AC ground, so its isolation lies 0.6 dB to 0.9 dB above
+ngspice's, whose VCAS sees 83 Ohm of decoupling. The worst entry of each compared figure over the
+eleven corners is listed below (test_check_design_point_at_every_corner;
+``make analysis`` writes every row to build/analysis/model_check.txt).
+
+.. include:: tables/design_comparison.rst
+
+The run at the crossing of finding 12 prints the margins of M1 and M2 and the
+isolation with 4 fF from OUT to IN, and fails under 0.1 V or 30 dB
+(test_stage_crossing_of_finding_12). The same crossing with IREF 5 % high
+and 5 % low passes (test_stage_iref_tolerance_at_crossing). With IREF 10 %
+high it does not, and that case stays listed in signoff/pending
+(test_stage_iref_ten_percent_high_at_crossing).

@@ -1,0 +1,434 @@
+# ==============================================================================
+# design.py : sizes the stage and writes the design point
+# ==============================================================================
+# python -m analysis.design FILE writes the design point to FILE. The
+# committed analysis/design_point.json is made by this generator. The load
+# and the level shift are sized first at the sizing corner, then over every
+# corner, so that the least Vds - Vdsat of M1 and of M2 is the stated margin,
+# or more where IREF off by its stated tolerance needs it.
+
+import json
+import os
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from . import corners as corner_set
+from . import inputs as stated
+from . import network as net
+from . import spice
+from . import stage as stg
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMITTED = ROOT / "analysis" / "design_point.json"
+WORKERS = int(os.environ.get("ATILAY_WORKERS", "2"))
+GRID = 0.005                   # um, the kit's manufacturing grid
+
+
+class DesignError(Exception):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# ------------------------------------------------------------------------------
+# Gate resistance from the rf_nfet procedure
+# ------------------------------------------------------------------------------
+
+RG_SCRIPT = """
+lappend auto_path [lindex $argv 0]
+package require atilay
+foreach {w l nf} [lrange $argv 1 end] {
+    set p [atilay::rf_nfet_params [list w $w l $l nf $nf]]
+    puts "rg_ohm = [dict get [atilay::rf_nfet_rg $p] total]"
+}
+"""
+
+
+def gate_resistance(fets):
+    """rg_ohm of each Fet, as atilay::rf_nfet writes it in the cell's report."""
+    arguments = []
+    for fet in fets:
+        arguments += [f"{fet.w:.2f}", f"{fet.l:.2f}", str(fet.fingers)]
+    try:
+        result = subprocess.run(["tclsh", "/dev/stdin", str(ROOT / "layout"), *arguments],
+                                input=RG_SCRIPT, capture_output=True, text=True, timeout=60)
+    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        raise DesignError(f"design: tclsh could not run the rf_nfet procedure: {error}") from None
+    if result.returncode != 0:
+        raise DesignError(f"design: the rf_nfet procedure stopped: {result.stderr.strip()}")
+    values = []
+    for line in result.stdout.splitlines():
+        if line.startswith("rg_ohm = "):
+            values.append(float(line.split("=")[1]))
+    if len(values) != len(fets):
+        raise DesignError(f"design: the rf_nfet procedure gave {len(values)} of "
+                          f"{len(fets)} gate resistances")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Resistor segments
+# ------------------------------------------------------------------------------
+
+def segment_law(kit_root, corner, w, folder):
+    """Resistance of one res_high_po segment of width w is a + b l; a and b at
+    the corner, from two lengths."""
+    lines = [f"res_high_po segments of {w} um", corner_set.header(kit_root, corner)]
+    for name, length in (("a", 5.0), ("b", 10.0)):
+        lines.append(f"X{name} {name} 0 0 {stg.RESISTOR} w={w:.6g} l={length:.6g}")
+        lines.append(f"I{name} 0 {name} dc 100u")
+    lines += [".control", "op", 'echo "r_a = $&v(a)"', 'echo "r_b = $&v(b)"', ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", Path(folder))
+    r5, r10 = spice.value(log, "r_a") / 100e-6, spice.value(log, "r_b") / 100e-6
+    slope = (r10 - r5) / 5.0
+    return r5 - 5.0 * slope, slope
+
+
+def length_for(law, value, count=1, parallel=1):
+    """Segment length that gives value from 'count' segments in series and
+    'parallel' strings."""
+    a, b = law
+    each = value * parallel / count
+    length = snap((each - a) / b)
+    if length < 0.5:
+        raise DesignError(f"design: {value:.1f} Ohm needs a segment of {length} um")
+    return length
+
+
+# ------------------------------------------------------------------------------
+# Evaluation over corners
+# ------------------------------------------------------------------------------
+
+def _evaluate(job):
+    kit_root, corner, design, folder, rg = job
+    inputs = stated.load()
+    parts = net.Parts(inputs)
+    bias = stg.bias(kit_root, corner, design, folder)
+    return stg.Model(design, bias, parts, rg).solve()
+
+
+def evaluate(kit_root, corners, design, folder, rg):
+    jobs = [(kit_root, c, design, Path(folder) / c.name, rg) for c in corners]
+    if WORKERS > 1 and len(jobs) > 1:
+        with ProcessPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
+            models = list(pool.map(_evaluate, jobs))
+    else:
+        models = [_evaluate(job) for job in jobs]
+    return {m.bias.corner.name: m for m in models}
+
+
+def least(models, key):
+    """(corner, value) of the least figure; ties go to the first corner."""
+    if not models:
+        raise DesignError("design: no corners to pick from")
+    name = min(models, key=lambda n: models[n].figures[key])
+    return name, models[name].figures[key]
+
+
+def greatest(models, key):
+    if not models:
+        raise DesignError("design: no corners to pick from")
+    name = max(models, key=lambda n: models[n].figures[key])
+    return name, models[name].figures[key]
+
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+def initial(inputs, kit_root, tt, folder):
+    d = inputs["design"]
+    parts = net.Parts(inputs)
+    rl_law = segment_law(kit_root, tt, d["rl_w"], Path(folder) / "law_rl")
+    shift_law = segment_law(kit_root, tt, d["shift_w"], Path(folder) / "law_shift")
+    design = stg.Design(
+        m1=stg.Fet(d["m1_w"], d["m1_l"], int(d["m1_fingers"])),
+        m2=stg.Fet(d["m2_w"], d["m2_l"], int(d["m2_fingers"])),
+        ratio=int(d["ratio"]), current=d["current"],
+        rl=stg.Resistor(d["rl_w"], length_for(rl_law, d["rl_start"], 1, int(d["rl_parallel"])),
+                        1, int(d["rl_parallel"])),
+        shift=stg.Resistor(d["shift_w"], length_for(shift_law, d["shift_start"]), 1, 1),
+        decouple=stg.Mim(d["mim_w"], d["mim_l"], int(d["mim_count"])),
+        c_tune=net.tuned_coil(parts, cin=parts.stated["c_amp"], feed="block").shunt[0].value,
+        c_block=parts.stated["c_block"], c_coupling=d["c_coupling"], c_load=d["c_load"])
+    return design.check(), rl_law, shift_law
+
+
+def targets(design, model, margin, tolerance):
+    """Least M1 and M2 margins that a corner must show at the stated IREF so
+    that each stays 0.1 V above Vdsat with IREF off by the tolerance. X moves
+    with IREF times R_shift, OUT with the ratio times IREF times RL."""
+    iref = design.iref
+    f = model.figures
+    one = max(margin, 0.1 + f["r_shift"] * iref * tolerance)
+    two = max(margin, 0.1 + (design.ratio * f["r_rl"] + f["r_shift"]) * iref * tolerance)
+    return one, two
+
+
+def resize(design, models, margin, tolerance, rl_law, shift_law, tt_r):
+    """New load and level shift from one evaluation. X moves with IREF times
+    the shift's change at each corner, M2's margin with X and the load."""
+    iref, current = design.iref, design.current
+    r_shift_tt, r_rl_tt = tt_r["r_shift"], tt_r["r_rl"]
+    # level shift: the least M1 margin comes to its target
+    steps = []
+    for name, m in models.items():
+        k = m.figures["r_shift"] / r_shift_tt
+        one, _ = targets(design, m, margin, tolerance)
+        steps.append((one - m.figures["margin1"]) / (iref * k))
+    d_shift = max(steps)
+    # load: the least M2 margin, after X has moved, comes to its target
+    loads = []
+    for name, m in models.items():
+        k_shift = m.figures["r_shift"] / r_shift_tt
+        k_rl = m.figures["r_rl"] / r_rl_tt
+        _, two = targets(design, m, margin, tolerance)
+        after = m.figures["margin2"] - iref * k_shift * d_shift
+        loads.append((after - two) / (current * k_rl))
+    d_rl = min(loads)
+    shift = replace(design.shift, l=length_for(shift_law, r_shift_tt + d_shift))
+    rl = replace(design.rl, l=length_for(rl_law, r_rl_tt + d_rl, 1, design.rl.parallel))
+    return replace(design, shift=shift, rl=rl)
+
+
+def size(inputs, corners, folder):
+    kit_root = inputs["kit_root"]
+    d = inputs["design"]
+    tt = corner_set.by_name(corners, "tt")
+    first = corner_set.by_name(corners, d["sizing_corner"])
+    design, rl_law, shift_law = initial(inputs, kit_root, tt, folder)
+    rg = gate_resistance([design.m1])[0]
+    margin = d["margin"]
+    passes = []
+    for step in range(int(d["passes"])):
+        chosen = [first] if step == 0 else corners
+        if tt not in chosen:
+            chosen = [tt] + chosen
+        models = evaluate(kit_root, chosen, design, Path(folder) / f"pass{step}", rg)
+        tt_r = models["tt"].bias.r
+        judged = {n: m for n, m in models.items() if n != "tt" or step > 0}
+        passes.append({
+            "corners": sorted(judged),
+            "rl_ohm": tt_r["r_rl"], "shift_ohm": tt_r["r_shift"],
+            "least_margin1": least(judged, "margin1"),
+            "least_margin2": least(judged, "margin2")})
+        design = resize(design, judged, margin, d["iref_tolerance"], rl_law, shift_law, tt_r)
+
+    # tuning from the typical input capacitance
+    models = evaluate(kit_root, corners, design, Path(folder) / "final", rg)
+    parts = net.Parts(inputs)
+    cin = models["tt"].figures["cin_ff"] * 1e-15
+    c_tune = net.tuned_coil(parts, cin=cin, feed="block").shunt[0].value
+    design = replace(design, c_tune=c_tune).check()
+    models = evaluate(kit_root, corners, design, Path(folder) / "final", rg)
+    halved = design.halved().check()
+    rg_halved = gate_resistance([halved.m1])[0]
+    halved_models = evaluate(kit_root, corners, halved, Path(folder) / "halved", rg_halved)
+    return design, rg, models, halved, rg_halved, halved_models, passes
+
+
+# ------------------------------------------------------------------------------
+# Budgets of the plan's section 4
+# ------------------------------------------------------------------------------
+
+BUDGETS = [
+    # name, figure, bound, kind
+    ("bias_feed", "F - 1 of the bias resistor and the blocking capacitor", 0.005, "max"),
+    ("loop_series", "series resistance in the coil's loop (Ohm)", 0.0, "max"),
+    ("gate_series", "F - 1 of the series sources at the gate (M1 channel, Rg, Rdeg)", 0.05, "max"),
+    ("flicker", "F - 1 of M1's flicker noise", 0.02, "max"),
+    ("load_cascode", "F - 1 of the load and the cascode", 0.005, "max"),
+    ("induced_gate", "F - 1 of induced gate noise and correlation (hand only)", 0.01, "max"),
+    ("nf_db", "noise figure (dB), hand terms included", 0.6, "max"),
+    ("m1_current_ma", "M1 current (mA)", 2.0, "max"),
+    ("bias_current_ma", "bias current (mA)", 0.3, "max"),
+    ("drain_line", "drain-side line minus its limit (V)", 0.0, "max"),
+    ("margin1", "Vds - Vdsat of M1 (V)", 0.1, "min"),
+    ("margin2", "Vds - Vdsat of M2 (V)", 0.1, "min"),
+    ("gate_low", "cascode gate over the gate-side lower line (V)", 0.0, "min"),
+    ("gate_high", "gate-side upper line over the cascode gate (V)", 0.0, "min"),
+    ("reverse_path", "reverse path through the cascode", 0.01, "max"),
+    ("isolation_db", "isolation with the coupling budget (dB)", 30.0, "min"),
+]
+
+
+def budget_values(model):
+    f, t, h = model.figures, model.terms, model.hand_only
+    vdd = model.bias.corner.vdd
+    return {
+        "bias_feed": t["R_bias"] + t["C_block"],
+        "loop_series": 0.0,
+        "gate_series": t["M1_channel"] + h["Rg"],
+        "flicker": t["M1_flicker"],
+        "load_cascode": t["RL"] + t["M2_channel"] + t["M2_flicker"],
+        "induced_gate": h["induced_gate"] + h["correlation"],
+        "nf_db": f["nf_all_db"],
+        "m1_current_ma": f["current_ma"],
+        "bias_current_ma": f["iref_ma"],
+        "drain_line": f["drain_line"] - (vdd - 0.12),
+        "margin1": f["margin1"],
+        "margin2": f["margin2"],
+        "gate_low": f["vcas"] - f["gate_low"],
+        "gate_high": (vdd - 0.1) - f["vcas"],
+        "reverse_path": f["reverse_path"],
+        "isolation_db": f["isolation_db"],
+    }
+
+
+def spread(models, key, reference="tt"):
+    """Greatest departure of a figure from its value at the reference corner,
+    above and below: (corner, departure) each."""
+    if reference not in models:
+        raise DesignError(f"design: no {reference} corner")
+    base = models[reference].figures[key]
+    up = greatest(models, key)
+    down = least(models, key)
+    return {"above": (up[0], up[1] - base), "below": (down[0], base - down[1])}
+
+
+def closing(models):
+    """Each budget at its worst corner, and whether it closes."""
+    rows = []
+    values = {name: budget_values(m) for name, m in models.items()}
+    for key, text, bound, kind in BUDGETS:
+        picks = {name: v[key] for name, v in values.items()}
+        pick = max if kind == "max" else min
+        corner = pick(picks, key=lambda n: picks[n])
+        worst = picks[corner]
+        closes = worst <= bound if kind == "max" else worst >= bound
+        rows.append({"budget": key, "about": text, "bound": bound, "kind": kind,
+                     "worst": worst, "corner": corner, "closes": closes})
+    cin = spread(models, "cin_ff")
+    moved = max(cin["above"][1], cin["below"][1])
+    corner = cin["above"][0] if cin["above"][1] >= cin["below"][1] else cin["below"][0]
+    rows.append({"budget": "cin_movement", "about": "input capacitance movement from tt (fF)",
+                 "bound": 28.0, "kind": "max", "worst": moved, "corner": corner,
+                 "closes": moved <= 28.0})
+    gain = spread(models, "gain_db")
+    moved = max(gain["above"][1], gain["below"][1])
+    corner = gain["above"][0] if gain["above"][1] >= gain["below"][1] else gain["below"][0]
+    rows.append({"budget": "gain_spread", "about": "gain spread from tt (dB)", "bound": 3.0,
+                 "kind": "max", "worst": moved, "corner": corner, "closes": moved <= 3.0})
+    current = spread(models, "current_ma")
+    base = models["tt"].figures["current_ma"]
+    moved = max(current["above"][1], current["below"][1]) / base
+    corner = current["above"][0] if current["above"][1] >= current["below"][1] \
+        else current["below"][0]
+    rows.append({"budget": "bias_drift", "about": "bias current drift from tt, ideal IREF",
+                 "bound": 0.15, "kind": "max", "worst": moved, "corner": corner,
+                 "closes": moved <= 0.15})
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Design point file
+# ------------------------------------------------------------------------------
+
+def _plain(value):
+    if isinstance(value, dict):
+        return {k: _plain(v) for k, v in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_plain(v) for v in value]
+    if isinstance(value, (bool, np.bool_)):
+        return bool(value)
+    if isinstance(value, (int, str)) or value is None:
+        return value
+    return float(f"{float(value):.7g}")
+
+
+def predictions(models):
+    return {name: {"figures": m.figures, "terms": m.terms, "hand_only": m.hand_only,
+                   "budgets": budget_values(m)}
+            for name, m in models.items()}
+
+
+TOLERANCE_FIGURES = ("current_ma", "margin1", "margin2", "isolation_db", "gain_db", "nf_all_db")
+
+
+def tolerance_rows(shifted):
+    """Margins with IREF off by the stated tolerance, each at its worst corner."""
+    rows = []
+    for key in ("margin1", "margin2"):
+        picks = [(label, name, m.figures[key]) for label, models in shifted.items()
+                 for name, m in models.items()]
+        label, corner, worst = min(picks, key=lambda p: p[2])
+        rows.append({"budget": f"{key}_iref", "about": f"Vds - Vdsat of M{key[-1]} (V) with "
+                     f"IREF {label}", "bound": 0.1, "kind": "min", "worst": worst,
+                     "corner": corner, "closes": worst >= 0.1})
+    return rows
+
+
+def point(inputs, corners, folder):
+    design, rg, models, halved, rg_halved, halved_models, passes = size(inputs, corners, folder)
+    tolerance = inputs["design"]["iref_tolerance"]
+    shifted = {}
+    for label, factor in ((f"+{100 * tolerance:g} %", 1 + tolerance),
+                          (f"-{100 * tolerance:g} %", 1 - tolerance)):
+        variant = replace(design, current=design.current * factor)
+        shifted[label] = evaluate(inputs["kit_root"], corners, variant,
+                                  Path(folder) / f"iref{factor:g}", rg)
+    data = {
+        "generator": "python -m analysis.design (analysis/design.py)",
+        "kit": inputs["kit"],
+        "corners": [c.name for c in corners],
+        "design": design.to_dict(),
+        "iref": design.iref,
+        "rg_m1_ohm": rg,
+        "rdeg_ohm": 0.0,
+        "sizing": passes,
+        "predictions": predictions(models),
+        "closing": closing(models) + tolerance_rows(shifted),
+        "iref_tolerance": {label: {name: {k: m.figures[k] for k in TOLERANCE_FIGURES}
+                                   for name, m in ms.items()}
+                           for label, ms in shifted.items()},
+        "halved": {"design": halved.to_dict(), "rg_m1_ohm": rg_halved,
+                   "predictions": predictions(halved_models)},
+    }
+    return _plain(data)
+
+
+def load(path=COMMITTED):
+    """The design point file; a missing or garbled file stops."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise DesignError(f"design: cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise DesignError(f"design: {path} is not JSON: {error}") from None
+    for key in ("design", "predictions", "closing", "halved", "corners"):
+        if key not in data:
+            raise DesignError(f"design: {path} has no {key}")
+    try:
+        design = stg.design_of(data["design"])
+        halved = stg.design_of(data["halved"]["design"])
+    except stg.StageError as error:
+        raise DesignError(f"design: {path}: {error}") from None
+    for name in data["corners"]:
+        for table in (data["predictions"], data["halved"]["predictions"]):
+            if name not in table or "figures" not in table[name]:
+                raise DesignError(f"design: {path} has no predictions at {name}")
+    return data, design, halved
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python -m analysis.design FILE", file=sys.stderr)
+        return 2
+    inputs = stated.load()
+    target = Path(argv[1])
+    data = point(inputs, corner_set.load(), ROOT / "build" / "design_runs")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(data, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

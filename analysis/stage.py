@@ -1,0 +1,432 @@
+# ==============================================================================
+# stage.py : the cascode stage, its bias and its hand model
+# ==============================================================================
+# M1 (gate IN, drain X) and the cascode M2 (gate VCAS, drain OUT) with the
+# load RL from VDDA. IREF enters VCAS and flows through the level shift
+# R_shift to VBIAS, then through the replica cascode M2r and the replica M1r.
+# VBIAS is M1r's gate and reaches IN through the off-chip bias resistor.
+# M1r and M2r are M1 and M2 scaled down by the ratio at the same finger
+# geometry, so M1r's drain sits at M1's drain voltage and M1 carries the
+# ratio times IREF.
+
+import copy
+import math
+from dataclasses import asdict, dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import corners as corner_set
+from . import device as dev
+from . import network as net
+from . import note
+from . import spice
+
+BOLTZMANN = dev.BOLTZMANN
+T0 = net.T0
+RESISTOR = "sky130_fd_pr__res_high_po"
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+
+
+class StageError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Fet:
+    w: float                  # um, finger width
+    l: float                  # um
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """Kit res_high_po segments, 'parallel' strings of 'series' segments."""
+    w: float                  # um
+    l: float                  # um
+    series: int = 1
+    parallel: int = 1
+
+
+@dataclass(frozen=True)
+class Mim:
+    w: float                  # um
+    l: float                  # um
+    count: int
+
+
+@dataclass(frozen=True)
+class Design:
+    m1: Fet
+    m2: Fet
+    ratio: int                # M1 fingers over replica fingers
+    current: float            # A, M1 drain current, ratio times IREF
+    rl: Resistor
+    shift: Resistor
+    decouple: Mim             # on VCAS and on VBIAS each
+    c_tune: float             # F
+    c_block: float            # F
+    c_coupling: float         # F, layout budget from OUT to IN
+    c_load: float             # F, bench load at OUT
+
+    @property
+    def iref(self):
+        return self.current / self.ratio
+
+    @property
+    def m1r(self):
+        return Fet(self.m1.w, self.m1.l, self.m1.fingers // self.ratio)
+
+    @property
+    def m2r(self):
+        return Fet(self.m2.w, self.m2.l, self.m2.fingers // self.ratio)
+
+    def check(self):
+        for name in ("m1", "m2"):
+            fet = getattr(self, name)
+            if not isinstance(fet.fingers, int) or fet.fingers < self.ratio \
+                    or fet.fingers % self.ratio:
+                raise StageError(f"stage: {name} fingers = {fet.fingers!r} is not a multiple "
+                                 f"of the ratio {self.ratio}")
+            try:
+                dev.Request(name, fet.w, fet.l, fet.fingers, 1e-3).check()
+            except dev.DeviceError as error:
+                raise StageError(f"stage: {error}") from None
+        if not isinstance(self.ratio, int) or self.ratio < 1:
+            raise StageError(f"stage: ratio = {self.ratio!r} must be a count of 1 or more")
+        for name in ("rl", "shift"):
+            r = getattr(self, name)
+            if not (r.w >= 0.35 and r.l >= 0.5 and r.series >= 1 and r.parallel >= 1):
+                raise StageError(f"stage: {name} = {r} lies outside w >= 0.35 um, l >= 0.5 um")
+        if not (self.decouple.w >= 2 and self.decouple.l >= 2 and self.decouple.count >= 1):
+            raise StageError(f"stage: decouple = {self.decouple} lies outside 2 um and 1 unit")
+        for name in ("current", "c_tune", "c_block", "c_load"):
+            if not getattr(self, name) > 0:
+                raise StageError(f"stage: {name} = {getattr(self, name)!r} must be positive")
+        if not self.c_coupling >= 0:
+            raise StageError(f"stage: c_coupling = {self.c_coupling!r} must not be negative")
+        return self
+
+    def halved(self):
+        """M1 with half its fingers and the replica kept: half the current."""
+        m1 = Fet(self.m1.w, self.m1.l, self.m1.fingers // 2)
+        return replace(self, m1=m1, ratio=self.ratio // 2, current=self.current / 2)
+
+    def to_dict(self):
+        return asdict(self)
+
+
+def design_of(data):
+    """A Design from the dict of design_point.json; a missing or garbled key stops."""
+    try:
+        parts = {}
+        for key, kind in (("m1", Fet), ("m2", Fet), ("rl", Resistor), ("shift", Resistor),
+                          ("decouple", Mim)):
+            parts[key] = kind(**data[key])
+        for key in ("ratio",):
+            parts[key] = data[key]
+        for key in ("current", "c_tune", "c_block", "c_coupling", "c_load"):
+            parts[key] = float(data[key])
+    except (KeyError, TypeError, ValueError) as error:
+        raise StageError(f"stage: design is garbled ({type(error).__name__}: {error})") from None
+    return Design(**parts).check()
+
+
+# ------------------------------------------------------------------------------
+# Netlist lines
+# ------------------------------------------------------------------------------
+
+def fet_lines(name, fet, d, g, s, b):
+    return [f"X{name}_{k} {d} {g} {s} {b} {dev.DEVICE} w={fet.w:.6g} l={fet.l:.6g}"
+            for k in range(1, fet.fingers + 1)]
+
+
+def resistor_lines(name, r, a, b, body):
+    lines = []
+    for p in range(1, r.parallel + 1):
+        node = a
+        for s in range(1, r.series + 1):
+            end = b if s == r.series else f"{name}_{p}_{s}"
+            lines.append(f"X{name}_{p}_{s} {node} {end} {body} {RESISTOR} "
+                         f"w={r.w:.6g} l={r.l:.6g}")
+            node = end
+    return lines
+
+
+def mim_lines(name, mim, top, bottom):
+    return [f"X{name}_{k} {top} {bottom} {CAPACITOR} w={mim.w:.6g} l={mim.l:.6g}"
+            for k in range(1, mim.count + 1)]
+
+
+def subcircuit(design):
+    """The stage as a subcircuit on the pins of the LNA, VDDB left out."""
+    m1r, m2r = design.m1r, design.m2r
+    lines = [".subckt lna_stage in out vbias iref vdda vss"]
+    lines += fet_lines("M1", design.m1, "x", "in", "vss", "vss")
+    lines += fet_lines("M2", design.m2, "out", "iref", "x", "vss")
+    lines += resistor_lines("RL", design.rl, "vdda", "out", "vss")
+    lines += resistor_lines("RS", design.shift, "iref", "vbias", "vss")
+    lines += fet_lines("MR2", m2r, "vbias", "iref", "xr", "vss")
+    lines += fet_lines("MR1", m1r, "xr", "vbias", "vss", "vss")
+    lines += mim_lines("CC", design.decouple, "iref", "vss")
+    lines += mim_lines("CB", design.decouple, "vbias", "vss")
+    lines.append(".ends lna_stage")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Resistors at a corner
+# ------------------------------------------------------------------------------
+
+def resistors(kit_root, corner, design, folder, frequency=200e6):
+    """Value of RL and R_shift at their bias currents, and RL's admittance at
+    the frequency seen from OUT with VDDA grounded."""
+    lines = [f"resistors at {corner.name}", corner_set.header(kit_root, corner)]
+    for name, r, current in (("rl", design.rl, design.current),
+                             ("shift", design.shift, design.iref)):
+        lines += resistor_lines(name.upper(), r, f"{name}_a", f"{name}_b", "0")
+        lines.append(f"V{name} {name}_a 0 0")
+        lines.append(f"I{name} 0 {name}_b dc {current:.9g}")
+    lines += ["Vac ac_b 0 dc 0 ac 1"]
+    lines += resistor_lines("RA", design.rl, "0", "ac_b", "0")
+    lines += [".control", "op",
+              "let r_rl = v(rl_b)/i(vrl)", 'echo "r_rl = $&r_rl"',
+              "let r_shift = v(shift_b)/i(vshift)", 'echo "r_shift = $&r_shift"',
+              f"ac lin 1 {frequency:.9g} {frequency:.9g}",
+              "let yr = -real(i(vac))", "let yi = -imag(i(vac))",
+              'echo "y_rl_re = $&yr"', 'echo "y_rl_im = $&yi"',
+              ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", Path(folder))
+    values = {name: spice.value(log, name) for name in ("r_rl", "r_shift", "y_rl_re", "y_rl_im")}
+    for key, value in values.items():
+        if not math.isfinite(value) or (key.startswith("r_") and value <= 0):
+            raise StageError(f"stage: {key} reads {value} in {log}")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Bias by hand
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Bias:
+    corner: object
+    vbias: float
+    vcas: float
+    x: float
+    xr: float
+    out: float
+    current: float            # A, M1
+    devices: dict             # m1, m2, m1r, m2r: device.Data
+    r: dict                   # resistors()
+    iterations: int
+
+
+def bias(kit_root, corner, design, folder, tolerance=2e-4, limit=12):
+    """Node voltages and device data at a corner. The replica carries IREF;
+    each step moves M1's current by gm1 times its gate error and takes the
+    drain voltages from the cascodes' gate-source voltages."""
+    folder = Path(folder)
+    r = resistors(kit_root, corner, design, folder / "resistors")
+    iref = design.iref
+    current = design.current
+    x = xr = 0.35
+    vbias = 0.75
+    for step in range(1, limit + 1):
+        out = corner.vdd - current * r["r_rl"]
+        requests = [
+            dev.Request("m1r", design.m1.w, design.m1.l, design.m1r.fingers, iref, vds=xr),
+            dev.Request("m2r", design.m2.w, design.m2.l, design.m2r.fingers, iref,
+                        vds=max(vbias - xr, 0.02), vsb=xr),
+            dev.Request("m1", design.m1.w, design.m1.l, design.m1.fingers, current, vds=x),
+            dev.Request("m2", design.m2.w, design.m2.l, design.m2.fingers, current,
+                        vds=max(out - x, 0.02), vsb=x)]
+        for request in requests:
+            if request.vds is not None and request.vds <= 0.02:
+                raise StageError(f"stage: {request.label} has no drain headroom at "
+                                 f"{corner.name} (vds {request.vds:.3f} V)")
+        data = dev.probe(kit_root, corner, requests, folder / "probe")
+        vbias_new = data["m1r"]["vgs"]
+        vcas = vbias_new + iref * r["r_shift"]
+        xr_new = vcas - data["m2r"]["vgs"]
+        x_new = vcas - data["m2"]["vgs"]
+        current_new = current + data["m1"]["gm"] * (vbias_new - data["m1"]["vgs"])
+        moved = max(abs(x_new - x), abs(xr_new - xr), abs(vbias_new - vbias),
+                    abs(current_new - current) / data["m1"]["gm"])
+        x, xr, vbias, current = x_new, xr_new, vbias_new, current_new
+        if moved < tolerance:
+            break
+    else:
+        raise StageError(f"stage: bias did not settle in {limit} steps at {corner.name}")
+    return Bias(corner, vbias, vcas, x, xr, out, current, data, r, step)
+
+
+# ------------------------------------------------------------------------------
+# Hand model at a corner
+# ------------------------------------------------------------------------------
+
+def y_of(data, x, t, omega):
+    """Small-signal admittance, current into terminal x per volt on t."""
+    c = data[f"c{x}{t}"]
+    c = c if x == t else -c
+    return complex(data[f"re{x}{t}"], omega * c)
+
+
+def bench_network(parts, design, y_in, temp):
+    """The bench network at a corner: the committed tuning, the stated feed,
+    the parts at the corner temperature."""
+    parts = _at_temp(parts, temp)
+    network = net.Network("bench network", parts, cin=y_in.imag / parts.omega, gin=y_in.real)
+    network.shunt.append(parts.capacitor("C_tune", design.c_tune))
+    network.block = parts.capacitor("C_block", design.c_block)
+    network.at_in.append(parts.resistor("R_bias", parts.stated["r_bias"]))
+    return network
+
+
+def _at_temp(parts, temp):
+    parts = copy.copy(parts)
+    parts.temp = temp
+    return parts
+
+
+@dataclass
+class Model:
+    design: Design
+    bias: Bias
+    parts: object
+    rg: float                  # Ohm, from the rf_nfet procedure
+    frequency: float = 200e6
+    figures: dict = field(default_factory=dict)
+    terms: dict = field(default_factory=dict)
+    hand_only: dict = field(default_factory=dict)
+
+    def matrices(self, omega):
+        d = self.bias.devices
+        m1, m2 = d["m1"], d["m2"]
+        cc = self.design.c_coupling
+        y_rl = complex(self.bias.r["y_rl_re"], self.bias.r["y_rl_im"] * omega
+                       / (2 * math.pi * self.frequency))
+        y_out = y_rl + 1j * omega * self.design.c_load
+        # nodes IN, X, OUT; M2's gate and every bulk at AC ground
+        y = np.zeros((3, 3), complex)
+        y[0, 0] = y_of(m1, "g", "g", omega) + 1j * omega * cc
+        y[0, 1] = y_of(m1, "g", "d", omega)
+        y[0, 2] = -1j * omega * cc
+        y[1, 0] = y_of(m1, "d", "g", omega)
+        y[1, 1] = y_of(m1, "d", "d", omega) + y_of(m2, "s", "s", omega)
+        y[1, 2] = y_of(m2, "s", "d", omega)
+        y[2, 0] = -1j * omega * cc
+        y[2, 1] = y_of(m2, "d", "s", omega)
+        y[2, 2] = y_of(m2, "d", "d", omega) + y_out + 1j * omega * cc
+        return y
+
+    def amplifier(self, omega):
+        """Voltage gain IN to OUT, node X over IN, and the input admittance."""
+        y = self.matrices(omega)
+        inner = np.linalg.solve(y[1:, 1:], -y[1:, 0])
+        y_in = y[0, 0] + y[0, 1] * inner[0] + y[0, 2] * inner[1]
+        return inner[1], inner[0], y_in
+
+    def solve(self):
+        d = self.bias.devices
+        m1, m2 = d["m1"], d["m2"]
+        temp = self.bias.corner.temp + net.KELVIN
+        omega = 2 * math.pi * self.frequency
+        a_out, a_x, y_in = self.amplifier(omega)
+        network = bench_network(self.parts, self.design, y_in, temp)
+        h = network.transfer()
+        h_open = network.open_transfer()
+        y_s = network.source_admittance()
+        gain = h * a_out
+
+        # noise: currents injected between nodes, read at OUT
+        y = self.matrices(omega)
+        y[0, 0] += y_s
+        z = np.linalg.inv(y)
+        coil = 4 * BOLTZMANN * T0 * self.parts.coil_r * abs(gain) ** 2
+
+        def share(density, a, b=None):
+            transfer = z[2, a] - (z[2, b] if b is not None else 0)
+            return density * abs(transfer) ** 2 / coil
+
+        r_rl = self.bias.r["r_rl"]
+        terms = dict(network.terms())
+        terms["M1_channel"] = share(m1["s_id"], 1)
+        terms["M1_flicker"] = share(m1["s_flicker"], 1)
+        terms["M2_channel"] = share(m2["s_id"], 2, 1)
+        terms["M2_flicker"] = share(m2["s_flicker"], 2, 1)
+        terms["RL"] = share(4 * BOLTZMANN * temp / r_rl, 2)
+        self.terms = terms
+
+        # hand-only: gate resistance, induced gate noise and its correlation
+        hand = {"Rg": temp / T0 * self.rg / (self.parts.coil_r * abs(h_open) ** 2)}
+        device = note.Device(gm=m1["gm"], gdo=m1["gdo"], cgs=m1["cgs"])
+        noise = note.Noise(gamma=m1.gamma, delta=4 / 3, c=0.395)
+        y_src = y_s + y_in - 1j * omega * m1["cgs"]
+        source_share = network.noise_factor() * (y_src.real / y_s.real)
+        eq5 = note.eq5_terms(device, y_src, omega, noise, printed=False)
+        hand["induced_gate"] = eq5["induced_gate"] * source_share
+        hand["correlation"] = eq5["correlation"] * source_share
+        self.hand_only = hand
+
+        # isolation: a current into OUT with the EMF shorted
+        isolation = 20 * math.log10(abs(z[2, 2] / z[0, 2]))
+        excess = sum(terms.values())
+        cin = y_in.imag / omega
+        vdsat1, vdsat2 = m1["vdsat"], m2["vdsat"]
+        vgs2 = m2["vgs"]
+        self.figures = {
+            "gain_db": 20 * math.log10(abs(gain)),
+            "gain_in_db": 20 * math.log10(abs(h)),
+            "stage_gain_db": 20 * math.log10(abs(a_out)),
+            "excess": excess,
+            "nf_db": note.db(1 + excess),
+            "nf_all_db": note.db(1 + excess + sum(hand.values())),
+            "isolation_db": isolation,
+            "cin_ff": cin * 1e15,
+            "gin_us": y_in.real * 1e6,
+            "gm1_ms": m1["gm"] * 1e3,
+            "cgs1_ff": m1["cgs"] * 1e15,
+            "cgd1_ff": m1["cgd"] * 1e15,
+            "cgg1_ff": m1["cgg"] * 1e15,
+            "gm2_ms": m2["gm"] * 1e3,
+            "current_ma": self.bias.current * 1e3,
+            "iref_ma": self.design.iref * 1e3,
+            "idd_ma": (self.bias.current + self.design.iref) * 1e3,
+            "vbias": self.bias.vbias,
+            "vcas": self.bias.vcas,
+            "x": self.bias.x,
+            "xr": self.bias.xr,
+            "out": self.bias.out,
+            "r_rl": r_rl,
+            "r_shift": self.bias.r["r_shift"],
+            "margin1": self.bias.x - vdsat1,
+            "margin2": self.bias.out - self.bias.x - vdsat2,
+            "vdsat1": vdsat1,
+            "vdsat2": vdsat2,
+            "vgs2": vgs2,
+            # section 4 lines
+            "drain_line": (vdsat1 + 0.1) + (vdsat2 + 0.1) + self.design.current * r_rl,
+            "gate_low": vdsat1 + 0.1 + vgs2,
+            "reverse_path": (m2["gds"] / (m2["gm"] + m2["gmb"]) * omega * m1["cgd"]
+                             * abs(z[0, 0])),
+            "r_node": abs(z[0, 0]),
+            "overdrive1": m1.overdrive,
+            "gamma_gm1": m1.gamma_gm,
+            "flicker_share1": m1.flicker_share,
+        }
+        return self
+
+
+def gain_at(model, frequency):
+    """Gain from the EMF to OUT at another frequency, parts kept."""
+    omega = 2 * math.pi * frequency
+    temp = model.bias.corner.temp + net.KELVIN
+    a_out, _, y_in = model.amplifier(omega)
+    network = bench_network(model.parts, model.design, y_in, temp).at(frequency)
+    network.cin, network.gin = y_in.imag / omega, y_in.real
+    return 20 * math.log10(abs(network.transfer() * a_out))

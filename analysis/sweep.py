@@ -1,0 +1,100 @@
+# ==============================================================================
+# sweep.py : nfet_01v8 device data over geometry, density and corner
+# ==============================================================================
+# python -m analysis.sweep FOLDER [--full] writes FOLDER/device_data.csv.
+# CI runs the cut of the [sweep] table (ci_ keys); --full runs every corner,
+# width, length and density. One ngspice run a corner, one folder a run.
+
+import csv
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import corners as corner_set
+from . import device as dev
+from . import inputs as stated
+
+WORKERS = int(os.environ.get("ATILAY_WORKERS", "2"))
+COLUMNS = ["corner", "w_um", "l_um", "fingers", "density_ua_um", "vgs", "vth", "overdrive",
+           "vdsat", "gm_over_id", "gm_us_um", "gds_us_um", "gmb_us_um", "cgg_ff_um",
+           "cgs_ff_um", "cgd_ff_um", "cgb_ff_um", "ft_ghz", "alpha", "gamma", "gamma_gm",
+           "flicker_share"]
+
+
+def tag(value):
+    return f"{value:g}".replace(".", "p")
+
+
+def requests(widths, lengths, densities, vds, fingers=1, whole=False):
+    out = []
+    for w in widths:
+        for l in lengths:
+            for j in densities:
+                label = f"w{tag(w)}_l{tag(l)}_j{tag(j)}_n{fingers}"
+                out.append(dev.Request(label, w, l, fingers, j * 1e-6 * w * fingers,
+                                       vds=vds, whole=whole))
+    return out
+
+
+def row(corner, data):
+    r = data.request
+    width = r.w * r.fingers
+    per_um = lambda key, scale: data[key] / width * scale
+    return {"corner": corner, "w_um": r.w, "l_um": r.l, "fingers": r.fingers,
+            "density_ua_um": r.current / width * 1e6, "vgs": data["vgs"], "vth": data["vth"],
+            "overdrive": data.overdrive, "vdsat": data["vdsat"],
+            "gm_over_id": data["gm"] / data["id"], "gm_us_um": per_um("gm", 1e6),
+            "gds_us_um": per_um("gds", 1e6), "gmb_us_um": per_um("gmb", 1e6),
+            "cgg_ff_um": per_um("cgg", 1e15), "cgs_ff_um": per_um("cgs", 1e15),
+            "cgd_ff_um": per_um("cgd", 1e15), "cgb_ff_um": per_um("cgb", 1e15),
+            "ft_ghz": data.ft / 1e9, "alpha": data.alpha, "gamma": data.gamma,
+            "gamma_gm": data.gamma_gm, "flicker_share": data.flicker_share}
+
+
+def _corner(job):
+    kit_root, corner, asked, folder = job
+    data = dev.probe(kit_root, corner, asked, folder)
+    return [row(corner.name, data[r.label]) for r in asked]
+
+
+def run(inputs, corners, folder, full=False):
+    s = inputs["sweep"]
+    if full:
+        chosen = corners
+        widths, lengths, densities = s["widths"], s["lengths"], s["densities"]
+    else:
+        chosen = [corner_set.by_name(corners, name) for name in s["ci_corners"]]
+        widths, lengths, densities = s["ci_widths"], s["ci_lengths"], s["ci_densities"]
+    asked = requests(widths, lengths, densities, s["vds"])
+    jobs = [(inputs["kit_root"], c, asked, Path(folder) / c.name) for c in chosen]
+    if WORKERS > 1 and len(jobs) > 1:
+        with ProcessPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
+            parts = list(pool.map(_corner, jobs))
+    else:
+        parts = [_corner(job) for job in jobs]
+    return [r for part in parts for r in part]
+
+
+def write(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        for r in rows:
+            writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in r.items()})
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] != "--full"):
+        print("usage: python -m analysis.sweep FOLDER [--full]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1])
+    rows = run(stated.load(), corner_set.load(), folder / "sweep", full=len(argv) == 3)
+    write(rows, folder / "device_data.csv")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

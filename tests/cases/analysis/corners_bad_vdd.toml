@@ -1,0 +1,8 @@
+# a corner whose supply is not a number
+kind = "analog"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = "1.8 V"
+temp    = 27

@@ -1,0 +1,172 @@
+# ==============================================================================
+# test_design.py : the design point, its picks and its file
+# ==============================================================================
+
+import json
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from analysis import design as dsg
+from analysis import stage as stg
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "analysis"
+
+
+def _models(**figures):
+    """Stand-in models: figures[key] = {corner: value}."""
+    corners = sorted({c for values in figures.values() for c in values})
+    return {c: SimpleNamespace(figures={k: v[c] for k, v in figures.items() if c in v})
+            for c in corners}
+
+
+@pytest.mark.parametrize("values", [{"a": 0.12, "b": 0.31}, {"b": 0.31, "a": 0.12}])
+def test_design_least_and_greatest_in_both_orders(values):
+    models = _models(margin2=values)
+    assert dsg.least(models, "margin2") == ("a", 0.12)
+    assert dsg.greatest(models, "margin2") == ("b", 0.31)
+
+
+def test_design_pick_of_nothing():
+    with pytest.raises(dsg.DesignError, match="no corners"):
+        dsg.least({}, "margin1")
+
+
+@pytest.mark.parametrize("order", [("tt", "hot", "cold"), ("cold", "hot", "tt")])
+def test_design_spread_in_both_orders(order):
+    values = {"tt": 51.5, "hot": 49.2, "cold": 53.1}
+    models = _models(gain_db={c: values[c] for c in order})
+    spread = dsg.spread(models, "gain_db")
+    assert spread["above"][0] == "cold" and spread["above"][1] == pytest.approx(1.6)
+    assert spread["below"][0] == "hot" and spread["below"][1] == pytest.approx(2.3)
+
+
+def test_design_spread_needs_tt():
+    with pytest.raises(dsg.DesignError, match="no tt corner"):
+        dsg.spread(_models(gain_db={"hot": 1.0}), "gain_db")
+
+
+def _budget_model(name, **changes):
+    figures = {"nf_all_db": 0.4, "current_ma": 1.9, "iref_ma": 0.24, "drain_line": 1.3,
+               "margin1": 0.2, "margin2": 0.2, "vcas": 1.2, "gate_low": 1.1,
+               "reverse_path": 0.004, "isolation_db": 35.0, "cin_ff": 430.0,
+               "gain_db": 51.0}
+    terms = {"R_bias": 0.003, "C_block": 1e-4, "M1_channel": 0.03, "M1_flicker": 0.01,
+             "RL": 0.002, "M2_channel": 0.001, "M2_flicker": 0.0005}
+    hand = {"Rg": 0.004, "induced_gate": 0.002, "correlation": 0.0}
+    for key, value in changes.items():
+        for table in (figures, terms, hand):
+            if key in table:
+                table[key] = value
+    bias = SimpleNamespace(corner=SimpleNamespace(name=name, vdd=1.62))
+    return SimpleNamespace(figures=figures, terms=terms, hand_only=hand, bias=bias)
+
+
+@pytest.mark.parametrize("key, low, high, budget", [
+    ("margin2", 0.0999, 0.1001, "margin2"),
+    ("margin1", 0.0999, 0.1001, "margin1"),
+    ("isolation_db", 29.99, 30.01, "isolation_db"),
+])
+def test_design_budgets_at_least(key, low, high, budget):
+    for value, closes in ((low, False), (high, True)):
+        models = {"tt": _budget_model("tt"), "hot": _budget_model("hot", **{key: value})}
+        row = next(r for r in dsg.closing(models) if r["budget"] == budget)
+        assert row["closes"] is closes and row["corner"] == "hot"
+
+
+@pytest.mark.parametrize("key, low, high, budget", [
+    ("M1_channel", 0.0459, 0.0461, "gate_series"),
+    ("M1_flicker", 0.0199, 0.0201, "flicker"),
+    ("RL", 0.0034, 0.0036, "load_cascode"),
+    ("reverse_path", 0.0099, 0.0101, "reverse_path"),
+    ("iref_ma", 0.2999, 0.3001, "bias_current_ma"),
+])
+def test_design_budgets_at_most(key, low, high, budget):
+    for value, closes in ((low, True), (high, False)):
+        models = {"tt": _budget_model("tt"), "hot": _budget_model("hot", **{key: value})}
+        row = next(r for r in dsg.closing(models) if r["budget"] == budget)
+        assert row["closes"] is closes and row["corner"] == "hot"
+
+
+def test_design_cin_movement_both_ways():
+    for value, closes in ((430.0 + 27.9, True), (430.0 - 28.1, False)):
+        models = {"tt": _budget_model("tt"), "hot": _budget_model("hot", cin_ff=value)}
+        row = next(r for r in dsg.closing(models) if r["budget"] == "cin_movement")
+        assert row["closes"] is closes
+
+
+@pytest.mark.parametrize("case, message", [
+    ("absent.json", "cannot read"),
+    ("design_point_garbled.json", "is not JSON"),
+    ("design_point_no_closing.json", "has no closing"),
+    ("design_point_bad_design.json", "m1 fingers = 100 is not a multiple"),
+])
+def test_design_bad_files(case, message):
+    with pytest.raises(dsg.DesignError, match=message):
+        dsg.load(CASES / case)
+
+
+def test_design_gate_resistance_of_the_report():
+    """The gate resistance that the procedure gives against the report that
+    the layout build wrote for the same cell."""
+    report = ROOT / "build" / "report" / "rf_nfet_w2p00_l0p15_nf64.rpt"
+    written = {k.strip(): v.strip() for k, v in
+               (line.split("=") for line in report.read_text().splitlines() if "=" in line)}
+    value = dsg.gate_resistance([stg.Fet(2.0, 0.15, 64)])[0]
+    assert value == pytest.approx(float(written["rg_ohm"]), abs=5e-4)
+
+
+def test_design_segment_length():
+    law = (221.0, 230.0)
+    assert dsg.length_for(law, 1615.0) == pytest.approx(6.06, abs=0.005)
+    assert dsg.length_for(law, 403.75, 1, 4) == dsg.length_for(law, 1615.0)
+    with pytest.raises(dsg.DesignError, match="needs a segment of"):
+        dsg.length_for(law, 300.0)
+
+
+@pytest.mark.parametrize("budget", [b[0] for b in dsg.BUDGETS]
+                         + ["cin_movement", "gain_spread", "bias_drift", "margin1_iref",
+                            "margin2_iref"])
+def test_design_budget(budget):
+    data, _, _ = dsg.load()
+    row = next(r for r in data["closing"] if r["budget"] == budget)
+    assert row["closes"], (f"{budget}: {row['worst']:.5g} at {row['corner']} against "
+                           f"{row['kind']} {row['bound']}")
+
+
+def test_design_halved_predictions():
+    """The halved input device's predictions differ from the design point by
+    more than the model check's bars: gain and F - 1."""
+    data, _, _ = dsg.load()
+    for name, full in data["predictions"].items():
+        half = data["halved"]["predictions"][name]["figures"]
+        assert half["gm1_ms"] / full["figures"]["gm1_ms"] == pytest.approx(0.5, abs=0.05)
+        assert half["cgs1_ff"] / full["figures"]["cgs1_ff"] == pytest.approx(0.5, abs=0.02)
+        assert full["figures"]["gain_db"] - half["gain_db"] > 1.5
+        assert half["excess"] / full["figures"]["excess"] - 1 > 0.30
+
+
+def test_design_point_regenerates(inputs, folder):
+    """The generator run afresh gives the committed file."""
+    from analysis import corners as corner_set
+    fresh = dsg.point(inputs, corner_set.load(), folder)
+    committed = json.loads(dsg.COMMITTED.read_text())
+
+    def walk(a, b, where):
+        assert type(a) is type(b), where
+        if isinstance(a, dict):
+            assert sorted(a) == sorted(b), where
+            for key in a:
+                walk(a[key], b[key], f"{where}.{key}")
+        elif isinstance(a, list):
+            assert len(a) == len(b), where
+            for index, (x, y) in enumerate(zip(a, b)):
+                walk(x, y, f"{where}[{index}]")
+        elif isinstance(a, float):
+            assert math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12), (where, a, b)
+        else:
+            assert a == b, where
+
+    walk(fresh, committed, "design_point")

@@ -13,8 +13,10 @@ cell or kit generator is used. The library loads in Magic as
 The first primitives are the RF transistor of the amplifier's input and
 cascode devices and the p-tap guard ring around it. The amplifier, its bias
 and the remaining primitives follow (section 6). The hand analysis, which
-chose the input network and will size the amplifier, is the Python package
-`analysis/`.
+chose the input network and sized the amplifier, is the Python package
+`analysis/`. Its design point, `analysis/design_point.json`, holds the sizes
+that the schematic and the layout will take, with the figures that the hand
+model predicts for them at every corner (doc/hand_analysis.rst).
 
 ## 2. Set-up
 
@@ -31,8 +33,13 @@ machine, installs the Debian packages of section 3 where they are missing,
 and puts the packages of `requirements.txt` into `build/venv`. `make layout`
 builds alone, writing `build/mag`, `build/gds`, `build/netlist` (subcircuits)
 and `build/report` (computed figures). `make analysis` writes the figures of
-the hand analysis to `build/analysis/report.txt` and runs its ngspice
-cross-checks. `make pending` prints the open items. Every target and test
+the hand analysis to `build/analysis/report.txt`, the device data of the CI
+cut to `build/analysis/device_data.csv`, and the design point against
+ngspice at every corner to `build/analysis/model_check.txt`.
+`make device-data` runs the full device sweep, and `make design-point`
+regenerates the committed design point; CI runs neither, and `make test`
+holds the committed file to a fresh run of its generator. `make pending`
+prints the open items. Every target and test
 writes under `build/` only, except `make figures`, which regenerates the
 committed plots in `doc/figures` and which CI does not run. `make clean`
 removes `build/`. CI runs `.ci/run`, which runs `make test`, builds, runs `signoff run` on
@@ -145,21 +152,41 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 | signoff/lna.toml | SIGNOFF OPEN: the amplifier is declared with no layout or schematic, so every row runs and stands open |
 
 Open items, each own test case that misses, and their reasons are in
-`signoff/pending`. Four own cases miss at present. The extracted input device
+`signoff/pending`. Five own cases miss at present. The extracted input device
 reads 15.6 Ohm of gate resistance against the 9.73 Ohm of the finger line,
 because of the lumped extraction of section 4.1. The first plan's 100 kOhm
 input network costs 4.0 dB on its own with parts of stated Q. That case is
 kept as the record of why the network was chosen again (section 6). One
 point of the reference note's Table II (500 nH, 250 mV) is reproduced 23 % to
 25 % under the note's figure, against a 20 % bar, in two cases
-(`doc/hand_analysis.rst`, section 2.3).
+(`doc/hand_analysis.rst`, section 2.3). With IREF 10 % above its value, twice
+the tolerance that the design point is sized for, M2 keeps only 0.040 V over
+Vdsat at ss, res high, 125 C and 1.62 V (`doc/design_review.rst`, finding
+17).
 
 ## 6. Low-noise amplifier
 
-The amplifier is not built yet. Its specification, corners and rows are in
+The amplifier is not drawn yet. Its specification, corners and rows are in
 `signoff/lna.limits.toml`, its design review in `doc/design_review.rst`, and
-the first part of its hand analysis (the note's noise factor, the coil and
-the input network) in `doc/hand_analysis.rst`.
+its hand analysis (the note's noise factor, the coil, the input network, the
+device data, the stage model and the design point) in `doc/hand_analysis.rst`.
+
+The design point (`analysis/design_point.json`) is a common-source cascode of
+nfet_01v8: M1 of 112 fingers of 2 um at 0.15 um, M2 of 192 fingers of 2 um at
+0.3 um, a res_high_po load of 436 Ohm at tt, no degeneration and 1.9 mA. IREF
+of 237.5 uA flows through a res_high_po level shift and a replica of M1 and M2
+scaled down by 8, which sets the cascode gate and the gate bias and holds the
+replica's drain at M1's drain voltage. The hand model predicts the figures
+below over the eleven corners; every one is held to ngspice within its bar
+at every corner (`make test`, test_check_design_point_at_every_corner).
+
+| Figure | Predicted | Worst corner |
+|---|---|---|
+| Noise figure, every term | 0.28 dB to 0.52 dB | 0.52 dB at ss_hot |
+| Gain from EMF to OUT | 49.8 dB to 53.5 dB (51.9 dB at tt) | spread 2.1 dB at ff_hot |
+| Isolation with 4 fF from OUT to IN | 35.0 dB to 36.2 dB (ngspice 0.6 dB to 0.9 dB lower) | 35.0 dB at ss_hot |
+| M1 current, ideal IREF | 1.896 mA to 1.916 mA | drift 0.6 % at ff_cold |
+| Input capacitance | 353 fF to 377 fF | moves 13 fF at ss_cold |
 
 The receive coil (1.7 Ohm in series with 56 nH, Q = 41.4 at 200 MHz) is
 tuned to 200 MHz by an off-chip capacitor across it, so the amplifier sees
@@ -213,9 +240,16 @@ cover the formulas of the reference note at points of known value, the
 reproduction of its figures, the reading of the stated inputs (a missing or
 garbled file and the kit name nokit fail), the coil equivalent and every
 compared network against ngspice, the bench network subcircuit against its
-hand values, and each tolerance just past its edge on both sides. Their
-ngspice runs use one thread and a folder of their own under
-`build/test/python`. The runner keeps its transcript in
+hand values, and each tolerance just past its edge on both sides. For the
+sizing they cover the corners of the specification and their model headers,
+the device probes against second simulations (gm against the slope of two
+operating points, Cgg against a gate ramp, the drain noise against a loaded
+drain), the device data of the CI cut, the stage's limits and netlist, its
+load against the kit's resistor formula, the design point's budgets and its
+regeneration by its generator, the halved input device, the comparison with
+ngspice at every corner, and the run at the crossing of ss, res high, 125 C
+and 1.62 V. Their ngspice runs use one thread and a folder of their own
+under `build/test/python`. The runner keeps its transcript in
 `build/test/results.txt`. A test that fails and is listed
 in `signoff/pending` as `tests:NAME` is reported as a listed miss and does
 not fail the run. A listed test that passes does, so that its row is removed.
