@@ -124,7 +124,7 @@ def test_device_missing_log(tt):
 
 def test_device_garbled_log(tt):
     with pytest.raises(spice.SpiceError, match="probe_m1_id in .* reads 'not-a-number'"):
-        dev.read(CASES / "probe_garbled.log", [dev.Request("m1", **BIAS)], tt)
+        dev.read(CASES / "probe_garbled.txt", [dev.Request("m1", **BIAS)], tt)
 
 
 def test_device_derived_figures(tt):

@@ -98,7 +98,7 @@ def test_stage_noise_entries():
 def test_stage_garbled_log():
     tt = corner_set.by_name(corner_set.load(), "tt")
     with pytest.raises(spice.SpiceError, match="has no figure sim_x"):
-        stage_sim.read(CASES / "stage_unknown_entry.log", tt)
+        stage_sim.read(CASES / "stage_garbled.txt", tt)
 
 
 def test_stage_crossing_of_finding_12(inputs, design, folder):
