@@ -152,7 +152,7 @@ def deck(kit_root, corner, requests, frequency):
              ".model dclamp d is=1e-15 n=1",
              # the finder's node settles to reltol, and its current with gm/Id
              # times that; the default 1e-3 leaves errors of a percent
-             ".option reltol=1e-5"]
+             ".option reltol=1e-4"]
     for index, request in enumerate(requests, 1):
         request.check()
         unit = request.unit
@@ -227,11 +227,13 @@ def deck(kit_root, corner, requests, frequency):
         tag = f"probe_{request.label}"
         model = f"onoise.m.x{index}g.m{DEVICE}"
         lines.append(f"noise v(n{index}) Vg{index}g lin 1 {frequency:.9g} {frequency:.9g} 1")
-        lines.append(f"setplot noise{2 * index - 1}")
+        lines.append("setplot noise1")
         for name, vector in (("s_id", f"{model}.id"), ("s_flicker", f"{model}.1overf"),
                              ("s_total", model)):
             lines.append(f"let {name}_{index} = {vector}^2")
             lines.append(f'echo "{tag}_{name} = $&{name}_{index}"')
+        # so that the next noise run is noise1 again
+        lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

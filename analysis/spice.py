@@ -17,6 +17,9 @@ def run(deck, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
+    # ngspice runs BSIM4 on two OpenMP threads unless told otherwise, whatever
+    # OMP_NUM_THREADS says; it reads .spiceinit from the run folder
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     log = folder / "run.log"
     if log.exists():
         log.unlink()

@@ -3,7 +3,7 @@
 # ==============================================================================
 # python -m analysis.sweep FOLDER [--full] writes FOLDER/device_data.csv.
 # CI runs the cut of the [sweep] table (ci_ keys); --full runs every corner,
-# width, length and density. One ngspice run a corner, one folder a run.
+# width, length and density. One folder a run.
 
 import csv
 import os
@@ -66,8 +66,10 @@ def run(inputs, corners, folder, full=False):
     else:
         chosen = [corner_set.by_name(corners, name) for name in s["ci_corners"]]
         widths, lengths, densities = s["ci_widths"], s["ci_lengths"], s["ci_densities"]
-    asked = requests(widths, lengths, densities, s["vds"])
-    jobs = [(inputs["kit_root"], c, asked, Path(folder) / c.name) for c in chosen]
+    # one run a corner, width and length keeps each deck small
+    jobs = [(inputs["kit_root"], c, requests([w], [l], densities, s["vds"]),
+             Path(folder) / f"{c.name}_w{tag(w)}_l{tag(l)}")
+            for c in chosen for w in widths for l in lengths]
     if WORKERS > 1 and len(jobs) > 1:
         with ProcessPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
             parts = list(pool.map(_corner, jobs))

@@ -40,3 +40,9 @@ def test_spice_garbled_figure():
 def test_spice_repeated_figure():
     with pytest.raises(spice.SpiceError, match="has gain 2 times"):
         spice.value(CASES / "garbled_log.txt", "gain")
+
+
+def test_spice_one_thread(folder):
+    """ngspice's own thread count is set to one in the run folder."""
+    spice.run(DECK, folder)
+    assert (folder / ".spiceinit").read_text().split() == ["set", "num_threads=1"]
