@@ -8,10 +8,8 @@
 # or more where IREF off by its stated tolerance needs it.
 
 import json
-import os
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -25,7 +23,6 @@ from . import stage as stg
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "analysis" / "design_point.json"
-WORKERS = int(os.environ.get("ATILAY_WORKERS", "2"))
 GRID = 0.005                   # um, the kit's manufacturing grid
 
 
@@ -116,11 +113,7 @@ def _evaluate(job):
 
 def evaluate(kit_root, corners, design, folder, rg):
     jobs = [(kit_root, c, design, Path(folder) / c.name, rg) for c in corners]
-    if WORKERS > 1 and len(jobs) > 1:
-        with ProcessPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
-            models = list(pool.map(_evaluate, jobs))
-    else:
-        models = [_evaluate(job) for job in jobs]
+    models = spice.each(_evaluate, jobs)
     return {m.bias.corner.name: m for m in models}
 
 
@@ -305,25 +298,16 @@ def closing(models):
         closes = worst <= bound if kind == "max" else worst >= bound
         rows.append({"budget": key, "about": text, "bound": bound, "kind": kind,
                      "worst": worst, "corner": corner, "closes": closes})
-    cin = spread(models, "cin_ff")
-    moved = max(cin["above"][1], cin["below"][1])
-    corner = cin["above"][0] if cin["above"][1] >= cin["below"][1] else cin["below"][0]
-    rows.append({"budget": "cin_movement", "about": "input capacitance movement from tt (fF)",
-                 "bound": 28.0, "kind": "max", "worst": moved, "corner": corner,
-                 "closes": moved <= 28.0})
-    gain = spread(models, "gain_db")
-    moved = max(gain["above"][1], gain["below"][1])
-    corner = gain["above"][0] if gain["above"][1] >= gain["below"][1] else gain["below"][0]
-    rows.append({"budget": "gain_spread", "about": "gain spread from tt (dB)", "bound": 3.0,
-                 "kind": "max", "worst": moved, "corner": corner, "closes": moved <= 3.0})
-    current = spread(models, "current_ma")
-    base = models["tt"].figures["current_ma"]
-    moved = max(current["above"][1], current["below"][1]) / base
-    corner = current["above"][0] if current["above"][1] >= current["below"][1] \
-        else current["below"][0]
-    rows.append({"budget": "bias_drift", "about": "bias current drift from tt, ideal IREF",
-                 "bound": 0.15, "kind": "max", "worst": moved, "corner": corner,
-                 "closes": moved <= 0.15})
+    base = models["tt"].figures["current_ma"] if "tt" in models else None
+    for budget, key, about, bound, scale in (
+            ("cin_movement", "cin_ff", "input capacitance movement from tt (fF)", 28.0, 1.0),
+            ("gain_spread", "gain_db", "gain spread from tt (dB)", 3.0, 1.0),
+            ("bias_drift", "current_ma", "bias current drift from tt, ideal IREF", 0.15, base)):
+        both = spread(models, key)
+        side = "above" if both["above"][1] >= both["below"][1] else "below"
+        corner, moved = both[side][0], both[side][1] / scale
+        rows.append({"budget": budget, "about": about, "bound": bound, "kind": "max",
+                     "worst": moved, "corner": corner, "closes": moved <= bound})
     return rows
 
 

@@ -7,9 +7,7 @@
 # a comparison misses.
 
 import math
-import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import compare
@@ -17,9 +15,9 @@ from . import corners as corner_set
 from . import design as dsg
 from . import device as dev
 from . import inputs as stated
+from . import spice
 from . import stage_sim
 
-WORKERS = int(os.environ.get("ATILAY_WORKERS", "2"))
 
 # figure: (kind, bar); relative bars are fractions, absolute ones in dB
 TOLERANCES = {
@@ -113,11 +111,7 @@ def _run(job):
 
 def simulate(kit_root, corners, design, folder):
     jobs = [(kit_root, c, design, Path(folder) / c.name) for c in corners]
-    if WORKERS > 1 and len(jobs) > 1:
-        with ProcessPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
-            results = list(pool.map(_run, jobs))
-    else:
-        results = [_run(job) for job in jobs]
+    results = spice.each(_run, jobs)
     return {name: (sim, device_sim) for name, sim, device_sim in results}
 
 

@@ -5,7 +5,10 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+
+WORKERS = int(os.environ.get("ATILAY_WORKERS", "2"))
 
 
 class SpiceError(Exception):
@@ -33,6 +36,16 @@ def run(deck, folder):
         tail = log.read_text()[-2000:] if log.exists() else result.stderr[-2000:]
         raise SpiceError(f"spice: ngspice stopped with {result.returncode} in {folder}\n{tail}")
     return log
+
+
+def each(function, jobs):
+    """function over jobs on up to WORKERS processes, in order; each job
+    brings its own run folder."""
+    jobs = list(jobs)
+    if WORKERS > 1 and len(jobs) > 1:
+        with ProcessPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
+            return list(pool.map(function, jobs))
+    return [function(job) for job in jobs]
 
 
 def values(log, name):

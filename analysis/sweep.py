@@ -6,16 +6,14 @@
 # width, length and density. One folder a run.
 
 import csv
-import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import corners as corner_set
 from . import device as dev
 from . import inputs as stated
+from . import spice
 
-WORKERS = int(os.environ.get("ATILAY_WORKERS", "2"))
 COLUMNS = ["corner", "w_um", "l_um", "fingers", "density_ua_um", "vgs", "vth", "overdrive",
            "vdsat", "gm_over_id", "gm_us_um", "gds_us_um", "gmb_us_um", "cgg_ff_um",
            "cgs_ff_um", "cgd_ff_um", "cgb_ff_um", "ft_ghz", "alpha", "gamma", "gamma_gm",
@@ -70,11 +68,7 @@ def run(inputs, corners, folder, full=False):
     jobs = [(inputs["kit_root"], c, requests([w], [l], densities, s["vds"]),
              Path(folder) / f"{c.name}_w{tag(w)}_l{tag(l)}")
             for c in chosen for w in widths for l in lengths]
-    if WORKERS > 1 and len(jobs) > 1:
-        with ProcessPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
-            parts = list(pool.map(_corner, jobs))
-    else:
-        parts = [_corner(job) for job in jobs]
+    parts = spice.each(_corner, jobs)
     return [r for part in parts for r in part]
 
 

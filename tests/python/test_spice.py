@@ -46,3 +46,9 @@ def test_spice_one_thread(folder):
     """ngspice's own thread count is set to one in the run folder."""
     spice.run(DECK, folder)
     assert (folder / ".spiceinit").read_text().split() == ["set", "num_threads=1"]
+
+
+def test_spice_each_keeps_the_order():
+    assert spice.each(abs, [-3, 1, -2, 5]) == [3, 1, 2, 5]
+    assert spice.each(abs, [-4]) == [4]
+    assert spice.each(abs, []) == []
