@@ -20,6 +20,11 @@ foreach {w l nf} {
     lappend cells [atilay::ptap_ring cell $device]
 }
 
+# Current mirrors of 4/1 um units
+foreach ratio {1 4 8} {
+    lappend cells [atilay::mirror w 2.0 l 1.0 ratio $ratio]
+}
+
 foreach cell $cells {
     atilay::write_gds $cell
 }

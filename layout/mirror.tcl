@@ -1,0 +1,302 @@
+# ==============================================================================
+# mirror.tcl : unit-device nfet_01v8 current mirror, ratio 1:N
+# ==============================================================================
+
+namespace eval atilay::mirror_impl {
+    variable defaults {
+        w       2.0
+        l       1.0
+        ratio   4
+        units   1
+        dummies 1
+        name    ""
+        strap   0.5
+        bus     0.6
+        ring    0.3
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+proc atilay::mirror_params {arglist} {
+    set p [params mirror $mirror_impl::defaults $arglist]
+    dict with p {}
+
+    check_number mirror w $w nfet_w_min nfet_w_max
+    check_grid   mirror w $w
+    check_number mirror l $l nfet_l_min nfet_l_max
+    check_grid   mirror l $l
+    check_count  mirror ratio $ratio 1 16
+    check_count  mirror units $units 1 8
+    check_count  mirror dummies $dummies 1 4
+    foreach key {strap bus ring} minimum {0.26 0.26 0.27} {
+        check_number mirror $key [dict get $p $key] $minimum 20.0
+        check_grid   mirror $key [dict get $p $key]
+    }
+    set fingers [expr {2 * $units * (1 + $ratio) + 2 * $dummies}]
+    if {$fingers > [rule nf_max]} {
+        error "mirror: units = $units and ratio = $ratio give $fingers fingers, over [rule nf_max]"
+    }
+    if {$name eq ""} {
+        dict set p name [mirror_name $w $l $ratio $units]
+    }
+    check_name mirror name [dict get $p name]
+    return $p
+}
+
+proc atilay::mirror_name {w l ratio units} {
+    set tag [string map {. p} [format "w%.2f_l%.2f" $w $l]]
+    set name "mirror_n_${tag}_r$ratio"
+    if {$units > 1} {
+        append name "_u$units"
+    }
+    return $name
+}
+
+# Input (A) and output (B) units along the row. The input units sit at even
+# spacing, placed symmetrically about the row's centre, so that the two
+# devices share a centroid wherever the counts allow it.
+proc atilay::mirror_pattern {units ratio} {
+    set total [expr {$units * (1 + $ratio)}]
+    set centre [expr {($total - 1) / 2.0}]
+    set pattern [lrepeat $total B]
+    for {set k 0} {$k < $units} {incr k} {
+        set place [expr {(2 * $k + 1) * $total / (2.0 * $units) - 0.5}]
+        if {abs($place - round($place)) > 1e-9} {
+            set place [expr {$place < $centre ? floor($place) : ceil($place)}]
+        }
+        lset pattern [expr {int(round($place))}] A
+    }
+    return $pattern
+}
+
+# ------------------------------------------------------------------------------
+# Geometry
+# ------------------------------------------------------------------------------
+
+# Each unit is two fingers around its own drain, so neighbouring units share
+# only sources. Columns run along x; diffusion spans x 0..xd and y 0..w.
+# Column kinds: S (source), A (input drain), B (output drain).
+proc atilay::mirror_geometry {p} {
+    dict with p {}
+    set licon [rule licon_size]
+    set mcon [rule mcon_size]
+    set to_gate [rule licon_to_gate]
+    set half_m1 [expr {([rule via_size] + 2 * [rule m1_via_encl]) / 2.0}]
+    set pitch_cut [expr {$mcon + [rule mcon_space]}]
+
+    set pattern [mirror_pattern $units $ratio]
+    set fingers [expr {2 * [llength $pattern] + 2 * $dummies}]
+
+    # along x
+    set sd_in [expr {2 * $to_gate + $licon}]
+    set sd_out [snap_up [expr {max([rule diff_past_gate], $to_gate + $licon + [rule diff_licon_end])}]]
+    set pitch [expr {$l + $sd_in}]
+    set xd [expr {2 * $sd_out + $fingers * $l + ($fingers - 1) * $sd_in}]
+    set gates {}
+    for {set f 0} {$f < $fingers} {incr f} {
+        lappend gates [expr {$sd_out + $f * $pitch}]
+    }
+    set centres [list [expr {$sd_out - $to_gate - $licon / 2.0}]]
+    for {set j 1} {$j < $fingers} {incr j} {
+        lappend centres [expr {$sd_out + $j * $pitch - $sd_in / 2.0}]
+    }
+    lappend centres [expr {$xd - [lindex $centres 0]}]
+
+    set kinds {}
+    for {set j 0} {$j <= $fingers} {incr j} {
+        set k [expr {$j - $dummies}]
+        if {$k <= 0 || $k >= 2 * [llength $pattern] || $k % 2 == 0} {
+            lappend kinds S
+        } else {
+            lappend kinds [lindex $pattern [expr {($k - 1) / 2}]]
+        }
+    }
+
+    # gate strap above the diffusion, over the active fingers only
+    set first [lindex $gates $dummies]
+    set last [expr {[lindex $gates end-$dummies] + $l}]
+    set strap_x1 $first
+    set strap_x2 $last
+    set cut_from [expr {$strap_x1 + [rule poly_licon_encl]}]
+    set cut_to [expr {$strap_x2 - [rule poly_licon_encl]}]
+    set cut_row [expr {[rule poly_endcap] + [rule poly_licon_end]}]
+    set poly_strap [expr {$cut_row + $licon + [rule poly_licon_end]}]
+    set m1_strap [expr {$cut_row - [rule m1_mcon_encl]}]
+    set m1_x1 [expr {$cut_from - [rule m1_mcon_end]}]
+    set m1_x2 [expr {$cut_to + [rule m1_mcon_end]}]
+    set reach [expr {$m1_strap + $strap}]
+
+    # dummy gate pads below the diffusion, tied to the sources in li
+    set pad_grow [snap_up [expr {max(0.0, ($licon + 2 * [rule poly_licon_encl] - $l) / 2.0)}]]
+    set pad_bottom [expr {$cut_row + $licon + [rule poly_licon_end]}]
+
+    # source and drain columns
+    set span_lo [rule diff_licon_encl]
+    set span_hi [expr {$w - [rule diff_licon_encl]}]
+    set m1_half [expr {max(([contact_count $span_lo $span_hi] * $pitch_cut - [rule mcon_space]) / 2.0 + [rule m1_mcon_end],
+                           $half_m1 + [rule m1_via_end] - [rule m1_via_encl] + 0.03)}]
+    set m1_col_lo [snap_up [expr {$w / 2.0 - $m1_half}]]
+    set m1_col_hi [expr {$w - $m1_col_lo}]
+
+    set box [list 0.0 [expr {-$reach - $bus}] $xd [expr {$w + $reach + $bus}]]
+    set ring_box [list [expr {[lindex $box 0] - $ring}] [expr {[lindex $box 1] - $ring}] \
+                       [expr {[lindex $box 2] + $ring}] [expr {[lindex $box 3] + $ring}]]
+
+    return [dict create \
+        pattern $pattern fingers $fingers pitch $pitch xd $xd gates $gates \
+        centres $centres kinds $kinds \
+        strap_x1 $strap_x1 strap_x2 $strap_x2 cut_from $cut_from cut_to $cut_to \
+        cut_row $cut_row poly_strap $poly_strap m1_strap $m1_strap \
+        m1_x1 $m1_x1 m1_x2 $m1_x2 reach $reach half_m1 $half_m1 \
+        pad_grow $pad_grow pad_bottom $pad_bottom \
+        span_lo $span_lo span_hi $span_hi m1_col_lo $m1_col_lo m1_col_hi $m1_col_hi \
+        box $box ring_box $ring_box]
+}
+
+proc atilay::contact_count {from to} {
+    set pitch [expr {[rule mcon_size] + [rule mcon_space]}]
+    return [expr {int(floor(($to - $from + [rule mcon_space]) / $pitch + 1e-9))}]
+}
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+proc atilay::mirror {args} {
+    set p [mirror_params $args]
+    set g [mirror_geometry $p]
+    dict with p {}
+    dict with g {}
+    set licon [rule licon_size]
+    set mcon [rule mcon_size]
+    set li_end [rule li_licon_end]
+
+    new_cell $name
+
+    # diffusion and fingers
+    rect ndiff 0 0 $xd $w
+    for {set f 0} {$f < $fingers} {incr f} {
+        set x [lindex $gates $f]
+        if {$f < $dummies || $f >= $fingers - $dummies} {
+            rect poly $x [expr {-$pad_bottom}] [expr {$x + $l}] [expr {$w + [rule poly_endcap]}]
+            set cut [expr {$x + $l / 2.0 - $licon / 2.0}]
+            rect pc $cut [expr {-$cut_row - $licon}] [expr {$cut + $licon}] [expr {-$cut_row}]
+        } else {
+            rect poly $x [expr {-[rule poly_endcap]}] [expr {$x + $l}] [expr {$w + $poly_strap}]
+        }
+    }
+
+    # The dummy pads at each end are joined below the diffusion, because
+    # pads grown round short gates would otherwise break poly.2.
+    foreach {from to} [list 0 [expr {$dummies - 1}] [expr {$fingers - $dummies}] [expr {$fingers - 1}]] {
+        rect poly [expr {[lindex $gates $from] - $pad_grow}] [expr {-$pad_bottom}] \
+            [expr {[lindex $gates $to] + $l + $pad_grow}] [expr {-[rule poly_endcap]}]
+    }
+
+    # gate strap
+    rect poly $strap_x1 [expr {$w + [rule poly_endcap]}] $strap_x2 [expr {$w + $poly_strap}]
+    set row [expr {$w + $cut_row}]
+    contact_row pc x $cut_from $cut_to $row $licon [rule mcon_space]
+    contact_row mcon x $cut_from $cut_to $row $mcon [rule mcon_space]
+    rect locali [expr {$cut_from - $li_end}] $row [expr {$cut_to + $li_end}] [expr {$row + $licon}]
+    rect metal1 $m1_x1 [expr {$w + $m1_strap}] $m1_x2 [expr {$w + $reach}]
+
+    # source and drain columns
+    set half_li [expr {$licon / 2.0}]
+    set via_lo [expr {$m1_col_lo + [rule m1_via_end] - [rule m1_via_encl]}]
+    set via_hi [expr {$m1_col_hi - [rule m1_via_end] + [rule m1_via_encl]}]
+    set sources {}
+    set outputs {}
+    foreach xc $centres kind $kinds {
+        set x1 [expr {$xc - $half_li}]
+        lassign [contact_row ndc y $span_lo $span_hi $x1 $licon [rule licon_space]] -> first last
+        set li_lo [expr {$first - $li_end}]
+        if {$kind eq "S"} {
+            set li_lo [expr {-$cut_row - $licon}]
+        }
+        rect locali $x1 $li_lo [expr {$x1 + $licon}] [expr {$last + $li_end}]
+        contact_row mcon y $span_lo $span_hi $x1 $mcon [rule mcon_space]
+        set top $m1_col_hi
+        if {$kind eq "A"} {
+            set top [expr {$w + $m1_strap}]
+        }
+        rect metal1 [expr {$xc - $half_m1}] $m1_col_lo [expr {$xc + $half_m1}] $top
+        switch $kind {
+            S {
+                rect via1 [expr {$xc - $half_m1}] $via_lo [expr {$xc + $half_m1}] $via_hi
+                rect metal2 [expr {$xc - $half_m1}] [expr {-$reach}] [expr {$xc + $half_m1}] $m1_col_hi
+                lappend sources $xc
+            }
+            B {
+                rect via1 [expr {$xc - $half_m1}] $via_lo [expr {$xc + $half_m1}] $via_hi
+                rect metal2 [expr {$xc - $half_m1}] $m1_col_lo [expr {$xc + $half_m1}] [expr {$w + $reach}]
+                lappend outputs $xc
+            }
+        }
+    }
+
+    # dummy gates tied to the neighbouring sources in li
+    for {set f 0} {$f < $fingers} {incr f} {
+        if {$f >= $dummies && $f < $fingers - $dummies} {
+            continue
+        }
+        set left [expr {[lindex $centres $f] - $half_li}]
+        set right [expr {[lindex $centres [expr {$f + 1}]] + $half_li}]
+        rect locali $left [expr {-$cut_row - $licon}] $right [expr {-$cut_row}]
+    }
+
+    # source bus below, output bus above
+    set s_x1 [expr {[lindex $sources 0] - $half_m1}]
+    set s_x2 [expr {[lindex $sources end] + $half_m1}]
+    set o_x1 [expr {[lindex $outputs 0] - $half_m1}]
+    set o_x2 [expr {[lindex $outputs end] + $half_m1}]
+    rect metal2 $s_x1 [expr {-$reach - $bus}] $s_x2 [expr {-$reach}]
+    rect metal2 $o_x1 [expr {$w + $reach}] $o_x2 [expr {$w + $reach + $bus}]
+
+    # own body ring
+    tap_ring {*}$ring_box [rule ring_width]
+    lassign $ring_box rx1 ry1 rx2 ry2
+    set rw [rule ring_width]
+
+    # ports
+    pin IN metal1 $m1_x1 [expr {$w + $m1_strap}] $m1_x2 [expr {$w + $reach}]
+    pin OUT metal2 $o_x1 [expr {$w + $reach}] $o_x2 [expr {$w + $reach + $bus}]
+    pin S metal2 $s_x1 [expr {-$reach - $bus}] $s_x2 [expr {-$reach}]
+    pin B metal1 $rx1 [expr {$ry1 - $rw}] $rx2 $ry1
+
+    save_cell $name
+    mirror_views $p $g
+    return $name
+}
+
+# ------------------------------------------------------------------------------
+# Netlist and report
+# ------------------------------------------------------------------------------
+
+# One kit device per finger, so that a mismatch run draws each finger apart.
+proc atilay::mirror_views {p g} {
+    dict with p {}
+    set pattern [dict get $g pattern]
+    set fingers [dict get $g fingers]
+    set text "* $name : nfet_01v8 mirror 1:$ratio, units of 2 fingers of [fmt $w] um at [fmt $l] um\n"
+    append text "* units along the row: [join $pattern {}]\n"
+    append text ".subckt $name IN OUT S B\n"
+    set index 0
+    for {set f 0} {$f < $fingers} {incr f} {
+        incr index
+        if {$f < $dummies || $f >= $fingers - $dummies} {
+            append text "XD$index S S S B sky130_fd_pr__nfet_01v8 w=$w l=$l\n"
+            continue
+        }
+        set drain [expr {[lindex $pattern [expr {($f - $dummies) / 2}]] eq "A" ? "IN" : "OUT"}]
+        append text "XF$index $drain IN S B sky130_fd_pr__nfet_01v8 w=$w l=$l\n"
+    }
+    append text ".ends $name\n"
+    write_text [out_path netlist $name .spice] $text
+
+    write_report $name [list cell $name w_um $w l_um $l ratio $ratio units $units \
+        dummies $dummies fingers $fingers pattern [join $pattern {}]]
+}
