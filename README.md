@@ -126,7 +126,43 @@ the ring is labelled with the net given (`B` by default). Its parameters are
 `cell`, `clearance` (1.0 um, at least 0.27 um), `width` (0.41 um), `net` and
 `name` (the child's name with `_ptap`).
 
-### 4.3 Built cells
+### 4.3 mirror
+
+`atilay::mirror` draws an nfet_01v8 current mirror of unit devices in one
+row on a shared diffusion. Each unit is two fingers around its own drain, so
+neighbouring units share only their sources. The input units are spread
+evenly and symmetrically among the output units (`BBABB` for 1:4 with one
+input unit, `ABBA` for 1:1 with two), so that both devices share a centroid
+wherever the counts allow it. Each end of the row carries dummy fingers whose
+gates and diffusion are tied to the sources. The gates of the active fingers
+are joined by a poly strap above the row, contacted up to a met1 strap that
+the input drains reach directly, which makes the input diode-connected.
+Sources run in met2 to a bus below the row, and output drains to a bus above
+it. The cell carries its own p-tap ring. Its parameters are listed below.
+
+| Parameter | Default | Range |
+|---|---|---|
+| `w` | 2.0 um | finger width, as rf_nfet |
+| `l` | 1.0 um | length, as rf_nfet |
+| `ratio` | 4 | output units per input unit, 1 to 16 |
+| `units` | 1 | input units, 1 to 8 |
+| `dummies` | 1 | dummy fingers at each end, 1 to 4 |
+| `strap`, `bus`, `ring` | 0.5, 0.6, 0.3 um | as rf_nfet |
+| `name` | from the size | for example `mirror_n_w2p00_l1p00_r4` |
+
+The row may hold at most 256 fingers. The ports are listed below.
+
+| Port | Layer | Description |
+|---|---|---|
+| IN | met1 | gate strap, joined to the input drains |
+| OUT | met2 | output drain bus |
+| S | met2 | source bus, also the dummies' gates and diffusion |
+| B | met1 | own p-tap ring |
+
+The netlist holds one kit device per finger, so that a mismatch run draws
+every finger apart, and the dummies as devices with every terminal on S.
+
+### 4.4 Built cells
 
 Three sizes of rf_nfet are built, each inside a ptap_ring at 1 um clearance,
 and signed off in `signoff/primitives.toml` with parasitics "rc". The first is
