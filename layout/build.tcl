@@ -9,8 +9,9 @@ units internal
 snap internal
 drc off
 
-# RF transistors, each inside a guard ring
+# RF transistors, each inside a guard ring, an n-well ring and a pocket
 set cells {}
+set pockets {}
 foreach {w l nf} {
     2.0  0.15  16
     2.0  0.30  32
@@ -18,7 +19,14 @@ foreach {w l nf} {
 } {
     set device [atilay::rf_nfet w $w l $l nf $nf]
     lappend cells [atilay::ptap_ring cell $device]
+    lappend cells [atilay::nwell_ring cell $device]
+    lappend pockets [atilay::deep_nwell cell $device]
 }
+lappend cells {*}$pockets
+
+# Isolation test structure. The pocket's body B is not the substrate, so
+# the guard ring outside takes a net of its own.
+lappend cells [atilay::ptap_ring cell [lindex $pockets 0] net VSS]
 
 foreach cell $cells {
     atilay::write_gds $cell

@@ -94,6 +94,128 @@ proc atilay::cell_bbox {{use ""}} {
 }
 
 # ------------------------------------------------------------------------------
+# Child cells
+# ------------------------------------------------------------------------------
+
+# Ports of a saved cell, in port order: {name layer x1 y1 x2 y2} in um.
+proc atilay::mag_ports {cell {procname ptap_ring}} {
+    variable build_dir
+    set path [file join $build_dir mag $cell.mag]
+    if {![file readable $path]} {
+        error "$procname: cell $cell has no saved layout at $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set scale 1.0
+    set labels {}
+    set ports {}
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set scale [expr {$num * 0.01 / $den}]
+        } elseif {[regexp {^[fr]label (\S+) (?:\S+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 text]} {
+            set labels [list $text $layer $x1 $y1 $x2 $y2]
+        } elseif {[regexp {^port (\d+)} $line -> index] && [llength $labels]} {
+            lassign $labels text layer x1 y1 x2 y2
+            lappend ports [list $index $text $layer \
+                [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+            set labels {}
+        }
+    }
+    if {![llength $ports]} {
+        error "$procname: cell $cell has no ports in $path"
+    }
+    set ordered {}
+    foreach entry [lsort -integer -index 0 $ports] {
+        lappend ordered [lrange $entry 1 end]
+    }
+    return $ordered
+}
+
+# Paint layers of a saved cell and of every cell that it uses.
+proc atilay::mag_layers {cell procname} {
+    variable build_dir
+    set layers {}
+    set seen {}
+    set queue [list $cell]
+    while {[llength $queue]} {
+        set queue [lassign $queue next]
+        if {$next in $seen} {
+            continue
+        }
+        lappend seen $next
+        set path [file join $build_dir mag $next.mag]
+        if {![file readable $path]} {
+            error "$procname: cell $next has no saved layout at $path"
+        }
+        set handle [open $path]
+        set lines [split [read $handle] \n]
+        close $handle
+        foreach line $lines {
+            if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+                if {$layer ni {checkpaint labels properties end} && $layer ni $layers} {
+                    lappend layers $layer
+                }
+            } elseif {[regexp {^use (\S+)} $line -> used]} {
+                lappend queue $used
+            }
+        }
+    }
+    return $layers
+}
+
+# Bounding box in um of a built cell, loaded from build_dir when it is not
+# in memory yet.
+proc atilay::saved_bbox {cell} {
+    variable build_dir
+    if {$cell in [cellname list allcells]} {
+        load $cell -silent
+    } else {
+        load [file join $build_dir mag $cell] -silent
+    }
+    return [cell_bbox]
+}
+
+# The child's netlist followed by a subcircuit holding one instance of it.
+proc atilay::wrapper_netlist {procname cell name ports names about} {
+    variable build_dir
+    set child_path [file join $build_dir netlist $cell.spice]
+    if {![file readable $child_path]} {
+        error "$procname: cell $cell has no netlist at $child_path"
+    }
+    set handle [open $child_path]
+    set text [read $handle]
+    close $handle
+
+    set child_ports {}
+    foreach entry $ports {
+        lappend child_ports [lindex $entry 0]
+    }
+    append text "\n* $name : $about\n"
+    append text ".subckt $name $names\n"
+    append text "X1 $child_ports $cell\n"
+    append text ".ends $name\n"
+    write_text [out_path netlist $name .spice] $text
+}
+
+# Labels the child's ports again in the top cell, except those named in
+# skip, which the caller labels on its own shapes. Returns the names.
+proc atilay::child_pins {ports skip} {
+    set names {}
+    foreach entry $ports {
+        lassign $entry text layer x1 y1 x2 y2
+        if {$text in $skip} {
+            continue
+        }
+        rect $layer $x1 $y1 $x2 $y2
+        pin $text $layer $x1 $y1 $x2 $y2
+        lappend names $text
+    }
+    return $names
+}
+
+# ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 
@@ -137,10 +259,10 @@ proc atilay::write_report {name figures} {
 # Tap ring
 # ------------------------------------------------------------------------------
 
-# A closed p-tap ring of the given width whose inner edge is the box
+# A closed tap ring of the given width whose inner edge is the box
 # (x1 y1 x2 y2), contacted to li and covered in met1. Top and bottom rows
 # run the full length; the side columns stop clear of the corner contacts.
-proc atilay::tap_ring {x1 y1 x2 y2 width} {
+proc atilay::tap_ring {x1 y1 x2 y2 width {tap psubdiff} {cut psubdiffcont}} {
     set licon [rule licon_size]
     set mcon [rule mcon_size]
     set xo1 [expr {$x1 - $width}]
@@ -152,13 +274,13 @@ proc atilay::tap_ring {x1 y1 x2 y2 width} {
         [list $xo1 $y1 $x1 $y2] [list $x2 $y1 $xo2 $y2]]
 
     foreach side $sides {
-        rect psubdiff {*}$side
+        rect $tap {*}$side
     }
 
     # contacts, centred across the ring
-    set inset [expr {($width - $licon) / 2.0}]
+    set inset [snap_up [expr {($width - $licon) / 2.0}]]
     foreach row_at [list [expr {$yo1 + $inset}] [expr {$y2 + $inset}]] {
-        contact_row psc x [expr {$xo1 + $inset}] [expr {$xo2 - $inset}] \
+        contact_row $cut x [expr {$xo1 + $inset}] [expr {$xo2 - $inset}] \
             $row_at $licon [rule licon_space]
         contact_row mcon x [expr {$xo1 + $inset}] [expr {$xo2 - $inset}] \
             $row_at $mcon [rule mcon_space]
@@ -166,7 +288,7 @@ proc atilay::tap_ring {x1 y1 x2 y2 width} {
     set clear_licon [expr {[rule licon_space] - $inset}]
     set clear_mcon [expr {[rule mcon_space] - $inset}]
     foreach col_at [list [expr {$xo1 + $inset}] [expr {$x2 + $inset}]] {
-        contact_row psc y [expr {$y1 + $clear_licon}] [expr {$y2 - $clear_licon}] \
+        contact_row $cut y [expr {$y1 + $clear_licon}] [expr {$y2 - $clear_licon}] \
             $col_at $licon [rule licon_space]
         contact_row mcon y [expr {$y1 + $clear_mcon}] [expr {$y2 - $clear_mcon}] \
             $col_at $mcon [rule mcon_space]
@@ -177,4 +299,23 @@ proc atilay::tap_ring {x1 y1 x2 y2 width} {
         rect metal1 {*}$side
     }
     return [list $xo1 $yo1 $xo2 $yo2]
+}
+
+# A closed n-tap ring inside a closed n-well ring. The box is the inner
+# edge of the well; the tap starts inset from it and the well reaches
+# outset past the tap. Returns the outer edges of the tap and of the well.
+proc atilay::ntap_ring {x1 y1 x2 y2 width inset outset} {
+    set tap [tap_ring [expr {$x1 - $inset}] [expr {$y1 - $inset}] \
+                      [expr {$x2 + $inset}] [expr {$y2 + $inset}] \
+                      $width nsubdiff nsubdiffcont]
+    lassign $tap tx1 ty1 tx2 ty2
+    set wx1 [expr {$tx1 - $outset}]
+    set wy1 [expr {$ty1 - $outset}]
+    set wx2 [expr {$tx2 + $outset}]
+    set wy2 [expr {$ty2 + $outset}]
+    rect nwell $wx1 $wy1 $wx2 $y1
+    rect nwell $wx1 $y2 $wx2 $wy2
+    rect nwell $wx1 $y1 $x1 $y2
+    rect nwell $x2 $y1 $wx2 $y2
+    return [list $tap [list $wx1 $wy1 $wx2 $wy2]]
 }

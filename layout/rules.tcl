@@ -40,6 +40,15 @@ namespace eval atilay {
         m2_via_end         {0.085   "m2.5"}
         diff_tap_space     {0.27    "diff/tap.3"}
         ring_width         {0.41    "tap ring, licon.7 on both sides"}
+        ndiff_nwell_space  {0.34    "diff/tap.9"}
+        ntap_nwell_encl    {0.18    "diff/tap.10"}
+        ptap_nwell_space   {0.13    "diff/tap.11"}
+        nwell_width        {0.84    "nwell.1"}
+        nwell_space        {1.27    "nwell.2a"}
+        nwell_ring_width   {0.48    "n-tap ring, nwell.1 less diff/tap.10 on both sides"}
+        nwell_dnwell_out   {0.4     "nwell.5a, n-well past the deep n-well edge"}
+        nwell_dnwell_in    {1.03    "nwell.6, n-well inside the deep n-well edge"}
+        nwell_dnwell_space {4.5     "nwell.7"}
         rsh_poly           {48.2    "poly sheet, Ohm/sq (kit extraction table)"}
         rsh_li             {12.8    "li sheet, Ohm/sq"}
         rsh_m1             {0.125   "met1 sheet, Ohm/sq"}

@@ -134,15 +134,6 @@ test rf_nfet_rg_halved {halving the fingers doubles the finger and contact terms
 # Design rules across the parameter range
 # ------------------------------------------------------------------------------
 
-proc drc_errors {cell} {
-    load $cell
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    return [drc list count total]
-}
-
 test rf_nfet_drc_control {Magic's full rules see a met1 spacing cut} {
     atilay::new_cell t_drc_control
     atilay::rect metal1 0 0 1 1

@@ -22,3 +22,63 @@ proc error_of {script} {
     }
     return "no error"
 }
+
+# Magic's full rules over a cell and everything below it.
+proc drc_errors {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    return [drc list count total]
+}
+
+# Rectangles of one layer in a cell's own paint, in um, as saved.
+proc mag_rects {cell layer} {
+    set scale 0.005
+    set rects {}
+    set inside 0
+    foreach line [figures::read_lines [file join $atilay::build_dir mag $cell.mag]] {
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            set inside [expr {$section eq $layer}]
+        } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            set rect {}
+            foreach value [list $x1 $y1 $x2 $y2] {
+                lappend rect [format %.3f [expr {$value * $scale}]]
+            }
+            lappend rects $rect
+        }
+    }
+    return [lsort $rects]
+}
+
+# Bounding box of a cell in um, each value formatted to the nanometre.
+proc bbox_of {cell} {
+    set bbox {}
+    foreach value [atilay::saved_bbox $cell] {
+        lappend bbox [format %.3f $value]
+    }
+    return $bbox
+}
+
+# Smallest box around a list of rectangles, formatted as mag_rects gives them.
+proc extent {rects} {
+    lassign [lindex $rects 0] x1 y1 x2 y2
+    foreach rect $rects {
+        lassign $rect rx1 ry1 rx2 ry2
+        set x1 [expr {min($x1, $rx1)}]
+        set y1 [expr {min($y1, $ry1)}]
+        set x2 [expr {max($x2, $rx2)}]
+        set y2 [expr {max($y2, $ry2)}]
+    }
+    return [lmap value [list $x1 $y1 $x2 $y2] {format %.3f $value}]
+}
+
+# The four rectangles in which Magic saves a ring between two boxes.
+proc ring_rects {inner outer} {
+    lassign $inner x1 y1 x2 y2
+    lassign $outer ox1 oy1 ox2 oy2
+    set rects [list [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y1 $x1 $y2] \
+                    [list $x2 $y1 $ox2 $y2] [list $ox1 $y2 $ox2 $oy2]]
+    return [lsort [lmap rect $rects {lmap value $rect {format %.3f $value}}]]
+}

@@ -11,7 +11,8 @@ cell or kit generator is used. The library loads in Magic as
 `package require atilay` with `layout/` on the `auto_path`.
 
 The first primitives are the RF transistor of the amplifier's input and
-cascode devices and the p-tap guard ring around it. The amplifier, its bias
+cascode devices, the p-tap guard ring and the n-well ring around it, and the
+deep n-well pocket that isolates it from the substrate. The amplifier, its bias
 and the remaining primitives follow (section 6). The hand analysis, which
 chose the input network and sized the amplifier, is the Python package
 `analysis/`. Its design point, `analysis/design_point.json`, holds the sizes
@@ -126,21 +127,103 @@ the ring is labelled with the net given (`B` by default). Its parameters are
 `cell`, `clearance` (1.0 um, at least 0.27 um), `width` (0.41 um), `net` and
 `name` (the child's name with `_ptap`).
 
-### 4.3 Built cells
+### 4.3 nwell_ring
+
+`atilay::nwell_ring` places a child cell and draws a closed n-well ring around
+its bounding box. The ring carries an n-tap contacted to li and covered in
+met1, as the p-tap ring is. The n-well encloses the tap by 0.18 um
+(diff/tap.10) on both sides, so a tap of at least 0.48 um keeps the well at
+its 0.84 um width (nwell.1). The child's ports are labelled again in the new
+cell, and the ring is labelled on met1 with the net given. Nothing in the cell
+joins the n-well to the child, so the net must not name a port of the child.
+The clearance is taken from the child's bounding box to the inner edge of the
+n-well, and its floor depends on what the child holds. The parameters are
+listed below.
+
+| Parameter | Default | Range |
+|---|---|---|
+| `cell` | none | a built cell with ports |
+| `clearance` | 1.0 um | at least 0.34 um (diff/tap.9), 1.27 um for a child holding n-well (nwell.2a), 4.5 um for one holding deep n-well (nwell.7); the hole must be at least 1.27 um across (nwell.2a) |
+| `width` | 0.48 um | n-tap width, 0.48 to 20 um |
+| `net` | `NW` | n-well net, not a port of the child |
+| `name` | `CELL_nw` | for example `rf_nfet_w2p00_l0p15_nf16_nw` |
+
+The ports are listed below.
+
+| Port | Layer | Description |
+|---|---|---|
+| the child's | as in the child | the child's ports, in its order |
+| NW | met1 | n-tap ring |
+
+### 4.4 deep_nwell
+
+`atilay::deep_nwell` places a child cell inside a deep n-well pocket. A closed
+p-tap ring, as in ptap_ring, is drawn around the child and labelled with the
+body net. Where the child has a port of that name, the two are one net
+through the pocket's p-well and the label is placed once, on the ring. The
+deep n-well covers the child and that ring. A closed n-well ring lies over
+the pocket's edge, at least 1.03 um inside it (nwell.6) and 0.4 um outside it
+(nwell.5a), and carries an n-tap centred in it, contacted, covered in met1
+and labelled with the n-well net. The pocket is then at least 3.68 um wide,
+over the 3.0 um of dnwell.2. A child that holds deep n-well of its own is
+refused. The parameters are listed below.
+
+| Parameter | Default | Range |
+|---|---|---|
+| `cell` | none | a built cell with ports |
+| `clearance` | 1.0 um | child to the p-tap ring, at least 0.27 um (diff/tap.3) |
+| `gap` | 0.5 um | p-tap ring to the n-well, at least 0.13 um (diff/tap.11); clearance + 0.41 um + gap at least 1.27 um for a child holding n-well (nwell.2a) |
+| `inside` | 1.03 um | n-well inside the pocket's edge, at least 1.03 um (nwell.6) |
+| `outside` | 0.4 um | n-well past the pocket's edge, at least 0.4 um (nwell.5a) |
+| `width` | 0.41 um | n-tap width, from 0.41 um to inside + outside less 0.36 um (diff/tap.10 on both sides) |
+| `net` | `NW` | n-well net, neither the body nor a port of the child |
+| `body` | `B` | net of the p-tap ring and the pocket's p-well |
+| `name` | `CELL_dnw` | for example `rf_nfet_w2p00_l0p15_nf16_dnw` |
+
+The ports are listed below.
+
+| Port | Layer | Description |
+|---|---|---|
+| the child's | as in the child | the child's ports, in its order, less the body |
+| B | met1 | p-tap ring inside the pocket |
+| NW | met1 | n-tap ring over the pocket's edge |
+
+Magic's extraction leaves the well plane under the deep n-well out of the
+substrate (the tech file's `substrate ... -dnwell,isosub`), so the pocket's
+p-well becomes a node of its own. The p-taps of both rings, the child's own
+and the pocket's, join it to B, and it is the body of every device in the
+pocket. Netgen matches it as the port B. Magic extracts no junction of the
+p-well, the n-well or the substrate, so NW is matched as a port that no
+device touches. A guard ring outside the pocket taps the substrate, which is
+another net (VSS in section 4.5). A guard ring drawn on B instead fails LVS,
+with the pocket's p-well left as an unmatched net of the layout.
+
+### 4.5 Built cells
 
 Three sizes of rf_nfet are built, each inside a ptap_ring at 1 um clearance,
-and signed off in `signoff/primitives.toml` with parasitics "rc". The first is
-the amplifier's input device and the second its cascode. Their figures are
-listed below. Area is from `signoff run signoff/primitives.toml`; rg by
-simulation and ft are from its `rfnfet` bench at tt, on the extracted cells,
-with each device held at 44 uA/um and Vds = vdd/2; the computed values are
-from `make layout`.
+inside an nwell_ring at 1 um clearance, and inside a deep_nwell pocket with
+the default spacings. The isolation test structure places the input device's
+pocket inside a ptap_ring on VSS. All ten cells are signed off in
+`signoff/primitives.toml` with parasitics "rc". The first device is the
+amplifier's input device and the second its cascode. Their figures are listed
+below. Area is from `signoff run signoff/primitives.toml --only drc,lvs,pex`;
+rg by simulation and ft are from the full run's `rfnfet` bench at tt, on the
+extracted ptap_ring cells, with each device held at 44 uA/um and
+Vds = vdd/2; the computed values are from `make layout`. The rg and ft
+columns belong to the device and are given once, on its ptap_ring cell.
 
 | Cell | Fingers | Area (um2) | rg computed (Ohm) | rg lumped (Ohm) | rg simulated (Ohm) | ft (GHz) |
 |---|---|---|---|---|---|---|
 | rf_nfet_w2p00_l0p15_nf16_ptap | 16 x 2 um, L 0.15 um | 117.92 | 9.73 | 16.42 | 15.64 | 33.4 |
 | rf_nfet_w2p00_l0p30_nf32_ptap | 32 x 2 um, L 0.30 um | 223.63 | 3.77 | 5.45 | 6.47 | 14.7 |
 | rf_nfet_w2p00_l0p15_nf64_ptap | 64 x 2 um, L 0.15 um | 304.71 | 3.63 | 5.31 | 5.65 | 34.8 |
+| rf_nfet_w2p00_l0p15_nf16_nw | 16 x 2 um, L 0.15 um | 131.76 | | | | |
+| rf_nfet_w2p00_l0p30_nf32_nw | 32 x 2 um, L 0.30 um | 244.59 | | | | |
+| rf_nfet_w2p00_l0p15_nf64_nw | 64 x 2 um, L 0.15 um | 331.14 | | | | |
+| rf_nfet_w2p00_l0p15_nf16_dnw | 16 x 2 um, L 0.15 um | 210.66 | | | | |
+| rf_nfet_w2p00_l0p30_nf32_dnw | 32 x 2 um, L 0.30 um | 358.53 | | | | |
+| rf_nfet_w2p00_l0p15_nf64_dnw | 64 x 2 um, L 0.15 um | 471.96 | | | | |
+| rf_nfet_w2p00_l0p15_nf16_dnw_ptap | 16 x 2 um, L 0.15 um | 310.04 | | | | |
 
 ## 5. Sign-off status
 
@@ -148,7 +231,7 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 
 | Configuration | Verdict |
 |---|---|
-| signoff/primitives.toml | SIGNOFF OPEN: drc, lvs and pex pass for the three cells; the mirror and resistor rows wait for their primitives |
+| signoff/primitives.toml | SIGNOFF OPEN: drc, lvs and pex pass for the ten cells; the mirror and resistor rows wait for their primitives |
 | signoff/lna.toml | SIGNOFF OPEN: the amplifier is declared with no layout or schematic, so every row runs and stands open |
 
 Open items, each own test case that misses, and their reasons are in
@@ -230,8 +313,10 @@ the coil would add 0.304 dB, and an on-chip res_high_po bias line 0.235 dB.
 
 `make test` runs every `tests/tcl/*.test` file in a Magic of its own, then
 the Python tests of `tests/python` under pytest in `build/venv`. The Tcl
-tests cover each out-of-range parameter of both procedures, a garbled
-parameter list, the drawn ports and netlists, the gate resistance of the input
+tests cover each out-of-range parameter of every primitive, a garbled
+parameter list, a missing or unbuilt child, the drawn ports and netlists, the
+rings and the pocket against their spacings, Magic's full rules over each
+primitive with its parameters at their limits, the gate resistance of the input
 device against a calculation of its geometry, the reported gate resistance
 against the extracted simulation within 25 %, the noise figure of both
 off-chip networks of section 6, and the list of files written outside
