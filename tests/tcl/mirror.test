@@ -167,15 +167,6 @@ test mirror_row_length {diffusion length of the 1:4 mirror from its geometry} {
 # Design rules across the parameter range
 # ------------------------------------------------------------------------------
 
-proc drc_errors {cell} {
-    load $cell
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    return [drc list count total]
-}
-
 test mirror_drc_sweep {no rule error at the corners of the parameter range} {
     set dirty {}
     foreach {w l ratio units dummies} {
