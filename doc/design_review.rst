@@ -137,7 +137,9 @@ of 64 fingers.
      - The guard ring is the closed p-tap ring on the substrate outside the
        deep n-well; inner rings do not count. rf_nfet now carries its own
        ring and ptap_ring adds the outer one, so the nesting exists
-     - Isolation script cases (unbuilt:check_isolation); the
+     - check_isolation.test: the outer ring deleted with the inner rings
+       kept fails, the inner rings deleted with the outer kept passes, and
+       a ring painted in a child cell or over a well does not count; the
        guard_ring_deleted fault (unbuilt:guard_ring_deleted)
    * - 9
      - The committed tuning element depends on the netlist form

@@ -1,0 +1,13 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+use pocket pocket_0
+timestamp 0
+transform 0 -1 5000 1 0 3000
+box -1400 -1400 1630 1800
+use guard guard_0
+timestamp 0
+transform 1 0 0 0 1 0
+box 2400 800 7300 5430
+<< end >>

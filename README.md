@@ -142,6 +142,41 @@ from `make layout`.
 | rf_nfet_w2p00_l0p30_nf32_ptap | 32 x 2 um, L 0.30 um | 223.63 | 3.77 | 5.45 | 6.47 | 14.7 |
 | rf_nfet_w2p00_l0p15_nf64_ptap | 64 x 2 um, L 0.15 um | 304.71 | 3.63 | 5.31 | 5.65 | 34.8 |
 
+### 4.4 Isolation check
+
+`layout/check_isolation.tcl` checks the isolation of the input device in a
+saved layout. It reads the top cell's .mag file and the file of every child
+from the same folder, places each shape through the transforms of its uses,
+and runs in plain tclsh:
+
+```
+tclsh layout/check_isolation.tcl LAYOUT.mag DEVICE_CELL
+```
+
+A layout passes when every use of the device cell lies inside the deep
+n-well, the pocket carries a closed n-well ring with the device in its hole,
+and the top cell holds a guard ring. The guard ring is a closed loop of p-tap
+(psubdiff and psubdiffcont) painted in the top cell itself, with the pocket
+and its n-well ring in its hole. P-tap that touches dnwell or nwell does not
+count, nor does p-tap in a child cell, so the device's own ring and the
+pocket's inner ring never stand in for a deleted guard ring. Shapes that meet
+only at a corner leave a ring open. The script prints one line for each
+fault, then `isolation: PASS` or `isolation: FAIL`, and exits 0 only on a
+pass. The faults are listed below.
+
+| Fault | Condition |
+|---|---|
+| Device not used | no use of DEVICE_CELL under the top cell |
+| Pocket short of the device | a gate, diffusion or diffusion contact shape of a use (nmos, ndiff, ndiffc, pmos, pdiff, pdiffc) is not wholly covered by dnwell |
+| No closed n-well ring | the nwell shapes over the pocket do not close around the device |
+| No guard ring | the top cell's p-tap off the wells does not close around the pocket and its n-well ring |
+| Unreadable layout | a missing file, a line that cannot be parsed, a rect of no area, a tech other than sky130A, a magscale other than 1 2, an array, a triangle, a use with a library path, or a cell used inside itself |
+
+A p-type device whose own n-well overlaps the pocket reads as covered by the
+n-well ring, so it fails. The check runs on the hand-written layouts of
+`tests/cases/isolation` only, because no built cell carries a deep n-well
+yet.
+
 ## 5. Sign-off status
 
 The verdicts of the last full run are below (`.ci/run`, section 2).
@@ -235,7 +270,11 @@ parameter list, the drawn ports and netlists, the gate resistance of the input
 device against a calculation of its geometry, the reported gate resistance
 against the extracted simulation within 25 %, the noise figure of both
 off-chip networks of section 6, and the list of files written outside
-`build/` (`make tree`, on small repositories of its own). The Python tests
+`build/` (`make tree`, on small repositories of its own). The isolation
+check of section 4.4 is run on hand-written layouts that pass and that miss
+one ring side, the guard ring, the inner rings or part of the pocket, place
+the guard ring in a child cell or over another well, or are missing, garbled
+or of another scale, and its loop decision on unequal shapes in both orders. The Python tests
 cover the formulas of the reference note at points of known value, the
 reproduction of its figures, the reading of the stated inputs (a missing or
 garbled file and the kit name nokit fail), the coil equivalent and every
