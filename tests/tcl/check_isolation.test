@@ -233,4 +233,68 @@ test isolation_faults_array {arrayed use} {
     isolation::check $cases/array_use/top.mag dev
 } [list "$cases/array_use/pocket.mag:18: arrays are not supported \"array 0 1 300 0 0 0\""]
 
+# ------------------------------------------------------------------------------
+# The built test structure
+# ------------------------------------------------------------------------------
+
+# The signed-off structure from build/: the input device inside its pocket
+# inside a ptap_ring on VSS. Damaged copies are written to build/test.
+set structure rf_nfet_w2p00_l0p15_nf16_dnw_ptap
+set device rf_nfet_w2p00_l0p15_nf16
+
+proc structure_copy {folder} {
+    set target [file join build test isolation $folder]
+    file delete -force $target
+    file mkdir $target
+    foreach cell [list $::structure ${::device}_dnw $::device] {
+        file copy build/mag/$cell.mag $target
+    }
+    return $target
+}
+
+# Drops tap rectangles of the top cell's own paint from the copy, those
+# whose left edge lies at or right of x_from (in Magic units).
+proc drop_tap {folder x_from} {
+    set path [file join $folder $::structure.mag]
+    set kept {}
+    set layer ""
+    foreach line [split [string trimright [read [set handle [open $path]]]] \n] {
+        regexp {^<< (\S+) >>} $line -> layer
+        if {$layer in {psubdiff psubdiffcont}
+                && [regexp {^rect (-?\d+) } $line -> x1] && $x1 >= $x_from} {
+            continue
+        }
+        lappend kept $line
+    }
+    close $handle
+    set handle [open $path w]
+    puts $handle [join $kept \n]
+    close $handle
+}
+
+test isolation_built_pass {the built structure passes} {
+    run_command [list build/mag/$structure.mag $device]
+} {0 {isolation: PASS}}
+
+test isolation_built_guard_deleted {the built structure with its guard ring erased, inner rings kept} {
+    set folder [structure_copy guard_deleted]
+    drop_tap $folder -1000000
+    run_command [list $folder/$structure.mag $device]
+} {1 {isolation: FAIL}}
+
+# The pocket's inner ring is painted in the pocket cell, over its deep
+# n-well, so it is no guard ring even where that cell is the top.
+test isolation_built_inner_ring {the pocket cell alone, whose only top-level ring lies inside the pocket} {
+    set faults [isolation::check build/mag/${device}_dnw.mag $device]
+    list [llength $faults] [string match "no guard ring around *" [lindex $faults 0]]
+} {1 1}
+
+test isolation_built_guard_open {the built structure with the right side of its guard ring erased} {
+    set folder [structure_copy guard_open]
+    load build/mag/$structure.mag
+    lassign [atilay::cell_bbox] x1 y1 x2 y2
+    drop_tap $folder [atilay::iu [expr {$x2 - 0.41}]]
+    run_command [list $folder/$structure.mag $device]
+} {1 {isolation: FAIL}}
+
 cleanupTests
