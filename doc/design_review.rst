@@ -80,9 +80,10 @@ of 64 fingers.
      - high
      - res_xhigh_po stays off every node where noise or drift matters; the
        LNA uses res_high_po
-     - Resistor noise against 4kTR within 10 % with res_xhigh_po as the
-       failing case (unbuilt:res_poly); a test that the LNA netlist has no
-       res_xhigh_po on the signal path (unbuilt:lna_schematic)
+     - test_resistor_noise.py: res_high_po_1p41 at the load's geometry
+       reads 100.00 % of 4kTR and res_xhigh_po_1p41 1.44 %, against 10 %
+       (listed miss tests:test_resistor_noise_xhigh_po); a test that the LNA
+       netlist has no res_xhigh_po on the signal path (unbuilt:lna_schematic)
    * - 3
      - Reverse isolation misses 30 dB through the cascode
      - A current into OUT moves node X by gds2/(gm2 + gmb2), and Cgd1 carries

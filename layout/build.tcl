@@ -20,6 +20,15 @@ foreach {w l nf} {
     lappend cells [atilay::ptap_ring cell $device]
 }
 
+# res_high_po: the LNA load, a 20 Ohm degeneration, a serpentine
+foreach {w l segments strings} {
+    1.41  6.36  1  4
+    5.73  0.51  1  5
+    1.41  4.35  4  1
+} {
+    lappend cells [atilay::res_poly w $w l $l segments $segments strings $strings]
+}
+
 foreach cell $cells {
     atilay::write_gds $cell
 }

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 package ifneeded atilay 0.1 [list apply {{dir} {
-    foreach file {rules draw rf_nfet ptap_ring} {
+    foreach file {rules draw rf_nfet ptap_ring res_poly} {
         source [file join $dir $file.tcl]
     }
     package provide atilay 0.1

@@ -40,6 +40,26 @@ namespace eval atilay {
         m2_via_end         {0.085   "m2.5"}
         diff_tap_space     {0.27    "diff/tap.3"}
         ring_width         {0.41    "tap ring, licon.7 on both sides"}
+        m1_wide_space      {0.28    "met1.3b"}
+        res_head           {2.16    "licon.1c + li.5"}
+        res_space          {0.21    "poly.2"}
+        res_diff_space     {0.48    "poly.9"}
+        res_l_delta        {0.16    "Magic extraction, l = drawn body + 0.16"}
+        res_l_min          {0.51    "P+ poly.1a on the drawn body, 0.35 + 0.16"}
+        res_l_max          {500.0   "res_high_po l kept by the builder"}
+        res_segments_max   {64      "series segments kept by the builder"}
+        res_strings_max    {16      "parallel strings kept by the builder"}
+        res_rsh_high_po    {325.0   "sw_sky130_fd_pr__res_high_po_rs, Ohm/sq at tt"}
+        res_rhead_ps       {345.8312 "rhead_ps, head Ohm um"}
+        res_head_dw        {0.1558  "head width over weff, um"}
+        res_dw             {-0.001  "rbody_dw at tt, um"}
+        res_dw_narrow      {0.0672  "weff shrink per um under res_w_narrow"}
+        res_w_narrow       {0.69    "width under which weff shrinks, um"}
+        res_dl             {0.247   "leff - l, um"}
+        res_tc1            {5.14e-4 "tc1sky130_fd_pr__res_generic_pobody, 1/K"}
+        res_tc2            {1.22e-6 "tc2sky130_fd_pr__res_generic_pobody, 1/K2"}
+        res_tnom           {30.0    "body model tnom, C"}
+        res_temp           {27.0    "temperature of the computed value, C"}
         rsh_poly           {48.2    "poly sheet, Ohm/sq (kit extraction table)"}
         rsh_li             {12.8    "li sheet, Ohm/sq"}
         rsh_m1             {0.125   "met1 sheet, Ohm/sq"}

@@ -142,17 +142,95 @@ from `make layout`.
 | rf_nfet_w2p00_l0p30_nf32_ptap | 32 x 2 um, L 0.30 um | 223.63 | 3.77 | 5.45 | 6.47 | 14.7 |
 | rf_nfet_w2p00_l0p15_nf64_ptap | 64 x 2 um, L 0.15 um | 304.71 | 3.63 | 5.31 | 5.65 | 34.8 |
 
+### 4.4 res_poly
+
+`atilay::res_poly` draws a res_high_po as a row of straight unit segments.
+Each segment is an xhrpoly body of its own between two xpc heads 2.16 um
+long, and each head is covered by li, a full array of mcon and met1. Met1
+jumpers join the segments head to head in series, alternately at the top and
+at the bottom, so that a string runs as a serpentine without bent poly. The
+strings stand side by side in parallel. Every string enters at the bottom of
+its first segment from a met1 bus below the row (R0). A string of an odd
+segment count ends at the top, on a met1 bus above the row. A string of an
+even count ends at the bottom, where its leads carry via1 up to a met2 band
+(R1), and the R0 leads pass beneath that band. A dummy segment of the same
+size closes each end of the row, with both heads tied to the ring. The cell
+carries its own p-tap ring at 0.48 um from the resistor (poly.9), which is
+also the body of every segment. Its parameters are listed below.
+
+| Parameter | Default | Range |
+|---|---|---|
+| `w` | 1.41 um | one of the kit widths 0.35, 0.69, 1.41, 2.85 and 5.73 um |
+| `l` | 6.36 um | the kit model's l, drawn body + 0.16 um, 0.51 to 500 um on the 0.005 um grid |
+| `segments` | 1 | segments in series in each string, 1 to 64 |
+| `strings` | 1 | strings in parallel, 1 to 16 |
+| `name` | from the size | for example `res_poly_w1p41_l6p36_s1_p4` |
+
+The kit's model starts at l = 0.50 um, but Magic's full rules hold the drawn
+body to 0.35 um (P+ poly.1a), so l starts at 0.51 um. The ports are listed
+below.
+
+| Port | Layer | Description |
+|---|---|---|
+| R0 | met1 | bus below the row, joined to the first segment of every string |
+| R1 | met1 or met2 | bus above the row (odd count) or band below the heads (even count), joined to the last segment of every string |
+| B | met1 | own p-tap ring, the body of every segment and both ends of each dummy |
+
+A parameter out of range stops the procedure with an error that names it,
+before anything is drawn. The netlist holds one kit device per segment,
+`XR<n> a b B sky130_fd_pr__res_high_po_1p41 l=...`, under the width-named
+subcircuit that Magic extracts and with the model's l, and the two dummies
+from B to B.
+
+The value is computed at tt and 27 C and written to the netlist header and
+`build/report/CELL.rpt` with its terms. Each segment counts the kit's head,
+345.8312 Ohm um over weff + 0.1558 um, and its body, 325 Ohm/sq times
+(l + 0.247 um) over weff, taken from the body's tnom of 30 C to 27 C with
+tc1 = 5.14e-4/K and tc2 = 1.22e-6/K^2. Here weff is w - 0.001 um, less a
+further 0.0672 (0.69 um - w) under 0.69 um. Each head adds its cuts as
+Magic's extraction counts them. Magic reads every mcon over xpc as one
+stacked contact and gives both of its steps, xpc to li and li to met1, the
+mcon value of 9.3 Ohm a cut, so a head of N cuts adds 2 x 9.3 Ohm / N. The
+xpc value of 152 Ohm a cut applies only to bare xpc, which carries almost
+none of the current. A string adds its met1 jumpers from cut centre to cut
+centre and its leads from the cut centres of its end heads to the buses, and
+on a met2 band 4.5 Ohm per via1 cut. The sum of one string is divided by the
+number of strings. Each bus then adds its own share, fed at its centre, with
+every string drawing an equal current spread over its own width.
+
+The mcon rows of every head start at the body edge. Where a strip of bare
+xpc lies between the cuts and the body, Magic's extraction puts the device
+terminal on the body edge and adds the li from there to the middle of the
+head, 12.8 Ohm/sq over half the head at one end of a segment (9.8 Ohm on a
+1.41 um segment), which no layer of the real head carries.
+
+Three sizes are built and signed off in `signoff/primitives.toml`: the LNA's
+load RL, a degeneration of about 20 Ohm, and a serpentine of four segments.
+Their figures are listed below. The computed values are from `make layout`.
+Area and the simulated values are from the full run
+`signoff run signoff/primitives.toml` of section 5 (signoff 1.6c), whose
+`res` bench holds each cell at vdd on its extracted netlist at tt. Its post
+script `benches/res_error.tcl` prints error_pct, the absolute difference of
+the simulated from the computed value in percent of the computed one, which
+the locked row res_error holds to 2 %.
+
+| Cell | Segments | Area (um2) | Computed (Ohm) | Simulated (Ohm) | error_pct |
+|---|---|---|---|---|---|
+| res_poly_w1p41_l6p36_s1_p4 | 4 strings of 1, 1.41 um, l 6.36 um | 198.68 | 436.152 | 436.190 | 0.0088 |
+| res_poly_w5p73_l0p51_s1_p5 | 5 strings of 1, 5.73 um, l 0.51 um | 475.89 | 20.567 | 20.548 | 0.0908 |
+| res_poly_w1p41_l4p35_s4_p1 | 1 string of 4, 1.41 um, l 4.35 um | 177.16 | 5126.145 | 5126.184 | 0.0008 |
+
 ## 5. Sign-off status
 
 The verdicts of the last full run are below (`.ci/run`, section 2).
 
 | Configuration | Verdict |
 |---|---|
-| signoff/primitives.toml | SIGNOFF OPEN: drc, lvs and pex pass for the three cells; the mirror and resistor rows wait for their primitives |
+| signoff/primitives.toml | SIGNOFF OPEN: drc, lvs and pex pass for the six cells and res_error passes; the mirror row waits for its primitive |
 | signoff/lna.toml | SIGNOFF OPEN: the amplifier is declared with no layout or schematic, so every row runs and stands open |
 
 Open items, each own test case that misses, and their reasons are in
-`signoff/pending`. Five own cases miss at present. The extracted input device
+`signoff/pending`. Six own cases miss at present. The extracted input device
 reads 15.6 Ohm of gate resistance against the 9.73 Ohm of the finger line,
 because of the lumped extraction of section 4.1. The first plan's 100 kOhm
 input network costs 4.0 dB on its own with parts of stated Q. That case is
@@ -162,7 +240,10 @@ point of the reference note's Table II (500 nH, 250 mV) is reproduced 23 % to
 (`doc/hand_analysis.rst`, section 2.3). With IREF 10 % above its value, twice
 the tolerance that the design point is sized for, M2 keeps only 0.040 V over
 Vdsat at ss, res high, 125 C and 1.62 V (`doc/design_review.rst`, finding
-17).
+17). The kit's res_xhigh_po_1p41 at the load's geometry gives 1.44 % of
+4kTR in ngspice against the 10 % bar, because its body is a voltage-dependent
+expression that ngspice treats as noiseless (finding 2). The res_high_po of
+the load gives 100.00 %.
 
 ## 6. Low-noise amplifier
 
@@ -233,7 +314,9 @@ the Python tests of `tests/python` under pytest in `build/venv`. The Tcl
 tests cover each out-of-range parameter of both procedures, a garbled
 parameter list, the drawn ports and netlists, the gate resistance of the input
 device against a calculation of its geometry, the reported gate resistance
-against the extracted simulation within 25 %, the noise figure of both
+against the extracted simulation within 25 %, each out-of-range parameter of
+res_poly with its ports, netlist and value against a hand calculation, the
+post script of the `res` bench on small cases, the noise figure of both
 off-chip networks of section 6, and the list of files written outside
 `build/` (`make tree`, on small repositories of its own). The Python tests
 cover the formulas of the reference note at points of known value, the
@@ -247,8 +330,9 @@ operating points, Cgg against a gate ramp, the drain noise against a loaded
 drain), the device data of the CI cut, the stage's limits and netlist, its
 load against the kit's resistor formula, the design point's budgets and its
 regeneration by its generator, the halved input device, the comparison with
-ngspice at every corner, and the run at the crossing of ss, res high, 125 C
-and 1.62 V. Their ngspice runs use one thread and a folder of their own
+ngspice at every corner, the run at the crossing of ss, res high, 125 C
+and 1.62 V, and the noise of the kit's res_high_po and res_xhigh_po against
+4kTR within 10 %. Their ngspice runs use one thread and a folder of their own
 under `build/test/python`. The runner keeps its transcript in
 `build/test/results.txt`. A test that fails and is listed
 in `signoff/pending` as `tests:NAME` is reported as a listed miss and does
