@@ -141,7 +141,9 @@ of 64 fingers.
      - check_isolation.test: the outer ring deleted with the inner rings
        kept fails, the inner rings deleted with the outer kept passes, and
        a ring painted in a child cell or over a well does not count; the
-       guard_ring_deleted fault (unbuilt:guard_ring_deleted)
+       built structure (the input device in deep_nwell inside ptap_ring)
+       passes, and fails with its guard ring deleted or cut on one side;
+       the guard_ring_deleted fault (unbuilt:guard_ring_deleted)
    * - 9
      - The committed tuning element depends on the netlist form
      - A single-device and a sectioned model put 10.6 fF and 1.4 fF on the

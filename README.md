@@ -127,43 +127,7 @@ the ring is labelled with the net given (`B` by default). Its parameters are
 `cell`, `clearance` (1.0 um, at least 0.27 um), `width` (0.41 um), `net` and
 `name` (the child's name with `_ptap`).
 
-### 4.3 mirror
-
-`atilay::mirror` draws an nfet_01v8 current mirror of unit devices in one
-row on a shared diffusion. Each unit is two fingers around its own drain, so
-neighbouring units share only their sources. The input units are spread
-evenly and symmetrically among the output units (`BBABB` for 1:4 with one
-input unit, `ABBA` for 1:1 with two), so that both devices share a centroid
-wherever the counts allow it. Each end of the row carries dummy fingers whose
-gates and diffusion are tied to the sources. The gates of the active fingers
-are joined by a poly strap above the row, contacted up to a met1 strap that
-the input drains reach directly, which makes the input diode-connected.
-Sources run in met2 to a bus below the row, and output drains to a bus above
-it. The cell carries its own p-tap ring. Its parameters are listed below.
-
-| Parameter | Default | Range |
-|---|---|---|
-| `w` | 2.0 um | finger width, as rf_nfet |
-| `l` | 1.0 um | length, as rf_nfet |
-| `ratio` | 4 | output units per input unit, 1 to 16 |
-| `units` | 1 | input units, 1 to 8 |
-| `dummies` | 1 | dummy fingers at each end, 1 to 4 |
-| `strap`, `bus`, `ring` | 0.5, 0.6, 0.3 um | as rf_nfet |
-| `name` | from the size | for example `mirror_n_w2p00_l1p00_r4` |
-
-The row may hold at most 256 fingers. The ports are listed below.
-
-| Port | Layer | Description |
-|---|---|---|
-| IN | met1 | gate strap, joined to the input drains |
-| OUT | met2 | output drain bus |
-| S | met2 | source bus, also the dummies' gates and diffusion |
-| B | met1 | own p-tap ring |
-
-The netlist holds one kit device per finger, so that a mismatch run draws
-every finger apart, and the dummies as devices with every terminal on S.
-
-### 4.4 nwell_ring
+### 4.3 nwell_ring
 
 `atilay::nwell_ring` places a child cell and draws a closed n-well ring around
 its bounding box. The ring carries an n-tap contacted to li and covered in
@@ -191,7 +155,7 @@ The ports are listed below.
 | the child's | as in the child | the child's ports, in its order |
 | NW | met1 | n-tap ring |
 
-### 4.5 deep_nwell
+### 4.4 deep_nwell
 
 `atilay::deep_nwell` places a child cell inside a deep n-well pocket. A closed
 p-tap ring, as in ptap_ring, is drawn around the child and labelled with the
@@ -231,72 +195,69 @@ and the pocket's, join it to B, and it is the body of every device in the
 pocket. Netgen matches it as the port B. Magic extracts no junction of the
 p-well, the n-well or the substrate, so NW is matched as a port that no
 device touches. A guard ring outside the pocket taps the substrate, which is
-another net (VSS in section 4.6). A guard ring drawn on B instead fails LVS,
+another net (VSS in section 4.8). A guard ring drawn on B instead fails LVS,
 with the pocket's p-well left as an unmatched net of the layout.
 
-### 4.6 Built cells
+### 4.5 mirror
 
-Three sizes of rf_nfet are built, each inside a ptap_ring at 1 um clearance,
-inside an nwell_ring at 1 um clearance, and inside a deep_nwell pocket with
-the default spacings. The isolation test structure places the input device's
-pocket inside a ptap_ring on VSS. All ten cells are signed off in
-`signoff/primitives.toml` with parasitics "rc". The first device is the
-amplifier's input device and the second its cascode. Their figures are listed
-below. Area is from `signoff run signoff/primitives.toml --only drc,lvs,pex`;
-rg by simulation and ft are from the full run's `rfnfet` bench at tt, on the
-extracted ptap_ring cells, with each device held at 44 uA/um and
-Vds = vdd/2; the computed values are from `make layout`. The rg and ft
-columns belong to the device and are given once, on its ptap_ring cell.
+`atilay::mirror` draws an nfet_01v8 current mirror of unit devices in one
+row on a shared diffusion. Each unit is two fingers around its own drain, so
+neighbouring units share only their sources. The input units are spread
+evenly and symmetrically among the output units (`BBABB` for 1:4 with one
+input unit, `ABBA` for 1:1 with two), so that both devices share a centroid
+wherever the counts allow it. Each end of the row carries dummy fingers whose
+gates and diffusion are tied to the sources. The gates of the active fingers
+are joined by a poly strap above the row, contacted up to a met1 strap that
+the input drains reach directly, which makes the input diode-connected.
+Sources run in met2 to a bus below the row, and output drains to a bus above
+it. The cell carries its own p-tap ring. Its parameters are listed below.
 
-| Cell | Fingers | Area (um2) | rg computed (Ohm) | rg lumped (Ohm) | rg simulated (Ohm) | ft (GHz) |
-|---|---|---|---|---|---|---|
-| rf_nfet_w2p00_l0p15_nf16_ptap | 16 x 2 um, L 0.15 um | 117.92 | 9.73 | 16.42 | 15.64 | 33.4 |
-| rf_nfet_w2p00_l0p30_nf32_ptap | 32 x 2 um, L 0.30 um | 223.63 | 3.77 | 5.45 | 6.47 | 14.7 |
-| rf_nfet_w2p00_l0p15_nf64_ptap | 64 x 2 um, L 0.15 um | 304.71 | 3.63 | 5.31 | 5.65 | 34.8 |
-| rf_nfet_w2p00_l0p15_nf16_nw | 16 x 2 um, L 0.15 um | 131.76 | | | | |
-| rf_nfet_w2p00_l0p30_nf32_nw | 32 x 2 um, L 0.30 um | 244.59 | | | | |
-| rf_nfet_w2p00_l0p15_nf64_nw | 64 x 2 um, L 0.15 um | 331.14 | | | | |
-| rf_nfet_w2p00_l0p15_nf16_dnw | 16 x 2 um, L 0.15 um | 210.66 | | | | |
-| rf_nfet_w2p00_l0p30_nf32_dnw | 32 x 2 um, L 0.30 um | 358.53 | | | | |
-| rf_nfet_w2p00_l0p15_nf64_dnw | 64 x 2 um, L 0.15 um | 471.96 | | | | |
-| rf_nfet_w2p00_l0p15_nf16_dnw_ptap | 16 x 2 um, L 0.15 um | 310.04 | | | | |
+| Parameter | Default | Range |
+|---|---|---|
+| `w` | 2.0 um | finger width, as rf_nfet |
+| `l` | 1.0 um | length, as rf_nfet |
+| `ratio` | 4 | output units per input unit, 1 to 16 |
+| `units` | 1 | input units, 1 to 8 |
+| `dummies` | 1 | dummy fingers at each end, 1 to 4 |
+| `strap`, `bus`, `ring` | 0.5, 0.6, 0.3 um | as rf_nfet |
+| `name` | from the size | for example `mirror_n_w2p00_l1p00_r4` |
 
-### 4.4 Isolation check
+The row may hold at most 256 fingers. The ports are listed below.
 
-`layout/check_isolation.tcl` checks the isolation of the input device in a
-saved layout. It reads the top cell's .mag file and the file of every child
-from the same folder, places each shape through the transforms of its uses,
-and runs in plain tclsh:
+| Port | Layer | Description |
+|---|---|---|
+| IN | met1 | gate strap, joined to the input drains |
+| OUT | met2 | output drain bus |
+| S | met2 | source bus, also the dummies' gates and diffusion |
+| B | met1 | own p-tap ring |
 
-```
-tclsh layout/check_isolation.tcl LAYOUT.mag DEVICE_CELL
-```
+The netlist holds one kit device per finger, so that a mismatch run draws
+every finger apart, and the dummies as devices with every terminal on S.
 
-A layout passes when every use of the device cell lies inside the deep
-n-well, the pocket carries a closed n-well ring with the device in its hole,
-and the top cell holds a guard ring. The guard ring is a closed loop of p-tap
-(psubdiff and psubdiffcont) painted in the top cell itself, with the pocket
-and its n-well ring in its hole. P-tap that touches dnwell or nwell does not
-count, nor does p-tap in a child cell, so the device's own ring and the
-pocket's inner ring never stand in for a deleted guard ring. Shapes that meet
-only at a corner leave a ring open. The script prints one line for each
-fault, then `isolation: PASS` or `isolation: FAIL`, and exits 0 only on a
-pass. The faults are listed below.
+Three sizes of 4/1 um units are built and signed off in
+`signoff/primitives.toml`. The `mirror` bench takes 20 uA per input unit
+from a stand-in reference source on the supply, whose current falls to zero
+within 0.1 V of its rail, and holds each output at its input's voltage. It
+prints error_pct, the ratio error in percent as a positive number, for every
+size, and ratio_large, the ratio of the 1:8 mirror. Their figures are listed
+below, from the full run `signoff run signoff/primitives.toml` of section 5
+on the extracted netlists. On the schematic netlists the ratio error is under
+1e-10 %, so the figures below come from the extracted wiring.
 
-| Fault | Condition |
-|---|---|
-| Device not used | no use of DEVICE_CELL under the top cell |
-| Pocket short of the device | a gate, diffusion or diffusion contact shape of a use (nmos, ndiff, ndiffc, pmos, pdiff, pdiffc) is not wholly covered by dnwell |
-| No closed n-well ring | the nwell shapes over the pocket do not close around the device |
-| No guard ring | the top cell's p-tap off the wells does not close around the pocket and its n-well ring |
-| Unreadable layout | a missing file, a line that cannot be parsed, a rect of no area, a tech other than sky130A, a magscale other than 1 2, an array, a triangle, a use with a library path, or a cell used inside itself |
+| Cell | Units along the row | Area (um2) | error_pct, worst of 11 corners | Corner |
+|---|---|---|---|---|
+| mirror_n_w2p00_l1p00_r1 | BA | 60.06 | 0.059 | ff_cold |
+| mirror_n_w2p00_l1p00_r4 | BBABB | 107.90 | 0.121 | ff_cold |
+| mirror_n_w2p00_l1p00_r8 | BBBBABBBB | 171.70 | 0.009 | ff_cold |
 
-A p-type device whose own n-well overlaps the pocket reads as covered by the
-n-well ring, so it fails. The check runs on the hand-written layouts of
-`tests/cases/isolation` only, because no built cell carries a deep n-well
-yet.
+The ratio of the 1:8 mirror over 20 mismatch samples at tt reads a sigma over
+mean of 0.0141 on the extracted netlist (the stretch row mirror_sigma). With
+the stand-in's supply at 0.85 V at ss_cold, which leaves it no room, the
+ratio error reads 37.8 % (`signoff sim signoff/primitives.toml mirror
+--corner ss_cold --samples 0 --at vdd=0.85`), so the bench sees an input that
+starves its reference source.
 
-### 4.4 res_poly
+### 4.6 res_poly
 
 `atilay::res_poly` draws a res_high_po as a row of straight unit segments.
 Each segment is an xhrpoly body of its own between two xpc heads 2.16 um
@@ -373,6 +334,71 @@ the locked row res_error holds to 2 %.
 | res_poly_w1p41_l6p36_s1_p4 | 4 strings of 1, 1.41 um, l 6.36 um | 198.68 | 436.152 | 436.190 | 0.0088 |
 | res_poly_w5p73_l0p51_s1_p5 | 5 strings of 1, 5.73 um, l 0.51 um | 475.89 | 20.567 | 20.548 | 0.0908 |
 | res_poly_w1p41_l4p35_s4_p1 | 1 string of 4, 1.41 um, l 4.35 um | 177.16 | 5126.145 | 5126.184 | 0.0008 |
+
+### 4.7 Isolation check
+
+`layout/check_isolation.tcl` checks the isolation of the input device in a
+saved layout. It reads the top cell's .mag file and the file of every child
+from the same folder, places each shape through the transforms of its uses,
+and runs in plain tclsh:
+
+```
+tclsh layout/check_isolation.tcl LAYOUT.mag DEVICE_CELL
+```
+
+A layout passes when every use of the device cell lies inside the deep
+n-well, the pocket carries a closed n-well ring with the device in its hole,
+and the top cell holds a guard ring. The guard ring is a closed loop of p-tap
+(psubdiff and psubdiffcont) painted in the top cell itself, with the pocket
+and its n-well ring in its hole. P-tap that touches dnwell or nwell does not
+count, nor does p-tap in a child cell, so the device's own ring and the
+pocket's inner ring never stand in for a deleted guard ring. Shapes that meet
+only at a corner leave a ring open. The script prints one line for each
+fault, then `isolation: PASS` or `isolation: FAIL`, and exits 0 only on a
+pass. The faults are listed below.
+
+| Fault | Condition |
+|---|---|
+| Device not used | no use of DEVICE_CELL under the top cell |
+| Pocket short of the device | a gate, diffusion or diffusion contact shape of a use (nmos, ndiff, ndiffc, pmos, pdiff, pdiffc) is not wholly covered by dnwell |
+| No closed n-well ring | the nwell shapes over the pocket do not close around the device |
+| No guard ring | the top cell's p-tap off the wells does not close around the pocket and its n-well ring |
+| Unreadable layout | a missing file, a line that cannot be parsed, a rect of no area, a tech other than sky130A, a magscale other than 1 2, an array, a triangle, a use with a library path, or a cell used inside itself |
+
+A p-type device whose own n-well overlaps the pocket reads as covered by the
+n-well ring, so it fails. Besides the hand-written layouts of
+`tests/cases/isolation`, `make test` runs the check on the built test
+structure of section 4.8 (the input device in its pocket inside a ptap_ring on
+VSS), which passes, and on copies of it with the guard ring deleted or its
+right side cut, which fail.
+
+### 4.8 Built cells
+
+Three sizes of rf_nfet are built, each inside a ptap_ring at 1 um clearance,
+inside an nwell_ring at 1 um clearance, and inside a deep_nwell pocket with
+the default spacings. The isolation test structure places the input device's
+pocket inside a ptap_ring on VSS. These ten cells, the three mirrors of
+section 4.5 and the three resistors of section 4.6 are signed off in
+`signoff/primitives.toml` with parasitics "rc". The first device is the
+amplifier's input device and the second its cascode. Their figures are listed
+below. Area is from the full run `signoff run signoff/primitives.toml`;
+rg by simulation and ft are from the full run's `rfnfet` bench at tt, on the
+extracted ptap_ring cells, with each device held at 44 uA/um and
+Vds = vdd/2; the computed values are from `make layout`. The rg and ft
+columns belong to the device and are given once, on its ptap_ring cell.
+
+| Cell | Fingers | Area (um2) | rg computed (Ohm) | rg lumped (Ohm) | rg simulated (Ohm) | ft (GHz) |
+|---|---|---|---|---|---|---|
+| rf_nfet_w2p00_l0p15_nf16_ptap | 16 x 2 um, L 0.15 um | 117.92 | 9.73 | 16.42 | 15.64 | 33.4 |
+| rf_nfet_w2p00_l0p30_nf32_ptap | 32 x 2 um, L 0.30 um | 223.63 | 3.77 | 5.45 | 6.47 | 14.7 |
+| rf_nfet_w2p00_l0p15_nf64_ptap | 64 x 2 um, L 0.15 um | 304.71 | 3.63 | 5.31 | 5.65 | 34.8 |
+| rf_nfet_w2p00_l0p15_nf16_nw | 16 x 2 um, L 0.15 um | 131.76 | | | | |
+| rf_nfet_w2p00_l0p30_nf32_nw | 32 x 2 um, L 0.30 um | 244.59 | | | | |
+| rf_nfet_w2p00_l0p15_nf64_nw | 64 x 2 um, L 0.15 um | 331.14 | | | | |
+| rf_nfet_w2p00_l0p15_nf16_dnw | 16 x 2 um, L 0.15 um | 210.66 | | | | |
+| rf_nfet_w2p00_l0p30_nf32_dnw | 32 x 2 um, L 0.30 um | 358.53 | | | | |
+| rf_nfet_w2p00_l0p15_nf64_dnw | 64 x 2 um, L 0.15 um | 471.96 | | | | |
+| rf_nfet_w2p00_l0p15_nf16_dnw_ptap | 16 x 2 um, L 0.15 um | 310.04 | | | | |
 
 ## 5. Sign-off status
 
@@ -475,10 +501,14 @@ res_poly with its ports, netlist and value against a hand calculation, the
 post script of the `res` bench on small cases, the noise figure of both
 off-chip networks of section 6, and the list of files written outside
 `build/` (`make tree`, on small repositories of its own). The isolation
-check of section 4.4 is run on hand-written layouts that pass and that miss
+check of section 4.7 is run on hand-written layouts that pass and that miss
 one ring side, the guard ring, the inner rings or part of the pocket, place
 the guard ring in a child cell or over another well, or are missing, garbled
-or of another scale, and its loop decision on unequal shapes in both orders. The Python tests
+or of another scale, and on the built test structure whole and with its
+guard ring cut, and its loop decision on unequal shapes in both orders.
+The mirror's tests cover its unit order (counts, the middle place of one
+input unit and a shared centroid for an even count), its netlist and its row
+length against a calculation of its geometry. The Python tests
 cover the formulas of the reference note at points of known value, the
 reproduction of its figures, the reading of the stated inputs (a missing or
 garbled file and the kit name nokit fail), the coil equivalent and every
