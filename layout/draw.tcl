@@ -59,6 +59,72 @@ proc atilay::contact_row {layer dir from to across_lo size space} {
     return [list $count $start [expr {$start + $used}]]
 }
 
+# ------------------------------------------------------------------------------
+# Finger rows
+# ------------------------------------------------------------------------------
+
+# Positions of a row of gate fingers on one diffusion (x 0..xd, y 0..w) and
+# of the source and drain columns between them, in um.
+proc atilay::finger_row {w l fingers} {
+    set licon [rule licon_size]
+    set to_gate [rule licon_to_gate]
+    set half_m1 [expr {([rule via_size] + 2 * [rule m1_via_encl]) / 2.0}]
+    set pitch_cut [expr {[rule mcon_size] + [rule mcon_space]}]
+
+    # along x
+    set sd_in [expr {2 * $to_gate + $licon}]
+    set sd_out [snap_up [expr {max([rule diff_past_gate], $to_gate + $licon + [rule diff_licon_end])}]]
+    set pitch [expr {$l + $sd_in}]
+    set xd [expr {2 * $sd_out + $fingers * $l + ($fingers - 1) * $sd_in}]
+    set gates {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend gates [expr {$sd_out + $i * $pitch}]
+    }
+    set centres [list [expr {$sd_out - $to_gate - $licon / 2.0}]]
+    for {set j 1} {$j < $fingers} {incr j} {
+        lappend centres [expr {$sd_out + $j * $pitch - $sd_in / 2.0}]
+    }
+    lappend centres [expr {$xd - [lindex $centres 0]}]
+
+    # along y, in the columns
+    set span_lo [rule diff_licon_encl]
+    set span_hi [expr {$w - [rule diff_licon_encl]}]
+    set mcon_cuts [expr {int(floor(($span_hi - $span_lo + [rule mcon_space]) / $pitch_cut + 1e-9))}]
+    set m1_half [expr {max(($mcon_cuts * $pitch_cut - [rule mcon_space]) / 2.0 + [rule m1_mcon_end],
+                           $half_m1 + [rule m1_via_end] - [rule m1_via_encl] + 0.03)}]
+    set m1_col_lo [snap_up [expr {$w / 2.0 - $m1_half}]]
+    set m1_col_hi [expr {$w - $m1_col_lo}]
+
+    return [dict create \
+        sd_out $sd_out pitch $pitch xd $xd gates $gates centres $centres half_m1 $half_m1 \
+        span_lo $span_lo span_hi $span_hi mcon_cuts $mcon_cuts \
+        m1_col_lo $m1_col_lo m1_col_hi $m1_col_hi \
+        via_lo [expr {$m1_col_lo + [rule m1_via_end] - [rule m1_via_encl]}] \
+        via_hi [expr {$m1_col_hi - [rule m1_via_end] + [rule m1_via_encl]}]]
+}
+
+# One source or drain column of a finger row, centred at xc: licon, li,
+# mcon and met1, with via1 where it goes on to met2. The li may reach down
+# to li_lo and the met1 up to m1_hi where the caller joins them to more.
+proc atilay::sd_column {row xc via {li_lo ""} {m1_hi ""}} {
+    dict with row {}
+    set licon [rule licon_size]
+    set x1 [expr {$xc - $licon / 2.0}]
+    lassign [contact_row ndc y $span_lo $span_hi $x1 $licon [rule licon_space]] -> first last
+    if {$li_lo eq ""} {
+        set li_lo [expr {$first - [rule li_licon_end]}]
+    }
+    if {$m1_hi eq ""} {
+        set m1_hi $m1_col_hi
+    }
+    rect locali $x1 $li_lo [expr {$x1 + $licon}] [expr {$last + [rule li_licon_end]}]
+    contact_row mcon y $span_lo $span_hi $x1 [rule mcon_size] [rule mcon_space]
+    rect metal1 [expr {$xc - $half_m1}] $m1_col_lo [expr {$xc + $half_m1}] $m1_hi
+    if {$via} {
+        rect via1 [expr {$xc - $half_m1}] $via_lo [expr {$xc + $half_m1}] $via_hi
+    }
+}
+
 proc atilay::pin {name layer x1 y1 x2 y2} {
     variable port_index
     box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
@@ -97,8 +163,8 @@ proc atilay::cell_bbox {{use ""}} {
 # Child cells
 # ------------------------------------------------------------------------------
 
-# Ports of a saved cell, in port order: {name layer x1 y1 x2 y2} in um.
-proc atilay::mag_ports {cell {procname ptap_ring}} {
+# Lines of a saved cell's .mag file under build_dir.
+proc atilay::mag_lines {cell procname} {
     variable build_dir
     set path [file join $build_dir mag $cell.mag]
     if {![file readable $path]} {
@@ -107,6 +173,14 @@ proc atilay::mag_ports {cell {procname ptap_ring}} {
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
+    return $lines
+}
+
+# Ports of a saved cell, in port order: {name layer x1 y1 x2 y2} in um.
+proc atilay::mag_ports {cell {procname ptap_ring}} {
+    variable build_dir
+    set path [file join $build_dir mag $cell.mag]
+    set lines [mag_lines $cell $procname]
 
     set scale 1.0
     set labels {}
@@ -135,7 +209,6 @@ proc atilay::mag_ports {cell {procname ptap_ring}} {
 
 # Paint layers of a saved cell and of every cell that it uses.
 proc atilay::mag_layers {cell procname} {
-    variable build_dir
     set layers {}
     set seen {}
     set queue [list $cell]
@@ -145,14 +218,7 @@ proc atilay::mag_layers {cell procname} {
             continue
         }
         lappend seen $next
-        set path [file join $build_dir mag $next.mag]
-        if {![file readable $path]} {
-            error "$procname: cell $next has no saved layout at $path"
-        }
-        set handle [open $path]
-        set lines [split [read $handle] \n]
-        close $handle
-        foreach line $lines {
+        foreach line [mag_lines $next $procname] {
             if {[regexp {^<< (\S+) >>$} $line -> layer]} {
                 if {$layer ni {checkpaint labels properties end} && $layer ni $layers} {
                     lappend layers $layer

@@ -81,29 +81,11 @@ proc atilay::mirror_pattern {units ratio} {
 # Column kinds: S (source), A (input drain), B (output drain).
 proc atilay::mirror_geometry {p} {
     dict with p {}
-    set licon [rule licon_size]
-    set mcon [rule mcon_size]
-    set to_gate [rule licon_to_gate]
-    set half_m1 [expr {([rule via_size] + 2 * [rule m1_via_encl]) / 2.0}]
-    set pitch_cut [expr {$mcon + [rule mcon_space]}]
-
     set pattern [mirror_pattern $units $ratio]
     set fingers [expr {2 * [llength $pattern] + 2 * $dummies}]
-
-    # along x
-    set sd_in [expr {2 * $to_gate + $licon}]
-    set sd_out [snap_up [expr {max([rule diff_past_gate], $to_gate + $licon + [rule diff_licon_end])}]]
-    set pitch [expr {$l + $sd_in}]
-    set xd [expr {2 * $sd_out + $fingers * $l + ($fingers - 1) * $sd_in}]
-    set gates {}
-    for {set f 0} {$f < $fingers} {incr f} {
-        lappend gates [expr {$sd_out + $f * $pitch}]
-    }
-    set centres [list [expr {$sd_out - $to_gate - $licon / 2.0}]]
-    for {set j 1} {$j < $fingers} {incr j} {
-        lappend centres [expr {$sd_out + $j * $pitch - $sd_in / 2.0}]
-    }
-    lappend centres [expr {$xd - [lindex $centres 0]}]
+    set row [finger_row $w $l $fingers]
+    dict with row {}
+    set licon [rule licon_size]
 
     set kinds {}
     for {set j 0} {$j <= $fingers} {incr j} {
@@ -133,32 +115,16 @@ proc atilay::mirror_geometry {p} {
     set pad_grow [snap_up [expr {max(0.0, ($licon + 2 * [rule poly_licon_encl] - $l) / 2.0)}]]
     set pad_bottom [expr {$cut_row + $licon + [rule poly_licon_end]}]
 
-    # source and drain columns
-    set span_lo [rule diff_licon_encl]
-    set span_hi [expr {$w - [rule diff_licon_encl]}]
-    set m1_half [expr {max(([contact_count $span_lo $span_hi] * $pitch_cut - [rule mcon_space]) / 2.0 + [rule m1_mcon_end],
-                           $half_m1 + [rule m1_via_end] - [rule m1_via_encl] + 0.03)}]
-    set m1_col_lo [snap_up [expr {$w / 2.0 - $m1_half}]]
-    set m1_col_hi [expr {$w - $m1_col_lo}]
-
     set box [list 0.0 [expr {-$reach - $bus}] $xd [expr {$w + $reach + $bus}]]
     set ring_box [list [expr {[lindex $box 0] - $ring}] [expr {[lindex $box 1] - $ring}] \
                        [expr {[lindex $box 2] + $ring}] [expr {[lindex $box 3] + $ring}]]
 
-    return [dict create \
-        pattern $pattern fingers $fingers pitch $pitch xd $xd gates $gates \
-        centres $centres kinds $kinds \
+    return [dict merge $row [dict create \
+        pattern $pattern fingers $fingers kinds $kinds \
         strap_x1 $strap_x1 strap_x2 $strap_x2 cut_from $cut_from cut_to $cut_to \
         cut_row $cut_row poly_strap $poly_strap m1_strap $m1_strap \
-        m1_x1 $m1_x1 m1_x2 $m1_x2 reach $reach half_m1 $half_m1 \
-        pad_grow $pad_grow pad_bottom $pad_bottom \
-        span_lo $span_lo span_hi $span_hi m1_col_lo $m1_col_lo m1_col_hi $m1_col_hi \
-        box $box ring_box $ring_box]
-}
-
-proc atilay::contact_count {from to} {
-    set pitch [expr {[rule mcon_size] + [rule mcon_space]}]
-    return [expr {int(floor(($to - $from + [rule mcon_space]) / $pitch + 1e-9))}]
+        m1_x1 $m1_x1 m1_x2 $m1_x2 reach $reach \
+        pad_grow $pad_grow pad_bottom $pad_bottom box $box ring_box $ring_box]]
 }
 
 # ------------------------------------------------------------------------------
@@ -205,33 +171,20 @@ proc atilay::mirror {args} {
     rect metal1 $m1_x1 [expr {$w + $m1_strap}] $m1_x2 [expr {$w + $reach}]
 
     # source and drain columns
-    set half_li [expr {$licon / 2.0}]
-    set via_lo [expr {$m1_col_lo + [rule m1_via_end] - [rule m1_via_encl]}]
-    set via_hi [expr {$m1_col_hi - [rule m1_via_end] + [rule m1_via_encl]}]
     set sources {}
     set outputs {}
     foreach xc $centres kind $kinds {
-        set x1 [expr {$xc - $half_li}]
-        lassign [contact_row ndc y $span_lo $span_hi $x1 $licon [rule licon_space]] -> first last
-        set li_lo [expr {$first - $li_end}]
-        if {$kind eq "S"} {
-            set li_lo [expr {-$cut_row - $licon}]
-        }
-        rect locali $x1 $li_lo [expr {$x1 + $licon}] [expr {$last + $li_end}]
-        contact_row mcon y $span_lo $span_hi $x1 $mcon [rule mcon_space]
-        set top $m1_col_hi
-        if {$kind eq "A"} {
-            set top [expr {$w + $m1_strap}]
-        }
-        rect metal1 [expr {$xc - $half_m1}] $m1_col_lo [expr {$xc + $half_m1}] $top
         switch $kind {
             S {
-                rect via1 [expr {$xc - $half_m1}] $via_lo [expr {$xc + $half_m1}] $via_hi
+                sd_column $g $xc 1 [expr {-$cut_row - $licon}]
                 rect metal2 [expr {$xc - $half_m1}] [expr {-$reach}] [expr {$xc + $half_m1}] $m1_col_hi
                 lappend sources $xc
             }
+            A {
+                sd_column $g $xc 0 "" [expr {$w + $m1_strap}]
+            }
             B {
-                rect via1 [expr {$xc - $half_m1}] $via_lo [expr {$xc + $half_m1}] $via_hi
+                sd_column $g $xc 1
                 rect metal2 [expr {$xc - $half_m1}] $m1_col_lo [expr {$xc + $half_m1}] [expr {$w + $reach}]
                 lappend outputs $xc
             }
@@ -239,6 +192,7 @@ proc atilay::mirror {args} {
     }
 
     # dummy gates tied to the neighbouring sources in li
+    set half_li [expr {$licon / 2.0}]
     for {set f 0} {$f < $fingers} {incr f} {
         if {$f >= $dummies && $f < $fingers - $dummies} {
             continue

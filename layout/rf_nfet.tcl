@@ -51,26 +51,10 @@ proc atilay::rf_nfet_name {w l nf} {
 # run along y; diffusion spans x 0..xd and y 0..w.
 proc atilay::rf_nfet_geometry {p} {
     dict with p {}
+    set row [finger_row $w $l $nf]
+    dict with row {}
     set licon [rule licon_size]
-    set mcon [rule mcon_size]
-    set to_gate [rule licon_to_gate]
-    set half_m1 [expr {([rule via_size] + 2 * [rule m1_via_encl]) / 2.0}]
-    set pitch_cut [expr {$mcon + [rule mcon_space]}]
-
-    # along x
-    set sd_in [expr {2 * $to_gate + $licon}]
-    set sd_out [snap_up [expr {max([rule diff_past_gate], $to_gate + $licon + [rule diff_licon_end])}]]
-    set pitch [expr {$l + $sd_in}]
-    set xd [expr {2 * $sd_out + $nf * $l + ($nf - 1) * $sd_in}]
-    set gates {}
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend gates [expr {$sd_out + $i * $pitch}]
-    }
-    set centres [list [expr {$sd_out - $to_gate - $licon / 2.0}]]
-    for {set j 1} {$j < $nf} {incr j} {
-        lappend centres [expr {$sd_out + $j * $pitch - $sd_in / 2.0}]
-    }
-    lappend centres [expr {$xd - [lindex $centres 0]}]
+    set pitch_cut [expr {[rule mcon_size] + [rule mcon_space]}]
 
     # gate straps: stacked licon and mcon at the mcon pitch
     set strap_x1 $sd_out
@@ -91,26 +75,14 @@ proc atilay::rf_nfet_geometry {p} {
     set bar_x2 [expr {[lindex $centres end] + $bar_gap + $strap}]
     set reach [expr {$m1_strap + $strap}]
 
-    # source and drain columns
-    set span_lo [rule diff_licon_encl]
-    set span_hi [expr {$w - [rule diff_licon_encl]}]
-    set mcon_cuts [expr {int(floor(($span_hi - $span_lo + [rule mcon_space]) / $pitch_cut + 1e-9))}]
-    set m1_half [expr {max(($mcon_cuts * $pitch_cut - [rule mcon_space]) / 2.0 + [rule m1_mcon_end],
-                           $half_m1 + [rule m1_via_end] - [rule m1_via_encl] + 0.03)}]
-    set m1_col_lo [snap_up [expr {$w / 2.0 - $m1_half}]]
-    set m1_col_hi [expr {$w - $m1_col_lo}]
-
     set box [list $bar_x1 [expr {-$reach - $bus}] $bar_x2 [expr {$w + $reach + $bus}]]
     set ring_box [list [expr {[lindex $box 0] - $ring}] [expr {[lindex $box 1] - $ring}] \
                        [expr {[lindex $box 2] + $ring}] [expr {[lindex $box 3] + $ring}]]
 
-    return [dict create \
-        pitch $pitch xd $xd gates $gates centres $centres \
+    return [dict merge $row [dict create \
         strap_x1 $strap_x1 strap_x2 $strap_x2 cut_from $cut_from cut_to $cut_to \
         cuts $cuts cut_row $cut_row poly_strap $poly_strap m1_strap $m1_strap \
-        bar_x1 $bar_x1 bar_x2 $bar_x2 reach $reach half_m1 $half_m1 \
-        span_lo $span_lo span_hi $span_hi mcon_cuts $mcon_cuts \
-        m1_col_lo $m1_col_lo m1_col_hi $m1_col_hi box $box ring_box $ring_box]
+        bar_x1 $bar_x1 bar_x2 $bar_x2 reach $reach box $box ring_box $ring_box]]
 }
 
 # ------------------------------------------------------------------------------
@@ -201,20 +173,11 @@ proc atilay::rf_nfet {args} {
     rect metal1 [expr {$bar_x2 - $strap}] [expr {-$reach}] $bar_x2 [expr {$w + $reach}]
 
     # source and drain columns up to met2
-    set half_li [expr {$licon / 2.0}]
-    set via_lo [expr {$m1_col_lo + [rule m1_via_end] - [rule m1_via_encl]}]
-    set via_hi [expr {$m1_col_hi - [rule m1_via_end] + [rule m1_via_encl]}]
     set sources {}
     set drains {}
     set j 0
     foreach xc $centres {
-        set x1 [expr {$xc - $half_li}]
-        lassign [contact_row ndc y $span_lo $span_hi $x1 $licon [rule licon_space]] -> first last
-        rect locali $x1 [expr {$first - [rule li_licon_end]}] \
-            [expr {$x1 + $licon}] [expr {$last + [rule li_licon_end]}]
-        contact_row mcon y $span_lo $span_hi $x1 $mcon [rule mcon_space]
-        rect metal1 [expr {$xc - $half_m1}] $m1_col_lo [expr {$xc + $half_m1}] $m1_col_hi
-        rect via1 [expr {$xc - $half_m1}] $via_lo [expr {$xc + $half_m1}] $via_hi
+        sd_column $g $xc 1
         if {$j % 2 == 0} {
             rect metal2 [expr {$xc - $half_m1}] [expr {-$reach}] [expr {$xc + $half_m1}] $m1_col_hi
             lappend sources $xc
