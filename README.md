@@ -10,10 +10,13 @@ its ports on metal, and writes the SPICE subcircuit of what it drew. No kit
 cell or kit generator is used. The library loads in Magic as
 `package require atilay` with `layout/` on the `auto_path`.
 
-The first primitives are the RF transistor of the amplifier's input and
-cascode devices, the p-tap guard ring and the n-well ring around it, and the
-deep n-well pocket that isolates it from the substrate. The amplifier, its bias
-and the remaining primitives follow (section 6). The hand analysis, which
+The primitives drawn so far are the RF transistor of the amplifier's input
+and cascode devices, the p-tap guard ring and the n-well ring around it, the
+deep n-well pocket that isolates it from the substrate, the nfet current
+mirror of the bias and the res_high_po resistor of the load. A Tcl script
+checks that the input device sits in its pocket inside the guard ring. The
+amplifier, the pfet form of the mirror, the differential pair and the
+capacitor array follow (section 6). The hand analysis, which
 chose the input network and sized the amplifier, is the Python package
 `analysis/`. Its design point, `analysis/design_point.json`, holds the sizes
 that the schematic and the layout will take, with the figures that the hand
@@ -406,7 +409,7 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 
 | Configuration | Verdict |
 |---|---|
-| signoff/primitives.toml | SIGNOFF OPEN: drc, lvs and pex pass for the six cells and res_error passes; the mirror row waits for its primitive |
+| signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the sixteen cells, and the rows mirror_error and res_error are met at every corner that they name; the stretch rows of the pair and the capacitor array are not measured, because those primitives are not drawn yet |
 | signoff/lna.toml | SIGNOFF OPEN: the amplifier is declared with no layout or schematic, so every row runs and stands open |
 
 Open items, each own test case that misses, and their reasons are in
