@@ -24,17 +24,10 @@ proc atilay::mirror_params {arglist} {
     set p [params mirror $mirror_impl::defaults $arglist]
     dict with p {}
 
-    check_number mirror w $w nfet_w_min nfet_w_max
-    check_grid   mirror w $w
-    check_number mirror l $l nfet_l_min nfet_l_max
-    check_grid   mirror l $l
+    check_finger_row mirror $p
     check_count  mirror ratio $ratio 1 16
     check_count  mirror units $units 1 8
     check_count  mirror dummies $dummies 1 4
-    foreach key {strap bus ring} minimum {0.26 0.26 0.27} {
-        check_number mirror $key [dict get $p $key] $minimum 20.0
-        check_grid   mirror $key [dict get $p $key]
-    }
     set fingers [expr {2 * $units * (1 + $ratio) + 2 * $dummies}]
     if {$fingers > [rule nf_max]} {
         error "mirror: units = $units and ratio = $ratio give $fingers fingers, over [rule nf_max]"

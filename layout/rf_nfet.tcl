@@ -22,15 +22,8 @@ proc atilay::rf_nfet_params {arglist} {
     set p [params rf_nfet $rf_nfet_impl::defaults $arglist]
     dict with p {}
 
-    check_number rf_nfet w $w nfet_w_min nfet_w_max
-    check_grid   rf_nfet w $w
-    check_number rf_nfet l $l nfet_l_min nfet_l_max
-    check_grid   rf_nfet l $l
+    check_finger_row rf_nfet $p
     check_count  rf_nfet nf $nf 1 [rule nf_max]
-    foreach key {strap bus ring} minimum {0.26 0.26 0.27} {
-        check_number rf_nfet $key [dict get $p $key] $minimum 20.0
-        check_grid   rf_nfet $key [dict get $p $key]
-    }
     if {$name eq ""} {
         dict set p name [rf_nfet_name $w $l $nf]
     }

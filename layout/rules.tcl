@@ -165,3 +165,16 @@ proc atilay::check_name {procname key value} {
         error "$procname: $key = \"$value\" is not a cell or net name"
     }
 }
+
+# Finger size and the strap, bus and ring widths that rf_nfet and mirror share.
+proc atilay::check_finger_row {procname p} {
+    dict with p {}
+    check_number $procname w $w nfet_w_min nfet_w_max
+    check_grid   $procname w $w
+    check_number $procname l $l nfet_l_min nfet_l_max
+    check_grid   $procname l $l
+    foreach key {strap bus ring} minimum {0.26 0.26 0.27} {
+        check_number $procname $key [dict get $p $key] $minimum 20.0
+        check_grid   $procname $key [dict get $p $key]
+    }
+}
