@@ -42,6 +42,23 @@ proc figures::value {path name} {
     return [lindex $found 0]
 }
 
+# The whole text after "name =" of a line given exactly once.
+proc figures::text {path name} {
+    set found {}
+    foreach line [read_lines $path] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(.*)\$" $line -> rest]} {
+            lappend found [string trim $rest]
+        }
+    }
+    if {![llength $found]} {
+        error "figures: $path has no figure $name"
+    }
+    if {[llength $found] != 1} {
+        error "figures: $path has $name [llength $found] times"
+    }
+    return [lindex $found 0]
+}
+
 proc figures::numbers {args} {
     foreach value $args {
         if {![string is double -strict $value]} {

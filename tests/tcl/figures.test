@@ -38,6 +38,18 @@ test figures_twice {one value asked for, three printed} {
     error_of {figures::value $cases/run_log.txt rg_ohm}
 } "figures: $cases/run_log.txt has rg_ohm 3 times"
 
+test figures_text_line {the whole text of a report line} {
+    figures::text $cases/cell.rpt pattern
+} {ABBA BAAB}
+
+test figures_text_missing {a text line that was never written fails} {
+    error_of {figures::text $cases/cell.rpt group_units}
+} "figures: $cases/cell.rpt has no figure group_units"
+
+test figures_text_twice {a text line written three times fails} {
+    error_of {figures::text $cases/run_log.txt rg_ohm}
+} "figures: $cases/run_log.txt has rg_ohm 3 times"
+
 # ------------------------------------------------------------------------------
 # Tolerance, just past each side
 # ------------------------------------------------------------------------------
