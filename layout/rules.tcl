@@ -38,6 +38,13 @@ namespace eval atilay {
         m2_width           {0.14    "m2.1"}
         m2_space           {0.14    "m2.2"}
         m2_via_end         {0.085   "m2.5"}
+        via2_size          {0.2     "via2.1a"}
+        m2_via2_encl       {0.04    "via2.4"}
+        m2_via2_end        {0.085   "via2.4a"}
+        m3_via2_encl       {0.065   "met3.4"}
+        m3_width           {0.3     "met3.1"}
+        m3_space           {0.3     "met3.2"}
+        stub_bus_min       {0.32    "via.1a + 2 x via.5a, a via1 inside a met2 bus"}
         diff_tap_space     {0.27    "diff/tap.3"}
         ring_width         {0.41    "tap ring, licon.7 on both sides"}
         ndiff_nwell_space  {0.34    "diff/tap.9"}
