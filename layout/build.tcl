@@ -33,6 +33,15 @@ foreach ratio {1 4 8} {
     lappend cells [atilay::mirror w 2.0 l 1.0 ratio $ratio]
 }
 
+# Common-centroid pairs of 2/0.5 um units
+foreach {units rows} {
+    4   2
+    8   2
+    16  4
+} {
+    lappend cells [atilay::diff_pair w 2.0 l 0.5 units $units rows $rows]
+}
+
 # res_high_po: the LNA load, a 20 Ohm degeneration, a serpentine
 foreach {w l segments strings} {
     1.41  6.36  1  4
