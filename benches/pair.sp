@@ -15,7 +15,7 @@ Vid g1 g2 0
 * pairs: cell, unit pairs
 X4 d41 d42 g1 g2 s4 0 diff_pair_w2p00_l0p50_u4
 X8 d81 d82 g1 g2 s8 0 diff_pair_w2p00_l0p50_u8
-X16 d161 d162 g1 g2 s16 0 diff_pair_w2p00_l0p50_u16
+X16 d161 d162 g1 g2 s16 0 diff_pair_w2p00_l0p50_u16_r4
 
 I4 s4 0 {4 * iunit}
 I8 s8 0 {8 * iunit}

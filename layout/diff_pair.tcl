@@ -43,15 +43,20 @@ proc atilay::diff_pair_params {arglist} {
     }
 
     if {$name eq ""} {
-        dict set p name [diff_pair_name $w $l $units]
+        dict set p name [diff_pair_name $w $l $units $rows]
     }
     check_name diff_pair name [dict get $p name]
     return $p
 }
 
-proc atilay::diff_pair_name {w l units} {
+# Rows other than two are named, so that no two sizes share a name.
+proc atilay::diff_pair_name {w l units rows} {
     set tag [string map {. p} [format "w%.2f_l%.2f" $w $l]]
-    return "diff_pair_${tag}_u$units"
+    set name "diff_pair_${tag}_u$units"
+    if {$rows != 2} {
+        append name "_r$rows"
+    }
+    return $name
 }
 
 # Units of device 1 (A) and device 2 (B), a list per row from the bottom.

@@ -202,8 +202,12 @@ test pair_ports {ports in order, each on metal} {
 } {{D1 metal3} {D2 metal3} {G1 metal3} {G2 metal3} {S metal3} {B metal1}}
 
 test pair_default_name {default name from size and unit count} {
-    atilay::diff_pair_name 2.0 0.5 16
-} diff_pair_w2p00_l0p50_u16
+    atilay::diff_pair_name 2.0 0.5 16 4
+} diff_pair_w2p00_l0p50_u16_r4
+
+test diff_pair_name_two_rows {two rows go unnamed} {
+    atilay::diff_pair_name 2.0 0.5 8 2
+} diff_pair_w2p00_l0p50_u8
 
 # Two fingers per unit, one kit device per finger, dummies shorted to S.
 test pair_netlist {every finger written once with its own terminals} {
