@@ -76,6 +76,31 @@ namespace eval atilay {
         r_licon_poly       {152.0   "licon on poly, Ohm per cut"}
         r_mcon             {9.3     "mcon, Ohm per cut"}
         r_via              {4.5     "via, Ohm per cut"}
+        via1_size          {0.26    "via.1a + 2 * via.4a"}
+        via2_size          {0.28    "via2.1a + 2 * via2.4"}
+        m2_via2_end        {0.045   "via2.4a - via2.4"}
+        m3_via2_encl       {0.025   "met3.4"}
+        via3_size          {0.32    "via3.1 + 2 * via3.4"}
+        m3_via3_end        {0.03    "via3.5 - via3.4"}
+        m4_via3_encl       {0.005   "met4.3 - via3.4"}
+        m3_width           {0.3     "met3.1"}
+        m3_space           {0.3     "met3.2"}
+        m4_width           {0.3     "met4.1"}
+        m4_space           {0.3     "met4.2"}
+        m4_wide_space      {0.4     "met4.5b"}
+        capm_width         {1.0     "capm.1"}
+        capm_max           {30.0    "largest w and l of the kit's cap_mim_m3_1 generator"}
+        capm_space         {0.84    "capm.2a"}
+        m3_capm_encl       {0.14    "capm.3"}
+        capm_mimcc_encl    {0.08    "capm.4 - via3.4"}
+        capm_via3_space    {0.08    "capm.5 - via3.4"}
+        mimcc_size         {0.32    "via3.1 + 2 * via3.4"}
+        capm_via2_space    {0.1     "capm.8 - via2.4"}
+        capm_m3_space      {1.34    "capm.11"}
+        mim_camimc         {2.00e-15 "camimc, F/um2 at tt"}
+        mim_cpmimc         {0.19e-15 "cpmimc, F/um at tt"}
+        mim_m3_dw          {-0.025  "m3_dw, um"}
+        mim_tol_m3         {0.0     "tol_m3, um at tt"}
     }
 }
 
