@@ -42,6 +42,11 @@ foreach {w l segments strings} {
     lappend cells [atilay::res_poly w $w l $l segments $segments strings $strings]
 }
 
+# MIM arrays of 4 x 4 um units for a capacitor DAC
+foreach n {2 4 8} {
+    lappend cells [atilay::mim_array n $n w 4.0 l 4.0]
+}
+
 foreach cell $cells {
     atilay::write_gds $cell
 }
