@@ -2,8 +2,9 @@ mimarray: group capacitances of the capacitor arrays
 * ==============================================================================
 * mimarray.sp : group capacitances of the capacitor arrays
 * ==============================================================================
-* TOP takes a 1 V signal at 1 MHz while every bottom-plate group and the
-* dummies sit at ground, each group through its own meter, so each meter
+* TOP sits at mid-supply, as at the comparator input of a capacitor DAC, and
+* takes a 1 V signal at 1 MHz while every bottom-plate group and the dummies
+* sit at ground, each group through its own meter, so each meter
 * reads the capacitance from TOP to its group alone. A "cap" line names the
 * cell and group of each value (benches/mim_ratio.tcl weighs them).
 
@@ -15,9 +16,9 @@ X2 top2 b20 b21 b22 0 mim_array_w4p00_l4p00_n2
 X4 top4 b40 b41 b42 b43 b44 0 mim_array_w4p00_l4p00_n4
 X8 top8 b80 b81 b82 b83 b84 b85 b86 0 mim_array_w4p00_l4p00_n8
 
-Vt2 top2 0 dc 0 ac 1
-Vt4 top4 0 dc 0 ac 1
-Vt8 top8 0 dc 0 ac 1
+Vt2 top2 0 dc {vdd / 2} ac 1
+Vt4 top4 0 dc {vdd / 2} ac 1
+Vt8 top8 0 dc {vdd / 2} ac 1
 
 V20 b20 0 0
 V21 b21 0 0

@@ -13,11 +13,11 @@ cell or kit generator is used. The library loads in Magic as
 The primitives drawn so far are the RF transistor of the amplifier's input
 and cascode devices, the p-tap guard ring and the n-well ring around it, the
 deep n-well pocket that isolates it from the substrate, the nfet current
-mirror of the bias and the res_high_po resistor of the load. A Tcl script
+mirror of the bias, the res_high_po resistor of the load, a common-centroid
+differential pair and a MIM capacitor array with binary groups. A Tcl script
 checks that the input device sits in its pocket inside the guard ring. The
-amplifier, the pfet form of the mirror, the differential pair and the
-capacitor array follow (section 6). The hand analysis, which
-chose the input network and sized the amplifier, is the Python package
+amplifier and the pfet form of the mirror follow (section 6). The hand
+analysis, which chose the input network and sized the amplifier, is the Python package
 `analysis/`. Its design point, `analysis/design_point.json`, holds the sizes
 that the schematic and the layout will take, with the figures that the hand
 model predicts for them at every corner (doc/hand_analysis.rst).
@@ -198,7 +198,7 @@ and the pocket's, join it to B, and it is the body of every device in the
 pocket. Netgen matches it as the port B. Magic extracts no junction of the
 p-well, the n-well or the substrate, so NW is matched as a port that no
 device touches. A guard ring outside the pocket taps the substrate, which is
-another net (VSS in section 4.8). A guard ring drawn on B instead fails LVS,
+another net (VSS in section 4.10). A guard ring drawn on B instead fails LVS,
 with the pocket's p-well left as an unmatched net of the layout.
 
 ### 4.5 mirror
@@ -338,7 +338,154 @@ the locked row res_error holds to 2 %.
 | res_poly_w5p73_l0p51_s1_p5 | 5 strings of 1, 5.73 um, l 0.51 um | 475.89 | 20.567 | 20.548 | 0.0908 |
 | res_poly_w1p41_l4p35_s4_p1 | 1 string of 4, 1.41 um, l 4.35 um | 177.16 | 5126.145 | 5126.184 | 0.0008 |
 
-### 4.7 Isolation check
+### 4.7 diff_pair
+
+`atilay::diff_pair` draws a common-centroid nfet_01v8 differential pair.
+Each of the two devices is made of unit devices of two fingers around their
+own drain, as in the mirror, so neighbouring units share only the source.
+Every row repeats ABBA (A for device 1, B for device 2), and the next row
+swaps the two (BAAB), so both devices share one centroid along and across
+the rows. Odd rows are drawn upside down, so that the rows face each other in
+pairs across their gate buses. Each row carries dummy fingers at both ends,
+with gates and diffusion on S.
+
+The gates of each unit are joined by a poly strap above the diffusion and
+contacted up to met1 stubs, which reach two met2 gate buses. The source and
+drain columns go down in met1 to three met2 buses for S, D1 and D2. In a row
+that starts with device 2 the buses of the two devices change places, so
+both devices see the same wiring over the rows. Every bus ends on a met3
+trunk. The trunks of device 1 (G1, D1) stand to the left and those of device
+2 (D2, G2) in mirror image to the right, and the S trunk runs down the
+middle. The cell turned by half a turn, with the devices exchanged, is the
+same layout. It carries its own p-tap ring. Its parameters are listed below.
+
+| Parameter | Default | Range |
+|---|---|---|
+| `w` | 2.0 um | finger width, as rf_nfet |
+| `l` | 0.5 um | length, as rf_nfet |
+| `units` | 4 | units of each device, 1 to 64 |
+| `rows` | 2 | rows, even, 2 to 16 |
+| `dummies` | 1 | dummy fingers at each end of every row, 1 to 4 |
+| `strap`, `ring` | 0.5, 0.3 um | as rf_nfet |
+| `bus` | 0.6 um | as rf_nfet, at least 0.32 um to hold a via1 |
+| `name` | from the size | for example `diff_pair_w2p00_l0p50_u8`, with `_r4` where rows is not 2 |
+
+A size that cannot be common-centroid stops with an error that names units
+and rows: rows must be even, units a multiple of rows, and the units of each
+device in a row an even count. The ports are listed below.
+
+| Port | Layer | Description |
+|---|---|---|
+| D1, D2 | met3 | drains of device 1 and 2 |
+| G1, G2 | met3 | gates of device 1 and 2 |
+| S | met3 | common source, also the dummies' gates and diffusion |
+| B | met1 | own p-tap ring |
+
+The netlist holds one kit device per finger and the dummies as devices with
+every terminal on S. Three sizes of 2/0.5 um fingers are built and signed off
+in `signoff/primitives.toml`. The `pair` bench feeds each pair with 10 uA per
+unit pair from an ideal tail source, holds both drains at vdd and gate 2 at
+mid-supply, and sweeps gate 1 about gate 2 in 0.1 mV steps. The offset is the
+gate difference at which both drain currents are equal. The bench prints it
+as offset_mv for every size and as offset_large_mv for the largest. The
+figures are listed below. Area and the sigma of the largest pair are from the
+full run `signoff run signoff/primitives.toml` of section 5 (the stretch row
+pair_offset, 20 mismatch samples at tt on the extracted netlists). The sigma
+of the two smaller pairs is from `signoff sim` of the same bench at tt with
+its 20 samples. Twenty samples leave each sigma with about 16 % of sampling
+error.
+
+| Cell | Rows | Area (um2) | Offset sigma (mV) |
+|---|---|---|---|
+| diff_pair_w2p00_l0p50_u4 | ABBA / BAAB | 200.13 | 2.21 |
+| diff_pair_w2p00_l0p50_u8 | ABBAABBA / BAABBAAB | 293.61 | 1.28 |
+| diff_pair_w2p00_l0p50_u16_r4 | four rows of 8, cross-coupled | 556.25 | 1.19 |
+
+Without mismatch the extracted pairs read under 1e-7 mV of offset at tt, so
+the wiring adds no systematic offset. The sigma of the largest pair, 1.19 mV
+over 32 um2 of gate a device, corresponds to a threshold matching coefficient
+of about 4.8 mV um.
+
+### 4.8 mim_array
+
+`atilay::mim_array` draws an n x n array of cap_mim_m3_1 units inside a ring
+of dummy units of the same size and pitch, so every active unit sees the same
+neighbourhood. Each unit is a capm rectangle on its own met3 bottom plate.
+Its top plate is contacted to met4, and the met4 of all active units is
+joined into TOP, the common node of a capacitor DAC. The bottom plates are
+wired out in binary-weighted groups C0, C1, C2 and so on, of 1, 1, 2, 4 and
+more units, which together fill the array. Units pair up through the centre
+of the array. C0 and C1 take the pair nearest the centre, and every larger
+group takes whole pairs, so its centroid is the centre of the array. Each
+further pair, taken outwards, goes to the group that lags its share most, so
+every group spreads over the radii. Met3 must stay 1.34 um from every capm
+that it does not surround (capm.11), so the bottom plates are routed below
+met3. Each plate reaches a via2 beside its capm, a met2 stub runs to a met1
+track of its group under the row, and the tracks of each group join a met2
+trunk at the left side. The dummies have both plates on DUM. The parameters
+are listed below.
+
+| Parameter | Default | Range |
+|---|---|---|
+| `n` | 2 | active units a side, 2, 4 or 8 |
+| `w`, `l` | 4.0 um | capm size, 1.0 um (capm.1) to 30 um, the largest size of the kit's own generator |
+| `name` | from the size | for example `mim_array_w4p00_l4p00_n4` |
+
+The ports are listed below.
+
+| Port | Layer | Description |
+|---|---|---|
+| TOP | met4 | top plates of every active unit |
+| C0 to Ck | met2 | bottom plates of each group, k = 2, 4 or 6 for n = 2, 4 or 8 |
+| DUM | met4 | both plates of every dummy unit |
+
+The procedure computes the unit capacitance at tt from the kit's
+cap_mim_m3_1 subcircuit, C = camimc wc lc + 2 cpmimc (wc + lc) with
+wc = w + m3_dw + tol_m3 and lc likewise. With camimc 2.00 fF/um2,
+cpmimc 0.19 fF/um and m3_dw -0.025 um, a 4 um square unit is
+2.00 x 3.975^2 + 0.19 x 4 x 3.975 = 34.622 fF. The value is written in the
+netlist header and in build/report/CELL.rpt as unit_ff, with the group unit
+counts (group_units) and the placement. The netlist holds one kit device per
+unit, top plate first. Magic's extraction of these cells has no substrate
+port. They are signed off with parasitics "c", because Magic's resistance
+extraction fails on cells without MOS devices.
+
+`benches/mim_unit.tcl` holds the reported unit to the extracted array at one
+point. It reads the 2 x 2 array's netlist from `signoff extract`, simulates
+it at tt with TOP driven and C0 metered, and fails when C0 lies more than
+15 % from its reported value, or when the netlist is missing or garbled. Run
+by `make test`, it reads 36.430 fF against 34.622 fF (5.2 %); the difference
+is the extracted wiring (1.807 fF from C0 to TOP). On a hand-written netlist
+of two bare units, the same measurement reads 34.622 fF, the hand value. The
+sign-off command simulates on the kit's combined model set, which reads C0
+of the same netlist as 36.25 fF in the `mimarray` bench below, so that model
+set puts the bare unit at 34.445 fF, 0.5 % under the value of the ngspice
+library that the procedure follows.
+
+The `mimarray` bench holds TOP at mid-supply and drives it with 1 V at 1 MHz
+while every group sits at ground through its own meter, so each meter reads
+the capacitance from TOP to its group alone. Its post script
+`benches/mim_ratio.tcl` divides each group by its unit count and prints
+ratio_error_pct, the largest over the smallest value per unit less one, in
+percent, for every size. The figures are listed below, from the full run of
+section 5 on the extracted netlists. The worst corners are the four with the
+kit's low capacitance, where the fixed wiring weighs most against the units.
+
+| Cell | Area (um2) | C0 at tt (fF) | ratio_error_pct, worst of 11 corners | Groups of most and least per unit |
+|---|---|---|---|---|
+| mim_array_w4p00_l4p00_n2 | 505.87 | 36.25 | 0.336 at ff_cold | C0, C1 |
+| mim_array_w4p00_l4p00_n4 | 1192.4 | 36.29 | 0.316 at ff_cold | C0, C3 |
+| mim_array_w4p00_l4p00_n8 | 3344.8 | 36.67 | 1.516 at ff_cold | C0, C5 |
+
+The ratio error of the 8 x 8 array comes from a fixed wiring capacitance
+from TOP to every group. In the extraction, C0 carries 2.22 fF to TOP beside
+its unit, C1 2.03 fF, and C5 and C6 1.75 fF a unit, so the small groups
+carry most per unit. Each group has a met1 track under every row of the
+array, which crosses the met4 of TOP in the gaps between units. This track
+length is the same for every group and is the likely cause, but it has not
+been tested by a layout with shorter tracks.
+
+### 4.9 Isolation check
 
 `layout/check_isolation.tcl` checks the isolation of the input device in a
 saved layout. It reads the top cell's .mag file and the file of every child
@@ -371,18 +518,19 @@ pass. The faults are listed below.
 A p-type device whose own n-well overlaps the pocket reads as covered by the
 n-well ring, so it fails. Besides the hand-written layouts of
 `tests/cases/isolation`, `make test` runs the check on the built test
-structure of section 4.8 (the input device in its pocket inside a ptap_ring on
+structure of section 4.10 (the input device in its pocket inside a ptap_ring on
 VSS), which passes, and on copies of it with the guard ring deleted or its
 right side cut, which fail.
 
-### 4.8 Built cells
+### 4.10 Built cells
 
 Three sizes of rf_nfet are built, each inside a ptap_ring at 1 um clearance,
 inside an nwell_ring at 1 um clearance, and inside a deep_nwell pocket with
 the default spacings. The isolation test structure places the input device's
 pocket inside a ptap_ring on VSS. These ten cells, the three mirrors of
-section 4.5 and the three resistors of section 4.6 are signed off in
-`signoff/primitives.toml` with parasitics "rc". The first device is the
+section 4.5, the three resistors of section 4.6 and the three pairs of section
+4.7 are signed off in `signoff/primitives.toml` with parasitics "rc", and the
+three capacitor arrays of section 4.8 with parasitics "c". The first device is the
 amplifier's input device and the second its cascode. Their figures are listed
 below. Area is from the full run `signoff run signoff/primitives.toml`;
 rg by simulation and ft are from the full run's `rfnfet` bench at tt, on the
@@ -409,7 +557,7 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 
 | Configuration | Verdict |
 |---|---|
-| signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the sixteen cells, and the rows mirror_error and res_error are met at every corner that they name; the stretch rows of the pair and the capacitor array are not measured, because those primitives are not drawn yet |
+| signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the twenty-two cells, the rows mirror_error and res_error are met at every corner that they name, and the stretch rows are measured (mirror_sigma 0.0141, pair_offset 1.19 mV, cap_ratio 1.516 % at worst) |
 | signoff/lna.toml | SIGNOFF OPEN: the amplifier is declared with no layout or schematic, so every row runs and stands open |
 
 Open items, each own test case that misses, and their reasons are in
@@ -504,14 +652,25 @@ res_poly with its ports, netlist and value against a hand calculation, the
 post script of the `res` bench on small cases, the noise figure of both
 off-chip networks of section 6, and the list of files written outside
 `build/` (`make tree`, on small repositories of its own). The isolation
-check of section 4.7 is run on hand-written layouts that pass and that miss
+check of section 4.9 is run on hand-written layouts that pass and that miss
 one ring side, the guard ring, the inner rings or part of the pocket, place
 the guard ring in a child cell or over another well, or are missing, garbled
 or of another scale, and on the built test structure whole and with its
 guard ring cut, and its loop decision on unequal shapes in both orders.
 The mirror's tests cover its unit order (counts, the middle place of one
 input unit and a shared centroid for an even count), its netlist and its row
-length against a calculation of its geometry. The Python tests
+length against a calculation of its geometry. The pair's tests cover the
+sizes that cannot be common-centroid, its row patterns, the centroids of both
+devices from the pattern and from the drawn fingers, and the mirror image of
+its trunks. The capacitor array's tests cover its group counts and
+placement, the unit capacitance against the hand calculation of section 4.8,
+the kit's terms against the kit's own files, and its netlist and report. The
+post script of the `mimarray` bench is run on small cases, with the worst
+pair of groups picked from unequal values in both orders, and on a missing,
+garbled or short run log or report. The unit check of section 4.8 is run on
+a hand-written netlist against the hand value, with reported values just
+inside and just past 15 % on both sides, and on missing and garbled
+netlists. The Python tests
 cover the formulas of the reference note at points of known value, the
 reproduction of its figures, the reading of the stated inputs (a missing or
 garbled file and the kit name nokit fail), the coil equivalent and every
