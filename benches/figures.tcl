@@ -67,6 +67,34 @@ proc figures::numbers {args} {
     }
 }
 
+# Absolute difference from a reference value, in percent of it.
+proc figures::error_pct {procname value reference} {
+    numbers $value $reference
+    if {$reference <= 0} {
+        error "$procname: reference value $reference is not positive"
+    }
+    return [expr {abs($value - $reference) / $reference * 100.0}]
+}
+
+# Run log and report folder of a bench's post script: the log of the run
+# that signoff names in SIGNOFF_DIR unless one is given, and build/report.
+proc figures::post_inputs {procname arguments} {
+    if {[llength $arguments] > 2} {
+        error "$procname: usage: $procname.tcl ?run.log? ?report folder?"
+    }
+    lassign $arguments log reports
+    if {$log eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "$procname: SIGNOFF_DIR is not set and no run log is given"
+        }
+        set log [file join $::env(SIGNOFF_DIR) run.log]
+    }
+    if {$reports eq ""} {
+        set reports [file join build report]
+    }
+    return [list $log $reports]
+}
+
 # Relative difference of a reported figure from a simulated one.
 proc figures::deviation {reported simulated} {
     numbers $reported $simulated

@@ -81,19 +81,7 @@ proc mim_ratio::worst {groups values counts} {
 }
 
 proc mim_ratio::main {arguments} {
-    if {[llength $arguments] > 2} {
-        error "mim_ratio: usage: mim_ratio.tcl ?run.log? ?report folder?"
-    }
-    lassign $arguments log reports
-    if {$log eq ""} {
-        if {![info exists ::env(SIGNOFF_DIR)]} {
-            error "mim_ratio: SIGNOFF_DIR is not set and no run log is given"
-        }
-        set log [file join $::env(SIGNOFF_DIR) run.log]
-    }
-    if {$reports eq ""} {
-        set reports [file join build report]
-    }
+    lassign [figures::post_inputs mim_ratio $arguments] log reports
     set lines {}
     dict for {cell measured} [measured $log] {
         set report [file join $reports $cell.rpt]

@@ -107,16 +107,6 @@ proc mim_unit::simulate {text folder} {
     return [figures::value [file join $folder run.log] c0_f]
 }
 
-# Difference of the simulated from the reported value, in percent of the
-# reported one.
-proc mim_unit::error_pct {simulated reported} {
-    figures::numbers $simulated $reported
-    if {$reported <= 0} {
-        error "mim_unit: reported value $reported is not positive"
-    }
-    return [expr {abs($simulated - $reported) / $reported * 100.0}]
-}
-
 proc mim_unit::main {arguments} {
     variable limit_pct
     if {[llength $arguments] < 1 || [llength $arguments] > 4} {
@@ -141,7 +131,7 @@ proc mim_unit::main {arguments} {
     }
     set simulated [expr {[simulate [deck $path $cell $ports] $folder] * 1e15}]
     set reported [expr {$unit * $units}]
-    set pct [error_pct $simulated $reported]
+    set pct [figures::error_pct mim_unit $simulated $reported]
     set lines [list \
         "cell $cell: $devices capacitors extracted, C0 of $units unit" \
         "simulated = [format %.4f $simulated] fF" \

@@ -40,33 +40,12 @@ proc res_error::simulated {log} {
     return $found
 }
 
-# Absolute difference from the computed value, in percent of it.
-proc res_error::error_pct {simulated computed} {
-    figures::numbers $simulated $computed
-    if {$computed <= 0} {
-        error "res_error: computed value $computed is not positive"
-    }
-    return [expr {abs($simulated - $computed) / $computed * 100.0}]
-}
-
 proc res_error::main {arguments} {
-    if {[llength $arguments] > 2} {
-        error "res_error: usage: res_error.tcl ?run.log? ?report folder?"
-    }
-    lassign $arguments log reports
-    if {$log eq ""} {
-        if {![info exists ::env(SIGNOFF_DIR)]} {
-            error "res_error: SIGNOFF_DIR is not set and no run log is given"
-        }
-        set log [file join $::env(SIGNOFF_DIR) run.log]
-    }
-    if {$reports eq ""} {
-        set reports [file join build report]
-    }
+    lassign [figures::post_inputs res_error $arguments] log reports
     set lines {}
     foreach {cell simulated} [simulated $log] {
         set computed [figures::value [file join $reports $cell.rpt] r_ohm]
-        set pct [error_pct $simulated $computed]
+        set pct [figures::error_pct res_error $simulated $computed]
         lappend lines "cell $cell: simulated $simulated Ohm, computed $computed Ohm" \
             "error_pct = [format %.4f $pct]"
     }

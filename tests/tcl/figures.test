@@ -86,6 +86,18 @@ test figures_text {a value that is not a number fails} {
 # Absolute tolerance in dB, just past each side
 # ------------------------------------------------------------------------------
 
+test figures_error_over {a value over its reference} {
+    format %.4f [figures::error_pct bench 10.5 10.0]
+} 5.0000
+
+test figures_error_under {a value under its reference} {
+    format %.4f [figures::error_pct bench 9.5 10.0]
+} 5.0000
+
+test figures_error_text {a value that is not a number fails} {
+    error_of {figures::error_pct bench 9.5x 10.0}
+} {figures: "9.5x" is not a number}
+
 test figures_near_high {0.0099 dB over passes} {
     figures::near 0.1919 0.182 0.01
 } 1

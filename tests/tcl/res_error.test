@@ -79,7 +79,7 @@ test res_error_no_dir {no run log named and no SIGNOFF_DIR} {
 } {res_error: SIGNOFF_DIR is not set and no run log is given}
 
 test res_error_zero {a computed value of zero} {
-    error_of {res_error::error_pct 1.0 0.0}
-} {res_error: computed value 0.0 is not positive}
+    error_of {figures::error_pct res_error 1.0 0.0}
+} {res_error: reference value 0.0 is not positive}
 
 cleanupTests
