@@ -53,7 +53,7 @@ test mim_ratio_zero {a group that reads no capacitance} {
 # ------------------------------------------------------------------------------
 
 test mim_ratio_main {two arrays from a run log and their reports} {
-    mim_ratio::main [list $cases/run.log $cases]
+    mim_ratio::main [list $cases/run_log.txt $cases]
 } {cell arr2: 35 fF in C0, most per unit in C0, least in C1
 ratio_error_pct = 2.9412
 cell arr4: 35 fF in C0, most per unit in C4, least in C0
@@ -64,23 +64,23 @@ test mim_ratio_missing_log {no run log} {
 } {figures: tests/cases/mim_ratio/absent.log is missing or unreadable}
 
 test mim_ratio_no_caps {a log with no cap line} {
-    error_of {mim_ratio::main [list $cases/empty.log $cases]}
-} {mim_ratio: tests/cases/mim_ratio/empty.log has no cap line}
+    error_of {mim_ratio::main [list $cases/empty_log.txt $cases]}
+} {mim_ratio: tests/cases/mim_ratio/empty_log.txt has no cap line}
 
 test mim_ratio_garbled {a cap line without its value} {
-    error_of {mim_ratio::main [list $cases/garbled.log $cases]}
-} {mim_ratio: tests/cases/mim_ratio/garbled.log has a cap line that does not read "cap CELL GROUP VALUE": cap arr2 C1}
+    error_of {mim_ratio::main [list $cases/garbled_log.txt $cases]}
+} {mim_ratio: tests/cases/mim_ratio/garbled_log.txt has a cap line that does not read "cap CELL GROUP VALUE": cap arr2 C1}
 
 test mim_ratio_nan {a value that is no number} {
-    error_of {mim_ratio::main [list $cases/nan.log $cases]}
-} {mim_ratio: arr2 C1 in tests/cases/mim_ratio/nan.log reads "nan", not a number}
+    error_of {mim_ratio::main [list $cases/nan_log.txt $cases]}
+} {mim_ratio: arr2 C1 in tests/cases/mim_ratio/nan_log.txt reads "nan", not a number}
 
 test mim_ratio_short {a group missing from the log} {
-    error_of {mim_ratio::main [list $cases/short.log $cases]}
-} {mim_ratio: tests/cases/mim_ratio/short.log gives groups C0 C2 of arr2, its report C0 C1 C2}
+    error_of {mim_ratio::main [list $cases/short_log.txt $cases]}
+} {mim_ratio: tests/cases/mim_ratio/short_log.txt gives groups C0 C2 of arr2, its report C0 C1 C2}
 
 test mim_ratio_missing_report {no report for the cell} {
-    error_of {mim_ratio::main [list $cases/run.log tests/cases/absent]}
+    error_of {mim_ratio::main [list $cases/run_log.txt tests/cases/absent]}
 } {figures: tests/cases/absent/arr2.rpt is missing or unreadable}
 
 test mim_ratio_bad_report {unit counts that are not whole numbers} {
