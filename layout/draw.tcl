@@ -11,19 +11,22 @@ namespace eval atilay {
 # Coordinates
 # ------------------------------------------------------------------------------
 
-# Magic's internal unit on sky130A is 0.005 um once the magicrc has scaled
-# the grid; every coordinate goes through here so that none lands off grid.
+# Magic's internal unit on sky130A is the manufacturing grid once the
+# magicrc has scaled it. Every coordinate goes through here, so that none
+# lands off grid.
 proc atilay::iu {um} {
-    set steps [expr {$um / 0.005}]
+    set grid [rule grid]
+    set steps [expr {$um / $grid}]
     set whole [expr {round($steps)}]
     if {abs($steps - $whole) > 1e-6} {
-        error "atilay: coordinate $um um is off the 0.005 um grid"
+        error "atilay: coordinate $um um is off the $grid um grid"
     }
     return $whole
 }
 
 proc atilay::snap_up {um} {
-    return [expr {ceil($um / 0.005 - 1e-6) * 0.005}]
+    set grid [rule grid]
+    return [expr {ceil($um / $grid - 1e-6) * $grid}]
 }
 
 proc atilay::fmt {um} {
@@ -91,7 +94,7 @@ proc atilay::finger_row {w l fingers} {
     set span_hi [expr {$w - [rule diff_licon_encl]}]
     set mcon_cuts [expr {int(floor(($span_hi - $span_lo + [rule mcon_space]) / $pitch_cut + 1e-9))}]
     set m1_half [expr {max(($mcon_cuts * $pitch_cut - [rule mcon_space]) / 2.0 + [rule m1_mcon_end],
-                           $half_m1 + [rule m1_via_end] - [rule m1_via_encl] + 0.03)}]
+                           $half_m1 + [rule m1_via_end] - [rule m1_via_encl] + [rule via1_tile_end])}]
     set m1_col_lo [snap_up [expr {$w / 2.0 - $m1_half}]]
     set m1_col_hi [expr {$w - $m1_col_lo}]
 
@@ -153,7 +156,7 @@ proc atilay::cell_bbox {{use ""}} {
     }
     set bbox {}
     foreach value [box values] {
-        lappend bbox [expr {$value * 0.005}]
+        lappend bbox [expr {$value * [rule grid]}]
     }
     select clear
     return $bbox

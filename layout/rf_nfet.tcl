@@ -63,7 +63,7 @@ proc atilay::rf_nfet_geometry {p} {
     set cut_row [expr {[rule poly_endcap] + [rule poly_licon_end]}]
     set poly_strap [expr {$cut_row + $licon + [rule poly_licon_end]}]
     set m1_strap [expr {$cut_row - [rule m1_mcon_encl]}]
-    set bar_gap [expr {$half_m1 + 0.2}]
+    set bar_gap [expr {$half_m1 + [rule bar_gap]}]
     set bar_x1 [expr {[lindex $centres 0] - $bar_gap - $strap}]
     set bar_x2 [expr {[lindex $centres end] + $bar_gap + $strap}]
     set reach [expr {$m1_strap + $strap}]

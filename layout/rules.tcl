@@ -35,6 +35,7 @@ namespace eval atilay {
         via_space          {0.17    "via.2"}
         m1_via_encl        {0.055   "via.4a"}
         m1_via_end         {0.085   "via.5a"}
+        via1_tile_end      {0.03    "via.5a - via.4a, via1 tile grown along its column"}
         m2_width           {0.14    "m2.1"}
         m2_space           {0.14    "m2.2"}
         m2_via_end         {0.085   "m2.5"}
@@ -45,6 +46,9 @@ namespace eval atilay {
         m3_width           {0.3     "met3.1"}
         m3_space           {0.3     "met3.2"}
         stub_bus_min       {0.32    "via.1a + 2 x via.5a, a via1 inside a met2 bus"}
+        strap_min          {0.26    "met1 gate strap one via1 tile wide, kept by the builder"}
+        bus_min            {0.26    "met2 bus one via1 tile wide, kept by the builder"}
+        bar_gap            {0.2     "met1 column to gate bar, kept by the builder over m1.2"}
         diff_tap_space     {0.27    "diff/tap.3"}
         ring_width         {0.41    "tap ring, licon.7 on both sides"}
         ndiff_nwell_space  {0.34    "diff/tap.9"}
@@ -203,7 +207,7 @@ proc atilay::check_finger_row {procname p} {
     check_grid   $procname w $w
     check_number $procname l $l nfet_l_min nfet_l_max
     check_grid   $procname l $l
-    foreach key {strap bus ring} minimum {0.26 0.26 0.27} {
+    foreach key {strap bus ring} minimum {strap_min bus_min diff_tap_space} {
         check_number $procname $key [dict get $p $key] $minimum 20.0
         check_grid   $procname $key [dict get $p $key]
     }

@@ -62,7 +62,7 @@ test pair_dummies_over {one past the largest dummy count} {
 
 test pair_strap_under {gate pad too short for its mcon} {
     error_of {atilay::diff_pair strap 0.255}
-} {diff_pair: strap = 0.255 is under 0.26}
+} {diff_pair: strap = 0.255 is under 0.26 (met1 gate strap one via1 tile wide, kept by the builder)}
 
 test pair_strap_over {gate pad just over the largest} {
     error_of {atilay::diff_pair strap 20.005}
@@ -70,7 +70,7 @@ test pair_strap_over {gate pad just over the largest} {
 
 test pair_bus_under_row {bus under the finger row's own limit} {
     error_of {atilay::diff_pair bus 0.255}
-} {diff_pair: bus = 0.255 is under 0.26}
+} {diff_pair: bus = 0.255 is under 0.26 (met2 bus one via1 tile wide, kept by the builder)}
 
 test pair_bus_under_stub {bus too narrow for a via1 inside it} {
     error_of {atilay::diff_pair bus 0.315}
@@ -78,7 +78,7 @@ test pair_bus_under_stub {bus too narrow for a via1 inside it} {
 
 test pair_ring_under {ring spacing just under diff/tap.3} {
     error_of {atilay::diff_pair ring 0.265}
-} {diff_pair: ring = 0.265 is under 0.27}
+} {diff_pair: ring = 0.265 is under 0.27 (diff/tap.3)}
 
 test pair_bad_name {a cell name that Magic and SPICE cannot share} {
     error_of {atilay::diff_pair name {pair 1}}

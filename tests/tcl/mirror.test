@@ -59,7 +59,7 @@ test mirror_dummies_over {one past the largest dummy count} {
 
 test mirror_bus_under {bus too narrow for its vias} {
     error_of {atilay::mirror bus 0.255}
-} {mirror: bus = 0.255 is under 0.26}
+} {mirror: bus = 0.255 is under 0.26 (met2 bus one via1 tile wide, kept by the builder)}
 
 # ------------------------------------------------------------------------------
 # Garbled parameter lists

@@ -46,7 +46,16 @@ test rf_nfet_l_off_grid {length off the manufacturing grid} {
 
 test rf_nfet_strap_under {gate strap too narrow for its vias} {
     error_of {atilay::rf_nfet strap 0.255}
-} {rf_nfet: strap = 0.255 is under 0.26}
+} {rf_nfet: strap = 0.255 is under 0.26 (met1 gate strap one via1 tile wide, kept by the builder)}
+
+test rf_nfet_bus_under {drain and source buses too narrow for their vias} {
+    error_of {atilay::rf_nfet bus 0.255}
+} {rf_nfet: bus = 0.255 is under 0.26 (met2 bus one via1 tile wide, kept by the builder)}
+
+# The ring's gap and ptap_ring's clearance are the one diffusion-to-tap space.
+test rf_nfet_ring_under {own ring just under diff/tap.3} {
+    list [error_of {atilay::rf_nfet ring 0.265}] [error_of {atilay::ptap_ring cell t_rf_any clearance 0.265}]
+} {{rf_nfet: ring = 0.265 is under 0.27 (diff/tap.3)} {ptap_ring: clearance = 0.265 is under 0.27 (diff/tap.3)}}
 
 test rf_nfet_w_text {finger width that is not a number} {
     error_of {atilay::rf_nfet w wide}
