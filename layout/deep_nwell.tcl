@@ -58,12 +58,13 @@ proc atilay::deep_nwell_params {arglist} {
     check_name deep_nwell name [dict get $p name]
 
     # nothing joins the n-well to the child, so it cannot share a port's name
-    foreach entry [mag_ports $cell deep_nwell] {
+    foreach entry [cell_ports $cell deep_nwell] {
         if {[lindex $entry 0] eq $net} {
             error "deep_nwell: net = $net names a port of $cell already"
         }
     }
-    set layers [mag_layers $cell deep_nwell]
+    netlist_command $cell deep_nwell
+    set layers [cell_layers $cell deep_nwell]
     if {"dnwell" in $layers} {
         error "deep_nwell: cell $cell holds a deep n-well of its own"
     }
@@ -84,7 +85,7 @@ proc atilay::deep_nwell_params {arglist} {
 proc atilay::deep_nwell {args} {
     set p [deep_nwell_params $args]
     dict with p {}
-    set ports [mag_ports $cell deep_nwell]
+    set ports [cell_ports $cell deep_nwell]
     set ring [rule ring_width]
     set inset [snap_up [expr {($inside + $outside - $width) / 2.0}]]
     set outset [expr {$inside + $outside - $width - $inset}]
@@ -114,7 +115,7 @@ proc atilay::deep_nwell {args} {
     lappend names $body $net
 
     save_cell $name
-    wrapper_netlist deep_nwell $cell $name $ports $names \
-        "$cell in a deep n-well pocket, body $body, n-well $net"
+    write_netlist $name [list atilay::wrapper_netlist deep_nwell $cell $name $ports $names \
+        "$cell in a deep n-well pocket, body $body, n-well $net"]
     return $name
 }

@@ -352,7 +352,7 @@ proc atilay::diff_pair {args} {
 # ------------------------------------------------------------------------------
 
 # One kit device per finger, so that a mismatch run draws each finger apart.
-proc atilay::diff_pair_views {p g} {
+proc atilay::diff_pair_netlist {p g} {
     dict with p {}
     set pattern [dict get $g pattern]
     set row_fingers [dict get $g row_fingers]
@@ -373,8 +373,15 @@ proc atilay::diff_pair_views {p g} {
         }
     }
     append text ".ends $name\n"
-    write_text [out_path netlist $name .spice] $text
+    return $text
+}
 
+proc atilay::diff_pair_views {p g} {
+    dict with p {}
+    write_netlist $name [list atilay::diff_pair_netlist $p $g]
+
+    set pattern [dict get $g pattern]
+    set rows_text [lmap units_along $pattern {join $units_along {}}]
     write_report $name [list cell $name w_um $w l_um $l units $units rows $rows \
         dummies $dummies fingers [dict get $g fingers] pattern [join $rows_text /]]
 }

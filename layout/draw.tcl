@@ -5,6 +5,7 @@
 namespace eval atilay {
     variable build_dir build
     variable port_index 0
+    variable netlists {}
 }
 
 # ------------------------------------------------------------------------------
@@ -166,106 +167,61 @@ proc atilay::cell_bbox {{use ""}} {
 # Child cells
 # ------------------------------------------------------------------------------
 
-# Lines of a saved cell's .mag file under build_dir.
-proc atilay::mag_lines {cell procname} {
+# Loads a built cell as the root: the one in memory, else its saved layout
+# under build_dir. Magic would make an empty cell of a missing one.
+proc atilay::load_built {cell procname} {
     variable build_dir
+    if {$cell in [cellname list allcells]} {
+        load $cell -silent
+        return
+    }
     set path [file join $build_dir mag $cell.mag]
     if {![file readable $path]} {
         error "$procname: cell $cell has no saved layout at $path"
     }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    return $lines
+    load [file rootname $path] -silent
 }
 
-# Ports of a saved cell, in port order: {name layer x1 y1 x2 y2} in um.
-proc atilay::mag_ports {cell {procname ptap_ring}} {
-    variable build_dir
-    set path [file join $build_dir mag $cell.mag]
-    set lines [mag_lines $cell $procname]
-
-    set scale 1.0
-    set labels {}
+# Ports of a built cell in port order, each {name layer x1 y1 x2 y2} in um.
+proc atilay::cell_ports {cell {procname atilay}} {
+    load_built $cell $procname
+    set grid [rule grid]
+    box values 0 0 0 0
     set ports {}
-    foreach line $lines {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
-            set scale [expr {$num * 0.01 / $den}]
-        } elseif {[regexp {^[fr]label (\S+) (?:\S+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 text]} {
-            set labels [list $text $layer $x1 $y1 $x2 $y2]
-        } elseif {[regexp {^port (\d+)} $line -> index] && [llength $labels]} {
-            lassign $labels text layer x1 y1 x2 y2
-            lappend ports [list $index $text $layer \
-                [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
-            set labels {}
-        }
+    for {set index [port first]} {$index >= 0} {set index [port $index next]} {
+        set name [port $index name]
+        set layer [goto $name]
+        set rect [lmap value [box values] {expr {$value * $grid}}]
+        lappend ports [list $name $layer {*}$rect]
     }
+    box values 0 0 0 0
     if {![llength $ports]} {
-        error "$procname: cell $cell has no ports in $path"
+        error "$procname: cell $cell has no ports"
     }
-    set ordered {}
-    foreach entry [lsort -integer -index 0 $ports] {
-        lappend ordered [lrange $entry 1 end]
-    }
-    return $ordered
+    return $ports
 }
 
-# Paint layers of a saved cell and of every cell that it uses.
-proc atilay::mag_layers {cell procname} {
-    set layers {}
-    set seen {}
-    set queue [list $cell]
-    while {[llength $queue]} {
-        set queue [lassign $queue next]
-        if {$next in $seen} {
-            continue
-        }
-        lappend seen $next
-        foreach line [mag_lines $next $procname] {
-            if {[regexp {^<< (\S+) >>$} $line -> layer]} {
-                if {$layer ni {checkpaint labels properties end} && $layer ni $layers} {
-                    lappend layers $layer
-                }
-            } elseif {[regexp {^use (\S+)} $line -> used]} {
-                lappend queue $used
-            }
-        }
-    }
+# Paint layers of a built cell and of every cell that it uses. Selecting
+# the expanded cell gathers the paint of the whole hierarchy.
+proc atilay::cell_layers {cell procname} {
+    load_built $cell $procname
+    select top cell
+    expand
+    set bbox [box values]
+    select clear
+    box values {*}$bbox
+    select area
+    set layers [lindex [what -list] 0]
+    select clear
+    box values 0 0 0 0
     return $layers
 }
 
 # Bounding box in um of a built cell, loaded from build_dir when it is not
 # in memory yet.
 proc atilay::saved_bbox {cell} {
-    variable build_dir
-    if {$cell in [cellname list allcells]} {
-        load $cell -silent
-    } else {
-        load [file join $build_dir mag $cell] -silent
-    }
+    load_built $cell atilay
     return [cell_bbox]
-}
-
-# The child's netlist followed by a subcircuit holding one instance of it.
-proc atilay::wrapper_netlist {procname cell name ports names about} {
-    variable build_dir
-    set child_path [file join $build_dir netlist $cell.spice]
-    if {![file readable $child_path]} {
-        error "$procname: cell $cell has no netlist at $child_path"
-    }
-    set handle [open $child_path]
-    set text [read $handle]
-    close $handle
-
-    set child_ports {}
-    foreach entry $ports {
-        lappend child_ports [lindex $entry 0]
-    }
-    append text "\n* $name : $about\n"
-    append text ".subckt $name $names\n"
-    append text "X1 $child_ports $cell\n"
-    append text ".ends $name\n"
-    write_text [out_path netlist $name .spice] $text
 }
 
 # Labels the child's ports again in the top cell, except those named in
@@ -282,6 +238,40 @@ proc atilay::child_pins {ports skip} {
         lappend names $text
     }
     return $names
+}
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+# Each built cell keeps the command that returns its netlist text, so that
+# a wrapper takes its child's subcircuit from the child's own procedure.
+proc atilay::write_netlist {name command} {
+    variable netlists
+    dict set netlists $name $command
+    write_text [out_path netlist $name .spice] [{*}$command]
+}
+
+proc atilay::netlist_command {cell procname} {
+    variable netlists
+    if {![dict exists $netlists $cell]} {
+        error "$procname: cell $cell has no netlist procedure, as it was not built in this session"
+    }
+    return [dict get $netlists $cell]
+}
+
+# The child's netlist followed by a subcircuit holding one instance of it.
+proc atilay::wrapper_netlist {procname cell name ports names about} {
+    set text [{*}[netlist_command $cell $procname]]
+    set child_ports {}
+    foreach entry $ports {
+        lappend child_ports [lindex $entry 0]
+    }
+    append text "\n* $name : $about\n"
+    append text ".subckt $name $names\n"
+    append text "X1 $child_ports $cell\n"
+    append text ".ends $name\n"
+    return $text
 }
 
 # ------------------------------------------------------------------------------

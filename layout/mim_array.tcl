@@ -339,7 +339,7 @@ proc atilay::mim_array {args} {
 
 # One kit device per unit, top plate first, active units row by row from
 # the top, then the dummies.
-proc atilay::mim_array_views {p g} {
+proc atilay::mim_array_netlist {p g} {
     dict with p {}
     set pattern [dict get $g pattern]
     set counts [mim_array_groups $n]
@@ -369,8 +369,16 @@ proc atilay::mim_array_views {p g} {
         append text "XD$d DUM DUM $model w=$w l=$l\n"
     }
     append text ".ends $name\n"
-    write_text [out_path netlist $name .spice] $text
+    return $text
+}
 
+proc atilay::mim_array_views {p g} {
+    dict with p {}
+    write_netlist $name [list atilay::mim_array_netlist $p $g]
+
+    set pattern [dict get $g pattern]
+    set counts [mim_array_groups $n]
+    set unit [format %.3f [mim_array_unit_ff $w $l]]
     write_report $name [list cell $name n $n w_um $w l_um $l unit_ff $unit \
         group_units [join $counts { }] \
         placement [join [lmap row $pattern {join $row {}}] { }]]

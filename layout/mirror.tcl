@@ -224,7 +224,7 @@ proc atilay::mirror {args} {
 # ------------------------------------------------------------------------------
 
 # One kit device per finger, so that a mismatch run draws each finger apart.
-proc atilay::mirror_views {p g} {
+proc atilay::mirror_netlist {p g} {
     dict with p {}
     set pattern [dict get $g pattern]
     set fingers [dict get $g fingers]
@@ -242,8 +242,15 @@ proc atilay::mirror_views {p g} {
         append text "XF$index $drain IN S B sky130_fd_pr__nfet_01v8 w=$w l=$l\n"
     }
     append text ".ends $name\n"
-    write_text [out_path netlist $name .spice] $text
+    return $text
+}
 
+proc atilay::mirror_views {p g} {
+    dict with p {}
+    write_netlist $name [list atilay::mirror_netlist $p $g]
+
+    set pattern [dict get $g pattern]
+    set fingers [dict get $g fingers]
     write_report $name [list cell $name w_um $w l_um $l ratio $ratio units $units \
         dummies $dummies fingers $fingers pattern [join $pattern {}]]
 }

@@ -37,12 +37,13 @@ proc atilay::nwell_ring_params {arglist} {
     check_name nwell_ring name [dict get $p name]
 
     # nothing joins the n-well to the child, so it cannot share a port's name
-    foreach entry [mag_ports $cell nwell_ring] {
+    foreach entry [cell_ports $cell nwell_ring] {
         if {[lindex $entry 0] eq $net} {
             error "nwell_ring: net = $net names a port of $cell already"
         }
     }
-    set layers [mag_layers $cell nwell_ring]
+    netlist_command $cell nwell_ring
+    set layers [cell_layers $cell nwell_ring]
     if {"nwell" in $layers} {
         check_number nwell_ring clearance $clearance nwell_space 100.0
     }
@@ -67,7 +68,7 @@ proc atilay::nwell_ring_params {arglist} {
 proc atilay::nwell_ring {args} {
     set p [nwell_ring_params $args]
     dict with p {}
-    set ports [mag_ports $cell nwell_ring]
+    set ports [cell_ports $cell nwell_ring]
     set encl [rule ntap_nwell_encl]
 
     new_cell $name
@@ -83,7 +84,7 @@ proc atilay::nwell_ring {args} {
     lappend names $net
 
     save_cell $name
-    wrapper_netlist nwell_ring $cell $name $ports $names \
-        "$cell inside an n-well ring on net $net"
+    write_netlist $name [list atilay::wrapper_netlist nwell_ring $cell $name $ports $names \
+        "$cell inside an n-well ring on net $net"]
     return $name
 }

@@ -32,10 +32,10 @@ proc atilay::ptap_ring_params {arglist} {
 }
 
 proc atilay::ptap_ring {args} {
-    variable build_dir
     set p [ptap_ring_params $args]
     dict with p {}
-    set ports [mag_ports $cell ptap_ring]
+    set ports [cell_ports $cell ptap_ring]
+    netlist_command $cell ptap_ring
 
     new_cell $name
     box values 0 0 0 0
@@ -56,6 +56,6 @@ proc atilay::ptap_ring {args} {
 
 proc atilay::ptap_ring_views {p ports names} {
     dict with p {}
-    wrapper_netlist ptap_ring $cell $name $ports $names \
-        "$cell inside a p-tap ring on net $net"
+    write_netlist $name [list atilay::wrapper_netlist ptap_ring $cell $name $ports $names \
+        "$cell inside a p-tap ring on net $net"]
 }

@@ -360,7 +360,7 @@ proc atilay::res_poly {args} {
 # Netlist and report
 # ------------------------------------------------------------------------------
 
-proc atilay::res_poly_views {p g r} {
+proc atilay::res_poly_netlist {p g r} {
     dict with p {}
     set model [res_poly_model $w]
     set total [format %.3f [dict get $r total]]
@@ -384,7 +384,13 @@ proc atilay::res_poly_views {p g r} {
     append text "XR[incr index] B B B $model l=$l\n"
     append text "XR[incr index] B B B $model l=$l\n"
     append text ".ends $name\n"
-    write_text [out_path netlist $name .spice] $text
+    return $text
+}
+
+proc atilay::res_poly_views {p g r} {
+    dict with p {}
+    set total [format %.3f [dict get $r total]]
+    write_netlist $name [list atilay::res_poly_netlist $p $g $r]
 
     set figures [list cell $name w_um $w l_um $l segments $segments strings $strings \
         r_ohm $total cuts_per_head [dict get $r cuts]]

@@ -209,7 +209,7 @@ proc atilay::rf_nfet {args} {
 # Netlist and report
 # ------------------------------------------------------------------------------
 
-proc atilay::rf_nfet_views {p rg} {
+proc atilay::rf_nfet_netlist {p rg} {
     dict with p {}
     set total [format %.3f [dict get $rg total]]
     set text "* $name : nfet_01v8, $nf fingers of [fmt $w] um at [fmt $l] um\n"
@@ -219,7 +219,13 @@ proc atilay::rf_nfet_views {p rg} {
         append text "XF$i D G S B sky130_fd_pr__nfet_01v8 w=$w l=$l\n"
     }
     append text ".ends $name\n"
-    write_text [out_path netlist $name .spice] $text
+    return $text
+}
+
+proc atilay::rf_nfet_views {p rg} {
+    dict with p {}
+    set total [format %.3f [dict get $rg total]]
+    write_netlist $name [list atilay::rf_nfet_netlist $p $rg]
 
     set figures [list cell $name w_um $w l_um $l nf $nf rg_ohm $total \
         rg_lumped_ohm [format %.3f [dict get $rg lumped]]]

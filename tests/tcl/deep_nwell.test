@@ -105,7 +105,7 @@ test deep_nwell_no_ports {a child whose labels are not ports} {
     set message [error_of {atilay::deep_nwell cell t_noports}]
     set atilay::build_dir build/test
     set message
-} {deep_nwell: cell t_noports has no ports in tests/cases/mag_noports/mag/t_noports.mag}
+} {deep_nwell: cell t_noports has no ports}
 
 test deep_nwell_odd_list {a name without its value} {
     error_of {atilay::deep_nwell cell t_dnw_child gap}
@@ -146,7 +146,7 @@ test deep_nwell_nothing_drawn {a rejected call leaves no cell behind} {
 
 test deep_nwell_ports {the child's ports with its body once, then the well's net} {
     set ports {}
-    foreach entry [atilay::mag_ports [atilay::deep_nwell cell t_dnw_child]] {
+    foreach entry [atilay::cell_ports [atilay::deep_nwell cell t_dnw_child]] {
         lappend ports [lrange $entry 0 1]
     }
     set ports
@@ -162,7 +162,7 @@ test deep_nwell_netlist {the pocket netlist holds the child and one instance of 
 
 test deep_nwell_guarded {a guard ring on VSS around the pocket adds one port} {
     set ports {}
-    foreach entry [atilay::mag_ports [atilay::ptap_ring cell t_dnw_child_dnw net VSS]] {
+    foreach entry [atilay::cell_ports [atilay::ptap_ring cell t_dnw_child_dnw net VSS]] {
         lappend ports [lindex $entry 0]
     }
     set ports

@@ -198,7 +198,7 @@ test pair_gate_centroid {drawn fingers of both devices share one centroid} {
 
 test pair_ports {ports in order, each on metal} {
     atilay::diff_pair w 0.42 l 0.15 name t_pair_min
-    lmap entry [atilay::mag_ports t_pair_min] {lrange $entry 0 1}
+    lmap entry [atilay::cell_ports t_pair_min] {lrange $entry 0 1}
 } {{D1 metal3} {D2 metal3} {G1 metal3} {G2 metal3} {S metal3} {B metal1}}
 
 test pair_default_name {default name from size and unit count} {

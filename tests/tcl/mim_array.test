@@ -214,7 +214,7 @@ test mim_array_pattern_spread {the largest group reaches the centre and the corn
 
 test mim_array_ports {ports on metal in the order TOP, groups, DUM} {
     atilay::mim_array n 4 name t_mim_4
-    lmap entry [atilay::mag_ports t_mim_4] {lrange $entry 0 1}
+    lmap entry [atilay::cell_ports t_mim_4] {lrange $entry 0 1}
 } {{TOP metal4} {C0 metal2} {C1 metal2} {C2 metal2} {C3 metal2} {C4 metal2} {DUM metal4}}
 
 test mim_array_devices {one kit device per unit, by net} {

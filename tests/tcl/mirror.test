@@ -138,7 +138,7 @@ test mirror_pattern_centroid {an even input count shares the centroid of the out
 test mirror_ports {ports in order, each on metal} {
     atilay::mirror w 0.42 l 0.15 ratio 1 name t_mirror_min
     set ports {}
-    foreach entry [atilay::mag_ports t_mirror_min] {
+    foreach entry [atilay::cell_ports t_mirror_min] {
         lappend ports [lrange $entry 0 1]
     }
     set ports

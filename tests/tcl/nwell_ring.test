@@ -15,8 +15,12 @@ proc plain_child {name width height {well ""}} {
     }
     atilay::pin A metal1 0 0 $width $height
     atilay::save_cell $name
-    atilay::write_text build/test/netlist/$name.spice ".subckt $name A\n.ends $name\n"
+    atilay::write_netlist $name [list plain_netlist $name]
     return $name
+}
+
+proc plain_netlist {name} {
+    return ".subckt $name A\n.ends $name\n"
 }
 plain_child t_nw_dot 0.3 0.3
 plain_child t_nw_tall 0.3 2.0
@@ -78,6 +82,15 @@ test nwell_ring_pocket_child_under {a pocket with its n-well ring, just under nw
     error_of {atilay::nwell_ring cell t_nw_pocket clearance 4.495 net NW2}
 } {nwell_ring: clearance = 4.495 is under 4.5 (nwell.7)}
 
+test nwell_ring_deep_grandchild_under {deep n-well two levels down, just under nwell.7} {
+    atilay::ptap_ring cell t_nw_deep name t_nw_deep_ring
+    error_of {atilay::nwell_ring cell t_nw_deep_ring clearance 4.495}
+} {nwell_ring: clearance = 4.495 is under 4.5 (nwell.7)}
+
+test nwell_ring_deep_grandchild_at {deep n-well two levels down, at nwell.7} {
+    dict get [atilay::nwell_ring_params {cell t_nw_deep_ring clearance 4.5}] clearance
+} 4.5
+
 # The hole is the child's narrower side plus twice the clearance.
 test nwell_ring_hole_under {a small child leaves a hole under nwell.2a} {
     error_of {atilay::nwell_ring cell t_nw_dot clearance 0.48}
@@ -112,7 +125,7 @@ test nwell_ring_no_ports {a child whose labels are not ports} {
     set message [error_of {atilay::nwell_ring cell t_noports}]
     set atilay::build_dir build/test
     set message
-} {nwell_ring: cell t_noports has no ports in tests/cases/mag_noports/mag/t_noports.mag}
+} {nwell_ring: cell t_noports has no ports}
 
 test nwell_ring_odd_list {a name without its value} {
     error_of {atilay::nwell_ring cell}
@@ -149,7 +162,7 @@ test nwell_ring_nothing_drawn {a rejected call leaves no cell behind} {
 
 test nwell_ring_ports {the child's ports, then the ring's net, each on metal} {
     set ports {}
-    foreach entry [atilay::mag_ports [atilay::nwell_ring cell t_nw_child]] {
+    foreach entry [atilay::cell_ports [atilay::nwell_ring cell t_nw_child]] {
         lappend ports [lrange $entry 0 1]
     }
     set ports
@@ -176,7 +189,7 @@ test nwell_ring_well {the well's four sides against the clearance} {
 
 test nwell_ring_tap {the tap's outer edge, and the label on its bottom side} {
     lassign [atilay::saved_bbox t_nw_child] x1 y1 x2 y2
-    set label [lrange [lindex [atilay::mag_ports t_nw_half] end] 2 end]
+    set label [lrange [lindex [atilay::cell_ports t_nw_half] end] 2 end]
     set bottom [list [expr {$x1 - 1.28}] [expr {$y1 - 1.28}] [expr {$x2 + 1.28}] [expr {$y1 - 0.68}]]
     set outer [list [expr {$x1 - 1.28}] [expr {$y1 - 1.28}] [expr {$x2 + 1.28}] [expr {$y2 + 1.28}]]
     list [expr {[lmap value $label {format %.3f $value}] eq [lmap value $bottom {format %.3f $value}]}] \

@@ -35,7 +35,16 @@ test ptap_ring_no_ports {a child whose labels are not ports} {
     set message [error_of {atilay::ptap_ring cell t_noports}]
     set atilay::build_dir build/test
     set message
-} {ptap_ring: cell t_noports has no ports in tests/cases/mag_noports/mag/t_noports.mag}
+} {ptap_ring: cell t_noports has no ports}
+
+test ptap_ring_no_netlist {a child drawn outside the builders has no netlist} {
+    atilay::new_cell t_ring_bare
+    atilay::rect metal1 0 0 1 1
+    atilay::pin A metal1 0 0 1 1
+    atilay::save_cell t_ring_bare
+    list [error_of {atilay::ptap_ring cell t_ring_bare}] \
+        [expr {"t_ring_bare_ptap" in [cellname list allcells]}]
+} {{ptap_ring: cell t_ring_bare has no netlist procedure, as it was not built in this session} 0}
 
 test ptap_ring_odd_list {a name without its value} {
     error_of {atilay::ptap_ring cell}
@@ -56,7 +65,7 @@ test ptap_ring_bad_net {a net name that SPICE cannot take} {
 test ptap_ring_draws {the ring cell keeps the child's ports and adds none} {
     set name [atilay::ptap_ring cell t_ring_child]
     set ports {}
-    foreach entry [atilay::mag_ports $name] {
+    foreach entry [atilay::cell_ports $name] {
         lappend ports [lindex $entry 0]
     }
     list $name $ports
@@ -69,10 +78,31 @@ test ptap_ring_netlist {the ring netlist holds the child and one instance of it}
         [regexp -all {\nX1 D G S B t_ring_child\n} $text]
 } {1 1 1}
 
+test ptap_ring_netlist_from_child {the child's subcircuit comes from its procedure, not its file} {
+    file delete build/test/netlist/t_ring_child.spice
+    atilay::ptap_ring cell t_ring_child name t_ring_again
+    set text [join [figures::read_lines build/test/netlist/t_ring_again.spice] \n]
+    set child [atilay::rf_nfet_params {w 0.42 l 0.15 nf 2 name t_ring_child}]
+    set child_text [atilay::rf_nfet_netlist $child [atilay::rf_nfet_rg $child]]
+    list [file exists build/test/netlist/t_ring_child.spice] [string first $child_text $text]
+} {0 0}
+
+test ptap_ring_port_order {ports come in the order of their indices} {
+    atilay::new_cell t_ring_order
+    atilay::rect metal1 0 0 1 1
+    atilay::rect metal2 2 0 3 1
+    atilay::pin A metal1 0 0 1 1
+    atilay::pin B metal2 2 0 3 1
+    box values 0 0 0 0
+    port 1 index 3
+    atilay::save_cell t_ring_order
+    lmap entry [atilay::cell_ports t_ring_order] {lrange $entry 0 1}
+} {{B metal2} {A metal1}}
+
 test ptap_ring_new_net {a ring on a net the child lacks becomes a new port} {
     atilay::ptap_ring cell t_ring_child net GR name t_ring_gr
     set ports {}
-    foreach entry [atilay::mag_ports t_ring_gr] {
+    foreach entry [atilay::cell_ports t_ring_gr] {
         lappend ports [lindex $entry 0]
     }
     set ports

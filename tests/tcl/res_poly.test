@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] setup.tcl]
 
 proc port_layers {cell} {
     set ports {}
-    foreach entry [atilay::mag_ports $cell] {
+    foreach entry [atilay::cell_ports $cell] {
         lappend ports [lrange $entry 0 1]
     }
     return $ports

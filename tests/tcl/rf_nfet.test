@@ -94,13 +94,13 @@ test rf_nfet_smallest {one finger at the smallest size draws and writes its view
     set name [atilay::rf_nfet w 0.42 l 0.15 nf 1 name t_rf_min]
     set netlist [join [figures::read_lines build/test/netlist/t_rf_min.spice] \n]
     list $name [regexp -all {\nXF\d+ D G S B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} $netlist] \
-        [llength [atilay::mag_ports t_rf_min]] \
+        [llength [atilay::cell_ports t_rf_min]] \
         [expr {[figures::value build/test/report/t_rf_min.rpt rg_ohm] > 0}]
 } {t_rf_min 1 4 1}
 
 test rf_nfet_ports {ports in order, each on metal} {
     set ports {}
-    foreach entry [atilay::mag_ports t_rf_min] {
+    foreach entry [atilay::cell_ports t_rf_min] {
         lappend ports [lrange $entry 0 1]
     }
     set ports
