@@ -1,0 +1,3 @@
+bare: an instance line cut short
+X1
+.end

@@ -1,0 +1,5 @@
+include = "signoff/primitives.limits.toml"
+
+[[bench]]
+name = "res"
+deck = "benches/res.sp"
