@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup layout analysis design-point device-data figures test signoff pending tree clean
+.PHONY: all setup kit layout analysis design-point device-data figures test signoff pending tree clean
 
 all: analysis signoff
 
@@ -18,7 +18,7 @@ build/setup.stamp: requirements.txt
 	@for tool in magic netgen ngspice klayout signoff; do \
 		command -v $$tool > /dev/null || { echo "$$tool is not on PATH"; exit 1; }; \
 	done
-	@test -d $(PDK_ROOT)/sky130A || { echo "no sky130A under $(PDK_ROOT)"; exit 1; }
+	@test -d $(PDK_ROOT)/sky130A || { echo "PDK_ROOT=$(PDK_ROOT) holds no sky130A"; exit 1; }
 	@missing=""; \
 	command -v tclsh > /dev/null || missing="$$missing tcl"; \
 	command -v rsync > /dev/null || missing="$$missing rsync"; \
@@ -31,40 +31,49 @@ build/setup.stamp: requirements.txt
 	build/venv/bin/python -m pip install -q -r requirements.txt
 	touch $@
 
-layout: setup
+# Set-up checks the kit once, but PDK_ROOT can change after it, so every
+# target that reads the kit checks it again first.
+kit:
+	@test -d $(PDK_ROOT)/sky130A || { echo "PDK_ROOT=$(PDK_ROOT) holds no sky130A"; exit 1; }
+
+# The build script exits 1 with the cause at the end of its log. Magic
+# reports a script that it cannot parse, then reads commands from stdin and
+# exits 0 at their end, so stdin is closed and the "built:" line is required.
+layout: kit setup
 	mkdir -p build
-	$(MAGIC) layout/build.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	$(MAGIC) layout/build.tcl < /dev/null > build/layout.log 2>&1 && grep -q "^built:" build/layout.log \
+		|| { cat build/layout.log; exit 1; }
 	@grep "^built:" build/layout.log
 
 PYTHON := PYTHONDONTWRITEBYTECODE=1 build/venv/bin/python
 
 # Hand analysis figures, the device data of the CI cut and the design point
 # against ngspice at every corner, in build/analysis.
-analysis: setup
+analysis: kit setup
 	$(PYTHON) -m analysis.report build/analysis > /dev/null
 	$(PYTHON) -m analysis.sweep build/analysis
 	$(PYTHON) -m analysis.model_check analysis/design_point.json build/analysis > /dev/null
 	@echo "written: build/analysis/report.txt device_data.csv model_check.txt"
 
 # The committed design point; make test holds the file to a fresh run.
-design-point: setup
+design-point: kit setup
 	$(PYTHON) -m analysis.design analysis/design_point.json
 
 # Device data at every corner, width, length and density; CI does not run this.
-device-data: setup
+device-data: kit setup
 	$(PYTHON) -m analysis.sweep build/device_data --full
 	@echo "written: build/device_data/device_data.csv"
 
 # The committed plots and tables of doc/hand_analysis.rst; CI does not run this.
-figures: setup
+figures: kit setup
 	$(PYTHON) -m analysis.plots doc/figures
 	$(PYTHON) -m analysis.tables doc/tables
 
-test: layout
-	tclsh tests/tcl/all.tcl
+test: kit layout
+	PDK_ROOT=$(PDK_ROOT) tclsh tests/tcl/all.tcl
 
 # Each configuration runs whole; an OPEN verdict exits 0, a FAIL does not.
-signoff: layout
+signoff: kit layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
