@@ -156,10 +156,6 @@ test cells_agree {the build, the sign-off list and the benches agree} {
     cells::check $root
 } {}
 
-test cells_built_count {every cell that the build writes is signed off} {
-    llength [cells::built [file join $root build layout.log]]
-} 22
-
 test cells_built_renamed {a cell built under another name} {
     cells::check [copy_with built_renamed build/layout.log \
         " mirror_n_w2p00_l1p00_r4 " " mirror_n_w2p00_l1p00_r5 "]
