@@ -8,43 +8,106 @@ source [file join $root tests tcl runner.tcl]
 set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set folder [expr {[info exists ::env(ATILAY_TESTS)] ? $::env(ATILAY_TESTS) : "tests/tcl"}]
 set pending [expr {[info exists ::env(ATILAY_PENDING)] ? $::env(ATILAY_PENDING) : "signoff/pending"}]
+set results_path [expr {[info exists ::env(ATILAY_RESULTS)] ? $::env(ATILAY_RESULTS) : "build/test/results.txt"}]
 
-# Each file runs in a Magic of its own, so that no cell or state leaks.
-set text ""
-foreach file [lsort [glob -nocomplain -directory [file join $root $folder] *.test]] {
-    set ::env(ATILAY_TEST) $file
-    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile [file join $root tests tcl one.tcl] 2>@1} output]} {
-        append output "\n==== [file rootname [file tail $file]] FAILED (Magic stopped: $::errorCode)"
-    }
-    append text "---- $file\n$output\n"
-}
-# Python tests under pytest in the project's venv. Exit 1 means that tests
-# failed, which the tally weighs; any other failure stops the run.
-set python [file join $root build venv bin python]
-set pytests [expr {[info exists ::env(ATILAY_PYTESTS)] ? $::env(ATILAY_PYTESTS) : "tests/python"}]
-if {[catch {
-    exec env PYTHONDONTWRITEBYTECODE=1 $python -m pytest -v -p no:cacheprovider \
-        [file join $root $pytests] 2>@1
-} output options]} {
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1} {
-        append output "\n==== pytest FAILED (pytest stopped: $code)"
-    }
-}
-append text "---- $pytests\n$output\n"
-
-puts $text
-file mkdir build/test
-set handle [open build/test/results.txt w]
-puts $handle $text
-close $handle
-
-set results [runner::results $text]
 if {[catch {runner::listed $pending} listed]} {
     puts $listed
     puts "0 passed, 1 failed"
     exit 1
 }
+
+file mkdir [file dirname $results_path]
+set results_file [open $results_path w]
+set text ""
+
+# The transcript goes to the results file. The terminal gets one line for
+# each finished file, its listed misses, and the details of other failures.
+proc finished {name output} {
+    global results_file text listed
+    puts $results_file "---- $name\n$output"
+    flush $results_file
+    append text "---- $name\n$output\n"
+    set results [runner::results $output]
+    puts [runner::progress [file tail $name] $results $listed]
+    foreach test [dict get $results failed] {
+        if {$test in $listed} {
+            puts "    listed miss: $test"
+        } else {
+            puts [runner::details $output $test]
+        }
+    }
+    flush stdout
+}
+
+# Each file runs in a Magic of its own, so that no cell or state leaks.
+foreach file [lsort [glob -nocomplain -directory [file join $root $folder] *.test]] {
+    set ::env(ATILAY_TEST) $file
+    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile [file join $root tests tcl one.tcl] 2>@1} output]} {
+        append output "\n==== [file rootname [file tail $file]] FAILED (Magic stopped: $::errorCode)"
+    }
+    finished $file $output
+}
+
+# Python tests under pytest in the project's venv, read as they run so that
+# each file reports when its last case is done. The failure report comes
+# at the end of pytest's output, so details wait for the whole run. Exit 1
+# means that tests failed, which the tally weighs; any other failure stops
+# the run.
+proc pytest_file {path chunk} {
+    global listed
+    if {$path ne ""} {
+        puts [runner::progress [file tail $path] [runner::results $chunk] $listed]
+        flush stdout
+    }
+}
+
+set python [file join $root build venv bin python]
+set pytests [expr {[info exists ::env(ATILAY_PYTESTS)] ? $::env(ATILAY_PYTESTS) : "tests/python"}]
+set command [list env PYTHONDONTWRITEBYTECODE=1 PYTHONUNBUFFERED=1 \
+    $python -m pytest -v -p no:cacheprovider [file join $root $pytests] 2>@1]
+set output ""
+if {[catch {open |$command r} pipe]} {
+    set output "==== pytest FAILED (pytest did not start: $pipe)"
+} else {
+    set current ""
+    set chunk ""
+    while {[gets $pipe line] >= 0} {
+        append output $line\n
+        if {![regexp {^(\S+\.py)::\S+ (PASSED|FAILED|ERROR)} $line -> path]} {
+            continue
+        }
+        if {$path ne $current} {
+            pytest_file $current $chunk
+            set current $path
+            set chunk ""
+        }
+        append chunk $line\n
+    }
+    pytest_file $current $chunk
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1} {
+            append output "\n==== pytest FAILED (pytest stopped: $code)"
+        }
+    }
+}
+set results [runner::results $output]
+foreach test [dict get $results failed] {
+    if {$test in $listed} {
+        puts "    listed miss: $test"
+    } else {
+        puts [runner::details $output $test]
+    }
+}
+puts $results_file "---- $pytests\n$output"
+close $results_file
+append text "---- $pytests\n$output\n"
+
+# ------------------------------------------------------------------------------
+# Tally
+# ------------------------------------------------------------------------------
+
+set results [runner::results $text]
 set verdict [runner::weigh $results $listed]
 dict with verdict {}
 if {[llength $misses]} {
@@ -59,5 +122,6 @@ if {[llength $unlisted]} {
 if {![llength [dict get $results passed]] && ![llength [dict get $results failed]]} {
     puts "no test ran"
 }
+puts "transcript: $results_path"
 puts "[llength [dict get $results passed]] passed, [expr {[llength $unlisted] + [llength $stale]}] failed"
 exit [expr {$bad ? 1 : 0}]

@@ -67,3 +67,67 @@ proc runner::weigh {results listed} {
     }
     return [dict create misses $misses unlisted $unlisted stale $stale bad $bad]
 }
+
+# One line of progress for a finished test file.
+proc runner::progress {name results listed} {
+    set misses 0
+    set failed 0
+    foreach test [dict get $results failed] {
+        if {$test in $listed} {
+            incr misses
+        } else {
+            incr failed
+        }
+    }
+    set line [format "%-24s %4d passed, %d failed" $name [llength [dict get $results passed]] $failed]
+    if {$misses == 1} {
+        append line ", 1 listed miss"
+    } elseif {$misses > 1} {
+        append line ", $misses listed misses"
+    }
+    return $line
+}
+
+# The lines of a transcript that tell why one test failed: the block that
+# tcltest writes between its two "==== NAME" lines, or the section of the
+# pytest failure report headed by the test's name.
+proc runner::details {text name} {
+    set lines [split $text \n]
+    set first -1
+    set index 0
+    foreach line $lines {
+        if {[string first "==== $name " $line] == 0} {
+            set first $index
+            break
+        }
+        incr index
+    }
+    if {$first >= 0} {
+        for {set last $first} {$last < [llength $lines]} {incr last} {
+            if {[string first "==== $name FAILED" [lindex $lines $last]] == 0} {
+                return [join [lrange $lines $first $last] \n]
+            }
+        }
+        return [join [lrange $lines $first end] \n]
+    }
+
+    set header [string map {:: .} $name]
+    set first -1
+    set index 0
+    foreach line $lines {
+        if {[regexp {^_{3,} (\S+) _{3,}$} $line -> title]
+                && ($title eq $header || [string match "*.$header" $title])} {
+            set first $index
+            break
+        }
+        incr index
+    }
+    if {$first < 0} {
+        return [join [lsearch -all -inline -glob $lines "*::$name *"] \n]
+    }
+    set last [expr {$first + 1}]
+    while {$last < [llength $lines] && ![regexp {^(_{3,} \S+ _{3,}|={3,}.*)$} [lindex $lines $last]]} {
+        incr last
+    }
+    return [join [lrange $lines $first [expr {$last - 1}]] \n]
+}
