@@ -69,10 +69,14 @@ test tree_changed_file {a committed file that a run changed is listed} {
     tree_of $folder
 } { M layout/build.tcl}
 
+# Git's and make's complaints are kept in the result, out of the transcript.
 test tree_not_repository {a folder that git does not know fails} {
     set folder [file join $top plain]
     file mkdir $folder
-    catch {tree_of $folder}
-} 1
+    set status [catch {
+        exec make -s --no-print-directory -f [file join $root Makefile] -C $folder tree 2>@1
+    } output]
+    list $status [string match "*fatal: not a git repository*" $output]
+} {1 1}
 
 cleanupTests
