@@ -235,6 +235,10 @@ test cells_no_library {a configuration without a library} {
         [error_of {cells::signoff [file join $cases no_library.toml]}]
 } 1
 
+test cells_empty_library {a library without cells} {
+    error_of {cells::signoff [file join $cases empty_library.toml]}
+} "cells: $cases/empty_library.toml lists no \[library\] cells"
+
 test cells_no_deck {a bench whose deck is missing} {
     set folder [copy_with no_deck benches/res.sp X1 X1]
     file delete [file join $folder benches res.sp]
