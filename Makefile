@@ -50,24 +50,22 @@ PYTHON := PYTHONDONTWRITEBYTECODE=1 build/venv/bin/python
 # Hand analysis figures, the device data of the CI cut and the design point
 # against ngspice at every corner, in build/analysis.
 analysis: kit setup
-	$(PYTHON) -m analysis.report build/analysis > /dev/null
-	$(PYTHON) -m analysis.sweep build/analysis
-	$(PYTHON) -m analysis.model_check analysis/design_point.json build/analysis > /dev/null
-	@echo "written: build/analysis/report.txt device_data.csv model_check.txt"
+	$(PYTHON) -m analysis study build/analysis
+	$(PYTHON) -m analysis sweep build/analysis
+	$(PYTHON) -m analysis check build/analysis
 
-# The committed design point; make test holds the file to a fresh run.
+# The committed design point and bench network; make test holds both.
 design-point: kit setup
-	$(PYTHON) -m analysis.design analysis/design_point.json
+	$(PYTHON) -m analysis design
 
 # Device data at every corner, width, length and density; CI does not run this.
 device-data: kit setup
-	$(PYTHON) -m analysis.sweep build/device_data --full
-	@echo "written: build/device_data/device_data.csv"
+	$(PYTHON) -m analysis sweep build/device_data --full
 
 # The committed plots and tables of doc/hand_analysis.rst; CI does not run this.
 figures: kit setup
-	$(PYTHON) -m analysis.plots doc/figures
-	$(PYTHON) -m analysis.tables doc/tables
+	$(PYTHON) -m analysis plots doc/figures
+	$(PYTHON) -m analysis tables doc/tables
 
 test: kit layout
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/tcl/all.tcl

@@ -1,28 +1,21 @@
 # ==============================================================================
 # design.py : sizes the stage and writes the design point
 # ==============================================================================
-# python -m analysis.design FILE writes the design point to FILE. The
-# committed analysis/design_point.json is made by this generator. The load
-# and the level shift are sized first at the sizing corner, then over every
-# corner, so that the least Vds - Vdsat of M1 and of M2 is the stated margin,
-# or more where IREF off by its stated tolerance needs it.
+# The load and the level shift are sized first at the sizing corner, then
+# over every corner, so that the least Vds - Vdsat of M1 and of M2 is the
+# stated margin, or more where IREF off by its stated tolerance needs it.
 
-import json
-import subprocess
-import sys
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from . import corners as corner_set
-from . import inputs as stated
+from . import design_point as dp
 from . import network as net
 from . import spice
 from . import stage as stg
 
-ROOT = Path(__file__).resolve().parents[1]
-COMMITTED = ROOT / "analysis" / "design_point.json"
 GRID = 0.005                   # um, the kit's manufacturing grid
 
 
@@ -38,36 +31,12 @@ def snap(value):
 # Gate resistance from the rf_nfet procedure
 # ------------------------------------------------------------------------------
 
-RG_SCRIPT = """
-lappend auto_path [lindex $argv 0]
-package require atilay
-foreach {w l nf} [lrange $argv 1 end] {
-    set p [atilay::rf_nfet_params [list w $w l $l nf $nf]]
-    puts "rg_ohm = [dict get [atilay::rf_nfet_rg $p] total]"
-}
-"""
-
-
 def gate_resistance(fets):
     """rg_ohm of each Fet, as atilay::rf_nfet writes it in the cell's report."""
-    arguments = []
-    for fet in fets:
-        arguments += [f"{fet.w:.2f}", f"{fet.l:.2f}", str(fet.fingers)]
     try:
-        result = subprocess.run(["tclsh", "/dev/stdin", str(ROOT / "layout"), *arguments],
-                                input=RG_SCRIPT, capture_output=True, text=True, timeout=60)
-    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
-        raise DesignError(f"design: tclsh could not run the rf_nfet procedure: {error}") from None
-    if result.returncode != 0:
-        raise DesignError(f"design: the rf_nfet procedure stopped: {result.stderr.strip()}")
-    values = []
-    for line in result.stdout.splitlines():
-        if line.startswith("rg_ohm = "):
-            values.append(float(line.split("=")[1]))
-    if len(values) != len(fets):
-        raise DesignError(f"design: the rf_nfet procedure gave {len(values)} of "
-                          f"{len(fets)} gate resistances")
-    return values
+        return [dp.rf_nfet(fet).rg for fet in fets]
+    except dp.DesignPointError as error:
+        raise DesignError(f"design: {error}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -104,15 +73,16 @@ def length_for(law, value, count=1, parallel=1):
 # ------------------------------------------------------------------------------
 
 def _evaluate(job):
-    kit_root, corner, design, folder, rg = job
-    inputs = stated.load()
+    inputs, corner, design, folder, rg = job
     parts = net.Parts(inputs)
-    bias = stg.bias(kit_root, corner, design, folder)
+    bias = stg.bias(inputs["kit_root"], corner, design, folder, inputs["source"]["frequency"])
     return stg.Model(design, bias, parts, rg).solve()
 
 
-def evaluate(kit_root, corners, design, folder, rg):
-    jobs = [(kit_root, c, design, Path(folder) / c.name, rg) for c in corners]
+def evaluate(inputs, corners, design, folder, rg):
+    """Hand models of a design at each corner, with the inputs passed to
+    every worker."""
+    jobs = [(inputs, c, design, Path(folder) / c.name, rg) for c in corners]
     models = spice.each(_evaluate, jobs)
     return {m.bias.corner.name: m for m in models}
 
@@ -141,15 +111,15 @@ def initial(inputs, kit_root, tt, folder):
     parts = net.Parts(inputs)
     rl_law = segment_law(kit_root, tt, d["rl_w"], Path(folder) / "law_rl")
     shift_law = segment_law(kit_root, tt, d["shift_w"], Path(folder) / "law_shift")
-    design = stg.Design(
-        m1=stg.Fet(d["m1_w"], d["m1_l"], int(d["m1_fingers"])),
-        m2=stg.Fet(d["m2_w"], d["m2_l"], int(d["m2_fingers"])),
+    design = dp.Design(
+        m1=dp.Fet(d["m1_w"], d["m1_l"], int(d["m1_fingers"])),
+        m2=dp.Fet(d["m2_w"], d["m2_l"], int(d["m2_fingers"])),
         ratio=int(d["ratio"]), current=d["current"],
-        rl=stg.Resistor(d["rl_w"], length_for(rl_law, d["rl_start"], 1, int(d["rl_parallel"])),
+        rl=dp.Resistor(d["rl_w"], length_for(rl_law, d["rl_start"], 1, int(d["rl_parallel"])),
                         1, int(d["rl_parallel"])),
-        shift=stg.Resistor(d["shift_w"], length_for(shift_law, d["shift_start"]), 1, 1),
-        decouple=stg.Mim(d["mim_w"], d["mim_l"], int(d["mim_count"])),
-        c_tune=net.tuned_coil(parts, cin=parts.stated["c_amp"], feed="block").shunt[0].value,
+        shift=dp.Resistor(d["shift_w"], length_for(shift_law, d["shift_start"]), 1, 1),
+        decouple=dp.Mim(d["mim_w"], d["mim_l"], int(d["mim_count"])),
+        c_tune=dp.bench_network(parts, cin=parts.stated["c_amp"]).shunt[0].value,
         c_block=parts.stated["c_block"], c_coupling=d["c_coupling"], c_load=d["c_load"])
     return design.check(), rl_law, shift_law
 
@@ -191,7 +161,7 @@ def resize(design, models, margin, tolerance, rl_law, shift_law, tt_r):
     return replace(design, shift=shift, rl=rl)
 
 
-def size(inputs, corners, folder):
+def size(inputs, corners, folder, progress):
     kit_root = inputs["kit_root"]
     d = inputs["design"]
     tt = corner_set.by_name(corners, "tt")
@@ -204,7 +174,8 @@ def size(inputs, corners, folder):
         chosen = [first] if step == 0 else corners
         if tt not in chosen:
             chosen = [tt] + chosen
-        models = evaluate(kit_root, chosen, design, Path(folder) / f"pass{step}", rg)
+        progress(f"design: sizing pass {step + 1} of {int(d['passes'])}, {len(chosen)} corners")
+        models = evaluate(inputs, chosen, design, Path(folder) / f"pass{step}", rg)
         tt_r = models["tt"].bias.r
         judged = {n: m for n, m in models.items() if n != "tt" or step > 0}
         passes.append({
@@ -215,20 +186,22 @@ def size(inputs, corners, folder):
         design = resize(design, judged, margin, d["iref_tolerance"], rl_law, shift_law, tt_r)
 
     # tuning from the typical input capacitance
-    models = evaluate(kit_root, corners, design, Path(folder) / "final", rg)
+    progress(f"design: tuning at tt's input capacitance, {len(corners)} corners")
+    models = evaluate(inputs, corners, design, Path(folder) / "final", rg)
     parts = net.Parts(inputs)
     cin = models["tt"].figures["cin_ff"] * 1e-15
-    c_tune = net.tuned_coil(parts, cin=cin, feed="block").shunt[0].value
+    c_tune = dp.bench_network(parts, cin=cin).shunt[0].value
     design = replace(design, c_tune=c_tune).check()
-    models = evaluate(kit_root, corners, design, Path(folder) / "final", rg)
+    models = evaluate(inputs, corners, design, Path(folder) / "final", rg)
     halved = design.halved().check()
+    progress(f"design: halved input device, {len(corners)} corners")
     rg_halved = gate_resistance([halved.m1])[0]
-    halved_models = evaluate(kit_root, corners, halved, Path(folder) / "halved", rg_halved)
+    halved_models = evaluate(inputs, corners, halved, Path(folder) / "halved", rg_halved)
     return design, rg, models, halved, rg_halved, halved_models, passes
 
 
 # ------------------------------------------------------------------------------
-# Budgets of the plan's section 4
+# Noise, current and headroom budgets
 # ------------------------------------------------------------------------------
 
 BUDGETS = [
@@ -349,17 +322,19 @@ def tolerance_rows(shifted):
     return rows
 
 
-def point(inputs, corners, folder):
-    design, rg, models, halved, rg_halved, halved_models, passes = size(inputs, corners, folder)
+def point(inputs, corners, folder, progress=lambda text: None):
+    design, rg, models, halved, rg_halved, halved_models, passes = size(inputs, corners, folder,
+                                                                         progress)
     tolerance = inputs["design"]["iref_tolerance"]
     shifted = {}
     for label, factor in ((f"+{100 * tolerance:g} %", 1 + tolerance),
                           (f"-{100 * tolerance:g} %", 1 - tolerance)):
         variant = replace(design, current=design.current * factor)
-        shifted[label] = evaluate(inputs["kit_root"], corners, variant,
+        progress(f"design: IREF {label}, {len(corners)} corners")
+        shifted[label] = evaluate(inputs, corners, variant,
                                   Path(folder) / f"iref{factor:g}", rg)
     data = {
-        "generator": "python -m analysis.design (analysis/design.py)",
+        "generator": "python -m analysis design (analysis/design.py)",
         "kit": inputs["kit"],
         "corners": [c.name for c in corners],
         "design": design.to_dict(),
@@ -376,43 +351,3 @@ def point(inputs, corners, folder):
                    "predictions": predictions(halved_models)},
     }
     return _plain(data)
-
-
-def load(path=COMMITTED):
-    """The design point file; a missing or garbled file stops."""
-    path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise DesignError(f"design: cannot read {path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise DesignError(f"design: {path} is not JSON: {error}") from None
-    for key in ("design", "predictions", "closing", "halved", "corners"):
-        if key not in data:
-            raise DesignError(f"design: {path} has no {key}")
-    try:
-        design = stg.design_of(data["design"])
-        halved = stg.design_of(data["halved"]["design"])
-    except stg.StageError as error:
-        raise DesignError(f"design: {path}: {error}") from None
-    for name in data["corners"]:
-        for table in (data["predictions"], data["halved"]["predictions"]):
-            if name not in table or "figures" not in table[name]:
-                raise DesignError(f"design: {path} has no predictions at {name}")
-    return data, design, halved
-
-
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python -m analysis.design FILE", file=sys.stderr)
-        return 2
-    inputs = stated.load()
-    target = Path(argv[1])
-    data = point(inputs, corner_set.load(), ROOT / "build" / "design_runs")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(json.dumps(data, indent=1) + "\n")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -13,10 +13,9 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import corners as corner_set
+from .constants import BOLTZMANN, KELVIN
 from . import spice
 
-BOLTZMANN = 1.380649e-23
-KELVIN = 273.15
 DEVICE = "sky130_fd_pr__nfet_01v8"
 TERMINALS = ("g", "d", "s", "b")
 
@@ -39,6 +38,16 @@ class Request:
     vds: float = None         # V; None for a diode (Vds = Vgs)
     vsb: float = 0.0          # V
     whole: bool = False       # every finger drawn; otherwise one, scaled
+    diffusion: tuple = ()     # (ad, as, pd, ps) of each finger in um2 and um, or none
+
+    def diffusion_of(self, k):
+        """Diffusion of drawn finger k (from 1): its own where every finger is
+        drawn, the mean of all where one stands for them."""
+        if not self.diffusion:
+            return None
+        if self.whole:
+            return self.diffusion[k - 1]
+        return tuple(sum(f[i] for f in self.diffusion) / self.fingers for i in range(4))
 
     @property
     def drawn(self):
@@ -66,6 +75,11 @@ class Request:
             raise DeviceError(f"device: {self.label} vds = {self.vds!r} V lies outside 0 to 1.98 V")
         if not 0 <= self.vsb <= 1.98:
             raise DeviceError(f"device: {self.label} vsb = {self.vsb!r} V lies outside 0 to 1.98 V")
+        if self.diffusion and (len(self.diffusion) != self.fingers or not all(
+                len(f) == 4 and all(isinstance(v, (int, float)) and v > 0 for v in f)
+                for f in self.diffusion)):
+            raise DeviceError(f"device: {self.label} diffusion must give four positive values "
+                              f"for each of its {self.fingers} fingers")
 
 
 @dataclass
@@ -120,9 +134,17 @@ OP = {"gm": "gm", "gds": "gds", "gmb": "gmbs", "vth": "vth", "vdsat": "vdsat"}
 # Deck
 # ------------------------------------------------------------------------------
 
+def diffusion_text(values):
+    if values is None:
+        return ""
+    ad, as_, pd, ps = values
+    return f" ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}"
+
+
 def _instance(name, d, g, s, b, request):
     return "\n".join(f"{name}{'' if k == 1 else f'_{k}'} {d} {g} {s} {b} {DEVICE} "
                      f"w={request.w:.6g} l={request.l:.6g}"
+                     f"{diffusion_text(request.diffusion_of(k))}"
                      for k in range(1, request.drawn + 1))
 
 
@@ -281,7 +303,7 @@ def read(log, requests, corner):
     return results
 
 
-def probe(kit_root, corner, requests, folder, frequency=200e6):
+def probe(kit_root, corner, requests, folder, frequency):
     log = spice.run(deck(kit_root, corner, requests, frequency), Path(folder))
     return read(log, requests, corner)
 

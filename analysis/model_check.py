@@ -1,21 +1,16 @@
 # ==============================================================================
 # model_check.py : the hand model's design point against ngspice
 # ==============================================================================
-# python -m analysis.model_check POINT FOLDER runs the stage of the design
-# point file in the bench network at every corner and holds each compared
-# figure to its tolerance. It writes FOLDER/model_check.txt and exits 1 when
-# a comparison misses.
 
 import math
-import sys
 from pathlib import Path
 
 from . import compare
 from . import corners as corner_set
-from . import design as dsg
+from . import design_point as dp
 from . import device as dev
-from . import inputs as stated
 from . import spice
+from . import stage as stg
 from . import stage_sim
 
 
@@ -27,7 +22,7 @@ TOLERANCES = {
     "cin": ("relative", 0.15),
     "gain_db": ("absolute", 1.5),
     "excess": ("relative", 0.30),
-    # not bars of the plan: the bias and isolation that the design point states
+    # the bias and the isolation, held to the design point so that a change shows
     "current": ("relative", 0.05),
     "margin1": ("volts", 0.02),
     "margin2": ("volts", 0.02),
@@ -39,6 +34,9 @@ for _term in TERMS:
     TOLERANCES[f"term_{_term}"] = ("relative", 0.30)
 SIM_ONLY = ("R_shift", "replica", "other")
 HAND_ONLY = ("Rg", "induced_gate", "correlation")
+# predicted figures that the rows read
+FIGURES = ("gm1_ms", "cgs1_ff", "cgd1_ff", "cin_ff", "gain_db", "excess", "current_ma",
+           "margin1", "margin2", "isolation_db")
 
 
 class CheckError(Exception):
@@ -101,30 +99,48 @@ def worst(by_corner):
 
 
 def _run(job):
-    kit_root, corner, design, folder = job
-    sim = stage_sim.run(kit_root, corner, design, Path(folder) / "stage")
-    request = dev.Request("m1", design.m1.w, design.m1.l, design.m1.fingers,
-                          sim.figures["current"], vds=sim.figures["x"])
-    device_sim = dev.probe(kit_root, corner, [request], Path(folder) / "device")["m1"]
+    inputs, corner, design, folder = job
+    kit_root = inputs["kit_root"]
+    sim = stage_sim.run(kit_root, corner, design, Path(folder) / "stage", inputs)
+    request = stg.probe_request("m1", design.m1, sim.figures["current"], vds=sim.figures["x"])
+    device_sim = dev.probe(kit_root, corner, [request], Path(folder) / "device",
+                           inputs["source"]["frequency"])["m1"]
     return corner.name, sim, device_sim
 
 
-def simulate(kit_root, corners, design, folder):
-    jobs = [(kit_root, c, design, Path(folder) / c.name) for c in corners]
+def simulate(inputs, corners, design, folder):
+    jobs = [(inputs, c, design, Path(folder) / c.name) for c in corners]
     results = spice.each(_run, jobs)
     return {name: (sim, device_sim) for name, sim, device_sim in results}
 
 
-def check(point_path, folder, names=None):
-    data, design, _ = dsg.load(point_path)
-    inputs = stated.load()
+def require(data, path, corners):
+    """Every predicted figure and term that the rows read, before any run."""
+    for corner in corners:
+        prediction = data["predictions"].get(corner.name)
+        if not isinstance(prediction, dict):
+            raise dp.DesignPointError(f"design point: {path} has no predictions.{corner.name}")
+        for table, keys in (("figures", FIGURES), ("terms", TERMS)):
+            values = prediction.get(table)
+            if not isinstance(values, dict):
+                raise dp.DesignPointError(f"design point: {path} has no "
+                                          f"predictions.{corner.name}.{table}")
+            for key in keys:
+                value = values.get(key)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                        or not math.isfinite(value):
+                    what = "no" if key not in values else f"a garbled ({value!r})"
+                    raise dp.DesignPointError(f"design point: {path} has {what} "
+                                          f"predictions.{corner.name}.{table}.{key}")
+
+
+def check(inputs, point_path, folder, names=None):
+    data, design, _ = dp.load(point_path)
     corners = corner_set.load()
     if names:
         corners = [corner_set.by_name(corners, n) for n in names]
-    missing = [c.name for c in corners if c.name not in data["predictions"]]
-    if missing:
-        raise CheckError(f"model_check: {point_path} has no predictions at {missing}")
-    sims = simulate(inputs["kit_root"], corners, design, folder)
+    require(data, point_path, corners)
+    sims = simulate(inputs, corners, design, folder)
     by_corner = {name: rows_of(data["predictions"][name], sim, device_sim)
                  for name, (sim, device_sim) in sims.items()}
     return data, sims, by_corner
@@ -165,20 +181,3 @@ def lines_of(data, sims, by_corner):
     misses = [f"{c}:{r['figure']}" for c, rows in by_corner.items() for r in rows if not r["ok"]]
     add(f"misses = {len(misses)}" + (f"  ({', '.join(misses)})" if misses else ""))
     return out, misses
-
-
-def main(argv):
-    if len(argv) != 3:
-        print("usage: python -m analysis.model_check POINT FOLDER", file=sys.stderr)
-        return 2
-    folder = Path(argv[2])
-    data, sims, by_corner = check(argv[1], folder / "model_check")
-    out, misses = lines_of(data, sims, by_corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_check.txt").write_text("\n".join(out) + "\n")
-    print("\n".join(out))
-    return 1 if misses else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -15,10 +15,9 @@ from dataclasses import dataclass, field, replace
 
 from scipy.optimize import brentq
 
+from .constants import BOLTZMANN, KELVIN, T0
 from .note import db  # noqa: F401, re-exported for the study and the report
 
-T0 = 290.0
-KELVIN = 273.15
 
 
 @dataclass(frozen=True)
@@ -330,7 +329,7 @@ def netlist(network):
     lines += [
         ".control",
         f"noise v(in) Vemf lin 1 {frequency:.12g} {frequency:.12g} 1",
-        f"let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*{T0}*{parts.coil_r:.12g}))",
+        f"let nf = 10*log10(1 + inoise_spectrum^2/(4*{BOLTZMANN:.9g}*{T0}*{parts.coil_r:.12g}))",
         'echo "nf_db = $&nf"',
         f"ac lin 1 {frequency:.12g} {frequency:.12g}",
         "let gain = mag(v(in))",

@@ -10,6 +10,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
+from .constants import EPSILON_0
+
 
 @dataclass(frozen=True)
 class Device:
@@ -125,7 +127,9 @@ def eq5(device, source, omega, noise, printed=True):
 # correlated with the channel noise by j|c|.
 
 def nodal(device, source, omega, noise):
-    outer, gate, src = 0, 1 if device.rg > 0 else 0, 2 if device.rs > 0 else -1
+    outer = 0
+    gate = 1 if device.rg > 0 else outer
+    src = gate + 1 if device.rs > 0 else -1
     size = 1 + (device.rg > 0) + (device.rs > 0)
     matrix = np.zeros((size, size), complex)
 
@@ -179,7 +183,7 @@ def nodal(device, source, omega, noise):
 # g_do = k W V_on, g_m = alpha g_do with alpha = (1 + rho/2)/(1 + rho)^2,
 # C_gs = c_w W, R_g = rg_w/W (fixed finger width), R_s = rs_w/W.
 
-EPSILON_OX = 3.9 * 8.8541878128e-12
+EPSILON_OX = 3.9 * EPSILON_0
 
 
 @dataclass(frozen=True)

@@ -1,10 +1,6 @@
 # ==============================================================================
 # plots.py : plots of the hand analysis datasheet
 # ==============================================================================
-# python -m analysis.plots FOLDER writes the PNG files that doc/hand_analysis
-# shows. The committed copies in doc/figures are made by this generator.
-
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -17,7 +13,7 @@ from dataclasses import replace  # noqa: E402
 
 from . import corners as corner_set  # noqa: E402
 from . import design as dsg  # noqa: E402
-from . import inputs as stated  # noqa: E402
+from . import design_point as dp  # noqa: E402
 from . import network as net  # noqa: E402
 from . import note  # noqa: E402
 from . import stage as stg  # noqa: E402
@@ -88,7 +84,7 @@ def map_points(inputs, design, corner, folder):
         for current in s["map_currents"]:
             scale = design.current / current
             variant = replace(
-                design, m1=stg.Fet(design.m1.w, design.m1.l, int(fingers)), current=current,
+                design, m1=dp.Fet(design.m1.w, design.m1.l, int(fingers)), current=current,
                 rl=replace(design.rl, l=dsg.length_for(rl_law, r_rl * scale, design.rl.series,
                                                        design.rl.parallel)),
                 shift=replace(design.shift, l=dsg.length_for(shift_law, r_shift * scale)))
@@ -96,10 +92,10 @@ def map_points(inputs, design, corner, folder):
     rgs = dsg.gate_resistance([v.m1 for v in variants])
     points = []
     for index, (variant, rg) in enumerate(zip(variants, rgs)):
-        model = dsg.evaluate(inputs["kit_root"], [corner], variant,
+        model = dsg.evaluate(inputs, [corner], variant,
                              Path(folder) / f"point{index}", rg)[corner.name]
         cin = model.figures["cin_ff"] * 1e-15
-        c_tune = net.tuned_coil(parts, cin=cin, feed="block").shunt[0].value
+        c_tune = dp.bench_network(parts, cin=cin).shunt[0].value
         model.design = replace(variant, c_tune=c_tune)
         model.solve()
         m1 = model.bias.devices["m1"]
@@ -151,12 +147,12 @@ def gain_frequency(inputs, data, design, path, folder):
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     for name in ("tt", "ss_hot", "ff_cold"):
         corner = corner_set.by_name(corners, name)
-        model = dsg.evaluate(inputs["kit_root"], [corner], design, Path(folder) / name,
+        model = dsg.evaluate(inputs, [corner], design, Path(folder) / name,
                              data["rg_m1_ohm"])[name]
         line, = axes.plot(frequencies / 1e6, [stg.gain_at(model, f) for f in frequencies],
                           label=f"{name}, hand model")
         sim = stage_sim.run(inputs["kit_root"], corner, design, Path(folder) / f"sim_{name}",
-                            sweep=marks)
+                            inputs, sweep=marks)
         axes.plot([f / 1e6 for f, _ in sim.sweep], [g for _, g in sim.sweep], "o",
                   color=line.get_color(), markersize=4, label=f"{name}, ngspice")
     axes.set_xlabel("Frequency (MHz)")
@@ -169,21 +165,13 @@ def gain_frequency(inputs, data, design, path, folder):
     plt.close(figure)
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python -m analysis.plots FOLDER", file=sys.stderr)
-        return 2
-    folder = Path(argv[1])
+def write(inputs, point, folder, runs):
+    """The PNG files of doc/hand_analysis.rst in folder, their runs in runs."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    inputs = stated.load()
     network_choice(inputs, folder / "network_choice.png")
     note_widths(inputs, folder / "note_widths.png")
-    data, design, _ = dsg.load()
-    runs = Path("build") / "figures"
+    data, design, _ = dp.load(point)
+    runs = Path(runs)
     nf_map(inputs, data, design, folder / "nf_map.png", runs / "nf_map")
     gain_frequency(inputs, data, design, folder / "gain_frequency.png", runs / "gain_frequency")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -9,6 +9,7 @@
 import math
 from pathlib import Path
 
+from . import constants
 from . import network as net
 from . import spice
 
@@ -105,7 +106,7 @@ def network_deck(inputs, network, sections):
     lines += [
         ".control",
         f"noise v(in) Vemf lin 1 {frequency:.12g} {frequency:.12g} 1",
-        f"let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*{net.T0}*{parts.coil_r:.12g}))",
+        f"let nf = 10*log10(1 + inoise_spectrum^2/(4*{constants.BOLTZMANN:.9g}*{constants.T0}*{parts.coil_r:.12g}))",
         'echo "nf_db = $&nf"',
         ".endc",
         ".end", ""]

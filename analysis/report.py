@@ -1,13 +1,10 @@
 # ==============================================================================
 # report.py : figures of the hand analysis, part 1
 # ==============================================================================
-# python -m analysis.report FOLDER writes FOLDER/report.txt and runs the
-# ngspice cross-checks in FOLDER/spice/NAME, one folder a run.
+# The ngspice cross-checks run in FOLDER/spice/NAME, one folder a run.
 
-import sys
 from pathlib import Path
 
-from . import inputs as stated
 from . import compare
 from . import network as net
 from . import note
@@ -103,17 +100,10 @@ def lines_of(inputs, folder):
     return out
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python -m analysis.report FOLDER", file=sys.stderr)
-        return 2
-    folder = Path(argv[1])
+def write(inputs, folder):
+    """FOLDER/report.txt; returns its text."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = "\n".join(lines_of(stated.load(), folder)) + "\n"
+    text = "\n".join(lines_of(inputs, folder)) + "\n"
     (folder / "report.txt").write_text(text)
-    print(text, end="")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    return text

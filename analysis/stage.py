@@ -11,19 +11,19 @@
 
 import copy
 import math
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from . import constants
 from . import corners as corner_set
+from . import design_point as dp
 from . import device as dev
 from . import network as net
 from . import note
 from . import spice
 
-BOLTZMANN = dev.BOLTZMANN
-T0 = net.T0
 RESISTOR = "sky130_fd_pr__res_high_po"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -33,115 +33,14 @@ class StageError(Exception):
 
 
 # ------------------------------------------------------------------------------
-# Design
-# ------------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Fet:
-    w: float                  # um, finger width
-    l: float                  # um
-    fingers: int
-
-
-@dataclass(frozen=True)
-class Resistor:
-    """Kit res_high_po segments, 'parallel' strings of 'series' segments."""
-    w: float                  # um
-    l: float                  # um
-    series: int = 1
-    parallel: int = 1
-
-
-@dataclass(frozen=True)
-class Mim:
-    w: float                  # um
-    l: float                  # um
-    count: int
-
-
-@dataclass(frozen=True)
-class Design:
-    m1: Fet
-    m2: Fet
-    ratio: int                # M1 fingers over replica fingers
-    current: float            # A, M1 drain current, ratio times IREF
-    rl: Resistor
-    shift: Resistor
-    decouple: Mim             # on VCAS and on VBIAS each
-    c_tune: float             # F
-    c_block: float            # F
-    c_coupling: float         # F, layout budget from OUT to IN
-    c_load: float             # F, bench load at OUT
-
-    @property
-    def iref(self):
-        return self.current / self.ratio
-
-    @property
-    def m1r(self):
-        return Fet(self.m1.w, self.m1.l, self.m1.fingers // self.ratio)
-
-    @property
-    def m2r(self):
-        return Fet(self.m2.w, self.m2.l, self.m2.fingers // self.ratio)
-
-    def check(self):
-        for name in ("m1", "m2"):
-            fet = getattr(self, name)
-            if not isinstance(fet.fingers, int) or fet.fingers < self.ratio \
-                    or fet.fingers % self.ratio:
-                raise StageError(f"stage: {name} fingers = {fet.fingers!r} is not a multiple "
-                                 f"of the ratio {self.ratio}")
-            try:
-                dev.Request(name, fet.w, fet.l, fet.fingers, 1e-3).check()
-            except dev.DeviceError as error:
-                raise StageError(f"stage: {error}") from None
-        if not isinstance(self.ratio, int) or self.ratio < 1:
-            raise StageError(f"stage: ratio = {self.ratio!r} must be a count of 1 or more")
-        for name in ("rl", "shift"):
-            r = getattr(self, name)
-            if not (r.w >= 0.35 and r.l >= 0.5 and r.series >= 1 and r.parallel >= 1):
-                raise StageError(f"stage: {name} = {r} lies outside w >= 0.35 um, l >= 0.5 um")
-        if not (self.decouple.w >= 2 and self.decouple.l >= 2 and self.decouple.count >= 1):
-            raise StageError(f"stage: decouple = {self.decouple} lies outside 2 um and 1 unit")
-        for name in ("current", "c_tune", "c_block", "c_load"):
-            if not getattr(self, name) > 0:
-                raise StageError(f"stage: {name} = {getattr(self, name)!r} must be positive")
-        if not self.c_coupling >= 0:
-            raise StageError(f"stage: c_coupling = {self.c_coupling!r} must not be negative")
-        return self
-
-    def halved(self):
-        """M1 with half its fingers and the replica kept: half the current."""
-        m1 = Fet(self.m1.w, self.m1.l, self.m1.fingers // 2)
-        return replace(self, m1=m1, ratio=self.ratio // 2, current=self.current / 2)
-
-    def to_dict(self):
-        return asdict(self)
-
-
-def design_of(data):
-    """A Design from the dict of design_point.json; a missing or garbled key stops."""
-    try:
-        parts = {}
-        for key, kind in (("m1", Fet), ("m2", Fet), ("rl", Resistor), ("shift", Resistor),
-                          ("decouple", Mim)):
-            parts[key] = kind(**data[key])
-        for key in ("ratio",):
-            parts[key] = data[key]
-        for key in ("current", "c_tune", "c_block", "c_coupling", "c_load"):
-            parts[key] = float(data[key])
-    except (KeyError, TypeError, ValueError) as error:
-        raise StageError(f"stage: design is garbled ({type(error).__name__}: {error})") from None
-    return Design(**parts).check()
-
-
-# ------------------------------------------------------------------------------
 # Netlist lines
 # ------------------------------------------------------------------------------
 
 def fet_lines(name, fet, d, g, s, b):
+    """One kit device a finger, with the diffusion that rf_nfet draws for it."""
+    diffusion = dp.rf_nfet(fet).diffusion
     return [f"X{name}_{k} {d} {g} {s} {b} {dev.DEVICE} w={fet.w:.6g} l={fet.l:.6g}"
+            f"{dev.diffusion_text(diffusion[k - 1])}"
             for k in range(1, fet.fingers + 1)]
 
 
@@ -182,7 +81,7 @@ def subcircuit(design):
 # Resistors at a corner
 # ------------------------------------------------------------------------------
 
-def resistors(kit_root, corner, design, folder, frequency=200e6):
+def resistors(kit_root, corner, design, folder, frequency):
     """Value of RL and R_shift at their bias currents, and RL's admittance at
     the frequency seen from OUT with VDDA grounded."""
     lines = [f"resistors at {corner.name}", corner_set.header(kit_root, corner)]
@@ -223,15 +122,22 @@ class Bias:
     current: float            # A, M1
     devices: dict             # m1, m2, m1r, m2r: device.Data
     r: dict                   # resistors()
+    frequency: float          # Hz, of r's admittance and the device data
     iterations: int
 
 
-def bias(kit_root, corner, design, folder, tolerance=2e-4, limit=12):
+def probe_request(label, fet, current, vds=None, vsb=0.0):
+    """A device probe of a Fet with the diffusion that rf_nfet draws."""
+    return dev.Request(label, fet.w, fet.l, fet.fingers, current, vds=vds, vsb=vsb,
+                       diffusion=dp.rf_nfet(fet).diffusion)
+
+
+def bias(kit_root, corner, design, folder, frequency, tolerance=2e-4, limit=12):
     """Node voltages and device data at a corner. The replica carries IREF;
     each step moves M1's current by gm1 times its gate error and takes the
     drain voltages from the cascodes' gate-source voltages."""
     folder = Path(folder)
-    r = resistors(kit_root, corner, design, folder / "resistors")
+    r = resistors(kit_root, corner, design, folder / "resistors", frequency)
     iref = design.iref
     current = design.current
     x = xr = 0.35
@@ -239,17 +145,15 @@ def bias(kit_root, corner, design, folder, tolerance=2e-4, limit=12):
     for step in range(1, limit + 1):
         out = corner.vdd - current * r["r_rl"]
         requests = [
-            dev.Request("m1r", design.m1.w, design.m1.l, design.m1r.fingers, iref, vds=xr),
-            dev.Request("m2r", design.m2.w, design.m2.l, design.m2r.fingers, iref,
-                        vds=max(vbias - xr, 0.02), vsb=xr),
-            dev.Request("m1", design.m1.w, design.m1.l, design.m1.fingers, current, vds=x),
-            dev.Request("m2", design.m2.w, design.m2.l, design.m2.fingers, current,
-                        vds=max(out - x, 0.02), vsb=x)]
+            probe_request("m1r", design.m1r, iref, vds=xr),
+            probe_request("m2r", design.m2r, iref, vds=max(vbias - xr, 0.02), vsb=xr),
+            probe_request("m1", design.m1, current, vds=x),
+            probe_request("m2", design.m2, current, vds=max(out - x, 0.02), vsb=x)]
         for request in requests:
             if request.vds is not None and request.vds <= 0.02:
                 raise StageError(f"stage: {request.label} has no drain headroom at "
                                  f"{corner.name} (vds {request.vds:.3f} V)")
-        data = dev.probe(kit_root, corner, requests, folder / "probe")
+        data = dev.probe(kit_root, corner, requests, folder / "probe", frequency)
         vbias_new = data["m1r"]["vgs"]
         vcas = vbias_new + iref * r["r_shift"]
         xr_new = vcas - data["m2r"]["vgs"]
@@ -262,7 +166,7 @@ def bias(kit_root, corner, design, folder, tolerance=2e-4, limit=12):
             break
     else:
         raise StageError(f"stage: bias did not settle in {limit} steps at {corner.name}")
-    return Bias(corner, vbias, vcas, x, xr, out, current, data, r, step)
+    return Bias(corner, vbias, vcas, x, xr, out, current, data, r, frequency, step)
 
 
 # ------------------------------------------------------------------------------
@@ -277,39 +181,34 @@ def y_of(data, x, t, omega):
 
 
 def bench_network(parts, design, y_in, temp):
-    """The bench network at a corner: the committed tuning, the stated feed,
-    the parts at the corner temperature."""
-    parts = _at_temp(parts, temp)
-    network = net.Network("bench network", parts, cin=y_in.imag / parts.omega, gin=y_in.real)
-    network.shunt.append(parts.capacitor("C_tune", design.c_tune))
-    network.block = parts.capacitor("C_block", design.c_block)
-    network.at_in.append(parts.resistor("R_bias", parts.stated["r_bias"]))
-    return network
-
-
-def _at_temp(parts, temp):
+    """The bench network at a corner: the design's tuning and blocking
+    capacitors, the parts at the corner temperature."""
     parts = copy.copy(parts)
     parts.temp = temp
-    return parts
+    return dp.bench_network(parts, c_tune=design.c_tune, c_block=design.c_block,
+                            cin=y_in.imag / parts.omega, gin=y_in.real)
 
 
 @dataclass
 class Model:
-    design: Design
+    design: dp.Design
     bias: Bias
     parts: object
     rg: float                  # Ohm, from the rf_nfet procedure
-    frequency: float = 200e6
     figures: dict = field(default_factory=dict)
     terms: dict = field(default_factory=dict)
     hand_only: dict = field(default_factory=dict)
+
+    @property
+    def frequency(self):
+        return self.parts.omega / (2 * math.pi)
 
     def matrices(self, omega):
         d = self.bias.devices
         m1, m2 = d["m1"], d["m2"]
         cc = self.design.c_coupling
         y_rl = complex(self.bias.r["y_rl_re"], self.bias.r["y_rl_im"] * omega
-                       / (2 * math.pi * self.frequency))
+                       / (2 * math.pi * self.bias.frequency))
         y_out = y_rl + 1j * omega * self.design.c_load
         # nodes IN, X, OUT; M2's gate and every bulk at AC ground
         y = np.zeros((3, 3), complex)
@@ -334,8 +233,11 @@ class Model:
     def solve(self):
         d = self.bias.devices
         m1, m2 = d["m1"], d["m2"]
-        temp = self.bias.corner.temp + net.KELVIN
-        omega = 2 * math.pi * self.frequency
+        temp = self.bias.corner.temp + constants.KELVIN
+        omega = self.parts.omega
+        if abs(self.frequency / self.bias.frequency - 1) > 1e-12:
+            raise StageError(f"stage: the parts are at {self.frequency:g} Hz and the device "
+                             f"data at {self.bias.frequency:g} Hz")
         a_out, a_x, y_in = self.amplifier(omega)
         network = bench_network(self.parts, self.design, y_in, temp)
         h = network.transfer()
@@ -347,7 +249,7 @@ class Model:
         y = self.matrices(omega)
         y[0, 0] += y_s
         z = np.linalg.inv(y)
-        coil = 4 * BOLTZMANN * T0 * self.parts.coil_r * abs(gain) ** 2
+        coil = 4 * constants.BOLTZMANN * constants.T0 * self.parts.coil_r * abs(gain) ** 2
 
         def share(density, a, b=None):
             transfer = z[2, a] - (z[2, b] if b is not None else 0)
@@ -359,11 +261,11 @@ class Model:
         terms["M1_flicker"] = share(m1["s_flicker"], 1)
         terms["M2_channel"] = share(m2["s_id"], 2, 1)
         terms["M2_flicker"] = share(m2["s_flicker"], 2, 1)
-        terms["RL"] = share(4 * BOLTZMANN * temp / r_rl, 2)
+        terms["RL"] = share(4 * constants.BOLTZMANN * temp / r_rl, 2)
         self.terms = terms
 
         # hand-only: gate resistance, induced gate noise and its correlation
-        hand = {"Rg": temp / T0 * self.rg / (self.parts.coil_r * abs(h_open) ** 2)}
+        hand = {"Rg": temp / constants.T0 * self.rg / (self.parts.coil_r * abs(h_open) ** 2)}
         device = note.Device(gm=m1["gm"], gdo=m1["gdo"], cgs=m1["cgs"])
         noise = note.Noise(gamma=m1.gamma, delta=4 / 3, c=0.395)
         y_src = y_s + y_in - 1j * omega * m1["cgs"]
@@ -409,7 +311,7 @@ class Model:
             "vdsat1": vdsat1,
             "vdsat2": vdsat2,
             "vgs2": vgs2,
-            # section 4 lines
+            # headroom lines of the drain and gate sides
             "drain_line": (vdsat1 + 0.1) + (vdsat2 + 0.1) + self.design.current * r_rl,
             "gate_low": vdsat1 + 0.1 + vgs2,
             "reverse_path": (m2["gds"] / (m2["gm"] + m2["gmb"]) * omega * m1["cgd"]
@@ -425,7 +327,7 @@ class Model:
 def gain_at(model, frequency):
     """Gain from the EMF to OUT at another frequency, parts kept."""
     omega = 2 * math.pi * frequency
-    temp = model.bias.corner.temp + net.KELVIN
+    temp = model.bias.corner.temp + constants.KELVIN
     a_out, _, y_in = model.amplifier(omega)
     network = bench_network(model.parts, model.design, y_in, temp).at(frequency)
     network.cin, network.gin = y_in.imag / omega, y_in.real

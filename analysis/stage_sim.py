@@ -12,15 +12,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners as corner_set
+from . import design_point as dp
 from . import device as dev
-from . import inputs as stated
 from . import spice
+from .constants import BOLTZMANN, T0
 from . import stage as stg
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCH_NETWORK = ROOT / "benches" / "bench_network.sp"
-BOLTZMANN = dev.BOLTZMANN
-T0 = 290.0
 MODEL = f"m{dev.DEVICE}"
 
 
@@ -28,10 +25,10 @@ class SimError(Exception):
     pass
 
 
-def deck(kit_root, corner, design, frequency=200e6, sweep=()):
+def deck(kit_root, corner, design, frequency, sweep=()):
     lines = [f"lna stage in the bench network at {corner.name}",
              corner_set.header(kit_root, corner),
-             f".include {BENCH_NETWORK}",
+             f".include {dp.BENCH_NETWORK}",
              stg.subcircuit(design),
              f"Xnet emf in vbias bench_network ctune={design.c_tune:.9g} "
              f"cblock={design.c_block:.9g}",
@@ -180,11 +177,12 @@ def read(log, corner):
     return result
 
 
-def run(kit_root, corner, design, folder, frequency=200e6, sweep=()):
-    """Figures and noise terms of one corner; the coil's resistance is the
-    one of the bench network, which the stated inputs hold."""
-    coil_r = stated.load()["source"]["coil_r"]
-    text = deck(kit_root, corner, design, frequency, sweep)
+def run(kit_root, corner, design, folder, inputs, sweep=()):
+    """Figures and noise terms of one corner, at the frequency of the inputs;
+    the coil's resistance is the one of the bench network, which the inputs
+    hold."""
+    coil_r = inputs["source"]["coil_r"]
+    text = deck(kit_root, corner, design, inputs["source"]["frequency"], sweep)
     log = spice.run(text, Path(folder))
     result = read(log, corner)
     gain = 10 ** (result.figures["gain_db"] / 20)

@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 
+from . import design_point as dp
 from . import network as net
 from . import note
 
@@ -17,7 +18,7 @@ from . import note
 def bench(parts):
     """The bench network: tuned coil, blocking capacitor, bias resistor and
     the candidate's input capacitance."""
-    return net.tuned_coil(parts, cin=parts.stated["c_amp"], feed="block")
+    return dp.bench_network(parts, cin=parts.stated["c_amp"])
 
 
 def table(inputs):
@@ -40,8 +41,7 @@ def feeds(inputs):
     """The gate feeds on the tuned coil, with the candidate's input capacitance."""
     parts = net.Parts(inputs)
     cin = parts.stated["c_amp"]
-    return [net.tuned_coil(parts, cin=cin, feed="block"),
-            net.tuned_coil(parts, cin=cin, feed="coil")]
+    return [dp.bench_network(parts, cin=cin), net.tuned_coil(parts, cin=cin, feed="coil")]
 
 
 def rp_grid(inputs):

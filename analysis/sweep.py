@@ -1,17 +1,14 @@
 # ==============================================================================
 # sweep.py : nfet_01v8 device data over geometry, density and corner
 # ==============================================================================
-# python -m analysis.sweep FOLDER [--full] writes FOLDER/device_data.csv.
-# CI runs the cut of the [sweep] table (ci_ keys); --full runs every corner,
-# width, length and density. One folder a run.
+# CI runs the cut of the [sweep] table (ci_ keys); the full sweep runs every
+# corner, width, length and density. One folder a run.
 
 import csv
-import sys
 from pathlib import Path
 
 from . import corners as corner_set
 from . import device as dev
-from . import inputs as stated
 from . import spice
 
 COLUMNS = ["corner", "w_um", "l_um", "fingers", "density_ua_um", "vgs", "vth", "overdrive",
@@ -51,8 +48,8 @@ def row(corner, data):
 
 
 def _corner(job):
-    kit_root, corner, asked, folder = job
-    data = dev.probe(kit_root, corner, asked, folder)
+    kit_root, corner, asked, folder, frequency = job
+    data = dev.probe(kit_root, corner, asked, folder, frequency)
     return [row(corner.name, data[r.label]) for r in asked]
 
 
@@ -66,7 +63,7 @@ def run(inputs, corners, folder, full=False):
         widths, lengths, densities = s["ci_widths"], s["ci_lengths"], s["ci_densities"]
     # one run a corner, width and length keeps each deck small
     jobs = [(inputs["kit_root"], c, requests([w], [l], densities, s["vds"]),
-             Path(folder) / f"{c.name}_w{tag(w)}_l{tag(l)}")
+             Path(folder) / f"{c.name}_w{tag(w)}_l{tag(l)}", inputs["source"]["frequency"])
             for c in chosen for w in widths for l in lengths]
     parts = spice.each(_corner, jobs)
     return [r for part in parts for r in part]
@@ -80,17 +77,3 @@ def write(rows, path):
         writer.writeheader()
         for r in rows:
             writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in r.items()})
-
-
-def main(argv):
-    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] != "--full"):
-        print("usage: python -m analysis.sweep FOLDER [--full]", file=sys.stderr)
-        return 2
-    folder = Path(argv[1])
-    rows = run(stated.load(), corner_set.load(), folder / "sweep", full=len(argv) == 3)
-    write(rows, folder / "device_data.csv")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -28,7 +28,7 @@ Sections 5 to 9 size the amplifier. M1 has 112 fingers of 2 um at 0.15 um
 and carries 1.9 mA; the cascode M2 has 192 fingers of 2 um at 0.3 um; the
 load is 4 strings of res_high_po (436 Ohm at tt); IREF of 237.5 uA biases
 both through a replica scaled down by 8 and a res_high_po level shift. The
-hand model predicts 0.28 dB to 0.52 dB of noise figure, 49.8 dB to 53.5 dB of
+hand model predicts 0.28 dB to 0.52 dB of noise figure, 49.8 dB to 53.3 dB of
 gain and at least 35.0 dB of isolation with the 4 fF coupling budget over
 the eleven corners, and every budget of the plan's section 4 closes at every
 corner. The sizes and predictions are in
@@ -58,9 +58,50 @@ resistance's noise current. A nodal solution of Fig. 3 (analysis/note.py,
 approximations are exact, it agrees with the plus sign to 1e-9 and not with
 the printed one (test_note_gate_resistance_sign). Eq. (5) is kept as printed
 to reproduce the note, and ``printed=False`` gives the corrected form, which
-the stage model uses (section 6). With Rs above zero, Eq. (5) and the nodal solution still differ
-slightly, because Eq. (6) leaves out the degeneration of the drain noise and
-Eq. (10) injects the induced gate noise at the gate alone.
+the stage model uses (section 6).
+
+With Rs above zero, Eq. (5) and the nodal solution differ, because Eq. (6)
+leaves out the degeneration of the drain noise and Eq. (10) injects the
+induced gate noise at the gate alone. The difference grows with Rs, as the
+table below shows for gm 20 mS, g_do 25 mS, Cgs 150 fF, gamma 2/3, delta 4/3,
+c 0.395 and a 3 kOhm source tuned to Cgs at 200 MHz
+(test_note_nodal_against_eq5_with_degeneration and
+test_note_nodal_source_resistance_only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rg (Ohm)
+     - Rs (Ohm)
+     - F - 1 by Eq. (5)
+     - F - 1 by the nodal solution
+     - Eq. (5) over nodal
+   * - 10
+     - 2
+     - 0.02145
+     - 0.02039
+     - 1.05
+   * - 10
+     - 5
+     - 0.02450
+     - 0.02172
+     - 1.13
+   * - 0
+     - 2
+     - 0.01701
+     - 0.01594
+     - 1.07
+   * - 0
+     - 5
+     - 0.02005
+     - 0.01727
+     - 1.16
+
+The stage model solves the amplifier and its network by its own nodal
+matrix, and takes from Eq. (5) only the induced gate noise and its
+correlation, with Rg and Rs both zero in that call. The stage has no source
+degeneration, and its gate resistance enters as a separate term, so Eq. (5)
+is used only where it agrees with the nodal solution to 1e-9.
 
 The formulas are held by the tests below (tests/python/test_note.py).
 
@@ -77,6 +118,10 @@ The formulas are held by the tests below (tests/python/test_note.py).
      - the plus sign of Eq. (16) against the nodal solution
    * - test_note_gate_resistance_per_ohm
      - each ohm of Rg costs 1/Re(Z_src)
+   * - test_note_nodal_source_resistance_only
+     - the nodal solution with Rg = 0 and Rs > 0, within 15 % of Eq. (5)
+   * - test_note_nodal_against_eq5_with_degeneration
+     - F - 1 by Eq. (5) and by the nodal solution at Rs of 2 and 5 Ohm, as tabled above
    * - test_note_optimum_is_least_eq1
      - G_opt and B_opt within 1 % of the numerical minimum of Eq. (1); the opposite sign of B_opt lies far from it
 
@@ -535,7 +580,15 @@ nfet_01v8 at a drain current and Vds, or as a diode, and reads:
 
 Each finger of an rf_nfet netlist is its own kit device, so a whole device
 is one finger scaled by the finger count (test_device_fingers_scale holds
-four drawn fingers to one finger times four within 0.1 %). The probes are
+four drawn fingers to one finger times four within 0.1 %). Each finger
+carries the drain and source diffusion (ad, as, pd and ps) that
+atilay::rf_nfet draws for it, as Magic extracts it: each contact column's
+area and whole perimeter, shared equally by the fingers beside it. A scaled
+probe takes the mean over the fingers, which gives the whole device's
+junction capacitance exactly, and the stage netlist gives every finger its
+own. The diffusion lowered the predicted gain by at most 0.18 dB (ss_hot)
+and moved the noise figure by under 0.001 dB against the design point
+without it. The probes are
 held to second simulations at one bias (tests/python/test_device.py):
 
 .. list-table::

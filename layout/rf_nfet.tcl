@@ -126,6 +126,34 @@ proc atilay::rf_nfet_rg {p} {
     return $terms
 }
 
+# Drain and source diffusion of every finger as Magic extracts it: each
+# column's area and whole perimeter, shared equally by the fingers beside it.
+# Even columns are sources. Returns {ad as pd ps} per finger in um2 and um.
+proc atilay::rf_nfet_diffusion {p} {
+    dict with p {}
+    set row [finger_row $w $l $nf]
+    set sd_out [dict get $row sd_out]
+    set sd_in [expr {[dict get $row pitch] - $l}]
+    set columns {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        set end [expr {$j == 0 || $j == $nf}]
+        set width [expr {$end ? $sd_out : $sd_in}]
+        set share [expr {$end ? 1.0 : 2.0}]
+        lappend columns [list [expr {$width * $w / $share}] [expr {2.0 * ($width + $w) / $share}]]
+    }
+    set fingers {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lassign [lindex $columns $i] left_area left_perimeter
+        lassign [lindex $columns [expr {$i + 1}]] right_area right_perimeter
+        if {$i % 2 == 0} {
+            lappend fingers [list $right_area $left_area $right_perimeter $left_perimeter]
+        } else {
+            lappend fingers [list $left_area $right_area $left_perimeter $right_perimeter]
+        }
+    }
+    return $fingers
+}
+
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------

@@ -2,12 +2,13 @@
 # test_bench_network.py : the bench network subcircuit against hand values
 # ==============================================================================
 
+import copy
 import math
-import re
 
 import pytest
 
-from analysis import compare, spice, study
+from analysis import compare, constants, spice
+from analysis import design_point as dp
 from analysis import network as net
 from conftest import ROOT
 
@@ -39,20 +40,39 @@ def _hand(parts, ctune, cin):
     ratio = c_block / (c_block + cin)
     r_tank = 1 / (1 / rp + g_tune)
     r_in = 1 / (1 / (ratio ** 2 * r_tank) + 1 / stated["r_bias"])
-    excess = temp / net.T0 * (g_tune * rp + ratio ** 2 * rp / stated["r_bias"]
+    excess = temp / constants.T0 * (g_tune * rp + ratio ** 2 * rp / stated["r_bias"]
                               + block.esr / rp)
     return r_in, excess
 
 
 @pytest.fixture(scope="module")
+def design():
+    return dp.load()[1]
+
+
+@pytest.fixture(scope="module")
 def tuning(parts):
-    return study.bench(parts).shunt[0].value
+    """The shunt capacitor that resonates IN with the candidate's input
+    capacitance, which the hand values assume."""
+    return dp.bench_network(parts, cin=parts.stated["c_amp"]).shunt[0].value
 
 
-def test_bench_network_default_tuning(tuning):
-    line = next(l for l in SUBCIRCUIT.read_text().splitlines() if l.startswith(".subckt"))
-    default = float(re.search(r"ctune=([0-9.]+)p", line).group(1)) * 1e-12
-    assert compare.within(default, tuning, 0.001)
+def test_bench_network_generated(parts, design):
+    """The committed deck is the generated form of the one definition."""
+    assert dp.bench_network_deck(parts, design) == SUBCIRCUIT.read_text()
+
+
+@pytest.mark.parametrize("table, key", [("parts", "esl"), ("parts", "r_bias"),
+                                        ("source", "coil_l"), ("source", "frequency")])
+def test_bench_network_changed_input(inputs, design, table, key):
+    changed = copy.deepcopy(inputs)
+    changed[table][key] *= 1.1
+    assert dp.bench_network_deck(net.Parts(changed), design) != SUBCIRCUIT.read_text()
+
+
+def test_bench_network_changed_design(parts, design):
+    changed = dp.Design(**{**design.__dict__, "c_tune": design.c_tune * 1.01})
+    assert dp.bench_network_deck(parts, changed) != SUBCIRCUIT.read_text()
 
 
 def test_bench_network_impedance(parts, tuning, folder):
@@ -73,8 +93,12 @@ def test_bench_network_impedance(parts, tuning, folder):
     log = spice.run(_deck("bench network: impedance at IN", tuning, cin, body), folder)
     assert spice.value(log, "f") == pytest.approx(200e6, rel=1e-12)
     r_in, _ = _hand(parts, tuning, cin)
-    print(f"r_in: hand {r_in:.2f} Ohm, ngspice {spice.value(log, 'r_in'):.2f} Ohm")
+    network = dp.bench_network(parts, c_tune=tuning, cin=cin)
+    r_model = (1 / network.admittance()).real
+    print(f"r_in: hand {r_in:.2f} Ohm, model {r_model:.2f} Ohm, "
+          f"ngspice {spice.value(log, 'r_in'):.2f} Ohm")
     assert compare.within(spice.value(log, "r_in"), r_in, 0.01)
+    assert compare.within(spice.value(log, "r_in"), r_model, 0.001)
     assert compare.within(spice.value(log, "resonance_hz"), 200e6, 0.01)
 
 
@@ -84,7 +108,7 @@ def test_bench_network_noise(parts, tuning, folder):
         "Vemf emf 0 dc 0 ac 1",
         ".control",
         "noise v(in) Vemf lin 1 200e6 200e6 1",
-        f"let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*{net.T0}*1.7))",
+        f"let nf = 10*log10(1 + inoise_spectrum^2/(4*{constants.BOLTZMANN}*{constants.T0}*1.7))",
         'echo "nf_db = $&nf"',
         ".endc"])
     log = spice.run(_deck("bench network: noise alone", tuning, cin, body), folder)

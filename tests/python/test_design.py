@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import pytest
 
 from analysis import design as dsg
-from analysis import stage as stg
+from analysis import design_point as dp
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "analysis"
@@ -104,8 +104,8 @@ def test_design_cin_movement_both_ways():
     ("design_point_bad_design.json", "m1 fingers = 100 is not a multiple"),
 ])
 def test_design_bad_files(case, message):
-    with pytest.raises(dsg.DesignError, match=message):
-        dsg.load(CASES / case)
+    with pytest.raises(dp.DesignPointError, match=message):
+        dp.load(CASES / case)
 
 
 def test_design_gate_resistance_of_the_report():
@@ -114,7 +114,7 @@ def test_design_gate_resistance_of_the_report():
     report = ROOT / "build" / "report" / "rf_nfet_w2p00_l0p15_nf64.rpt"
     written = {k.strip(): v.strip() for k, v in
                (line.split("=") for line in report.read_text().splitlines() if "=" in line)}
-    value = dsg.gate_resistance([stg.Fet(2.0, 0.15, 64)])[0]
+    value = dsg.gate_resistance([dp.Fet(2.0, 0.15, 64)])[0]
     assert value == pytest.approx(float(written["rg_ohm"]), abs=5e-4)
 
 
@@ -130,7 +130,7 @@ def test_design_segment_length():
                          + ["cin_movement", "gain_spread", "bias_drift", "margin1_iref",
                             "margin2_iref"])
 def test_design_budget(budget):
-    data, _, _ = dsg.load()
+    data, _, _ = dp.load()
     row = next(r for r in data["closing"] if r["budget"] == budget)
     assert row["closes"], (f"{budget}: {row['worst']:.5g} at {row['corner']} against "
                            f"{row['kind']} {row['bound']}")
@@ -139,7 +139,7 @@ def test_design_budget(budget):
 def test_design_halved_predictions():
     """The halved input device's predictions differ from the design point by
     more than the model check's bars: gain and F - 1."""
-    data, _, _ = dsg.load()
+    data, _, _ = dp.load()
     for name, full in data["predictions"].items():
         half = data["halved"]["predictions"][name]["figures"]
         assert half["gm1_ms"] / full["figures"]["gm1_ms"] == pytest.approx(0.5, abs=0.05)
@@ -152,7 +152,7 @@ def test_design_point_regenerates(inputs, folder):
     """The generator run afresh gives the committed file."""
     from analysis import corners as corner_set
     fresh = dsg.point(inputs, corner_set.load(), folder)
-    committed = json.loads(dsg.COMMITTED.read_text())
+    committed = json.loads(dp.COMMITTED.read_text())
 
     def walk(a, b, where):
         assert type(a) is type(b), where
@@ -170,3 +170,39 @@ def test_design_point_regenerates(inputs, folder):
             assert a == b, where
 
     walk(fresh, committed, "design_point")
+
+
+def _extracted_diffusion(path):
+    """Drain and source area and perimeter summed over the devices of an
+    extracted netlist, by the net of each terminal."""
+    totals = {"D": [0.0, 0.0], "S": [0.0, 0.0]}
+    for line in path.read_text().splitlines():
+        if "sky130_fd_pr__nfet_01v8" not in line:
+            continue
+        words = line.split()
+        values = dict(word.split("=") for word in words if "=" in word)
+        for terminal, area, perimeter in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
+            net = terminal.split("__")[0]
+            totals[net][0] += float(values[area])
+            totals[net][1] += float(values[perimeter])
+    return totals
+
+
+def test_design_diffusion_against_extraction():
+    """The diffusion that the stage netlist takes from the rf_nfet procedure
+    against Magic's extraction of the built 16-finger cell, and against the
+    hand sum: 8 drain columns of 0.28 x 2 um, 7 inner source columns and two
+    end columns of 0.285 x 2 um."""
+    import subprocess
+    cell = "rf_nfet_w2p00_l0p15_nf16_ptap"
+    subprocess.run(["signoff", "extract", "signoff/primitives.toml", cell], cwd=ROOT,
+                   capture_output=True, text=True, timeout=600, check=True)
+    extracted = _extracted_diffusion(ROOT / "build" / "extracted" / f"{cell}.spice")
+    fingers = dp.rf_nfet(dp.Fet(2.0, 0.15, 16)).diffusion
+    computed = {"D": [sum(f[0] for f in fingers), sum(f[2] for f in fingers)],
+                "S": [sum(f[1] for f in fingers), sum(f[3] for f in fingers)]}
+    hand = {"D": [8 * 0.28 * 2, 8 * 2 * (0.28 + 2)],
+            "S": [7 * 0.28 * 2 + 2 * 0.285 * 2, 7 * 2 * (0.28 + 2) + 2 * 2 * (0.285 + 2)]}
+    for net in ("D", "S"):
+        assert computed[net] == pytest.approx(hand[net], rel=1e-9)
+        assert extracted[net] == pytest.approx(computed[net], abs=0.02)

@@ -23,7 +23,8 @@ def tt():
 @pytest.fixture(scope="module")
 def unit(inputs, tt):
     folder = ROOT / "build" / "test" / "python" / "device_unit"
-    return dev.probe(inputs["kit_root"], tt, [dev.Request("m", **BIAS)], folder)["m"]
+    return dev.probe(inputs["kit_root"], tt, [dev.Request("m", **BIAS)], folder,
+                     inputs["source"]["frequency"])["m"]
 
 
 @pytest.mark.parametrize("change, message", [
@@ -59,7 +60,7 @@ def test_device_gm_against_two_operating_points(inputs, tt, unit, folder):
     """gm of the operating point against the slope of Id over Vgs."""
     low = dev.Request("low", **{**BIAS, "current": BIAS["current"] * 0.99})
     high = dev.Request("high", **{**BIAS, "current": BIAS["current"] * 1.01})
-    data = dev.probe(inputs["kit_root"], tt, [low, high], folder)
+    data = dev.probe(inputs["kit_root"], tt, [low, high], folder, inputs["source"]["frequency"])
     slope = (data["high"]["id"] - data["low"]["id"]) / (data["high"]["vgs"] - data["low"]["vgs"])
     assert unit["gm"] == pytest.approx(slope, rel=0.01)
 
@@ -104,7 +105,7 @@ def test_device_fingers_scale(inputs, tt, folder):
     whole = dev.Request("whole", **{**BIAS, "fingers": 4, "current": 4 * BIAS["current"]},
                         whole=True)
     scaled = dev.Request("scaled", **{**BIAS, "fingers": 4, "current": 4 * BIAS["current"]})
-    data = dev.probe(inputs["kit_root"], tt, [whole, scaled], folder)
+    data = dev.probe(inputs["kit_root"], tt, [whole, scaled], folder, inputs["source"]["frequency"])
     for key in ("id", "gm", "cgg", "cgd", "cgs", "cdd", "s_id"):
         assert data["whole"][key] == pytest.approx(data["scaled"][key], rel=1e-3), key
     assert data["whole"]["vgs"] == pytest.approx(data["scaled"]["vgs"], abs=1e-5)

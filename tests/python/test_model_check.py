@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from analysis import design as dsg
+from analysis import design_point as dp
 from analysis import model_check as check
 from conftest import ROOT
 
@@ -71,9 +71,9 @@ def test_check_missing_term():
         check.rows_of(prediction, sim, device)
 
 
-def test_check_design_point_at_every_corner(folder):
+def test_check_design_point_at_every_corner(inputs, folder):
     """The committed design point against ngspice at all eleven corners."""
-    data, sims, by_corner = check.check(dsg.COMMITTED, folder)
+    data, sims, by_corner = check.check(inputs, dp.COMMITTED, folder)
     assert sorted(by_corner) == sorted(data["corners"])
     out, misses = check.lines_of(data, sims, by_corner)
     print("\n".join(out))

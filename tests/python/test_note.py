@@ -126,3 +126,25 @@ def test_note_table_2_at_note_width(inputs):
     for row in two.values():
         for _, _, _, quoted, at_width in row:
             assert abs(at_width / quoted - 1) <= 0.20
+
+
+def test_note_nodal_source_resistance_only():
+    # Rg = 0 with Rs > 0 joins the outer and inner gate, so the source node
+    # is the second node and not the third
+    device = note.Device(gm=20e-3, gdo=25e-3, cgs=150e-15, rg=0.0, rs=2.0)
+    source = complex(1 / 3e3, -OMEGA * 150e-15)
+    nodal = note.nodal(device, source, OMEGA, NOISE) - 1
+    eq5 = note.eq5(device, source, OMEGA, NOISE, printed=False) - 1
+    assert math.isfinite(nodal) and nodal > 0
+    assert nodal == pytest.approx(eq5, rel=0.15)
+
+
+def test_note_nodal_against_eq5_with_degeneration():
+    # the figures that doc/hand_analysis.rst gives for Rs of 2 and 5 Ohm
+    source = complex(1 / 3e3, -OMEGA * 150e-15)
+    figures = []
+    for rg, rs in ((10.0, 2.0), (10.0, 5.0), (0.0, 2.0), (0.0, 5.0)):
+        device = note.Device(gm=20e-3, gdo=25e-3, cgs=150e-15, rg=rg, rs=rs)
+        figures += [round(note.eq5(device, source, OMEGA, NOISE, printed=False) - 1, 5),
+                    round(note.nodal(device, source, OMEGA, NOISE) - 1, 5)]
+    assert figures == [0.02145, 0.02039, 0.0245, 0.02172, 0.01701, 0.01594, 0.02005, 0.01727]

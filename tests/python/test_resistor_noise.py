@@ -7,7 +7,7 @@ import math
 import pytest
 
 from analysis import corners as corner_set
-from analysis import design as dsg
+from analysis import design_point as dp
 from analysis import spice
 
 BOLTZMANN = 1.380649e-23
@@ -60,7 +60,7 @@ def kit_name(device, w):
 
 @pytest.fixture(scope="module")
 def load():
-    return dsg.load()[1].rl
+    return dp.load()[1].rl
 
 
 # ------------------------------------------------------------------------------

@@ -2,13 +2,14 @@
 # test_stage.py : the stage, its netlist, its resistors and the crossing
 # ==============================================================================
 
+import copy
 import math
 from dataclasses import replace
 
 import pytest
 
 from analysis import corners as corner_set
-from analysis import design as dsg
+from analysis import design_point as dp
 from analysis import stage as stg
 from analysis import spice, stage_sim
 from conftest import ROOT
@@ -18,7 +19,7 @@ CASES = ROOT / "tests" / "cases" / "analysis"
 
 @pytest.fixture(scope="module")
 def point():
-    return dsg.load()
+    return dp.load()
 
 
 @pytest.fixture(scope="module")
@@ -27,9 +28,9 @@ def design(point):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda d: replace(d, m1=stg.Fet(2.0, 0.15, 100)), "m1 fingers = 100 is not a multiple"),
-    (lambda d: replace(d, m2=stg.Fet(2.0, 0.3, 4)), "m2 fingers = 4 is not a multiple"),
-    (lambda d: replace(d, m2=stg.Fet(0.41, 0.3, 64)), "w = 0.41 um lies outside"),
+    (lambda d: replace(d, m1=dp.Fet(2.0, 0.15, 100)), "m1 fingers = 100 is not a multiple"),
+    (lambda d: replace(d, m2=dp.Fet(2.0, 0.3, 4)), "m2 fingers = 4 is not a multiple"),
+    (lambda d: replace(d, m2=dp.Fet(0.41, 0.3, 64)), "w = 0.41 um lies outside"),
     (lambda d: replace(d, rl=replace(d.rl, w=0.34)), "rl = .* lies outside"),
     (lambda d: replace(d, shift=replace(d.shift, l=0.49)), "shift = .* lies outside"),
     (lambda d: replace(d, decouple=replace(d.decouple, count=0)), "decouple = .* lies outside"),
@@ -38,15 +39,15 @@ def design(point):
 ], ids=["m1_fingers", "m2_fingers", "m2_w", "rl_w", "shift_l", "decouple", "c_tune",
         "c_coupling"])
 def test_stage_design_limits(design, change, message):
-    with pytest.raises(stg.StageError, match=message):
+    with pytest.raises(dp.DesignPointError, match=message):
         change(design).check()
 
 
 def test_stage_design_garbled():
-    with pytest.raises(stg.StageError, match="design is garbled .*KeyError"):
-        stg.design_of({"m1": {"w": 2.0, "l": 0.15, "fingers": 128}})
-    with pytest.raises(stg.StageError, match="design is garbled .*TypeError"):
-        stg.design_of({"m1": {"w": 2.0, "fingers": 128, "colour": 1}})
+    with pytest.raises(dp.DesignPointError, match="design is garbled .*KeyError"):
+        dp.design_of({"m1": {"w": 2.0, "l": 0.15, "fingers": 128}})
+    with pytest.raises(dp.DesignPointError, match="design is garbled .*TypeError"):
+        dp.design_of({"m1": {"w": 2.0, "fingers": 128, "colour": 1}})
 
 
 def test_stage_netlist_counts(design):
@@ -73,7 +74,7 @@ def test_stage_load_against_the_kit_formula(inputs, design, folder):
     345.83 Ohm per um of width plus 0.156 um, a body of 325 Ohm/sq over
     l + 0.247 um, width less 1 nm, the body's first coefficient from 30 C."""
     tt = corner_set.by_name(corner_set.load(), "tt")
-    values = stg.resistors(inputs["kit_root"], tt, design, folder)
+    values = stg.resistors(inputs["kit_root"], tt, design, folder, inputs["source"]["frequency"])
     w, l = design.rl.w - 0.001, design.rl.l
     body = 325.0 * (l + 0.247) / w * (1 + 0.514e-3 * (27 - 30) + 0.122e-5 * 9)
     segment = 345.8312 / (w + 0.1558) + body
@@ -106,7 +107,7 @@ def test_stage_crossing_of_finding_12(inputs, design, folder):
     with the coupling budget from OUT to IN."""
     hot = corner_set.by_name(corner_set.load(), "ss_hot")
     assert design.c_coupling == pytest.approx(4e-15)
-    result = stage_sim.run(inputs["kit_root"], hot, design, folder)
+    result = stage_sim.run(inputs["kit_root"], hot, design, folder, inputs)
     f = result.figures
     print(f"crossing_margin1 = {f['margin1']:.4f} V")
     print(f"crossing_margin2 = {f['margin2']:.4f} V")
@@ -123,7 +124,7 @@ def test_stage_iref_tolerance_at_crossing(inputs, design, folder, error):
     hot = corner_set.by_name(corner_set.load(), "ss_hot")
     assert abs(error) == inputs["design"]["iref_tolerance"]
     shifted = replace(design, current=design.current * (1 + error))
-    f = stage_sim.run(inputs["kit_root"], hot, shifted, folder).figures
+    f = stage_sim.run(inputs["kit_root"], hot, shifted, folder, inputs).figures
     assert f["margin1"] >= 0.1 and f["margin2"] >= 0.1 and f["isolation_db"] >= 30
 
 
@@ -132,6 +133,22 @@ def test_stage_iref_ten_percent_high_at_crossing(inputs, design, folder):
     finding 17): the load's drop and the level shift both rise with IREF."""
     hot = corner_set.by_name(corner_set.load(), "ss_hot")
     shifted = replace(design, current=design.current * 1.10)
-    f = stage_sim.run(inputs["kit_root"], hot, shifted, folder).figures
+    f = stage_sim.run(inputs["kit_root"], hot, shifted, folder, inputs).figures
     print(f"margin2 = {f['margin2']:.4f} V, isolation = {f['isolation_db']:.2f} dB")
     assert f["margin2"] >= 0.1 and f["isolation_db"] >= 30
+
+
+def test_stage_frequency_of_the_inputs(inputs, design, folder):
+    """The [source] frequency of the inputs reaches the bias, the model and the
+    simulated stage: at 190 MHz the detuned network loses gain."""
+    from analysis import design as sizing
+    changed = copy.deepcopy(inputs)
+    changed["source"]["frequency"] = 190e6
+    tt = [corner_set.by_name(corner_set.load(), "tt")]
+    base = sizing.evaluate(inputs, tt, design, folder / "base", 9.0)["tt"]
+    moved = sizing.evaluate(changed, tt, design, folder / "moved", 9.0)["tt"]
+    assert base.frequency == pytest.approx(200e6) and moved.frequency == pytest.approx(190e6)
+    assert moved.bias.frequency == pytest.approx(190e6)
+    assert base.figures["gain_db"] - moved.figures["gain_db"] > 3.0
+    sim = stage_sim.run(changed["kit_root"], tt[0], design, folder / "sim", changed)
+    assert base.figures["gain_db"] - sim.figures["gain_db"] > 3.0

@@ -34,23 +34,44 @@ section 3:
 
 Both first run `make setup`, which checks the tools that come with the
 machine, installs the Debian packages of section 3 where they are missing,
-and puts the packages of `requirements.txt` into `build/venv`. `make layout`
-builds alone, writing `build/mag`, `build/gds`, `build/netlist` (subcircuits)
-and `build/report` (computed figures). `make analysis` writes the figures of
-the hand analysis to `build/analysis/report.txt`, the device data of the CI
-cut to `build/analysis/device_data.csv`, and the design point against
-ngspice at every corner to `build/analysis/model_check.txt`.
-`make device-data` runs the full device sweep, and `make design-point`
-regenerates the committed design point; CI runs neither, and `make test`
-holds the committed file to a fresh run of its generator. `make pending`
-prints the open items. Every target and test
-writes under `build/` only, except `make figures`, which regenerates the
-committed plots in `doc/figures` and which CI does not run. `make clean`
-removes `build/`. CI runs `.ci/run`, which runs `make test`, builds, runs `signoff run` on
-both configurations, prints `signoff/pending` and fails when a run fails.
-It also fails when anything was written outside `build/`. For that check,
-`make tree` lists the files outside `build/` that git does not track or that
-differ from the commit, and CI compares that list before and after its run.
+and puts the packages of `requirements.txt` into `build/venv`. On this
+machine with two cores, `make` takes about DURATION_MAKE and `make test`
+about DURATION_TEST from a clean clone (the CI run of section 5). The other
+targets are listed below.
+
+| Target | Result |
+|---|---|
+| `make layout` | `build/mag`, `build/gds`, `build/netlist` (subcircuits) and `build/report` (computed figures) |
+| `make analysis` | the hand analysis figures in `build/analysis/report.txt`, the device data of the CI cut in `build/analysis/device_data.csv`, and the design point against ngspice at every corner in `build/analysis/model_check.txt` |
+| `make design-point` | the committed design point `analysis/design_point.json` and bench network `benches/bench_network.sp`, about 2.5 minutes |
+| `make device-data` | the full device sweep in `build/device_data` |
+| `make figures` | the committed plots in `doc/figures` and tables in `doc/tables` |
+| `make pending` | the open items |
+| `make clean` | removes `build/` |
+
+CI runs neither `make design-point`, `make device-data` nor `make figures`.
+`make test` holds the committed design point to a fresh run of its
+generator, and the committed bench network to its generated form. Every
+other target and every test writes under `build/` only.
+
+The analysis targets call one entry point, `python -m analysis`, with a
+subcommand for each step in pipeline order: `study`, `sweep`, `design`,
+`check`, `tables` and `plots` (`python -m analysis --help` lists their
+arguments). Each reads the stated inputs, `analysis/inputs.toml` unless
+`--inputs` names another file, and the design point once, and checks both
+before any simulation. An input error is one line that names the file and
+the key, and exits with status 2. A model check that misses exits with
+status 1, and a failed simulation with status 3. matplotlib keeps its cache
+under `build/matplotlib`.
+
+CI runs `.ci/run`, which runs `make test`, builds, runs `signoff run` on both
+configurations, prints `signoff/pending` and fails when a run fails. It also
+fails when anything was written outside `build/`. For that check, `make tree`
+lists the files outside `build/` that git does not track or that differ from
+the commit, and CI compares that list before and after its run. `signoff run`
+compares `signoff/` with the locked specification only where the shared
+folder of the project (`../shared`, holding `lock/`) sits beside the clone.
+In a clone without it, as in CI, the lock check stands as not applicable.
 
 ## 3. Tools
 
@@ -595,10 +616,10 @@ at every corner (`make test`, test_check_design_point_at_every_corner).
 | Figure | Predicted | Worst corner |
 |---|---|---|
 | Noise figure, every term | 0.28 dB to 0.52 dB | 0.52 dB at ss_hot |
-| Gain from EMF to OUT | 49.8 dB to 53.5 dB (51.9 dB at tt) | spread 2.1 dB at ff_hot |
+| Gain from EMF to OUT | 49.8 dB to 53.3 dB (51.8 dB at tt) | spread 2.1 dB at ff_hot |
 | Isolation with 4 fF from OUT to IN | 35.0 dB to 36.2 dB (ngspice 0.6 dB to 0.9 dB lower) | 35.0 dB at ss_hot |
 | M1 current, ideal IREF | 1.896 mA to 1.916 mA | drift 0.6 % at ff_cold |
-| Input capacitance | 353 fF to 377 fF | moves 13 fF at ss_cold |
+| Input capacitance | 353 fF to 376 fF | moves 12 fF at ss_cold |
 
 The receive coil (1.7 Ohm in series with 56 nH, Q = 41.4 at 200 MHz) is
 tuned to 200 MHz by an off-chip capacitor across it, so the amplifier sees
