@@ -32,7 +32,7 @@ proc runner::listed {path} {
     set names {}
     foreach line [figures::read_lines $path] {
         if {[regexp {^tests:(\S*)} $line -> name]} {
-            if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+            if {![regexp {^[A-Za-z0-9_]+(\[[A-Za-z0-9_.-]+\])?$} $name]} {
                 error "runner: pending row \"$line\" names no test"
             }
             lappend names $name

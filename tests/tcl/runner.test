@@ -38,6 +38,27 @@ test runner_listed_garbled {a tests row without a name fails} {
     error_of {runner::listed $path}
 } {runner: pending row "tests: no name" names no test}
 
+test runner_listed_parameter {a row may name one case of a parametrized test} {
+    set path [file join $root build test parameter_pending]
+    set handle [open $path w]
+    puts $handle "tests:test_budget\[load_cascode\]   over its bound"
+    close $handle
+    runner::listed $path
+} {{test_budget[load_cascode]}}
+
+test runner_listed_bad_parameter {a parameter with a space in its brackets fails} {
+    set path [file join $root build test bad_parameter_pending]
+    set handle [open $path w]
+    puts $handle "tests:test_budget\[load cascode\]"
+    close $handle
+    error_of {runner::listed $path}
+} {runner: pending row "tests:test_budget[load cascode]" names no test}
+
+test runner_parameter_miss {a listed failing case of a parametrized test is a miss} {
+    dict get [runner::weigh [runner::results "tests/python/test_a.py::test_b\[x\] FAILED \[ 50%\]"] \
+        {{test_b[x]}}] misses
+} {{test_b[x]}}
+
 test runner_miss {a listed failure is a miss, not a failure} {
     runner::weigh [runner::results $output] b
 } {misses b unlisted {} stale {} bad 0}

@@ -35,7 +35,7 @@ proc drc_errors {cell} {
 
 # Rectangles of one layer in a cell's own paint, in um, as saved.
 proc mag_rects {cell layer} {
-    set scale 0.005
+    set scale [atilay::rule grid]
     set rects {}
     set inside 0
     foreach line [figures::read_lines [file join $atilay::build_dir mag $cell.mag]] {
