@@ -1,0 +1,290 @@
+# ==============================================================================
+# design_point.py : design data, its file and the bench network
+# ==============================================================================
+
+import functools
+import json
+import math
+import subprocess
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+from . import device as dev
+from . import network as net
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMITTED = ROOT / "analysis" / "design_point.json"
+BENCH_NETWORK = ROOT / "benches" / "bench_network.sp"
+
+
+class DesignPointError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Layout figures of the RF transistor
+# ------------------------------------------------------------------------------
+
+RF_NFET_SCRIPT = """
+lappend auto_path [lindex $argv 0]
+package require atilay
+lassign [lrange $argv 1 end] w l nf
+set p [atilay::rf_nfet_params [list w $w l $l nf $nf]]
+puts "rg_ohm = [dict get [atilay::rf_nfet_rg $p] total]"
+foreach finger [atilay::rf_nfet_diffusion $p] {
+    puts "diffusion = $finger"
+}
+"""
+
+
+@dataclass(frozen=True)
+class RfNfet:
+    rg: float                 # Ohm, contacts at both ends
+    diffusion: tuple          # (ad, as, pd, ps) of each finger, um2 and um
+
+
+@functools.lru_cache(maxsize=None)
+def _rf_nfet(w, l, fingers):
+    command = ["tclsh", "/dev/stdin", str(ROOT / "layout"), f"{w:.3f}", f"{l:.3f}", str(fingers)]
+    try:
+        result = subprocess.run(command, input=RF_NFET_SCRIPT, capture_output=True, text=True,
+                                timeout=60)
+    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        raise DesignPointError(f"design point: tclsh could not run the rf_nfet procedure: "
+                               f"{error}") from None
+    if result.returncode != 0:
+        raise DesignPointError(f"design point: the rf_nfet procedure stopped: "
+                               f"{result.stderr.strip()}")
+    rg, diffusion = [], []
+    for line in result.stdout.splitlines():
+        key, _, value = line.partition(" = ")
+        try:
+            if key == "rg_ohm":
+                rg.append(float(value))
+            elif key == "diffusion":
+                diffusion.append(tuple(float(v) for v in value.split()))
+        except ValueError:
+            raise DesignPointError(f"design point: the rf_nfet procedure printed {line!r}") from None
+    if len(rg) != 1 or len(diffusion) != fingers or any(len(f) != 4 for f in diffusion):
+        raise DesignPointError(f"design point: the rf_nfet procedure gave {len(rg)} gate "
+                               f"resistances and {len(diffusion)} of {fingers} fingers")
+    return RfNfet(rg[0], tuple(diffusion))
+
+
+def rf_nfet(fet):
+    """Gate resistance and finger diffusion of a Fet drawn by atilay::rf_nfet."""
+    return _rf_nfet(round(fet.w, 3), round(fet.l, 3), fet.fingers)
+
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Fet:
+    w: float                  # um, finger width
+    l: float                  # um
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """Kit res_high_po segments, 'parallel' strings of 'series' segments."""
+    w: float                  # um
+    l: float                  # um
+    series: int = 1
+    parallel: int = 1
+
+
+@dataclass(frozen=True)
+class Mim:
+    w: float                  # um
+    l: float                  # um
+    count: int
+
+
+@dataclass(frozen=True)
+class Design:
+    m1: Fet
+    m2: Fet
+    ratio: int                # M1 fingers over replica fingers
+    current: float            # A, M1 drain current, ratio times IREF
+    rl: Resistor
+    shift: Resistor
+    decouple: Mim             # on VCAS and on VBIAS each
+    c_tune: float             # F
+    c_block: float            # F
+    c_coupling: float         # F, layout budget from OUT to IN
+    c_load: float             # F, bench load at OUT
+
+    @property
+    def iref(self):
+        return self.current / self.ratio
+
+    @property
+    def m1r(self):
+        return Fet(self.m1.w, self.m1.l, self.m1.fingers // self.ratio)
+
+    @property
+    def m2r(self):
+        return Fet(self.m2.w, self.m2.l, self.m2.fingers // self.ratio)
+
+    def check(self):
+        for name in ("m1", "m2"):
+            fet = getattr(self, name)
+            if not isinstance(fet.fingers, int) or fet.fingers < self.ratio \
+                    or fet.fingers % self.ratio:
+                raise DesignPointError(f"design point: {name} fingers = {fet.fingers!r} is not a multiple "
+                                 f"of the ratio {self.ratio}")
+            try:
+                dev.Request(name, fet.w, fet.l, fet.fingers, 1e-3).check()
+            except dev.DeviceError as error:
+                raise DesignPointError(f"design point: {error}") from None
+        if not isinstance(self.ratio, int) or self.ratio < 1:
+            raise DesignPointError(f"design point: ratio = {self.ratio!r} must be a count of 1 or more")
+        for name in ("rl", "shift"):
+            r = getattr(self, name)
+            if not (r.w >= 0.35 and r.l >= 0.5 and r.series >= 1 and r.parallel >= 1):
+                raise DesignPointError(f"design point: {name} = {r} lies outside w >= 0.35 um, l >= 0.5 um")
+        if not (self.decouple.w >= 2 and self.decouple.l >= 2 and self.decouple.count >= 1):
+            raise DesignPointError(f"design point: decouple = {self.decouple} lies outside 2 um and 1 unit")
+        for name in ("current", "c_tune", "c_block", "c_load"):
+            if not getattr(self, name) > 0:
+                raise DesignPointError(f"design point: {name} = {getattr(self, name)!r} must be positive")
+        if not self.c_coupling >= 0:
+            raise DesignPointError(f"design point: c_coupling = {self.c_coupling!r} must not be negative")
+        return self
+
+    def halved(self):
+        """M1 with half its fingers and the replica kept: half the current."""
+        m1 = Fet(self.m1.w, self.m1.l, self.m1.fingers // 2)
+        return replace(self, m1=m1, ratio=self.ratio // 2, current=self.current / 2)
+
+    def to_dict(self):
+        return asdict(self)
+
+
+def design_of(data):
+    """A Design from the dict of design_point.json; a missing or garbled key stops."""
+    try:
+        parts = {}
+        for key, kind in (("m1", Fet), ("m2", Fet), ("rl", Resistor), ("shift", Resistor),
+                          ("decouple", Mim)):
+            parts[key] = kind(**data[key])
+        for key in ("ratio",):
+            parts[key] = data[key]
+        for key in ("current", "c_tune", "c_block", "c_coupling", "c_load"):
+            parts[key] = float(data[key])
+    except (KeyError, TypeError, ValueError) as error:
+        raise DesignPointError(f"design point: design is garbled ({type(error).__name__}: {error})") from None
+    return Design(**parts).check()
+
+
+# ------------------------------------------------------------------------------
+# Design point file
+# ------------------------------------------------------------------------------
+
+def load(path=COMMITTED):
+    """Data, design and halved design of a design point file; a missing or
+    garbled file stops."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise DesignPointError(f"design point: cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise DesignPointError(f"design point: {path} is not JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise DesignPointError(f"design point: {path} holds no table")
+    for key in ("design", "predictions", "closing", "halved", "corners"):
+        if key not in data:
+            raise DesignPointError(f"design point: {path} has no {key}")
+    try:
+        design = design_of(data["design"])
+        halved = design_of(data["halved"]["design"])
+    except (DesignPointError, KeyError, TypeError) as error:
+        raise DesignPointError(f"design point: {path}: {error}") from None
+    for name in data["corners"]:
+        for table in (data["predictions"], data["halved"]["predictions"]):
+            if name not in table or "figures" not in table[name]:
+                raise DesignPointError(f"design point: {path} has no predictions at {name}")
+    return data, design, halved
+
+
+def write(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Bench network
+# ------------------------------------------------------------------------------
+
+def bench_network(parts, c_tune=None, c_block=None, cin=0.0, gin=0.0):
+    """The network of every LNA bench: the coil tuned by a shunt capacitor,
+    the blocking capacitor to IN and the bias resistor at IN. Without c_tune
+    the shunt capacitor is solved to resonate IN with cin."""
+    network = net.Network("bench network", parts, cin=cin, gin=gin)
+    value = parts.stated["c_block"] if c_block is None else c_block
+    network.block = parts.capacitor("C_block", value)
+    network.at_in.append(parts.resistor("R_bias", parts.stated["r_bias"]))
+    if c_tune is None:
+        return net.tune(network, "shunt", lambda c: parts.capacitor("C_tune", c),
+                        *net.capacitor_range(parts))
+    network.shunt.append(parts.capacitor("C_tune", c_tune))
+    return network
+
+
+def _si(value):
+    for scale, prefix in ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"),
+                          (1e-3, "m"), (1.0, ""), (1e3, "k"), (1e6, "Meg")):
+        if abs(value) < scale * 1000 or prefix == "Meg":
+            return f"{value / scale:.6g}{prefix}"
+
+
+def bench_network_deck(parts, design):
+    """benches/bench_network.sp, from the stated parts and the design point's
+    tuning and blocking capacitors."""
+    stated = parts.stated
+    omega = parts.omega
+    return "\n".join([
+        "* " + "=" * 78,
+        "* bench_network.sp : coil, tuning and gate feed of every LNA bench",
+        "* " + "=" * 78,
+        "* Generated by python -m analysis design from analysis/inputs.toml and the",
+        "* design point; edit those, not this file.",
+        "* The bench drives the coil's EMF at port emf against ground, which is the",
+        "* coil's cold end. Rcoil is noisy=0, so a bench counts the source noise as",
+        f"* 4 k 290 K Rcoil itself. Every capacitor has {stated['esl'] * 1e9:g} nH in series and an",
+        f"* ESR of X/{stated['q_cap']:g} at {omega / (2 * math.pi) / 1e6:g} MHz or "
+        f"{stated['esr_floor'] * 1e3:g} mOhm, whichever is larger.",
+        "* The default ctune is the design point's tuning.",
+        "",
+        f".subckt bench_network emf in vbias ctune={_si(design.c_tune)} "
+        f"cblock={_si(design.c_block)} rbias={_si(stated['r_bias'])}",
+        f".param w0     = {omega:.17g}",
+        f".param esl    = {_si(stated['esl'])}",
+        f".param qcap   = {stated['q_cap']:g}",
+        f".param esrmin = {stated['esr_floor']:g}",
+        ".param rtune  = {max(1/(w0*ctune)/qcap, esrmin)}",
+        ".param rblock = {max(1/(w0*cblock)/qcap, esrmin)}",
+        "",
+        "* coil",
+        f"Rcoil  emf      coil     {parts.coil_r:g} noisy=0",
+        f"Lcoil  coil     tank     {_si(parts.coil_l)}",
+        "",
+        "* tuning capacitor across the coil",
+        "Rtune  tank     tune_x   {rtune}",
+        "Ltune  tune_x   tune_y   {esl}",
+        "Ctune  tune_y   0        {ctune}",
+        "",
+        "* blocking capacitor to IN",
+        "Rblock tank     block_x  {rblock}",
+        "Lblock block_x  block_y  {esl}",
+        "Cblock block_y  in       {cblock}",
+        "",
+        "* gate bias from VBIAS, thin-film resistor",
+        "Rbias  vbias    in       {rbias}",
+        ".ends bench_network",
+        ""])
