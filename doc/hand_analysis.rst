@@ -30,8 +30,9 @@ load is 4 strings of res_high_po (436 Ohm at tt); IREF of 237.5 uA biases
 both through a replica scaled down by 8 and a res_high_po level shift. The
 hand model predicts 0.28 dB to 0.52 dB of noise figure, 49.8 dB to 53.3 dB of
 gain and at least 35.0 dB of isolation with the 4 fF coupling budget over
-the eleven corners, and every budget of the plan's section 4 closes at every
-corner. The sizes and predictions are in
+the eleven corners. Every budget of the plan's section 4 closes at every
+corner except the noise of the load and the cascode, 1.3 % over at ff_hot
+(section 7.4). The sizes and predictions are in
 analysis/design_point.json, which ``make design-point`` writes
 (analysis/design.py) and which ``make test`` holds to a fresh run of that
 generator. The tables of sections 5 to 9 are generated into doc/tables by
@@ -929,8 +930,12 @@ hand model at three corners as lines and ngspice as points.
 -----------
 
 Each budget of the plan's section 4 at its worst corner is listed below,
-with the margins of M1 and M2 for IREF off by 5 %. Every one closes
-(test_design_budget, one case each).
+with the margins of M1 and M2 for IREF off by 5 % (test_design_budget, one
+case each). Every one closes except the noise of the load and the cascode,
+which reads 0.00506 at ff_hot against 0.005. It closed at 0.00498 before the
+stage carried the rf_nfet diffusion (section 5.1). The junction capacitance
+at X raises the share of M2's channel noise by 6.6 %. The miss is listed in
+signoff/pending and stands until the stage is sized again.
 
 .. include:: tables/design_closing.rst
 

@@ -49,6 +49,9 @@ targets are listed below.
 | `make pending` | the open items |
 | `make clean` | removes `build/` |
 
+Every target that reads the kit first checks that `$PDK_ROOT` holds sky130A
+and stops with a message naming `PDK_ROOT` if it does not. An error in the
+layout build script stops `make layout` with its cause printed last.
 CI runs neither `make design-point`, `make device-data` nor `make figures`.
 `make test` holds the committed design point to a fresh run of its
 generator, and the committed bench network to its generated form. Every
@@ -582,7 +585,7 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 | signoff/lna.toml | SIGNOFF OPEN: the amplifier is declared with no layout or schematic, so every row runs and stands open |
 
 Open items, each own test case that misses, and their reasons are in
-`signoff/pending`. Six own cases miss at present. The extracted input device
+`signoff/pending`. Seven own cases miss at present. The extracted input device
 reads 15.6 Ohm of gate resistance against the 9.73 Ohm of the finger line,
 because of the lumped extraction of section 4.1. The first plan's 100 kOhm
 input network costs 4.0 dB on its own with parts of stated Q. That case is
@@ -595,7 +598,10 @@ Vdsat at ss, res high, 125 C and 1.62 V (`doc/design_review.rst`, finding
 17). The kit's res_xhigh_po_1p41 at the load's geometry gives 1.44 % of
 4kTR in ngspice against the 10 % bar, because its body is a voltage-dependent
 expression that ngspice treats as noiseless (finding 2). The res_high_po of
-the load gives 100.00 %.
+the load gives 100.00 %. Since the design point carries the drain and source
+diffusion that rf_nfet draws, the noise of the load and the cascode reads
+F - 1 of 0.00506 at ff_hot against its budget of 0.005 (`doc/hand_analysis.rst`,
+section 7.4).
 
 ## 6. Low-noise amplifier
 
@@ -706,7 +712,18 @@ regeneration by its generator, the halved input device, the comparison with
 ngspice at every corner, the run at the crossing of ss, res high, 125 C
 and 1.62 V, and the noise of the kit's res_high_po and res_xhigh_po against
 4kTR within 10 %. Their ngspice runs use one thread and a folder of their own
-under `build/test/python`. The runner keeps its transcript in
+under `build/test/python`. The build and the flow are tested too: the cells
+that `layout/build.tcl` builds against the library of
+`signoff/primitives.toml` and the cells that the benches name, a build script
+with an error and a wrong `PDK_ROOT` against `make`, the committed bench
+network against its generated form with a changed input in each place, the
+frequency of the inputs reaching the stage model and its simulation, the
+rf_nfet diffusion against Magic's extraction and a hand sum, and
+`python -m analysis` on a missing or garbled design point, a missing
+predicted figure and a missing input, each of which must fail with one line
+before any simulation. The runner prints one line for each test file as
+it finishes, with its counts of passed, failed and listed tests, and the
+details of an unlisted failure only. It keeps the whole transcript in
 `build/test/results.txt`. A test that fails and is listed
 in `signoff/pending` as `tests:NAME` is reported as a listed miss and does
 not fail the run. A listed test that passes does, so that its row is removed.
