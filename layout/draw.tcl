@@ -68,8 +68,9 @@ proc atilay::contact_row {layer dir from to across_lo size space} {
 # ------------------------------------------------------------------------------
 
 # Positions of a row of gate fingers on one diffusion (x 0..xd, y 0..w) and
-# of the source and drain columns between them, in um.
-proc atilay::finger_row {w l fingers} {
+# of the source and drain columns between them, in um. The contact is the
+# diffusion contact layer of the columns (ndc or pdc).
+proc atilay::finger_row {w l fingers {contact ndc}} {
     set licon [rule licon_size]
     set to_gate [rule licon_to_gate]
     set half_m1 [expr {([rule via_size] + 2 * [rule m1_via_encl]) / 2.0}]
@@ -99,7 +100,7 @@ proc atilay::finger_row {w l fingers} {
     set m1_col_lo [snap_up [expr {$w / 2.0 - $m1_half}]]
     set m1_col_hi [expr {$w - $m1_col_lo}]
 
-    return [dict create \
+    return [dict create diff_contact $contact \
         sd_out $sd_out pitch $pitch xd $xd gates $gates centres $centres half_m1 $half_m1 \
         span_lo $span_lo span_hi $span_hi mcon_cuts $mcon_cuts \
         m1_col_lo $m1_col_lo m1_col_hi $m1_col_hi \
@@ -114,7 +115,7 @@ proc atilay::sd_column {row xc via {li_lo ""} {m1_hi ""}} {
     dict with row {}
     set licon [rule licon_size]
     set x1 [expr {$xc - $licon / 2.0}]
-    lassign [contact_row ndc y $span_lo $span_hi $x1 $licon [rule licon_space]] -> first last
+    lassign [contact_row $diff_contact y $span_lo $span_hi $x1 $licon [rule licon_space]] -> first last
     if {$li_lo eq ""} {
         set li_lo [expr {$first - [rule li_licon_end]}]
     }

@@ -9,6 +9,10 @@ namespace eval atilay {
         nfet_w_max         {100.0   "nfet_01v8 finger width, largest binned"}
         nfet_l_min         {0.15    "poly.1a"}
         nfet_l_max         {100.0   "nfet_01v8 length, largest binned"}
+        pfet_w_min         {0.42    "pfet_01v8 finger width, smallest binned"}
+        pfet_w_max         {100.0   "pfet_01v8 finger width, largest binned"}
+        pfet_l_min         {0.15    "poly.1a"}
+        pfet_l_max         {100.0   "pfet_01v8 length, largest binned"}
         nf_max             {256     "finger count kept by the builder"}
         poly_space         {0.21    "poly.2"}
         poly_endcap        {0.13    "poly.8"}
@@ -21,6 +25,7 @@ namespace eval atilay {
         poly_licon_encl    {0.05    "licon.8"}
         poly_licon_end     {0.08    "licon.8a"}
         pc_to_diff         {0.19    "licon.14"}
+        pc_to_pdiff        {0.235   "licon.9 + psdm.5a"}
         tap_licon_end      {0.12    "licon.7"}
         li_width           {0.17    "li.1"}
         li_space           {0.17    "li.3"}
@@ -51,6 +56,7 @@ namespace eval atilay {
         bar_gap            {0.2     "met1 column to gate bar, kept by the builder over m1.2"}
         diff_tap_space     {0.27    "diff/tap.3"}
         ring_width         {0.41    "tap ring, licon.7 on both sides"}
+        pdiff_nwell_encl   {0.18    "diff/tap.8"}
         ndiff_nwell_space  {0.34    "diff/tap.9"}
         ntap_nwell_encl    {0.18    "diff/tap.10"}
         ptap_nwell_space   {0.13    "diff/tap.11"}
@@ -200,12 +206,13 @@ proc atilay::check_name {procname key value} {
     }
 }
 
-# Finger size and the strap, bus and ring widths that rf_nfet and mirror share.
-proc atilay::check_finger_row {procname p} {
+# Finger size and the strap, bus and ring widths that rf_nfet and mirror
+# share. The device is n or p, for the bins of nfet_01v8 or pfet_01v8.
+proc atilay::check_finger_row {procname p {device n}} {
     dict with p {}
-    check_number $procname w $w nfet_w_min nfet_w_max
+    check_number $procname w $w ${device}fet_w_min ${device}fet_w_max
     check_grid   $procname w $w
-    check_number $procname l $l nfet_l_min nfet_l_max
+    check_number $procname l $l ${device}fet_l_min ${device}fet_l_max
     check_grid   $procname l $l
     foreach key {strap bus ring} minimum {strap_min bus_min diff_tap_space} {
         check_number $procname $key [dict get $p $key] $minimum 20.0
