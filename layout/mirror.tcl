@@ -1,9 +1,10 @@
 # ==============================================================================
-# mirror.tcl : unit-device nfet_01v8 current mirror, ratio 1:N
+# mirror.tcl : unit-device nfet or pfet current mirror, ratio 1:N
 # ==============================================================================
 
 namespace eval atilay::mirror_impl {
     variable defaults {
+        device  n
         w       2.0
         l       1.0
         ratio   4
@@ -24,7 +25,10 @@ proc atilay::mirror_params {arglist} {
     set p [params mirror $mirror_impl::defaults $arglist]
     dict with p {}
 
-    check_finger_row mirror $p
+    if {$device ni {n p}} {
+        error "mirror: device = \"$device\" is neither n nor p"
+    }
+    check_finger_row mirror $p $device
     check_count  mirror ratio $ratio 1 16
     check_count  mirror units $units 1 8
     check_count  mirror dummies $dummies 1 4
@@ -33,15 +37,15 @@ proc atilay::mirror_params {arglist} {
         error "mirror: units = $units and ratio = $ratio give $fingers fingers, over [rule nf_max]"
     }
     if {$name eq ""} {
-        dict set p name [mirror_name $w $l $ratio $units]
+        dict set p name [mirror_name $device $w $l $ratio $units]
     }
     check_name mirror name [dict get $p name]
     return $p
 }
 
-proc atilay::mirror_name {w l ratio units} {
+proc atilay::mirror_name {device w l ratio units} {
     set tag [string map {. p} [format "w%.2f_l%.2f" $w $l]]
-    set name "mirror_n_${tag}_r$ratio"
+    set name "mirror_${device}_${tag}_r$ratio"
     if {$units > 1} {
         append name "_u$units"
     }
@@ -76,7 +80,7 @@ proc atilay::mirror_geometry {p} {
     dict with p {}
     set pattern [mirror_pattern $units $ratio]
     set fingers [expr {2 * [llength $pattern] + 2 * $dummies}]
-    set row [finger_row $w $l $fingers]
+    set row [finger_row $w $l $fingers ${device}dc]
     dict with row {}
     set licon [rule licon_size]
 
@@ -98,6 +102,9 @@ proc atilay::mirror_geometry {p} {
     set cut_from [expr {$strap_x1 + [rule poly_licon_encl]}]
     set cut_to [expr {$strap_x2 - [rule poly_licon_encl]}]
     set cut_row [expr {[rule poly_endcap] + [rule poly_licon_end]}]
+    if {$device eq "p"} {
+        set cut_row [expr {max($cut_row, [rule pc_to_pdiff])}]
+    }
     set poly_strap [expr {$cut_row + $licon + [rule poly_licon_end]}]
     set m1_strap [expr {$cut_row - [rule m1_mcon_encl]}]
     set m1_x1 [expr {$cut_from - [rule m1_mcon_end]}]
@@ -112,12 +119,25 @@ proc atilay::mirror_geometry {p} {
     set ring_box [list [expr {[lindex $box 0] - $ring}] [expr {[lindex $box 1] - $ring}] \
                        [expr {[lindex $box 2] + $ring}] [expr {[lindex $box 3] + $ring}]]
 
+    # n-well of the pfet form, round the n-tap ring and the diffusion
+    set well_box {}
+    if {$device eq "p"} {
+        set tap_out [expr {[rule ring_width] + [rule ntap_nwell_encl]}]
+        set diff_out [rule pdiff_nwell_encl]
+        set well_box [list \
+            [expr {min([lindex $ring_box 0] - $tap_out, -$diff_out)}] \
+            [expr {min([lindex $ring_box 1] - $tap_out, -$diff_out)}] \
+            [expr {max([lindex $ring_box 2] + $tap_out, $xd + $diff_out)}] \
+            [expr {max([lindex $ring_box 3] + $tap_out, $w + $diff_out)}]]
+    }
+
     return [dict merge $row [dict create \
         pattern $pattern fingers $fingers kinds $kinds \
         strap_x1 $strap_x1 strap_x2 $strap_x2 cut_from $cut_from cut_to $cut_to \
         cut_row $cut_row poly_strap $poly_strap m1_strap $m1_strap \
         m1_x1 $m1_x1 m1_x2 $m1_x2 reach $reach \
-        pad_grow $pad_grow pad_bottom $pad_bottom box $box ring_box $ring_box]]
+        pad_grow $pad_grow pad_bottom $pad_bottom box $box ring_box $ring_box \
+        well_box $well_box]]
 }
 
 # ------------------------------------------------------------------------------
@@ -136,7 +156,7 @@ proc atilay::mirror {args} {
     new_cell $name
 
     # diffusion and fingers
-    rect ndiff 0 0 $xd $w
+    rect ${device}diff 0 0 $xd $w
     for {set f 0} {$f < $fingers} {incr f} {
         set x [lindex $gates $f]
         if {$f < $dummies || $f >= $fingers - $dummies} {
@@ -203,8 +223,13 @@ proc atilay::mirror {args} {
     rect metal2 $s_x1 [expr {-$reach - $bus}] $s_x2 [expr {-$reach}]
     rect metal2 $o_x1 [expr {$w + $reach}] $o_x2 [expr {$w + $reach + $bus}]
 
-    # own body ring
-    tap_ring {*}$ring_box [rule ring_width]
+    # own body ring, in its own n-well for the pfet form
+    if {$device eq "p"} {
+        tap_ring {*}$ring_box [rule ring_width] nsubdiff nsubdiffcont
+        rect nwell {*}$well_box
+    } else {
+        tap_ring {*}$ring_box [rule ring_width]
+    }
     lassign $ring_box rx1 ry1 rx2 ry2
     set rw [rule ring_width]
 
@@ -228,18 +253,19 @@ proc atilay::mirror_netlist {p g} {
     dict with p {}
     set pattern [dict get $g pattern]
     set fingers [dict get $g fingers]
-    set text "* $name : nfet_01v8 mirror 1:$ratio, units of 2 fingers of [fmt $w] um at [fmt $l] um\n"
+    set model sky130_fd_pr__${device}fet_01v8
+    set text "* $name : ${device}fet_01v8 mirror 1:$ratio, units of 2 fingers of [fmt $w] um at [fmt $l] um\n"
     append text "* units along the row: [join $pattern {}]\n"
     append text ".subckt $name IN OUT S B\n"
     set index 0
     for {set f 0} {$f < $fingers} {incr f} {
         incr index
         if {$f < $dummies || $f >= $fingers - $dummies} {
-            append text "XD$index S S S B sky130_fd_pr__nfet_01v8 w=$w l=$l\n"
+            append text "XD$index S S S B $model w=$w l=$l\n"
             continue
         }
         set drain [expr {[lindex $pattern [expr {($f - $dummies) / 2}]] eq "A" ? "IN" : "OUT"}]
-        append text "XF$index $drain IN S B sky130_fd_pr__nfet_01v8 w=$w l=$l\n"
+        append text "XF$index $drain IN S B $model w=$w l=$l\n"
     }
     append text ".ends $name\n"
     return $text
