@@ -62,6 +62,61 @@ test mirror_bus_under {bus too narrow for its vias} {
 } {mirror: bus = 0.255 is under 0.26 (met2 bus one via1 tile wide, kept by the builder)}
 
 # ------------------------------------------------------------------------------
+# Out-of-rule parameters of the pfet form
+# ------------------------------------------------------------------------------
+
+test mirror_device_other {a device that is neither n nor p} {
+    error_of {atilay::mirror device q}
+} {mirror: device = "q" is neither n nor p}
+
+test mirror_device_model {a model name in place of the device letter} {
+    error_of {atilay::mirror device pfet}
+} {mirror: device = "pfet" is neither n nor p}
+
+foreach {case arguments message} {
+    w_under       {w 0.415}
+        {w = 0.415 is under 0.42 (pfet_01v8 finger width, smallest binned)}
+    w_over        {w 100.005}
+        {w = 100.005 is over 100.0 (pfet_01v8 finger width, largest binned)}
+    w_off_grid    {w 2.002}
+        {w = 2.002 is off the 0.005 um grid}
+    l_under       {l 0.145}
+        {l = 0.145 is under 0.15 (poly.1a)}
+    l_over        {l 100.005}
+        {l = 100.005 is over 100.0 (pfet_01v8 length, largest binned)}
+    l_off_grid    {l 1.002}
+        {l = 1.002 is off the 0.005 um grid}
+    ratio_zero    {ratio 0}
+        {ratio = 0 is under 1}
+    ratio_over    {ratio 17}
+        {ratio = 17 is over 16}
+    units_zero    {units 0}
+        {units = 0 is under 1}
+    units_over    {units 9}
+        {units = 9 is over 8}
+    dummies_zero  {dummies 0}
+        {dummies = 0 is under 1}
+    dummies_over  {dummies 5}
+        {dummies = 5 is over 4}
+    fingers_over  {units 8 ratio 15}
+        {units = 8 and ratio = 15 give 258 fingers, over 256}
+    strap_under   {strap 0.255}
+        {strap = 0.255 is under 0.26 (met1 gate strap one via1 tile wide, kept by the builder)}
+    bus_under     {bus 0.255}
+        {bus = 0.255 is under 0.26 (met2 bus one via1 tile wide, kept by the builder)}
+    ring_under    {ring 0.265}
+        {ring = 0.265 is under 0.27 (diff/tap.3)}
+    ring_over     {ring 20.005}
+        {ring = 20.005 is over 20.0}
+    name_bad      {name {mirror p}}
+        {name = "mirror p" is not a cell or net name}
+} {
+    test mirror_p_$case "pfet form: $case" {
+        error_of [list atilay::mirror device p {*}$arguments]
+    } "mirror: $message"
+}
+
+# ------------------------------------------------------------------------------
 # Garbled parameter lists
 # ------------------------------------------------------------------------------
 
@@ -71,7 +126,7 @@ test mirror_odd_list {a name without its value} {
 
 test mirror_unknown {a misspelt parameter} {
     error_of {atilay::mirror gain 4}
-} {mirror: unknown parameter "gain" (known: w l ratio units dummies name strap bus ring)}
+} {mirror: unknown parameter "gain" (known: device w l ratio units dummies name strap bus ring)}
 
 test mirror_bad_name {a cell name that Magic and SPICE cannot share} {
     error_of {atilay::mirror name {mirror 1}}
@@ -164,6 +219,109 @@ test mirror_row_length {diffusion length of the 1:4 mirror from its geometry} {
 } {15.650 SSBSBSASBSBSS}
 
 # ------------------------------------------------------------------------------
+# pfet form
+# ------------------------------------------------------------------------------
+
+test mirror_p_name {the pfet form is named apart from the nfet form} {
+    list [dict get [atilay::mirror_params {device p ratio 8}] name] \
+        [dict get [atilay::mirror_params {ratio 8}] name] \
+        [dict get [atilay::mirror_params {device p ratio 2 units 3}] name]
+} {mirror_p_w2p00_l1p00_r8 mirror_n_w2p00_l1p00_r8 mirror_p_w2p00_l1p00_r2_u3}
+
+test mirror_p_ports {pfet ports in the order of the nfet form, each on metal} {
+    atilay::mirror device p w 0.42 l 0.15 ratio 1 name t_mirror_p_min
+    set ports {}
+    foreach entry [atilay::cell_ports t_mirror_p_min] {
+        lappend ports [lrange $entry 0 1]
+    }
+    set ports
+} {{IN metal1} {OUT metal2} {S metal2} {B metal1}}
+
+test mirror_p_netlist {every pfet finger written once, its body on B} {
+    atilay::mirror device p ratio 3 units 2 dummies 2 name t_mirror_p_netlist
+    set text [join [figures::read_lines build/test/netlist/t_mirror_p_netlist.spice] \n]
+    list [regexp -all {\nXF\d+ IN IN S B sky130_fd_pr__pfet_01v8 w=2.0 l=1.0} $text] \
+        [regexp -all {\nXF\d+ OUT IN S B sky130_fd_pr__pfet_01v8 w=2.0 l=1.0} $text] \
+        [regexp -all {\nXD\d+ S S S B sky130_fd_pr__pfet_01v8 w=2.0 l=1.0} $text] \
+        [regexp -all {\nX} $text] [regexp -all {nfet} $text] \
+        [regexp {\n\.subckt t_mirror_p_netlist IN OUT S B\n} $text] \
+        [figures::value build/test/report/t_mirror_p_netlist.rpt fingers]
+} {4 12 4 20 0 1 20.0}
+
+# The strap's poly contacts stand 0.235 um off the p-diffusion (licon.9 +
+# psdm.5a) against 0.21 um in the nfet form, so the met1 strap ends 0.705 um
+# past the diffusion and the met2 buses 1.305 um. The ring lies 0.3 um
+# further out, 0.41 um wide, inside 0.18 um of n-well (diff/tap.10). The
+# 1:1 row is 7.97 um long.
+test mirror_p_well_box {n-well of the 1:1 pfet mirror from the rules} {
+    set geometry [atilay::mirror_geometry [atilay::mirror_params {device p ratio 1}]]
+    list [format %.3f [dict get $geometry cut_row]] \
+        [lmap value [dict get $geometry well_box] {format %.3f $value}]
+} {0.235 {-0.890 -2.195 8.860 4.195}}
+
+test mirror_n_no_well {the nfet form draws no n-well} {
+    atilay::mirror ratio 1 name t_mirror_n_well
+    list [dict get [atilay::mirror_geometry [atilay::mirror_params {ratio 1}]] well_box] \
+        [mag_rects t_mirror_n_well nwell] [mag_rects t_mirror_n_well nsubdiff] \
+        [expr {[llength [mag_rects t_mirror_n_well psubdiff]] > 0}]
+} {{} {} {} 1}
+
+# Area of a list of rectangles that do not overlap, as Magic saves them.
+proc rect_area {rects} {
+    set area 0.0
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set area [expr {$area + ($x2 - $x1) * ($y2 - $y1)}]
+    }
+    return $area
+}
+
+proc inside_by {inner outer} {
+    lassign $inner x1 y1 x2 y2
+    lassign $outer ox1 oy1 ox2 oy2
+    return [expr {min($x1 - $ox1, $y1 - $oy1, $ox2 - $x2, $oy2 - $y2)}]
+}
+
+test mirror_p_ring {a closed n-tap ring round the diffusion, the well round both} {
+    set cell [atilay::mirror device p ratio 4 units 2 name t_mirror_p_ring]
+    set geometry [atilay::mirror_geometry [atilay::mirror_params {device p ratio 4 units 2}]]
+    lassign [dict get $geometry ring_box] x1 y1 x2 y2
+    set width [atilay::rule ring_width]
+    set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]
+    set tap [concat [mag_rects $cell nsubdiff] [mag_rects $cell nsubdiffcont]]
+    set diffusion [extent [concat [mag_rects $cell pdiff] [mag_rects $cell pdiffc] [mag_rects $cell pmos]]]
+    set well [mag_rects $cell nwell]
+
+    # the tap tiles exactly the band between the ring box and its outer edge
+    set intruding 0
+    foreach rect $tap {
+        lassign $rect rx1 ry1 rx2 ry2
+        if {$rx1 < $x2 - 1e-6 && $rx2 > $x1 + 1e-6 && $ry1 < $y2 - 1e-6 && $ry2 > $y1 + 1e-6} {
+            incr intruding
+        }
+    }
+    set band [expr {($x2 - $x1 + 2 * $width) * ($y2 - $y1 + 2 * $width) - ($x2 - $x1) * ($y2 - $y1)}]
+
+    list [expr {[extent $tap] eq [lmap value $outer {format %.3f $value}]}] $intruding \
+        [expr {abs([rect_area $tap] - $band) < 1e-6}] \
+        [llength $well] \
+        [expr {[inside_by $diffusion [lindex $well 0]] >= [atilay::rule pdiff_nwell_encl] - 1e-9}] \
+        [expr {[inside_by [extent $tap] [lindex $well 0]] >= [atilay::rule ntap_nwell_encl] - 1e-9}] \
+        [expr {[inside_by $diffusion [dict get $geometry ring_box]] >= [atilay::rule diff_tap_space] - 1e-9}] \
+        [llength [mag_rects $cell psubdiff]] [llength [mag_rects $cell ndiff]]
+} {1 0 1 1 1 1 1 0 0}
+
+test mirror_p_ring_label {the n-tap ring carries the body port B} {
+    set geometry [atilay::mirror_geometry [atilay::mirror_params {device p ratio 4 units 2}]]
+    lassign [dict get $geometry ring_box] x1 y1 x2 y2
+    set width [atilay::rule ring_width]
+    set bottom [list $x1 [expr {$y1 - $width}] $x2 $y1]
+    set label [lindex [atilay::cell_ports t_mirror_p_ring] end]
+    list [lindex $label 0] [lindex $label 1] \
+        [expr {[lmap value [lrange $label 2 end] {format %.3f $value}] eq [lmap value $bottom {format %.3f $value}]}]
+} {B metal1 1}
+
+# ------------------------------------------------------------------------------
 # Design rules across the parameter range
 # ------------------------------------------------------------------------------
 
@@ -179,6 +337,22 @@ test mirror_drc_sweep {no rule error at the corners of the parameter range} {
         7.00  0.15  16  1  1
     } {
         set cell [atilay::mirror w $w l $l ratio $ratio units $units dummies $dummies]
+        set count [drc_errors $cell]
+        if {$count != 0} {
+            lappend dirty "$cell $count"
+        }
+    }
+    set dirty
+} {}
+
+test mirror_p_drc {no rule error in the pfet form, smallest and built sizes} {
+    set dirty {}
+    foreach {w l ratio units dummies} {
+        0.42  0.15  1   1  1
+        0.42  0.15  3   2  2
+        2.00  1.00  8   1  1
+    } {
+        set cell [atilay::mirror device p w $w l $l ratio $ratio units $units dummies $dummies]
         set count [drc_errors $cell]
         if {$count != 0} {
             lappend dirty "$cell $count"
