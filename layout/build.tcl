@@ -31,7 +31,7 @@ if {[catch {
     # the guard ring outside takes a net of its own.
     lappend cells [atilay::ptap_ring cell [lindex $pockets 0] net VSS]
 
-    # Current mirrors of 2/1 um units, nfet then pfet
+    # Current mirrors of 4/1 um units, nfet then pfet
     foreach device {n p} {
         foreach ratio {1 4 8} {
             lappend cells [atilay::mirror device $device w 2.0 l 1.0 ratio $ratio]
