@@ -13,10 +13,10 @@ cell or kit generator is used. The library loads in Magic as
 The primitives drawn so far are the RF transistor of the amplifier's input
 and cascode devices, the p-tap guard ring and the n-well ring around it, the
 deep n-well pocket that isolates it from the substrate, the nfet current
-mirror of the bias, the res_high_po resistor of the load, a common-centroid
-differential pair and a MIM capacitor array with binary groups. A Tcl script
-checks that the input device sits in its pocket inside the guard ring. The
-amplifier and the pfet form of the mirror follow (section 6). The hand
+and pfet current mirrors of the bias, the res_high_po resistor of the load, a
+common-centroid differential pair and a MIM capacitor array with binary
+groups. A Tcl script checks that the input device sits in its pocket inside
+the guard ring. The amplifier follows (section 6). The hand
 analysis, which chose the input network and sized the amplifier, is the Python package
 `analysis/`. Its design point, `analysis/design_point.json`, holds the sizes
 that the schematic and the layout will take, with the figures that the hand
@@ -228,8 +228,8 @@ with the pocket's p-well left as an unmatched net of the layout.
 
 ### 4.5 mirror
 
-`atilay::mirror` draws an nfet_01v8 current mirror of unit devices in one
-row on a shared diffusion. Each unit is two fingers around its own drain, so
+`atilay::mirror` draws an nfet_01v8 or a pfet_01v8 current mirror of unit
+devices in one row on a shared diffusion. Each unit is two fingers around its own drain, so
 neighbouring units share only their sources. The input units are spread
 evenly and symmetrically among the output units (`BBABB` for 1:4 with one
 input unit, `ABBA` for 1:1 with two), so that both devices share a centroid
@@ -238,10 +238,15 @@ gates and diffusion are tied to the sources. The gates of the active fingers
 are joined by a poly strap above the row, contacted up to a met1 strap that
 the input drains reach directly, which makes the input diode-connected.
 Sources run in met2 to a bus below the row, and output drains to a bus above
-it. The cell carries its own p-tap ring. Its parameters are listed below.
+it. The nfet form carries its own p-tap ring. The pfet form stands in an
+n-well with its own closed n-tap ring, which is its body, and the well
+reaches 0.18 um past the p-diffusion and the tap (diff/tap.8). Its gate
+contacts keep 0.235 um from the diffusion (licon.9 with psdm.5a). Its
+parameters are listed below.
 
 | Parameter | Default | Range |
 |---|---|---|
+| `device` | n | n for nfet_01v8, p for pfet_01v8 |
 | `w` | 2.0 um | finger width, as rf_nfet |
 | `l` | 1.0 um | length, as rf_nfet |
 | `ratio` | 4 | output units per input unit, 1 to 16 |
@@ -257,15 +262,17 @@ The row may hold at most 256 fingers. The ports are listed below.
 | IN | met1 | gate strap, joined to the input drains |
 | OUT | met2 | output drain bus |
 | S | met2 | source bus, also the dummies' gates and diffusion |
-| B | met1 | own p-tap ring |
+| B | met1 | own p-tap ring (nfet) or n-tap ring (pfet), the body |
 
 The netlist holds one kit device per finger, so that a mismatch run draws
 every finger apart, and the dummies as devices with every terminal on S.
 
-Three sizes of 4/1 um units are built and signed off in
-`signoff/primitives.toml`. The `mirror` bench takes 20 uA per input unit
-from a stand-in reference source on the supply, whose current falls to zero
-within 0.1 V of its rail, and holds each output at its input's voltage. It
+Three sizes of 4/1 um units of each device are built and signed off in
+`signoff/primitives.toml`. The `mirror` bench takes 20 uA per input unit,
+into an nfet mirror from a stand-in reference source on the supply and out
+of a pfet mirror into a stand-in sink to ground. Each stand-in's current
+falls to zero within 0.1 V of its rail. The bench holds each output at its
+input's voltage. It
 prints error_pct, the ratio error in percent as a positive number, for every
 size, and ratio_large, the ratio of the 1:8 mirror. Their figures are listed
 below, from the full run `signoff run signoff/primitives.toml` of section 5
@@ -277,13 +284,16 @@ on the extracted netlists. On the schematic netlists the ratio error is under
 | mirror_n_w2p00_l1p00_r1 | BA | 60.06 | 0.059 | ff_cold |
 | mirror_n_w2p00_l1p00_r4 | BBABB | 107.90 | 0.121 | ff_cold |
 | mirror_n_w2p00_l1p00_r8 | BBBBABBBB | 171.70 | 0.009 | ff_cold |
+| mirror_p_w2p00_l1p00_r1 | BA | 62.30 | 0.111 | ff_cold |
+| mirror_p_w2p00_l1p00_r4 | BBABB | 111.38 | 0.200 | ff_cold |
+| mirror_p_w2p00_l1p00_r8 | BBBBABBBB | 176.81 | 0.065 | ff_cold |
 
 The ratio of the 1:8 mirror over 20 mismatch samples at tt reads a sigma over
 mean of 0.0141 on the extracted netlist (the stretch row mirror_sigma). With
 the stand-in's supply at 0.85 V at ss_cold, which leaves it no room, the
-ratio error reads 37.8 % (`signoff sim signoff/primitives.toml mirror
---corner ss_cold --samples 0 --at vdd=0.85`), so the bench sees an input that
-starves its reference source.
+ratio error reads 37.8 % for the nfet mirrors and 99.99 % for the pfet ones
+(`signoff sim signoff/primitives.toml mirror --corner ss_cold --samples 0
+--at vdd=0.85`), so the bench sees an input that starves its stand-in.
 
 ### 4.6 res_poly
 
@@ -552,7 +562,7 @@ right side cut, which fail.
 Three sizes of rf_nfet are built, each inside a ptap_ring at 1 um clearance,
 inside an nwell_ring at 1 um clearance, and inside a deep_nwell pocket with
 the default spacings. The isolation test structure places the input device's
-pocket inside a ptap_ring on VSS. These ten cells, the three mirrors of
+pocket inside a ptap_ring on VSS. These ten cells, the six mirrors of
 section 4.5, the three resistors of section 4.6 and the three pairs of section
 4.7 are signed off in `signoff/primitives.toml` with parasitics "rc", and the
 three capacitor arrays of section 4.8 with parasitics "c". The first device is the
@@ -582,7 +592,7 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 
 | Configuration | Verdict |
 |---|---|
-| signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the twenty-two cells, the rows mirror_error and res_error are met at every corner that they name, and the stretch rows are measured (mirror_sigma 0.0141, pair_offset 1.19 mV, cap_ratio 1.516 % at worst) |
+| signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the twenty-five cells, the rows mirror_error and res_error are met at every corner that they name, and the stretch rows are measured (mirror_sigma 0.0141, pair_offset 1.19 mV, cap_ratio 1.516 % at worst) |
 | signoff/lna.toml | SIGNOFF OPEN: the amplifier is declared with no layout or schematic, so every row runs and stands open |
 
 Open items, each own test case that misses, and their reasons are in
