@@ -117,6 +117,7 @@ def parser():
 
 def main(argv):
     from . import design as sizing
+    from . import mismatch
     from . import model_check
     from . import spice
     from . import stage
@@ -136,7 +137,7 @@ def main(argv):
         print(error, file=sys.stderr)
         return BAD_INPUT
     except (spice.SpiceError, stage.StageError, sizing.DesignError,
-            model_check.CheckError) as error:
+            model_check.CheckError, mismatch.MismatchError) as error:
         print(error, file=sys.stderr)
         return RUN_FAILED
 

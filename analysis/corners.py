@@ -72,9 +72,10 @@ def by_name(corners, name):
     raise CornerError(f"corners: no corner {name!r}")
 
 
-def header(kit_root, corner):
+def header(kit_root, corner, mismatch=False):
     """Model lines of one corner from the kit's combined library, as the lib
-    sections of sky130.lib.spice compose them, with the passives moved."""
+    sections of sky130.lib.spice compose them, with the passives moved; with
+    mismatch, each device instance draws its own local variation."""
     base = Path(kit_root) / "libs.tech" / "combined"
     if not (base / "continuous").is_dir():
         raise CornerError(f"corners: {base} holds no continuous models")
@@ -84,7 +85,7 @@ def header(kit_root, corner):
               "low": "res_low__cap_low"}[corner.res]
     lines = [f"* {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, "
              f"res {res}, cap {cap}",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1",
              ".param mismatch_factor=1"]
     files = [f"continuous/parameters_fet_{corner.process}.spice",

@@ -12,6 +12,7 @@ import numpy as np
 
 from . import corners as corner_set
 from . import design_point as dp
+from . import mismatch
 from . import network as net
 from . import spice
 from . import stage as stg
@@ -115,6 +116,10 @@ def initial(inputs, kit_root, tt, folder):
         m1=dp.Fet(d["m1_w"], d["m1_l"], int(d["m1_fingers"])),
         m2=dp.Fet(d["m2_w"], d["m2_l"], int(d["m2_fingers"])),
         ratio=int(d["ratio"]), current=d["current"],
+        mirror_n=dp.Mirror("n", d["mirror_n_w"], d["mirror_n_l"], int(d["mirror_n_ratio"]),
+                           int(d["mirror_n_units"])),
+        mirror_p=dp.Mirror("p", d["mirror_p_w"], d["mirror_p_l"], int(d["mirror_p_ratio"]),
+                           int(d["mirror_p_units"])),
         rl=dp.Resistor(d["rl_w"], length_for(rl_law, d["rl_start"], 1, int(d["rl_parallel"])),
                         1, int(d["rl_parallel"])),
         shift=dp.Resistor(d["shift_w"], length_for(shift_law, d["shift_start"]), 1, 1),
@@ -127,25 +132,27 @@ def initial(inputs, kit_root, tt, folder):
 def targets(design, model, margin, tolerance):
     """Least M1 and M2 margins that a corner must show at the stated IREF so
     that each stays 0.1 V above Vdsat with IREF off by the tolerance. X moves
-    with IREF times R_shift, OUT with the ratio times IREF times RL."""
-    iref = design.iref
+    with the replica current times R_shift, OUT with the ratio times the
+    replica current times RL."""
+    replica = design.replica
     f = model.figures
-    one = max(margin, 0.1 + f["r_shift"] * iref * tolerance)
-    two = max(margin, 0.1 + (design.ratio * f["r_rl"] + f["r_shift"]) * iref * tolerance)
+    one = max(margin, 0.1 + f["r_shift"] * replica * tolerance)
+    two = max(margin, 0.1 + (design.ratio * f["r_rl"] + f["r_shift"]) * replica * tolerance)
     return one, two
 
 
 def resize(design, models, margin, tolerance, rl_law, shift_law, tt_r):
-    """New load and level shift from one evaluation. X moves with IREF times
-    the shift's change at each corner, M2's margin with X and the load."""
-    iref, current = design.iref, design.current
+    """New load and level shift from one evaluation. X moves with the replica
+    current times the shift's change at each corner, M2's margin with X and
+    the load."""
+    current = design.current
     r_shift_tt, r_rl_tt = tt_r["r_shift"], tt_r["r_rl"]
     # level shift: the least M1 margin comes to its target
     steps = []
     for name, m in models.items():
         k = m.figures["r_shift"] / r_shift_tt
         one, _ = targets(design, m, margin, tolerance)
-        steps.append((one - m.figures["margin1"]) / (iref * k))
+        steps.append((one - m.figures["margin1"]) / (m.bias.replica * k))
     d_shift = max(steps)
     # load: the least M2 margin, after X has moved, comes to its target
     loads = []
@@ -153,7 +160,7 @@ def resize(design, models, margin, tolerance, rl_law, shift_law, tt_r):
         k_shift = m.figures["r_shift"] / r_shift_tt
         k_rl = m.figures["r_rl"] / r_rl_tt
         _, two = targets(design, m, margin, tolerance)
-        after = m.figures["margin2"] - iref * k_shift * d_shift
+        after = m.figures["margin2"] - m.bias.replica * k_shift * d_shift
         loads.append((after - two) / (current * k_rl))
     d_rl = min(loads)
     shift = replace(design.shift, l=length_for(shift_law, r_shift_tt + d_shift))
@@ -214,7 +221,9 @@ BUDGETS = [
     ("induced_gate", "F - 1 of induced gate noise and correlation (hand only)", 0.01, "max"),
     ("nf_db", "noise figure (dB), hand terms included", 0.6, "max"),
     ("m1_current_ma", "M1 current (mA)", 2.0, "max"),
-    ("bias_current_ma", "bias current (mA)", 0.3, "max"),
+    ("bias_current_ma", "bias current, IREF counted once (mA)", 0.5, "max"),
+    ("iref_room_v", "room between the IREF pin and VDDB (V)", 0.4, "min"),
+    ("margin_bias", "least Vds - Vdsat of the replica and mirror devices (V)", 0.1, "min"),
     ("drain_line", "drain-side line minus its limit (V)", 0.0, "max"),
     ("margin1", "Vds - Vdsat of M1 (V)", 0.1, "min"),
     ("margin2", "Vds - Vdsat of M2 (V)", 0.1, "min"),
@@ -237,7 +246,9 @@ def budget_values(model):
         "induced_gate": h["induced_gate"] + h["correlation"],
         "nf_db": f["nf_all_db"],
         "m1_current_ma": f["current_ma"],
-        "bias_current_ma": f["iref_ma"],
+        "bias_current_ma": f["bias_ma"],
+        "iref_room_v": f["iref_room_v"],
+        "margin_bias": f["margin_bias"],
         "drain_line": f["drain_line"] - (vdd - 0.12),
         "margin1": f["margin1"],
         "margin2": f["margin2"],
@@ -259,6 +270,21 @@ def spread(models, key, reference="tt"):
     return {"above": (up[0], up[1] - base), "below": (down[0], base - down[1])}
 
 
+SIGMA_BOUND = 0.035            # sigma/mean of M1's current, the plan's budget row
+
+
+def mismatch_row(mc):
+    """The greatest sigma/mean of M1's current over the corners against its
+    budget; ties go to the first corner."""
+    if not mc:
+        raise DesignError("design: no Monte Carlo corners")
+    corner = max(mc, key=lambda n: mc[n]["full"]["sigma_mean"])
+    worst = mc[corner]["full"]["sigma_mean"]
+    return {"budget": "bias_sigma", "about": "sigma/mean of M1's current under mismatch, one "
+            "kit device per finger", "bound": SIGMA_BOUND, "kind": "max", "worst": worst,
+            "corner": corner, "closes": worst <= SIGMA_BOUND}
+
+
 def closing(models):
     """Each budget at its worst corner, and whether it closes."""
     rows = []
@@ -275,7 +301,8 @@ def closing(models):
     for budget, key, about, bound, scale in (
             ("cin_movement", "cin_ff", "input capacitance movement from tt (fF)", 28.0, 1.0),
             ("gain_spread", "gain_db", "gain spread from tt (dB)", 3.0, 1.0),
-            ("bias_drift", "current_ma", "bias current drift from tt, ideal IREF", 0.15, base)):
+            ("bias_drift", "current_ma", "bias current drift from tt, mirrors in place", 0.15,
+             base)):
         both = spread(models, key)
         side = "above" if both["above"][1] >= both["below"][1] else "below"
         corner, moved = both[side][0], both[side][1] / scale
@@ -306,25 +333,38 @@ def predictions(models):
             for name, m in models.items()}
 
 
-TOLERANCE_FIGURES = ("current_ma", "margin1", "margin2", "isolation_db", "gain_db", "nf_all_db")
+TOLERANCE_FIGURES = ("current_ma", "margin1", "margin2", "margin_bias", "iref_room_v",
+                     "isolation_db", "gain_db", "nf_all_db")
+TOLERANCE_ROWS = (("margin1", "Vds - Vdsat of M1 (V)", 0.1),
+                  ("margin2", "Vds - Vdsat of M2 (V)", 0.1),
+                  ("margin_bias", "least Vds - Vdsat of the bias devices (V)", 0.1),
+                  ("iref_room_v", "room between the IREF pin and VDDB (V)", 0.4))
 
 
 def tolerance_rows(shifted):
-    """Margins with IREF off by the stated tolerance, each at its worst corner."""
+    """Margins and the IREF pin's room with IREF off by the stated tolerance,
+    each at its worst corner."""
     rows = []
-    for key in ("margin1", "margin2"):
+    for key, about, bound in TOLERANCE_ROWS:
         picks = [(label, name, m.figures[key]) for label, models in shifted.items()
                  for name, m in models.items()]
         label, corner, worst = min(picks, key=lambda p: p[2])
-        rows.append({"budget": f"{key}_iref", "about": f"Vds - Vdsat of M{key[-1]} (V) with "
-                     f"IREF {label}", "bound": 0.1, "kind": "min", "worst": worst,
-                     "corner": corner, "closes": worst >= 0.1})
+        rows.append({"budget": f"{key}_iref", "about": f"{about} with IREF {label}",
+                     "bound": bound, "kind": "min", "worst": worst,
+                     "corner": corner, "closes": worst >= bound})
     return rows
 
 
-def point(inputs, corners, folder, progress=lambda text: None):
+def point(inputs, corners, folder, progress=lambda text: None, mc=None):
+    """The design point's data. mc, where given, stands for the Monte Carlo
+    runs (a committed file's mismatch table); otherwise they run here."""
     design, rg, models, halved, rg_halved, halved_models, passes = size(inputs, corners, folder,
                                                                          progress)
+    if mc is None:
+        counts = mismatch.counts(inputs, corners)
+        progress(f"design: Monte Carlo, {sum(counts.values())} samples over "
+                 f"{len(corners)} corners")
+        mc = mismatch.run(inputs, corners, design, models, Path(folder) / "mismatch")
     tolerance = inputs["design"]["iref_tolerance"]
     shifted = {}
     for label, factor in ((f"+{100 * tolerance:g} %", 1 + tolerance),
@@ -339,11 +379,13 @@ def point(inputs, corners, folder, progress=lambda text: None):
         "corners": [c.name for c in corners],
         "design": design.to_dict(),
         "iref": design.iref,
+        "replica": design.replica,
         "rg_m1_ohm": rg,
         "rdeg_ohm": 0.0,
         "sizing": passes,
         "predictions": predictions(models),
-        "closing": closing(models) + tolerance_rows(shifted),
+        "closing": closing(models) + [mismatch_row(mc)] + tolerance_rows(shifted),
+        "mismatch": mc,
         "iref_tolerance": {label: {name: {k: m.figures[k] for k in TOLERANCE_FIGURES}
                                    for name, m in ms.items()}
                            for label, ms in shifted.items()},

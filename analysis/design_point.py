@@ -77,6 +77,44 @@ def rf_nfet(fet):
 
 
 # ------------------------------------------------------------------------------
+# Netlist of the mirror primitive
+# ------------------------------------------------------------------------------
+
+MIRROR_SCRIPT = """
+lappend auto_path [lindex $argv 0]
+package require atilay
+set p [atilay::mirror_params [lrange $argv 1 end]]
+puts [atilay::mirror_netlist $p [atilay::mirror_geometry $p]]
+"""
+
+
+@functools.lru_cache(maxsize=None)
+def _mirror_cell(device, w, l, ratio, units):
+    command = ["tclsh", "/dev/stdin", str(ROOT / "layout"), "device", device, "w", f"{w:.3f}",
+               "l", f"{l:.3f}", "ratio", str(ratio), "units", str(units)]
+    try:
+        result = subprocess.run(command, input=MIRROR_SCRIPT, capture_output=True, text=True,
+                                timeout=60)
+    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        raise DesignPointError(f"design point: tclsh could not run the mirror procedure: "
+                               f"{error}") from None
+    if result.returncode != 0:
+        raise DesignPointError(f"design point: the mirror procedure stopped: "
+                               f"{result.stderr.strip().splitlines()[0]}")
+    names = [line.split()[1] for line in result.stdout.splitlines()
+             if line.startswith(".subckt ") and len(line.split()) == 6]
+    if len(names) != 1 or ".ends" not in result.stdout:
+        raise DesignPointError("design point: the mirror procedure wrote no subcircuit")
+    return names[0], result.stdout
+
+
+def mirror_cell(mirror):
+    """Cell name and netlist (ports IN OUT S B) of a Mirror drawn by atilay::mirror."""
+    return _mirror_cell(mirror.device, round(mirror.w, 3), round(mirror.l, 3), mirror.ratio,
+                        mirror.units)
+
+
+# ------------------------------------------------------------------------------
 # Design
 # ------------------------------------------------------------------------------
 
@@ -104,11 +142,24 @@ class Mim:
 
 
 @dataclass(frozen=True)
+class Mirror:
+    """The mirror primitive: 'units' input units and ratio times as many
+    output units, each of two fingers of w by l."""
+    device: str               # n or p
+    w: float                  # um
+    l: float                  # um
+    ratio: int
+    units: int = 1
+
+
+@dataclass(frozen=True)
 class Design:
     m1: Fet
     m2: Fet
     ratio: int                # M1 fingers over replica fingers
-    current: float            # A, M1 drain current, ratio times IREF
+    current: float            # A, M1 drain current with ideal mirrors, ratio times the replica's
+    mirror_n: Mirror          # IREF into its input, its output into mirror_p's input
+    mirror_p: Mirror          # its output into VCAS and the replica
     rl: Resistor
     shift: Resistor
     decouple: Mim             # on VCAS and on VBIAS each
@@ -118,8 +169,14 @@ class Design:
     c_load: float             # F, bench load at OUT
 
     @property
-    def iref(self):
+    def replica(self):
+        """Replica current with ideal mirrors."""
         return self.current / self.ratio
+
+    @property
+    def iref(self):
+        """Current into the IREF pin."""
+        return self.replica / (self.mirror_n.ratio * self.mirror_p.ratio)
 
     @property
     def m1r(self):
@@ -142,6 +199,12 @@ class Design:
                 raise DesignPointError(f"design point: {error}") from None
         if not isinstance(self.ratio, int) or self.ratio < 1:
             raise DesignPointError(f"design point: ratio = {self.ratio!r} must be a count of 1 or more")
+        for name, device in (("mirror_n", "n"), ("mirror_p", "p")):
+            mirror = getattr(self, name)
+            if mirror.device != device:
+                raise DesignPointError(f"design point: {name} device = {mirror.device!r} is not "
+                                       f"{device}")
+            mirror_cell(mirror)
         for name in ("rl", "shift"):
             r = getattr(self, name)
             if not (r.w >= 0.35 and r.l >= 0.5 and r.series >= 1 and r.parallel >= 1):
@@ -169,7 +232,7 @@ def design_of(data):
     try:
         parts = {}
         for key, kind in (("m1", Fet), ("m2", Fet), ("rl", Resistor), ("shift", Resistor),
-                          ("decouple", Mim)):
+                          ("decouple", Mim), ("mirror_n", Mirror), ("mirror_p", Mirror)):
             parts[key] = kind(**data[key])
         for key in ("ratio",):
             parts[key] = data[key]
@@ -196,7 +259,7 @@ def load(path=COMMITTED):
         raise DesignPointError(f"design point: {path} is not JSON: {error}") from None
     if not isinstance(data, dict):
         raise DesignPointError(f"design point: {path} holds no table")
-    for key in ("design", "predictions", "closing", "halved", "corners"):
+    for key in ("design", "predictions", "closing", "halved", "corners", "mismatch"):
         if key not in data:
             raise DesignPointError(f"design point: {path} has no {key}")
     try:

@@ -24,7 +24,9 @@ KEYS = {
     "design": ["m1_w", "m1_l", "m1_fingers", "m2_w", "m2_l", "m2_fingers", "ratio",
                "current", "rl_w", "rl_parallel", "rl_start", "shift_w", "shift_start",
                "mim_w", "mim_l", "mim_count", "c_coupling", "c_load", "margin", "iref_tolerance",
-               "sizing_corner", "passes"],
+               "sizing_corner", "passes", "mirror_n_w", "mirror_n_l", "mirror_n_ratio",
+               "mirror_n_units", "mirror_p_w", "mirror_p_l", "mirror_p_ratio", "mirror_p_units",
+               "mc_samples_tt", "mc_samples", "mc_seed"],
     "sweep": ["lengths", "widths", "densities", "vds", "ci_corners",
               "ci_lengths", "ci_widths", "ci_densities", "map_fingers", "map_currents"],
 }

@@ -24,6 +24,8 @@ TOLERANCES = {
     "excess": ("relative", 0.30),
     # the bias and the isolation, held to the design point so that a change shows
     "current": ("relative", 0.05),
+    "bias_current": ("relative", 0.05),
+    "iref_room": ("volts", 0.02),
     "margin1": ("volts", 0.02),
     "margin2": ("volts", 0.02),
     "isolation_db": ("absolute", 1.5),
@@ -32,11 +34,11 @@ TERMS = ("C_tune", "C_block", "R_bias", "M1_channel", "M1_flicker", "M2_channel"
          "M2_flicker", "RL")
 for _term in TERMS:
     TOLERANCES[f"term_{_term}"] = ("relative", 0.30)
-SIM_ONLY = ("R_shift", "replica", "other")
+SIM_ONLY = ("R_shift", "replica", "mirrors", "other")
 HAND_ONLY = ("Rg", "induced_gate", "correlation")
 # predicted figures that the rows read
 FIGURES = ("gm1_ms", "cgs1_ff", "cgd1_ff", "cin_ff", "gain_db", "excess", "current_ma",
-           "margin1", "margin2", "isolation_db")
+           "bias_ma", "iref_room_v", "margin1", "margin2", "isolation_db")
 
 
 class CheckError(Exception):
@@ -73,6 +75,8 @@ def rows_of(prediction, sim, device_sim):
             row("gain_db", f["gain_db"], sim.figures["gain_db"]),
             row("excess", f["excess"], sim.figures["excess"]),
             row("current", f["current_ma"] * 1e-3, sim.figures["current"]),
+            row("bias_current", f["bias_ma"] * 1e-3, sim.figures["bias_current"]),
+            row("iref_room", f["iref_room_v"], sim.figures["iref_room"]),
             row("margin1", f["margin1"], sim.figures["margin1"]),
             row("margin2", f["margin2"], sim.figures["margin2"]),
             row("isolation_db", f["isolation_db"], sim.figures["isolation_db"])]

@@ -2,12 +2,14 @@
 # stage.py : the cascode stage, its bias and its hand model
 # ==============================================================================
 # M1 (gate IN, drain X) and the cascode M2 (gate VCAS, drain OUT) with the
-# load RL from VDDA. IREF enters VCAS and flows through the level shift
-# R_shift to VBIAS, then through the replica cascode M2r and the replica M1r.
-# VBIAS is M1r's gate and reaches IN through the off-chip bias resistor.
-# M1r and M2r are M1 and M2 scaled down by the ratio at the same finger
-# geometry, so M1r's drain sits at M1's drain voltage and M1 carries the
-# ratio times IREF.
+# load RL from VDDA. IREF is sourced into the diode input of the nfet mirror,
+# whose output pulls on the input of the pfet mirror (node PM); the pfet
+# mirror's output pushes the replica current into VCAS, through the level
+# shift R_shift to VBIAS, then through the replica cascode M2r and the
+# replica M1r. VBIAS is M1r's gate and reaches IN through the off-chip bias
+# resistor. M1r and M2r are M1 and M2 scaled down by the ratio at the same
+# finger geometry, so M1r's drain sits at M1's drain voltage and M1 carries
+# the ratio times the replica current.
 
 import copy
 import math
@@ -61,19 +63,32 @@ def mim_lines(name, mim, top, bottom):
             for k in range(1, mim.count + 1)]
 
 
-def subcircuit(design):
-    """The stage as a subcircuit on the pins of the LNA, VDDB left out."""
+def mirror_text(design):
+    """Subcircuits of the two mirror cells, as the mirror primitive writes them."""
+    return "".join(dp.mirror_cell(m)[1] for m in (design.mirror_n, design.mirror_p))
+
+
+def subcircuit(design, mirrors=True):
+    """The mirror cells and the stage as a subcircuit on the pins of the LNA.
+    Without the mirrors, the stage alone as lna_replica, with VCAS as a pin
+    in IREF's place and no VDDB."""
     m1r, m2r = design.m1r, design.m2r
-    lines = [".subckt lna_stage in out vbias iref vdda vss"]
+    if mirrors:
+        lines = [mirror_text(design), ".subckt lna_stage in out vbias iref vdda vddb vss"]
+    else:
+        lines = [".subckt lna_replica in out vbias vcas vdda vss"]
     lines += fet_lines("M1", design.m1, "x", "in", "vss", "vss")
-    lines += fet_lines("M2", design.m2, "out", "iref", "x", "vss")
+    lines += fet_lines("M2", design.m2, "out", "vcas", "x", "vss")
     lines += resistor_lines("RL", design.rl, "vdda", "out", "vss")
-    lines += resistor_lines("RS", design.shift, "iref", "vbias", "vss")
-    lines += fet_lines("MR2", m2r, "vbias", "iref", "xr", "vss")
+    lines += resistor_lines("RS", design.shift, "vcas", "vbias", "vss")
+    lines += fet_lines("MR2", m2r, "vbias", "vcas", "xr", "vss")
     lines += fet_lines("MR1", m1r, "xr", "vbias", "vss", "vss")
-    lines += mim_lines("CC", design.decouple, "iref", "vss")
+    if mirrors:
+        lines.append(f"XMN iref pm vss vss {dp.mirror_cell(design.mirror_n)[0]}")
+        lines.append(f"XMP pm vcas vddb vddb {dp.mirror_cell(design.mirror_p)[0]}")
+    lines += mim_lines("CC", design.decouple, "vcas", "vss")
     lines += mim_lines("CB", design.decouple, "vbias", "vss")
-    lines.append(".ends lna_stage")
+    lines.append(f".ends {'lna_stage' if mirrors else 'lna_replica'}")
     return "\n".join(lines) + "\n"
 
 
@@ -86,7 +101,7 @@ def resistors(kit_root, corner, design, folder, frequency):
     the frequency seen from OUT with VDDA grounded."""
     lines = [f"resistors at {corner.name}", corner_set.header(kit_root, corner)]
     for name, r, current in (("rl", design.rl, design.current),
-                             ("shift", design.shift, design.iref)):
+                             ("shift", design.shift, design.replica)):
         lines += resistor_lines(name.upper(), r, f"{name}_a", f"{name}_b", "0")
         lines.append(f"V{name} {name}_a 0 0")
         lines.append(f"I{name} 0 {name}_b dc {current:.9g}")
@@ -111,6 +126,76 @@ def resistors(kit_root, corner, design, folder, frequency):
 # Bias by hand
 # ------------------------------------------------------------------------------
 
+# ------------------------------------------------------------------------------
+# The two mirrors at a corner
+# ------------------------------------------------------------------------------
+
+def mirror_fingers(text):
+    """Instance names of the first input finger and the first output finger
+    of a mirror subcircuit."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 5 and words[0].startswith("XF") and words[2:4] == ["IN", "S"]:
+            found.setdefault(words[1], words[0].lower())
+    if set(found) != {"IN", "OUT"}:
+        raise StageError("stage: a mirror netlist has no input or no output finger")
+    return found["IN"], found["OUT"]
+
+
+def mirrors(kit_root, corner, design, folder, vcas, iref=None):
+    """The nfet and pfet mirrors at a corner with IREF into the nfet input and
+    the pfet output held at VCAS: the replica current, the IREF pin's room to
+    VDDB, the current drawn from the supply (IREF counted once) and the
+    Vds - Vdsat of an input and an output finger of each mirror."""
+    iref = design.iref if iref is None else iref
+    lines = [f"mirrors at {corner.name}", corner_set.header(kit_root, corner),
+             mirror_text(design),
+             f"Vdd vddb 0 {corner.vdd:g}",
+             f"Iref vddb iref dc {iref:.9g}",
+             f"XMN iref pm 0 0 {dp.mirror_cell(design.mirror_n)[0]}",
+             f"XMP pm vcas vddb vddb {dp.mirror_cell(design.mirror_p)[0]}",
+             f"Vcas vcas 0 dc {vcas:.9g}",
+             ".option reltol=1e-5",
+             ".control", "op",
+             "let replica = i(vcas)", 'echo "mirror_replica = $&replica"',
+             "let supply = -i(vdd)", 'echo "mirror_supply = $&supply"',
+             'echo "mirror_iref = $&v(iref)"', 'echo "mirror_pm = $&v(pm)"']
+    for side, mirror, device in (("n", design.mirror_n, "nfet"), ("p", design.mirror_p, "pfet")):
+        inside, outside = mirror_fingers(dp.mirror_cell(mirror)[1])
+        for role, finger in (("in", inside), ("out", outside)):
+            lines.append(f"let vdsat = abs(@m.xm{side}.{finger}.msky130_fd_pr__{device}_01v8"
+                         "[vdsat])")
+            lines.append(f'echo "mirror_vdsat_{side}{role} = $&vdsat"')
+    lines += [".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", Path(folder))
+    v = {name: spice.value(log, f"mirror_{name}")
+         for name in ("replica", "supply", "iref", "pm", "vdsat_nin", "vdsat_nout",
+                      "vdsat_pin", "vdsat_pout")}
+    for key, value in v.items():
+        if not math.isfinite(value):
+            raise StageError(f"stage: mirror_{key} reads {value} in {log}")
+    if not v["replica"] > 0:
+        raise StageError(f"stage: the pfet mirror gives {v['replica']:.4g} A at {corner.name} "
+                         f"({log})")
+    vdd = corner.vdd
+    return {
+        "replica": v["replica"],
+        "supply": v["supply"],
+        "iref_pin": v["iref"],
+        "pm": v["pm"],
+        "room": vdd - v["iref"],
+        "margin_nin": v["iref"] - v["vdsat_nin"],
+        "margin_nout": v["pm"] - v["vdsat_nout"],
+        "margin_pin": vdd - v["pm"] - v["vdsat_pin"],
+        "margin_pout": vdd - vcas - v["vdsat_pout"],
+    }
+
+
+# ------------------------------------------------------------------------------
+# Bias by hand
+# ------------------------------------------------------------------------------
+
 @dataclass
 class Bias:
     corner: object
@@ -120,7 +205,9 @@ class Bias:
     xr: float
     out: float
     current: float            # A, M1
+    replica: float            # A, into VCAS from the pfet mirror
     devices: dict             # m1, m2, m1r, m2r: device.Data
+    mirror: dict              # mirrors()
     r: dict                   # resistors()
     frequency: float          # Hz, of r's admittance and the device data
     iterations: int
@@ -133,20 +220,21 @@ def probe_request(label, fet, current, vds=None, vsb=0.0):
 
 
 def bias(kit_root, corner, design, folder, frequency, tolerance=2e-4, limit=12):
-    """Node voltages and device data at a corner. The replica carries IREF;
-    each step moves M1's current by gm1 times its gate error and takes the
-    drain voltages from the cascodes' gate-source voltages."""
+    """Node voltages and device data at a corner. The replica carries the
+    pfet mirror's output at VCAS; each step moves M1's current by gm1 times
+    its gate error, takes the drain voltages from the cascodes' gate-source
+    voltages and the replica current from the mirrors at the new VCAS."""
     folder = Path(folder)
     r = resistors(kit_root, corner, design, folder / "resistors", frequency)
-    iref = design.iref
+    replica = design.replica
     current = design.current
     x = xr = 0.35
     vbias = 0.75
     for step in range(1, limit + 1):
         out = corner.vdd - current * r["r_rl"]
         requests = [
-            probe_request("m1r", design.m1r, iref, vds=xr),
-            probe_request("m2r", design.m2r, iref, vds=max(vbias - xr, 0.02), vsb=xr),
+            probe_request("m1r", design.m1r, replica, vds=xr),
+            probe_request("m2r", design.m2r, replica, vds=max(vbias - xr, 0.02), vsb=xr),
             probe_request("m1", design.m1, current, vds=x),
             probe_request("m2", design.m2, current, vds=max(out - x, 0.02), vsb=x)]
         for request in requests:
@@ -155,18 +243,22 @@ def bias(kit_root, corner, design, folder, frequency, tolerance=2e-4, limit=12):
                                  f"{corner.name} (vds {request.vds:.3f} V)")
         data = dev.probe(kit_root, corner, requests, folder / "probe", frequency)
         vbias_new = data["m1r"]["vgs"]
-        vcas = vbias_new + iref * r["r_shift"]
+        vcas = vbias_new + replica * r["r_shift"]
         xr_new = vcas - data["m2r"]["vgs"]
         x_new = vcas - data["m2"]["vgs"]
         current_new = current + data["m1"]["gm"] * (vbias_new - data["m1"]["vgs"])
+        mirror = mirrors(kit_root, corner, design, folder / "mirrors", vcas)
         moved = max(abs(x_new - x), abs(xr_new - xr), abs(vbias_new - vbias),
-                    abs(current_new - current) / data["m1"]["gm"])
+                    abs(current_new - current) / data["m1"]["gm"],
+                    abs(mirror["replica"] / replica - 1))
         x, xr, vbias, current = x_new, xr_new, vbias_new, current_new
+        replica = mirror["replica"]
         if moved < tolerance:
             break
     else:
         raise StageError(f"stage: bias did not settle in {limit} steps at {corner.name}")
-    return Bias(corner, vbias, vcas, x, xr, out, current, data, r, frequency, step)
+    return Bias(corner, vbias, vcas, x, xr, out, current, replica, data, mirror, r, frequency,
+                step)
 
 
 # ------------------------------------------------------------------------------
@@ -298,7 +390,13 @@ class Model:
             "gm2_ms": m2["gm"] * 1e3,
             "current_ma": self.bias.current * 1e3,
             "iref_ma": self.design.iref * 1e3,
-            "idd_ma": (self.bias.current + self.design.iref) * 1e3,
+            "replica_ma": self.bias.replica * 1e3,
+            "mirror_error": self.bias.replica / self.design.replica - 1,
+            "bias_ma": self.bias.mirror["supply"] * 1e3,
+            "idd_ma": (self.bias.current + self.bias.mirror["supply"]) * 1e3,
+            "iref_room_v": self.bias.mirror["room"],
+            "iref_pin_v": self.bias.mirror["iref_pin"],
+            "pm_v": self.bias.mirror["pm"],
             "vbias": self.bias.vbias,
             "vcas": self.bias.vcas,
             "x": self.bias.x,
@@ -308,6 +406,10 @@ class Model:
             "r_shift": self.bias.r["r_shift"],
             "margin1": self.bias.x - vdsat1,
             "margin2": self.bias.out - self.bias.x - vdsat2,
+            "margin_m1r": self.bias.xr - d["m1r"]["vdsat"],
+            "margin_m2r": self.bias.vbias - self.bias.xr - d["m2r"]["vdsat"],
+            **{f"margin_m{k}": self.bias.mirror[f"margin_{k}"]
+               for k in ("nin", "nout", "pin", "pout")},
             "vdsat1": vdsat1,
             "vdsat2": vdsat2,
             "vgs2": vgs2,
@@ -321,6 +423,12 @@ class Model:
             "gamma_gm1": m1.gamma_gm,
             "flicker_share1": m1.flicker_share,
         }
+        # least Vds - Vdsat of the bias devices (the replica and both
+        # mirrors), and of every device
+        self.figures["margin_bias"] = min(v for k, v in self.figures.items()
+                                          if k.startswith("margin_m"))
+        self.figures["margin_least"] = min(self.figures["margin_bias"],
+                                           self.figures["margin1"], self.figures["margin2"])
         return self
 
 

@@ -1,9 +1,9 @@
 # ==============================================================================
 # stage_sim.py : the stage in the bench network, simulated by ngspice
 # ==============================================================================
-# The same bench network as every LNA bench, the stage on the kit's devices,
-# an ideal IREF, the bench load and the layout coupling budget from OUT to
-# the gate. A 0 V source between the network and the gate reads the input
+# The same bench network as every LNA bench, the stage on the kit's devices
+# with both bias mirrors, an ideal IREF sourced from VDDB into the IREF pin,
+# the bench load and the layout coupling budget from OUT to the gate. A 0 V source between the network and the gate reads the input
 # admittance.
 
 import math
@@ -33,9 +33,10 @@ def deck(kit_root, corner, design, frequency, sweep=()):
              f"Xnet emf in vbias bench_network ctune={design.c_tune:.9g} "
              f"cblock={design.c_block:.9g}",
              "Vsense in gate 0",
-             "Xs gate out vbias iref vdda 0 lna_stage",
+             "Xs gate out vbias iref vdda vddb 0 lna_stage",
              f"Vdd vdda 0 {corner.vdd:g}",
-             f"Iref 0 iref dc {design.iref:.9g}",
+             f"Vddb vddb 0 {corner.vdd:g}",
+             f"Iref vddb iref dc {design.iref:.9g}",
              f"Cload out 0 {design.c_load:.9g}",
              f"Ccouple out gate {design.c_coupling:.9g}",
              "Vemf emf 0 dc 0 ac 1",
@@ -51,7 +52,11 @@ def deck(kit_root, corner, design, frequency, sweep=()):
              'echo "sim_xr = $&v(xs.xr)"',
              'echo "sim_out = $&v(out)"',
              'echo "sim_vbias = $&v(vbias)"',
-             'echo "sim_vcas = $&v(iref)"',
+             'echo "sim_vcas = $&v(xs.vcas)"',
+             f"let room = {corner.vdd:g} - v(iref)",
+             'echo "sim_iref_room = $&room"',
+             f"let ibias = -i(vddb) + {design.iref:.9g}",
+             'echo "sim_bias_current = $&ibias"',
              'echo "sim_gate = $&v(gate)"']
     for name, fet, ref in (("m1", "xm1_1", design.m1), ("m2", "xm2_1", design.m2)):
         model = f"@m.xs.{fet}.{MODEL}"
@@ -109,17 +114,22 @@ class Result:
 
 # contributor groups of the kit's noise entries, by instance
 FETS = {"xs.xm1": "M1", "xs.xm2": "M2", "xs.xmr1": "replica", "xs.xmr2": "replica"}
+MIRROR_ENTRY = re.compile(r"^onoise\.m\.xs\.xm[np]\.x[fd]\d+\.msky130_fd_pr__[np]fet_01v8"
+                          r"(?:\.(\w+))?$")
 RESISTORS = {"xs.xrl": "RL", "xs.xrs": "R_shift", "xnet.rtune": "C_tune",
              "xnet.rblock": "C_block", "xnet.rbias": "R_bias"}
 FET_ENTRY = re.compile(r"^onoise\.m\.(xs\.\w+?)_\d+\.m\w+(?:\.(\w+))?$")
 RES_ENTRY = re.compile(r"^onoise_r\.(xnet\.r[a-z]+|xs\.x[a-z]+)(?:_\d+_\d+\.r[a-z]+)?"
                        r"(_thermal|_1overf)?$")
 GROUPS = ("M1_channel", "M1_flicker", "M2_channel", "M2_flicker", "RL", "R_shift",
-          "replica", "C_tune", "C_block", "R_bias", "other")
+          "replica", "mirrors", "C_tune", "C_block", "R_bias", "other")
 
 
 def group_of(name):
     """The contributor group of a noise entry, None for a total, or an error."""
+    match = MIRROR_ENTRY.match(name)
+    if match:
+        return None if match.group(1) is None else "mirrors"
     match = FET_ENTRY.match(name)
     if match:
         owner, kind = FETS.get(match.group(1)), match.group(2)
@@ -143,7 +153,8 @@ def group_of(name):
 
 def read(log, corner):
     result = Result(corner.name)
-    for name in ("current", "x", "xr", "out", "vbias", "vcas", "gate", "margin1", "margin2",
+    for name in ("current", "x", "xr", "out", "vbias", "vcas", "gate", "iref_room",
+                 "bias_current", "margin1", "margin2",
                  "vdsat_m1", "vdsat_m2", "gm_m1", "gmb_m1", "gds_m1", "gm_m2", "gmb_m2",
                  "gds_m2", "gain_db", "gain_in_db", "cin", "gin", "isolation_db", "sout"):
         result.figures[name] = spice.value(log, f"sim_{name}")

@@ -71,6 +71,36 @@ def headroom_table(data, vdds):
     return table(columns, rows)
 
 
+def bias_table(data, vdds):
+    columns = ["Corner", "VDD (V)", "IREF pin room (V)", "PM (V)", "VCAS (V)",
+               "Replica (mA)", "Mirror error (%)", "M1 (mA)", "Bias current (mA)",
+               "Supply current (mA)", "M1r", "M2r", "nfet mirror out", "pfet mirror out",
+               "Least of the bias devices (V)"]
+    rows = []
+    for name in data["corners"]:
+        f = data["predictions"][name]["figures"]
+        rows.append([name, f"{vdds[name]:.2f}", f"{f['iref_room_v']:.3f}", f"{f['pm_v']:.3f}",
+                     f"{f['vcas']:.3f}", f"{f['replica_ma']:.4f}",
+                     f"{100 * f['mirror_error']:+.2f}", f"{f['current_ma']:.4f}",
+                     f"{f['bias_ma']:.4f}", f"{f['idd_ma']:.4f}", f"{f['margin_m1r']:.3f}",
+                     f"{f['margin_m2r']:.3f}", f"{f['margin_mnout']:.3f}",
+                     f"{f['margin_mpout']:.3f}", f"{f['margin_bias']:.3f}"])
+    return table(columns, rows)
+
+
+def mismatch_table(data):
+    columns = ["Corner", "Samples", "Seed", "M1 mean (mA)", "M1 sigma/mean", "Replica",
+               "nfet mirror", "pfet mirror", "Parts, root sum of squares"]
+    rows = []
+    for name in data["corners"]:
+        m = data["mismatch"][name]
+        rows.append([name, str(m["samples"]), str(m["seed"]), f"{m['full']['mean'] * 1e3:.4f}",
+                     f"{m['full']['sigma_mean']:.4f}", f"{m['replica']['sigma_mean']:.4f}",
+                     f"{m['nmirror']['sigma_mean']:.4f}", f"{m['pmirror']['sigma_mean']:.4f}",
+                     f"{m['parts_rss']:.4f}"])
+    return table(columns, rows)
+
+
 def closing_table(data):
     columns = ["Budget", "Bound", "Worst", "At", "Closes"]
     rows = []
@@ -138,6 +168,8 @@ def write(inputs, point, folder, target):
         "design_figures.rst": figures_table(data),
         "design_terms.rst": terms_table(data),
         "design_headroom.rst": headroom_table(data, vdds),
+        "design_bias.rst": bias_table(data, vdds),
+        "design_mismatch.rst": mismatch_table(data),
         "design_closing.rst": closing_table(data),
         "design_comparison.rst": comparison_table(by_corner),
         "design_halved.rst": halved_table(data),

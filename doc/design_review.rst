@@ -16,7 +16,11 @@ plan, then worked cases through it with small ngspice runs on the kit's models
 for the cascode gate with a level shift in the replica's own stack, and a
 third fresh reviewer, given only the requirements, the plan and that change,
 hunted failures of it in three passes with small ngspice runs (findings 17 to
-22). This table keeps every finding, with the failing case,
+22). The plan then took the bias through the mirror primitive, and one more
+fresh reviewer, given the requirements, the plan and the design point, worked
+cases through that change with ngspice runs on the kit's models, the stage
+netlisted one kit device per finger (findings 24 to 28). This table keeps
+every finding, with the failing case,
 its severity, the fix taken and the test or run that covers it. A finding
 whose part is not built yet names the row of signoff/pending that holds it
 open.
@@ -41,11 +45,14 @@ finding 14 removes.
 ===========
 
 The findings of the first review (1 to 9), of the second look (10), of the
-work since (11 and 23), of the second review (12 to 16) and of the third
-review (17 to 22) are listed below. The figures of findings 17 to 22 are
-from the third reviewer's own runs, whose devices were single instances of
-the whole width with diffusion areas, RL one res_high_po of 5.73 um and M2
-of 64 fingers.
+work since (11 and 23), of the second review (12 to 16), of the third
+review (17 to 22) and of the review of the mirror bias (24 to 28) are listed
+below. The figures of findings 17 to 22 are from the third reviewer's own
+runs, whose devices were single instances of the whole width with diffusion
+areas, RL one res_high_po of 5.73 um and M2 of 64 fingers. The figures of
+findings 24 to 28 are from the fourth reviewer's runs of the earlier design
+point (ratio 8, IREF into VCAS) with trial mirrors; the design point's own
+figures with the mirrors built are in the hand analysis, section 6.4.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +88,7 @@ of 64 fingers.
      - res_xhigh_po stays off every node where noise or drift matters; the
        LNA uses res_high_po
      - test_resistor_noise.py: res_high_po_1p41 at the load's geometry
-       reads 100.00 % of 4kTR and res_xhigh_po_1p41 1.44 %, against 10 %
+       reads 100.00 % of 4kTR and res_xhigh_po_1p41 1.42 %, against 10 %
        (listed miss tests:test_resistor_noise_xhigh_po); a test that the LNA
        netlist has no res_xhigh_po on the signal path (unbuilt:lna_schematic)
    * - 3
@@ -303,7 +310,8 @@ of 64 fingers.
        ff_cold
      - low
      - None: the budget holds the stated current; sigma/mean was 0.031 to
-       0.035 against the 0.05 of the row
+       0.035 against the 0.05 of the row, from whole-width devices (finding 26
+       found 0.046 to 0.050 one kit device per finger)
      - Mismatch row (lna:spec:bias_mismatch)
    * - 23
      - Series sources at the gate cost more than R/Rp, and M1's drain noise
@@ -323,4 +331,73 @@ of 64 fingers.
      - Each noise term against ngspice within 30 % at every corner
        (test_check_design_point_at_every_corner);
        test_design_budget[gate_series]
-
+   * - 24
+     - An nfet mirror cannot feed the replica stack
+     - The stack runs from VCAS down to VSS, so its current must be pushed
+       into VCAS. With a 1:1 nfet_01v8 mirror at tt, M1 carried 0.7 nA and
+       VCAS sat at 0 V. The library had only an nfet form of the mirror
+     - high
+     - IREF is sourced into the nfet mirror's input, and a pfet_01v8 form of
+       the mirror primitive (n-well, n-tap ring on VDDB) pushes the current
+       into VCAS at 1:32 (hand analysis, section 6.1)
+     - The pfet mirror's three sizes and the design point's two mirror cells
+       in the primitives' sign-off (drc, lvs, pex); the ngspice comparison at
+       every corner with both mirrors in the stage
+       (test_check_design_point_at_every_corner); the op bench at every
+       corner (unbuilt:lna_benches)
+   * - 25
+     - A pfet mirror input leaves the IREF pin no compliance at ss_cold
+     - pfet_01v8 reads an absolute Vth of 1.11 V to 1.15 V at ss_cold, so
+       0.4 V of compliance under 1.62 V leaves under 0.1 V of gate drive.
+       With trial pfet inputs at 1:8 the pin sat at -0.11 V to +0.11 V, and
+       M1 fell to 1.72 mA to 1.77 mA
+     - high
+     - The mirror's input is the nfet form (4 um by 8 um units); the pfet
+       form only turns the current. The generator's closing check holds the
+       pin's room to VDDB at 0.4 V or more at every corner, and with IREF
+       5 % high
+     - test_design_budget[iref_room_v], test_design_budget[iref_room_v_iref],
+       test_design_budgets_at_least[iref_room_v],
+       test_design_tolerance_room_just_past; iref_room_v of the op bench
+       (unbuilt:lna_benches)
+   * - 26
+     - The mismatch row has no room left
+     - With the design point's own netlist, one kit device per finger and an
+       ideal IREF, sigma/mean of M1's current was 0.046 at tt (120 samples)
+       and 0.050 at ss_cold (40 samples) against 0.05. The project's earlier
+       0.031 to 0.035 (finding 22) came from single whole-width devices. A
+       1:8 pfet mirror added 0.9 % to 2.2 % on its own
+     - high
+     - Replica ratio 4 (M1r of 28 fingers, M2r of 48) and mirrors of large
+       units, sized for sigma/mean of at most 0.035. The generator runs its
+       own Monte Carlo in the form that signoff simulates (120 samples at
+       tt, 40 at every other corner, fixed seed) and gives each part's share
+     - test_design_budget[bias_sigma], test_design_mismatch_row_just_past,
+       test_design_mismatch_samples_regenerate; the bias_mismatch row at 40
+       samples (lna:spec:bias_mismatch)
+   * - 27
+     - An ideal IREF makes start-up unphysical
+     - With a pfet input at ss_cold, the first point of the supply ramp had
+       VDDB at 0 V while the ideal source held the pin at -1.21 V and drew
+       29.7 uA from the unpowered rail
+     - medium
+     - The op and start-up benches drive IREF from a stand-in fed from the
+       supply as it ramps, whose current falls to zero within about 0.1 V of
+       its rail. The generator's own runs keep an ideal IREF, which the
+       nfet input's room of 0.4 V or more leaves in its linear range
+     - The start-up bench on the schematic and on the extracted netlist
+       (unbuilt:lna_benches, unbuilt:lna_extracted)
+   * - 28
+     - The design point leaves out the mirror's current error, and idd_ma
+       counts IREF twice with a pfet input
+     - The trial mirrors ran M1 1 % to 4 % low at tt and 9 % low at ss_cold
+       (1.726 mA), with drift from -6.1 % to +2.1 % against tt; a 1:1 mirror
+       doubles the bias branch to 0.475 mA
+     - low
+     - The hand bias takes the replica current from an ngspice run of both
+       mirrors at each corner's VCAS, so the mirror error is in every
+       predicted figure. The supply current counts IREF once, and the bias
+       current (all but M1) is held to the 0.5 mA budget
+     - test_design_budget[bias_current_ma], test_design_budget[bias_drift];
+       the bias current and the IREF pin's room of the ngspice comparison at
+       every corner (test_check_design_point_at_every_corner)

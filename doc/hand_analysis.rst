@@ -26,13 +26,15 @@ is named.
 
 Sections 5 to 9 size the amplifier. M1 has 112 fingers of 2 um at 0.15 um
 and carries 1.9 mA; the cascode M2 has 192 fingers of 2 um at 0.3 um; the
-load is 4 strings of res_high_po (436 Ohm at tt); IREF of 237.5 uA biases
-both through a replica scaled down by 8 and a res_high_po level shift. The
-hand model predicts 0.28 dB to 0.52 dB of noise figure, 49.8 dB to 53.3 dB of
-gain and at least 35.0 dB of isolation with the 4 fF coupling budget over
-the eleven corners. Every budget of the plan's section 4 closes at every
-corner except the noise of the load and the cascode, 1.3 % over at ff_hot
-(section 7.4). The sizes and predictions are in
+load is 4 strings of res_high_po (441 Ohm at tt); IREF of 7.42 uA enters an
+nfet mirror (1:4) whose output feeds a pfet mirror (1:32), which biases both
+through a replica scaled down by 2 and a res_high_po level shift. The hand
+model predicts 0.28 dB to 0.52 dB of noise figure, 49.8 dB to 53.2 dB of
+gain, at least 35.0 dB of isolation with the 4 fF coupling budget over the
+eleven corners, and a sigma/mean of M1's current of 0.027 at most under
+mismatch. Every budget of the plan's section 4 closes at every corner except
+the noise of the load and the cascode, 1.8 % over at ff_hot, and the bias
+current, 0.98 mA against 0.5 mA (sections 6.4 and 7.4). The sizes and predictions are in
 analysis/design_point.json, which ``make design-point`` writes
 (analysis/design.py) and which ``make test`` holds to a fresh run of that
 generator. The tables of sections 5 to 9 are generated into doc/tables by
@@ -655,38 +657,59 @@ the netlist of the stage is written by analysis/stage.py.
      - res_high_po of 1.41 um
    * - M2r
      - drain VBIAS, gate VCAS, source XR
-     - M2 scaled down by the ratio
+     - M2 scaled down by the ratio of 4
    * - M1r
      - drain XR, gate VBIAS, source VSS
-     - M1 scaled down by the ratio
+     - M1 scaled down by the ratio of 4
+   * - nfet mirror
+     - input IREF, output PM, source and body VSS
+     - mirror primitive, nfet_01v8 units of two fingers of 4 um at 8 um, 1:4
+   * - pfet mirror
+     - input PM, output VCAS, source and body VDDB
+     - mirror primitive, pfet_01v8 units of two fingers of 24 um at 4 um, 1:32
    * - Decoupling
      - VCAS and VBIAS to VSS
      - cap_mim_m3_1, 12 units of 20 um by 20 um on each
 
-IREF enters VCAS and flows through R_shift, M2r and M1r to ground. M1r's gate
-is M2r's drain, so the replica pair is a cascoded diode. M2 and M2r share
-their gate and their current density, so X sits at XR and M1 carries the
-ratio times IREF with its drain at the replica's drain voltage (finding 16).
-The level shift sets X = VBIAS + IREF R_shift - Vgs2, which leaves M1 and M2
-their Vdsat plus a margin at every corner. A stack of two diodes, as the plan
-first had it, puts VCAS at Vgs1 + Vgs2, about 1.75 V at ss_cold, above the
-1.62 V supply. An nfet-only library cannot feed a separate stack from the one
-reference current, so the cascode gate is taken from the replica's own
-stack. One fresh reviewer hunted failures of the change (design review,
-findings 17 to 22). VBIAS reaches IN through the off-chip 1 MOhm resistor,
-and VDDB carries no bias current in this form. The IREF pin sits at VCAS,
-1.00 V to 1.19 V over the corners, which the reference current's source must
-allow (finding 18).
+IREF is sourced into the diode input of the nfet mirror, whose output pulls
+four times IREF out of the pfet mirror's diode input at node PM. The pfet
+mirror pushes 32 times that into VCAS, and the replica current flows through
+R_shift, M2r and M1r to ground. M1r's gate is M2r's drain, so the replica
+pair is a cascoded diode. M2 and M2r share their gate and their current
+density, so X sits at XR and M1 carries 4 times the replica current with its
+drain at the replica's drain voltage (finding 16). The level shift sets
+X = VBIAS + I_r R_shift - Vgs2, which leaves M1 and M2 their Vdsat plus a
+margin at every corner. A stack of two diodes, as the plan first had it,
+puts VCAS at Vgs1 + Vgs2, about 1.75 V at ss_cold, above the 1.62 V supply,
+so the cascode gate is taken from the replica's own stack. VBIAS reaches IN
+through the off-chip 1 MOhm resistor.
+
+The first form of this bias fed IREF straight into VCAS, 0.32 V under the
+1.62 V supply at ss_cold (finding 18), and had a replica ratio of 8. Only a
+pfet can push current into VCAS (finding 24), and a pfet input leaves the
+IREF pin no room at ss_cold (finding 25), so the input is the nfet form and
+the pfet form only turns the current. The ratio of 4 and the mirrors' large
+units are set by the mismatch budget (finding 26, section 6.4), and the
+mirrors' gain of 128 keeps IREF and the pfet input's branch at 0.018 mA
+together, inside the 0.5 mA bias budget with the replica's 0.475 mA. The
+pfet mirror's ratio of 32 is past the 1:16 that the primitive first allowed;
+its ratio limit is now 32.
 
 6.2 Model
 ---------
 
-The bias comes first (analysis/stage.py, ``bias``). The replica carries IREF
-exactly, so VBIAS is Vgs of M1r at XR. VCAS is VBIAS plus IREF times R_shift
-at the corner, and X and XR follow from Vgs of M2 and M2r at their drain and
-bulk voltages. M1's current moves by gm1 times the difference of its Vgs at X
-from VBIAS. The probes are rerun at each new bias until no voltage moves by
-more than 0.2 mV.
+The bias comes first (analysis/stage.py, ``bias``). VBIAS is Vgs of M1r at
+XR with the replica current, and VCAS is VBIAS plus that current times R_shift
+at the corner. X and XR follow from Vgs of M2 and M2r at their drain and bulk
+voltages, and M1's current moves by gm1 times the difference of its Vgs at X
+from VBIAS. The replica current is not taken as stated: both mirrors are run
+in ngspice at the corner with IREF into the nfet input and the pfet output
+held at the new VCAS (``mirrors``), which gives the replica current with the
+mirrors' error, the IREF pin's voltage, node PM, the current drawn from VDDB
+and the Vds - Vdsat of an input and an output finger of each mirror (finding
+28). The probes and the mirror run are repeated at each new bias until no
+voltage moves by more than 0.2 mV and the replica current by no more than
+2e-4 of itself.
 
 The small-signal model is the circuit of nodes IN, X and OUT with the probes'
 admittances of M1 and M2, the load's admittance at 200 MHz, the 250 fF bench
@@ -730,6 +753,96 @@ the upper line VCAS <= VDD - 0.1 V. No degeneration is used, so Id Rdeg is
 zero. The reverse path through the cascode is
 gds2/(gm2 + gmb2) omega Cgd1 R_node, with R_node the impedance at IN.
 
+Every bias device is held to Vds - Vdsat of at least 0.1 V as well: M1r
+(Vds = XR), M2r (Vds = VBIAS - XR), and an input and an output finger of
+each mirror. The pfet mirror's output bounds VCAS from above more tightly
+than the upper line, VCAS <= VDD - |Vdsat| - 0.1 V, and the nfet mirror's
+output needs PM, VDDB less the pfet input's Vsg, at least its Vdsat plus
+0.1 V over ground. The IREF pin's room is VDDB less the pin's voltage, the
+nfet input's Vgs, against the plan's 0.4 V.
+
+6.4 Bias through the mirrors and its mismatch
+---------------------------------------------
+
+The bias at every corner is listed below, from the committed design point
+(``python -m analysis design``, tables by ``make figures``). The mirror
+error is the replica current against its value with ideal mirrors, 0.95 mA.
+The bias current is all that VDDB and the IREF source give, IREF counted
+once, and the supply current adds M1's. The four margin columns are
+Vds - Vdsat in volts.
+
+.. include:: tables/design_bias.rst
+
+The mirrors deliver 0.5 % (ff_cold) to 3.2 % (ss_cold) less than 0.95 mA
+into the replica, so M1 carries 1.837 mA (ss_cold) to 1.906 mA (ff_cold),
+and its current drifts 2.6 % from tt at worst (ss_cold), against 0.6 % with
+an ideal IREF into VCAS. The error comes mostly from channel-length
+modulation in the pfet mirror: its input sits at its Vsg of 1.04 V to
+1.34 V and its output at VDD less VCAS, 0.43 V to 0.93 V, which is 0.36 V to
+0.88 V lower (0.88 V at ss_cold). The IREF pin keeps 0.88 V (ss_cold) to 1.28 V
+of room, and 0.875 V with IREF 5 % high. The least Vds - Vdsat of a bias
+device is 0.148 V, M1r's at ff_hot.
+
+Mismatch is run by the generator itself (analysis/mismatch.py) in the form
+that signoff simulates: one kit device per finger, mismatch only (the kit's
+MC_MM_SWITCH), 120 samples at tt and 40 at every other corner, seed 1 for
+every corner. The deck of each corner holds four circuits that each draw at
+every sample: the whole stage with both mirrors and an ideal IREF (M1's
+current), the stage alone with the replica current forced into VCAS (its
+share), the nfet mirror alone with its output held at PM, and the pfet
+mirror alone with its input current forced and its output held at VCAS.
+The figures are listed below.
+
+.. include:: tables/design_mismatch.rst
+
+sigma/mean of M1's current is 0.0203 (ss_hot) to 0.0271 (ff_cold) against
+the plan's 0.035, and 0.0227 at tt over 120 samples. The replica's share
+(M1, M2, M1r, M2r and R_shift) is 0.021 to 0.028, the nfet mirror's 0.003
+to 0.004 and the pfet mirror's 0.005 to 0.006; the three add in squares to
+6 % to 8 % above the whole, within the spread of 40 samples. The cold corners lie 30 % above the hot ones,
+because gm/Id of M1 is higher at -40 C. Every corner draws the same seed,
+so the corners share their random draws and differ by the bias alone.
+
+The replica ratio was set by three recorded attempts, listed below. The
+attempts' runs are the generator's own Monte Carlo with the seed 1; the
+first run stopped after 63 samples at tt, when ngspice's mc_source, which
+keeps every earlier circuit in memory, reached its 17 GB data limit (each
+sample's circuit is now removed before the next draw).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - sigma/mean of M1's current
+     - Bias current (mA)
+     - Result
+   * - Ratio 4 (M1r 28 fingers, M2r 48), nfet mirror of 4 um by 8 um,
+       pfet mirror of 24 um by 4 um
+     - 0.0377 to 0.0380 at the four cold corners (40 samples), 0.0287 to
+       0.0289 at the hot ones, 0.032 at tt (63 samples)
+     - 0.47 to 0.49
+     - misses 0.035
+   * - The same, the replica's share alone (mirrors' share taken to zero)
+     - 0.0368 to 0.0370 at the cold corners
+     - 0.47 to 0.49
+     - misses 0.035 without the mirrors
+   * - Ratio 2 at 1.9 mA, M1 at 1.58 mA considered for the 0.5 mA budget
+     - 0.0203 to 0.0271 at 1.9 mA
+     - 0.96 to 0.98 at 1.9 mA
+     - at 1.58 mA the series sources at the gate read 0.0560 at ss_hot
+       against 0.05 (hand model, design point with M1's current changed)
+
+The analysis behind the table: sigma/mean of M1's current is about
+(gm1/Id1) sigma(dVth), and the variance of dVth goes as 1/N1r + 1/N1 =
+(r + 1)/N1 for N1 fingers of M1 and a ratio r. From the replica's 0.0369
+at r = 4 and the mirrors' 0.0077 in squares, 0.035 needs r of 3.3 or
+less, which draws at least 1.9 mA/3.3 + 0.02 mA = 0.60 mA of bias. More
+fingers of M1 at r = 4 lower the spread but raise the series sources at the
+gate past 0.05 (section 7.2), and less current in M1 does the same. The
+design point therefore takes r = 2, and the plan's 0.5 mA for bias stays
+unmet at 0.98 mA (ff_cold), listed in signoff/pending. The supply current is
+2.79 mA to 2.89 mA against the specification's 5 mA.
+
 7. Design point
 ===============
 
@@ -753,11 +866,23 @@ The sizes of analysis/design_point.json are listed below.
      - the plan's L of at least 0.3 um; a wide M2 lowers Vdsat2 and the
        re-injection of section 6.2
    * - M1 current
-     - 1.9 mA, the ratio 8 times IREF of 237.5 uA
-     - the plan's 2 mA in M1 and 0.3 mA for bias
+     - 1.9 mA with ideal mirrors, the ratio 2 times the replica's 0.95 mA
+     - the plan's 2 mA in M1; the mirrors run the replica 0.5 % to 3.2 %
+       low (section 6.4)
    * - Replica
-     - M1r 14 fingers, M2r 24 fingers
-     - M1 and M2 over the ratio
+     - M1r 56 fingers, M2r 96 fingers
+     - M1 and M2 over the ratio of 2, set by the mismatch budget
+       (section 6.4)
+   * - IREF
+     - 7.42 uA
+     - the replica current over the mirrors' 4 times 32
+   * - nfet mirror
+     - 1:4, one input unit of two fingers of 8 um at 8 um
+     - the IREF pin's room and its share of the mismatch (section 6.4)
+   * - pfet mirror
+     - 1:32, one input unit of two fingers of 24 um at 2 um
+     - Vds - Vdsat of its output and of the nfet mirror's output at
+       ss_cold, and its share of the mismatch
    * - RL
      - 4 strings of one res_high_po of 1.41 um
      - sized by the generator, section 7.2
@@ -931,11 +1056,15 @@ hand model at three corners as lines and ngspice as points.
 
 Each budget of the plan's section 4 at its worst corner is listed below,
 with the margins of M1 and M2 for IREF off by 5 % (test_design_budget, one
-case each). Every one closes except the noise of the load and the cascode,
-which reads 0.00506 at ff_hot against 0.005. It closed at 0.00498 before the
-stage carried the rf_nfet diffusion (section 5.1). The junction capacitance
-at X raises the share of M2's channel noise by 6.6 %. The miss is listed in
-signoff/pending and stands until the stage is sized again.
+case each), the least margin of the bias devices and the IREF pin's room
+for IREF off by 5 %, and the mismatch row from the generator's Monte Carlo.
+Every one closes except two. The noise of the load and the cascode reads
+0.00509 at ff_hot against 0.005 (0.00506 before the mirror bias). It closed
+at 0.00498 before the stage carried the rf_nfet diffusion (section 5.1). The
+junction capacitance at X raises the share of M2's channel noise by 6.6 %.
+The bias current reads 0.982 mA at ff_cold against 0.5 mA, which the
+mismatch budget sets (section 6.4). Both misses are listed in
+signoff/pending.
 
 .. include:: tables/design_closing.rst
 
@@ -955,20 +1084,23 @@ check's bars of 1.5 dB and 30 % (test_design_halved_predictions).
 
 The stage of the design point is simulated in the bench network at every
 corner (analysis/stage_sim.py), with the kit's devices, resistors and MIM
-capacitors, the replica and an ideal IREF, the 250 fF load and the 4 fF
-coupling from OUT to the gate. gm1 is read from the stage's operating point,
+capacitors, the replica, both mirrors and an ideal IREF sourced from VDDB
+into the IREF pin, the 250 fF load and the 4 fF coupling from OUT to the
+gate. gm1 is read from the stage's operating point,
 and Cgs and Cgd from a probe at the simulated bias. C_in is the input
 admittance read through a 0 V source at the gate. The noise entries of
 ngspice are grouped by device: M1's "id" entries against the channel term,
 its "1overf" entries against flicker on their own, and each resistor's entries
 against its thermal term. The entries must sum to the output noise within
-1e-6, or the run fails. R_shift, the replica and the kit devices' remaining
-entries are in ngspice only, and each adds under 1e-4 to F - 1. gm1, Cgs1 and
+1e-6, or the run fails. R_shift, the replica, the mirrors and the kit
+devices' remaining entries are in ngspice only; the mirrors add 1.5e-4 to
+F - 1 at ss_cold and each of the others under 1e-4. gm1, Cgs1 and
 Cgd1 agree within 0.1 %, because the hand figures come from the same kit
 device at the predicted bias; their comparison holds the bias prediction,
 and the gain, C_in and noise terms hold the composition of the stage. The
-plan sets no bar for the bias current, the margins and the isolation, which
-are compared against bars set here (5 %, 0.02 V and 1.5 dB). The hand model
+plan sets no bar for M1's current, the bias current, the margins, the IREF
+pin's room and the isolation, which are compared against bars set here (5 %,
+5 %, 0.02 V, 0.02 V and 1.5 dB). The hand model
 holds VCAS at AC ground, so its isolation lies 0.6 dB to 0.9 dB above
 ngspice's, whose VCAS sees 83 Ohm of decoupling. The worst entry of each compared figure over the
 eleven corners is listed below (test_check_design_point_at_every_corner;

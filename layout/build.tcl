@@ -38,6 +38,10 @@ if {[catch {
         }
     }
 
+    # The LNA's bias mirrors at the sizes of analysis/inputs.toml
+    lappend cells [atilay::mirror device n w 8.0 l 8.0 ratio 4]
+    lappend cells [atilay::mirror device p w 24.0 l 2.0 ratio 32]
+
     # Common-centroid pairs of 2/0.5 um units
     foreach {units rows} {
         4   2

@@ -29,7 +29,7 @@ proc atilay::mirror_params {arglist} {
         error "mirror: device = \"$device\" is neither n nor p"
     }
     check_finger_row mirror $p $device
-    check_count  mirror ratio $ratio 1 16
+    check_count  mirror ratio $ratio 1 32
     check_count  mirror units $units 1 8
     check_count  mirror dummies $dummies 1 4
     set fingers [expr {2 * $units * (1 + $ratio) + 2 * $dummies}]

@@ -49,7 +49,8 @@ def test_design_spread_needs_tt():
 
 
 def _budget_model(name, **changes):
-    figures = {"nf_all_db": 0.4, "current_ma": 1.9, "iref_ma": 0.24, "drain_line": 1.3,
+    figures = {"nf_all_db": 0.4, "current_ma": 1.9, "bias_ma": 0.49, "iref_room_v": 0.8,
+               "margin_bias": 0.2, "drain_line": 1.3,
                "margin1": 0.2, "margin2": 0.2, "vcas": 1.2, "gate_low": 1.1,
                "reverse_path": 0.004, "isolation_db": 35.0, "cin_ff": 430.0,
                "gain_db": 51.0}
@@ -68,6 +69,8 @@ def _budget_model(name, **changes):
     ("margin2", 0.0999, 0.1001, "margin2"),
     ("margin1", 0.0999, 0.1001, "margin1"),
     ("isolation_db", 29.99, 30.01, "isolation_db"),
+    ("iref_room_v", 0.3999, 0.4001, "iref_room_v"),
+    ("margin_bias", 0.0999, 0.1001, "margin_bias"),
 ])
 def test_design_budgets_at_least(key, low, high, budget):
     for value, closes in ((low, False), (high, True)):
@@ -81,13 +84,44 @@ def test_design_budgets_at_least(key, low, high, budget):
     ("M1_flicker", 0.0199, 0.0201, "flicker"),
     ("RL", 0.0034, 0.0036, "load_cascode"),
     ("reverse_path", 0.0099, 0.0101, "reverse_path"),
-    ("iref_ma", 0.2999, 0.3001, "bias_current_ma"),
+    ("bias_ma", 0.4999, 0.5001, "bias_current_ma"),
 ])
 def test_design_budgets_at_most(key, low, high, budget):
     for value, closes in ((low, True), (high, False)):
         models = {"tt": _budget_model("tt"), "hot": _budget_model("hot", **{key: value})}
         row = next(r for r in dsg.closing(models) if r["budget"] == budget)
         assert row["closes"] is closes and row["corner"] == "hot"
+
+
+def _mc(**sigma):
+    return {name: {"full": {"mean": 1.9e-3, "sigma_mean": value}} for name, value in sigma.items()}
+
+
+@pytest.mark.parametrize("order", [("tt", "cold"), ("cold", "tt")])
+def test_design_mismatch_row_just_past(order):
+    """The greatest sigma/mean over the corners against 0.035, in both orders."""
+    for value, closes in ((0.0349, True), (0.0351, False)):
+        values = {"tt": 0.030, "cold": value}
+        row = dsg.mismatch_row(_mc(**{name: values[name] for name in order}))
+        assert row["corner"] == "cold" and row["worst"] == value and row["closes"] is closes
+
+
+def test_design_mismatch_row_of_nothing():
+    with pytest.raises(dsg.DesignError, match="no Monte Carlo corners"):
+        dsg.mismatch_row({})
+
+
+@pytest.mark.parametrize("order", [("+5 %", "-5 %"), ("-5 %", "+5 %")])
+def test_design_tolerance_room_just_past(order):
+    """The IREF pin's room with IREF off by its tolerance, least over both
+    signs and the corners, against 0.4 V."""
+    for value, closes in ((0.3999, False), (0.4001, True)):
+        rooms = {"+5 %": {"tt": 0.7, "cold": value}, "-5 %": {"tt": 0.8, "cold": 0.9}}
+        shifted = {label: {name: SimpleNamespace(figures={
+            "margin1": 0.2, "margin2": 0.2, "margin_bias": 0.2, "iref_room_v": room})
+            for name, room in rooms[label].items()} for label in order}
+        row = next(r for r in dsg.tolerance_rows(shifted) if r["budget"] == "iref_room_v_iref")
+        assert row["corner"] == "cold" and "+5 %" in row["about"] and row["closes"] is closes
 
 
 def test_design_cin_movement_both_ways():
@@ -127,8 +161,9 @@ def test_design_segment_length():
 
 
 @pytest.mark.parametrize("budget", [b[0] for b in dsg.BUDGETS]
-                         + ["cin_movement", "gain_spread", "bias_drift", "margin1_iref",
-                            "margin2_iref"])
+                         + ["cin_movement", "gain_spread", "bias_drift", "bias_sigma",
+                            "margin1_iref", "margin2_iref", "margin_bias_iref",
+                            "iref_room_v_iref"])
 def test_design_budget(budget):
     data, _, _ = dp.load()
     row = next(r for r in data["closing"] if r["budget"] == budget)
@@ -149,10 +184,12 @@ def test_design_halved_predictions():
 
 
 def test_design_point_regenerates(inputs, folder):
-    """The generator run afresh gives the committed file."""
+    """The generator run afresh gives the committed file. The Monte Carlo
+    runs take the committed table here; the next test runs them again at
+    one corner."""
     from analysis import corners as corner_set
-    fresh = dsg.point(inputs, corner_set.load(), folder)
     committed = json.loads(dp.COMMITTED.read_text())
+    fresh = dsg.point(inputs, corner_set.load(), folder, mc=committed["mismatch"])
 
     def walk(a, b, where):
         assert type(a) is type(b), where
@@ -170,6 +207,20 @@ def test_design_point_regenerates(inputs, folder):
             assert a == b, where
 
     walk(fresh, committed, "design_point")
+
+
+def test_design_mismatch_samples_regenerate(inputs, folder):
+    """The first three Monte Carlo samples at ss_cold, run afresh from the
+    committed design point and the hand bias, against the committed ones:
+    the seed alone fixes the draws."""
+    from analysis import corners as corner_set
+    from analysis import mismatch
+    data, design, _ = dp.load()
+    cold = [corner_set.by_name(corner_set.load(), "ss_cold")]
+    models = dsg.evaluate(inputs, cold, design, folder / "bias", data["rg_m1_ohm"])
+    fresh = mismatch.run(inputs, cold, design, models, folder / "mc", {"ss_cold": 3})["ss_cold"]
+    committed = data["mismatch"]["ss_cold"]["values"][:3]
+    assert fresh["values"] == pytest.approx(committed, rel=1e-5)
 
 
 def _extracted_diffusion(path):

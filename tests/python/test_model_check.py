@@ -61,10 +61,12 @@ def test_check_worst_in_both_orders(order):
 
 def test_check_missing_term():
     prediction = {"figures": {"gm1_ms": 1, "cgs1_ff": 1, "cgd1_ff": 1, "cin_ff": 1,
-                              "gain_db": 1, "excess": 1, "current_ma": 1, "margin1": 0.2,
+                              "gain_db": 1, "excess": 1, "current_ma": 1, "bias_ma": 1,
+                              "iref_room_v": 0.8, "margin1": 0.2,
                               "margin2": 0.2, "isolation_db": 35}, "terms": {}}
     sim = SimpleNamespace(figures={"gm_m1": 1e-3, "cin": 1e-15, "gain_db": 1, "excess": 1,
-                                   "current": 1e-3, "margin1": 0.2, "margin2": 0.2,
+                                   "current": 1e-3, "bias_current": 1e-3, "iref_room": 0.8,
+                                   "margin1": 0.2, "margin2": 0.2,
                                    "isolation_db": 35}, terms={})
     device = {"cgs": 1e-15, "cgd": 1e-15}
     with pytest.raises(check.CheckError, match="term C_tune is missing"):

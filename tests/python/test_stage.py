@@ -28,16 +28,23 @@ def design(point):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda d: replace(d, m1=dp.Fet(2.0, 0.15, 100)), "m1 fingers = 100 is not a multiple"),
-    (lambda d: replace(d, m2=dp.Fet(2.0, 0.3, 4)), "m2 fingers = 4 is not a multiple"),
+    (lambda d: replace(d, m1=dp.Fet(2.0, 0.15, 101)), "m1 fingers = 101 is not a multiple"),
+    (lambda d: replace(d, m2=dp.Fet(2.0, 0.3, 3)), "m2 fingers = 3 is not a multiple"),
     (lambda d: replace(d, m2=dp.Fet(0.41, 0.3, 64)), "w = 0.41 um lies outside"),
     (lambda d: replace(d, rl=replace(d.rl, w=0.34)), "rl = .* lies outside"),
     (lambda d: replace(d, shift=replace(d.shift, l=0.49)), "shift = .* lies outside"),
     (lambda d: replace(d, decouple=replace(d.decouple, count=0)), "decouple = .* lies outside"),
     (lambda d: replace(d, c_tune=0.0), "c_tune = 0.0 must be positive"),
     (lambda d: replace(d, c_coupling=-1e-18), "c_coupling = -1e-18 must not be negative"),
+    (lambda d: replace(d, mirror_p=replace(d.mirror_p, ratio=33)), "ratio = 33 is over 32"),
+    (lambda d: replace(d, mirror_p=replace(d.mirror_p, w=0.415)), "w = 0.415 is under 0.42"),
+    (lambda d: replace(d, mirror_p=replace(d.mirror_p, units=0)), "units = 0 is under 1"),
+    (lambda d: replace(d, mirror_p=replace(d.mirror_p, device="n")),
+     "mirror_p device = 'n' is not p"),
+    (lambda d: replace(d, mirror_n=replace(d.mirror_n, l=0.145)), "l = 0.145 is under 0.15"),
 ], ids=["m1_fingers", "m2_fingers", "m2_w", "rl_w", "shift_l", "decouple", "c_tune",
-        "c_coupling"])
+        "c_coupling", "mirror_p_ratio", "mirror_p_w", "mirror_p_units", "mirror_p_device",
+        "mirror_n_l"])
 def test_stage_design_limits(design, change, message):
     with pytest.raises(dp.DesignPointError, match=message):
         change(design).check()
@@ -59,6 +66,17 @@ def test_stage_netlist_counts(design):
     assert count("XMR2_") == design.m2.fingers // design.ratio
     assert count("XRL_") == design.rl.series * design.rl.parallel
     assert " m=" not in text and "res_xhigh_po" not in text
+    n_name, n_text = dp.mirror_cell(design.mirror_n)
+    p_name, p_text = dp.mirror_cell(design.mirror_p)
+    assert f"XMN iref pm vss vss {n_name}" in text.splitlines()
+    assert f"XMP pm vcas vddb vddb {p_name}" in text.splitlines()
+    assert ".subckt lna_stage in out vbias iref vdda vddb vss" in text.splitlines()
+    for mirror, cell in ((design.mirror_n, n_text), (design.mirror_p, p_text)):
+        inputs = len([line for line in cell.splitlines() if line.startswith("XF")
+                      and line.split()[1] == "IN"])
+        outputs = len([line for line in cell.splitlines() if line.startswith("XF")
+                       and line.split()[1] == "OUT"])
+        assert (inputs, outputs) == (2 * mirror.units, 2 * mirror.units * mirror.ratio)
 
 
 def test_stage_halved_keeps_the_replica(design):
@@ -90,6 +108,9 @@ def test_stage_noise_entries():
     assert stage_sim.group_of("onoise_r.xs.xrl_2_1.rbody") == "RL"
     assert stage_sim.group_of("onoise_r.xs.xrl_2_1.rbody_thermal") is None
     assert stage_sim.group_of("onoise_r.xnet.rtune") == "C_tune"
+    assert stage_sim.group_of("onoise.m.xs.xmp.xf18.msky130_fd_pr__pfet_01v8.id") == "mirrors"
+    assert stage_sim.group_of("onoise.m.xs.xmn.xd1.msky130_fd_pr__nfet_01v8.1overf") == "mirrors"
+    assert stage_sim.group_of("onoise.m.xs.xmn.xf2.msky130_fd_pr__nfet_01v8") is None
     with pytest.raises(stage_sim.SimError, match="belongs to no device"):
         stage_sim.group_of("onoise.m.xs.xm9_1.msky130_fd_pr__nfet_01v8.id")
     with pytest.raises(stage_sim.SimError, match="is not read"):

@@ -25,8 +25,14 @@ test mirror_ratio_zero {a ratio of nothing} {
 } {mirror: ratio = 0 is under 1}
 
 test mirror_ratio_over {one past the largest ratio} {
-    error_of {atilay::mirror ratio 17}
-} {mirror: ratio = 17 is over 16}
+    error_of {atilay::mirror ratio 33}
+} {mirror: ratio = 33 is over 32}
+
+test mirror_ratio_largest {the largest ratio, as the pfet mirror of the bias has it} {
+    set p [atilay::mirror_params {device p w 24.0 l 2.0 ratio 32}]
+    set g [atilay::mirror_geometry $p]
+    list [dict get $p name] [dict get $g fingers] [string first A [join [dict get $g pattern] {}]]
+} {mirror_p_w24p00_l2p00_r32 68 16}
 
 test mirror_ratio_fraction {a fractional ratio} {
     error_of {atilay::mirror ratio 4.5}
@@ -88,8 +94,8 @@ foreach {case arguments message} {
         {l = 1.002 is off the 0.005 um grid}
     ratio_zero    {ratio 0}
         {ratio = 0 is under 1}
-    ratio_over    {ratio 17}
-        {ratio = 17 is over 16}
+    ratio_over    {ratio 33}
+        {ratio = 33 is over 32}
     units_zero    {units 0}
         {units = 0 is under 1}
     units_over    {units 9}

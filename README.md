@@ -44,7 +44,7 @@ targets are listed below.
 |---|---|
 | `make layout` | `build/mag`, `build/gds`, `build/netlist` (subcircuits) and `build/report` (computed figures) |
 | `make analysis` | the hand analysis figures in `build/analysis/report.txt`, the device data of the CI cut in `build/analysis/device_data.csv`, and the design point against ngspice at every corner in `build/analysis/model_check.txt` |
-| `make design-point` | the committed design point `analysis/design_point.json` and bench network `benches/bench_network.sp`, about 2.5 minutes |
+| `make design-point` | the committed design point `analysis/design_point.json` and bench network `benches/bench_network.sp`, with the Monte Carlo of the bias (520 samples); about 45 minutes on 2 cores |
 | `make device-data` | the full device sweep in `build/device_data` |
 | `make figures` | the committed plots in `doc/figures` and tables in `doc/tables` |
 | `make pending` | the open items |
@@ -55,7 +55,10 @@ and stops with a message naming `PDK_ROOT` if it does not. An error in the
 layout build script stops `make layout` with its cause printed last.
 CI runs neither `make design-point`, `make device-data` nor `make figures`.
 `make test` holds the committed design point to a fresh run of its
-generator, and the committed bench network to its generated form. Every
+generator, and the committed bench network to its generated form. The
+generator's Monte Carlo (about 40 minutes) takes the committed table in that
+run, and a second test reruns its first three samples at ss_cold from the
+seed and compares them. Every
 other target and every test writes under `build/` only.
 
 The analysis targets call one entry point, `python -m analysis`, with a
@@ -249,7 +252,7 @@ parameters are listed below.
 | `device` | n | n for nfet_01v8, p for pfet_01v8 |
 | `w` | 2.0 um | finger width, as rf_nfet |
 | `l` | 1.0 um | length, as rf_nfet |
-| `ratio` | 4 | output units per input unit, 1 to 16 |
+| `ratio` | 4 | output units per input unit, 1 to 32 |
 | `units` | 1 | input units, 1 to 8 |
 | `dummies` | 1 | dummy fingers at each end, 1 to 4 |
 | `strap`, `bus`, `ring` | 0.5, 0.6, 0.3 um | as rf_nfet |
@@ -268,7 +271,9 @@ The netlist holds one kit device per finger, so that a mismatch run draws
 every finger apart, and the dummies as devices with every terminal on S.
 
 Three sizes of 4/1 um units of each device are built and signed off in
-`signoff/primitives.toml`. The `mirror` bench takes 20 uA per input unit,
+`signoff/primitives.toml`, and with them the amplifier's two bias mirrors at
+the sizes of `analysis/inputs.toml`: `mirror_n_w8p00_l8p00_r4` (IREF in, 1:4)
+and `mirror_p_w24p00_l2p00_r32` (1:32 into the cascode gate node, section 6). The `mirror` bench takes 20 uA per input unit,
 into an nfet mirror from a stand-in reference source on the supply and out
 of a pfet mirror into a stand-in sink to ground. Each stand-in's current
 falls to zero within 0.1 V of its rail. The bench holds each output at its
@@ -562,7 +567,7 @@ right side cut, which fail.
 Three sizes of rf_nfet are built, each inside a ptap_ring at 1 um clearance,
 inside an nwell_ring at 1 um clearance, and inside a deep_nwell pocket with
 the default spacings. The isolation test structure places the input device's
-pocket inside a ptap_ring on VSS. These ten cells, the six mirrors of
+pocket inside a ptap_ring on VSS. These ten cells, the eight mirrors of
 section 4.5, the three resistors of section 4.6 and the three pairs of section
 4.7 are signed off in `signoff/primitives.toml` with parasitics "rc", and the
 three capacitor arrays of section 4.8 with parasitics "c". The first device is the
@@ -592,11 +597,11 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 
 | Configuration | Verdict |
 |---|---|
-| signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the twenty-five cells, the rows mirror_error and res_error are met at every corner that they name, and the stretch rows are measured (mirror_sigma 0.0141, pair_offset 1.19 mV, cap_ratio 1.516 % at worst) |
+| signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the twenty-seven cells, the rows mirror_error and res_error are met at every corner that they name, and the stretch rows are measured (mirror_sigma 0.0141, pair_offset 1.19 mV, cap_ratio 1.516 % at worst) |
 | signoff/lna.toml | SIGNOFF OPEN: the amplifier is declared with no layout or schematic, so every row runs and stands open |
 
 Open items, each own test case that misses, and their reasons are in
-`signoff/pending`. Seven own cases miss at present. The extracted input device
+`signoff/pending`. Eight own cases miss at present. The extracted input device
 reads 15.6 Ohm of gate resistance against the 9.73 Ohm of the finger line,
 because of the lumped extraction of section 4.1. The first plan's 100 kOhm
 input network costs 4.0 dB on its own with parts of stated Q. That case is
@@ -604,15 +609,18 @@ kept as the record of why the network was chosen again (section 6). One
 point of the reference note's Table II (500 nH, 250 mV) is reproduced 23 % to
 25 % under the note's figure, against a 20 % bar, in two cases
 (`doc/hand_analysis.rst`, section 2.3). With IREF 10 % above its value, twice
-the tolerance that the design point is sized for, M2 keeps only 0.040 V over
+the tolerance that the design point is sized for, M2 keeps only 0.045 V over
 Vdsat at ss, res high, 125 C and 1.62 V (`doc/design_review.rst`, finding
-17). The kit's res_xhigh_po_1p41 at the load's geometry gives 1.44 % of
+17). The kit's res_xhigh_po_1p41 at the load's geometry gives 1.42 % of
 4kTR in ngspice against the 10 % bar, because its body is a voltage-dependent
 expression that ngspice treats as noiseless (finding 2). The res_high_po of
 the load gives 100.00 %. Since the design point carries the drain and source
 diffusion that rf_nfet draws, the noise of the load and the cascode reads
-F - 1 of 0.00506 at ff_hot against its budget of 0.005 (`doc/hand_analysis.rst`,
-section 7.4).
+F - 1 of 0.00509 at ff_hot against its budget of 0.005 (`doc/hand_analysis.rst`,
+section 7.4). The bias current reads 0.98 mA against the plan's 0.5 mA,
+because the replica ratio of 4 that fits 0.5 mA leaves sigma/mean of M1's
+current at 0.038 against its 0.035 budget (section 6 and
+`doc/hand_analysis.rst`, section 6.4).
 
 ## 6. Low-noise amplifier
 
@@ -623,20 +631,29 @@ device data, the stage model and the design point) in `doc/hand_analysis.rst`.
 
 The design point (`analysis/design_point.json`) is a common-source cascode of
 nfet_01v8: M1 of 112 fingers of 2 um at 0.15 um, M2 of 192 fingers of 2 um at
-0.3 um, a res_high_po load of 436 Ohm at tt, no degeneration and 1.9 mA. IREF
-of 237.5 uA flows through a res_high_po level shift and a replica of M1 and M2
-scaled down by 8, which sets the cascode gate and the gate bias and holds the
-replica's drain at M1's drain voltage. The hand model predicts the figures
-below over the eleven corners; every one is held to ngspice within its bar
-at every corner (`make test`, test_check_design_point_at_every_corner).
+0.3 um, a res_high_po load of 441 Ohm at tt, no degeneration and 1.9 mA with
+ideal mirrors. IREF of 7.42 uA is sourced into an nfet mirror (1:4, drawn by
+`atilay::mirror`), whose output pulls on a pfet mirror (1:32) that pushes
+0.95 mA into the cascode gate node. From there the current flows through a
+res_high_po level shift and a replica of M1 and M2 scaled down by 2, which
+sets the cascode gate and the gate bias and holds the replica's drain at M1's
+drain voltage. The ratio of 2 is set by the mismatch budget
+(`doc/hand_analysis.rst`, section 6.4). The hand model predicts the figures
+below over the eleven corners (`make design-point`); every one is held to
+ngspice within its bar at every corner (`make test`,
+test_check_design_point_at_every_corner).
 
 | Figure | Predicted | Worst corner |
 |---|---|---|
 | Noise figure, every term | 0.28 dB to 0.52 dB | 0.52 dB at ss_hot |
-| Gain from EMF to OUT | 49.8 dB to 53.3 dB (51.8 dB at tt) | spread 2.1 dB at ff_hot |
-| Isolation with 4 fF from OUT to IN | 35.0 dB to 36.2 dB (ngspice 0.6 dB to 0.9 dB lower) | 35.0 dB at ss_hot |
-| M1 current, ideal IREF | 1.896 mA to 1.916 mA | drift 0.6 % at ff_cold |
-| Input capacitance | 353 fF to 376 fF | moves 12 fF at ss_cold |
+| Gain from EMF to OUT | 49.8 dB to 53.2 dB (51.9 dB at tt) | spread 2.1 dB at ff_hot |
+| Isolation with 4 fF from OUT to IN | 35.0 dB to 36.2 dB | 35.0 dB at ss_hot |
+| M1 current, mirrors in place | 1.837 mA to 1.906 mA | drift 2.6 % at ss_cold |
+| sigma/mean of M1's current, mismatch, one kit device per finger | 0.0203 to 0.0271 (120 samples at tt, 40 elsewhere) | 0.0271 at ff_cold, budget 0.035 |
+| Room between the IREF pin and VDDB | 0.88 V to 1.28 V | 0.88 V at ss_cold, budget 0.4 V |
+| Least Vds - Vdsat of any device | 0.148 V | M1r at ff_hot |
+| Supply current, IREF counted once | 2.79 mA to 2.89 mA | bias current 0.98 mA at ff_cold against the plan's 0.5 mA (listed miss) |
+| Input capacitance | moves 11 fF | ss_cold |
 
 The receive coil (1.7 Ohm in series with 56 nH, Q = 41.4 at 200 MHz) is
 tuned to 200 MHz by an off-chip capacitor across it, so the amplifier sees
