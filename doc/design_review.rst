@@ -357,7 +357,7 @@ figures with the mirrors built are in the hand analysis, section 6.4.
        pin's room to VDDB at 0.4 V or more at every corner, and with IREF
        5 % high
      - test_design_budget[iref_room_v], test_design_budget[iref_room_v_iref],
-       test_design_budgets_at_least[iref_room_v],
+       the iref_room_v case of test_design_budgets_at_least,
        test_design_tolerance_room_just_past; iref_room_v of the op bench
        (unbuilt:lna_benches)
    * - 26

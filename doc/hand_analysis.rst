@@ -1093,8 +1093,11 @@ ngspice are grouped by device: M1's "id" entries against the channel term,
 its "1overf" entries against flicker on their own, and each resistor's entries
 against its thermal term. The entries must sum to the output noise within
 1e-6, or the run fails. R_shift, the replica, the mirrors and the kit
-devices' remaining entries are in ngspice only; the mirrors add 1.5e-4 to
-F - 1 at ss_cold and each of the others under 1e-4. gm1, Cgs1 and
+devices' remaining entries are in ngspice only. Read at tt, ss_cold, ss_hot
+and ff_hot from the run of ``make figures``, the mirrors add 3.2e-4
+(ss_cold) to 7.7e-4 (ff_hot) to F - 1 and R_shift up to 2.4e-4 (ff_hot),
+through VBIAS and the bias resistor, and each of the others under 1e-4. The
+hand model leaves them out, so its noise figure reads up to 0.005 dB low. gm1, Cgs1 and
 Cgd1 agree within 0.1 %, because the hand figures come from the same kit
 device at the predicted bias; their comparison holds the bias prediction,
 and the gain, C_in and noise terms hold the composition of the stage. The
