@@ -43,20 +43,27 @@ class RfNfet:
     diffusion: tuple          # (ad, as, pd, ps) of each finger, um2 and um
 
 
-@functools.lru_cache(maxsize=None)
-def _rf_nfet(w, l, fingers):
-    command = ["tclsh", "/dev/stdin", str(ROOT / "layout"), f"{w:.3f}", f"{l:.3f}", str(fingers)]
+def _procedure(name, script, arguments):
+    """Standard output of a layout procedure run under tclsh; a missing
+    tclsh, a time-out or an error of the procedure stops."""
+    command = ["tclsh", "/dev/stdin", str(ROOT / "layout"), *arguments]
     try:
-        result = subprocess.run(command, input=RF_NFET_SCRIPT, capture_output=True, text=True,
+        result = subprocess.run(command, input=script, capture_output=True, text=True,
                                 timeout=60)
     except (FileNotFoundError, subprocess.TimeoutExpired) as error:
-        raise DesignPointError(f"design point: tclsh could not run the rf_nfet procedure: "
+        raise DesignPointError(f"design point: tclsh could not run the {name} procedure: "
                                f"{error}") from None
     if result.returncode != 0:
-        raise DesignPointError(f"design point: the rf_nfet procedure stopped: "
-                               f"{result.stderr.strip()}")
+        lines = result.stderr.strip().splitlines() or ["(no message)"]
+        raise DesignPointError(f"design point: the {name} procedure stopped: {lines[0]}")
+    return result.stdout
+
+
+@functools.lru_cache(maxsize=None)
+def _rf_nfet(w, l, fingers):
+    output = _procedure("rf_nfet", RF_NFET_SCRIPT, [f"{w:.3f}", f"{l:.3f}", str(fingers)])
     rg, diffusion = [], []
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         key, _, value = line.partition(" = ")
         try:
             if key == "rg_ohm":
@@ -90,22 +97,14 @@ puts [atilay::mirror_netlist $p [atilay::mirror_geometry $p]]
 
 @functools.lru_cache(maxsize=None)
 def _mirror_cell(device, w, l, ratio, units):
-    command = ["tclsh", "/dev/stdin", str(ROOT / "layout"), "device", device, "w", f"{w:.3f}",
-               "l", f"{l:.3f}", "ratio", str(ratio), "units", str(units)]
-    try:
-        result = subprocess.run(command, input=MIRROR_SCRIPT, capture_output=True, text=True,
-                                timeout=60)
-    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
-        raise DesignPointError(f"design point: tclsh could not run the mirror procedure: "
-                               f"{error}") from None
-    if result.returncode != 0:
-        raise DesignPointError(f"design point: the mirror procedure stopped: "
-                               f"{result.stderr.strip().splitlines()[0]}")
-    names = [line.split()[1] for line in result.stdout.splitlines()
+    output = _procedure("mirror", MIRROR_SCRIPT,
+                        ["device", device, "w", f"{w:.3f}", "l", f"{l:.3f}", "ratio", str(ratio),
+                         "units", str(units)])
+    names = [line.split()[1] for line in output.splitlines()
              if line.startswith(".subckt ") and len(line.split()) == 6]
-    if len(names) != 1 or ".ends" not in result.stdout:
+    if len(names) != 1 or ".ends" not in output:
         raise DesignPointError("design point: the mirror procedure wrote no subcircuit")
-    return names[0], result.stdout
+    return names[0], output
 
 
 def mirror_cell(mirror):
