@@ -35,9 +35,8 @@ section 3:
 Both first run `make setup`, which checks the tools that come with the
 machine, installs the Debian packages of section 3 where they are missing,
 and puts the packages of `requirements.txt` into `build/venv`. On this
-machine with two cores, `make test` took 274 s and `make` (the analysis and
-both sign-off runs) 237 s in a clean-clone CI run, after about a minute of
-set-up. The other
+machine with two cores, `make test` took 740 s and `make` (the analysis and
+both sign-off runs) 518 s in a clean-clone CI run of 1283 s in all. The other
 targets are listed below.
 
 | Target | Result |
