@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup kit layout analysis design-point device-data figures test signoff pending tree clean
+.PHONY: all setup kit layout netlists analysis design-point device-data figures test signoff pending tree clean
 
 all: analysis signoff
 
@@ -47,6 +47,13 @@ layout: kit setup
 
 PYTHON := PYTHONDONTWRITEBYTECODE=1 build/venv/bin/python
 
+# Schematic netlists in build/xschem, by xschem in batch mode (analysis/netlist.py).
+SCHEMATICS := lna tb_op tb_ac tb_noise
+
+netlists: kit layout
+	rm -rf build/xschem
+	$(PYTHON) -m analysis.netlist build/xschem $(SCHEMATICS:%=xschem/%.sch)
+
 # Hand analysis figures, the device data of the CI cut and the design point
 # against ngspice at every corner, in build/analysis.
 analysis: kit setup
@@ -67,11 +74,11 @@ figures: kit setup
 	$(PYTHON) -m analysis plots doc/figures
 	$(PYTHON) -m analysis tables doc/tables
 
-test: kit layout
+test: kit layout netlists
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/tcl/all.tcl
 
 # Each configuration runs whole; an OPEN verdict exits 0, a FAIL does not.
-signoff: kit layout
+signoff: kit layout netlists
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

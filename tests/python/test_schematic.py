@@ -1,0 +1,170 @@
+# ==============================================================================
+# test_schematic.py : the LNA schematic, its netlist and its testbenches
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from analysis import design_point as dp
+from analysis import netlist
+from analysis import schematic
+
+ROOT = Path(__file__).resolve().parents[2]
+XSCHEM = ROOT / "xschem"
+CASES = ROOT / "tests" / "cases" / "schematic"
+
+
+@pytest.fixture(scope="module")
+def design():
+    return dp.load()[1]
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    """The committed schematics netlisted once by xschem, under build/."""
+    folder = ROOT / "build" / "test" / "python" / "schematic_netlists"
+    written = {}
+    for name in ("lna", "tb_op", "tb_ac", "tb_noise"):
+        written[name] = netlist.write(XSCHEM / f"{name}.sch", folder, name == "lna")
+    return written
+
+
+# ------------------------------------------------------------------------------
+# Schematic against the design point
+# ------------------------------------------------------------------------------
+
+def test_committed_files_equal_generator(design, inputs):
+    for name, text in schematic.files(design, inputs).items():
+        assert (XSCHEM / name).read_text() == text, name
+
+
+def test_schematic_holds_design_point(netlists, design):
+    assert schematic.held(netlists["lna"], design) == []
+
+
+def test_one_finger_fewer_fails(design, folder):
+    path = netlist.write(CASES / "m1_fingers_111" / "lna.sch", folder, True)
+    faults = schematic.held(path, design)
+    assert faults == ["XM1 has 111 devices against 112 in the design point"]
+
+
+def test_halved_design_point_fails(netlists):
+    _, _, halved = dp.load()
+    faults = schematic.held(netlists["lna"], halved)
+    assert "XM1 has 112 devices against 56 in the design point" in faults
+
+
+def test_changed_diffusion_fails(netlists, design, folder):
+    text = netlists["lna"].read_text().replace("as=0.57", "as=0.58", 1)
+    path = folder / "diffusion.spice"
+    path.write_text(text)
+    faults = schematic.held(path, design)
+    assert len(faults) == 1 and faults[0].startswith("XM")
+
+
+def test_changed_resistor_and_mim_fail(netlists, design, folder):
+    text = netlists["lna"].read_text()
+    for old, new, group in (("W=1.41 L=6.46", "W=1.41 L=6.5", "XRL"),
+                            ("W=20 L=20", "W=20 L=21", "XC")):
+        path = folder / f"{group}.spice"
+        path.write_text(text.replace(old, new, 1))
+        faults = schematic.held(path, design)
+        assert len(faults) == 1 and faults[0].startswith(group), faults
+
+
+def test_changed_mirror_cell_fails(netlists, design, folder):
+    text = netlists["lna"].read_text().replace("XF2 OUT IN S B", "XF2 IN IN S B", 1)
+    path = folder / "mirror.spice"
+    path.write_text(text)
+    assert schematic.held(path, design) == [
+        "mirror_n_w8p00_l8p00_r4 differs from the netlist of the mirror procedure"]
+
+
+def test_kit_devices_one_a_finger(netlists):
+    read = netlist.read(netlists["lna"])
+    for _, item in netlist.devices(read, "lna"):
+        assert item.params.get("nf", "1") == "1"
+        assert item.params.get("m", "1") == "1"
+        assert item.params.get("mult", "1") == "1"
+
+
+# ------------------------------------------------------------------------------
+# Netlist checks
+# ------------------------------------------------------------------------------
+
+def test_committed_netlists_pass(netlists):
+    for path in netlists.values():
+        assert netlist.check(path) == [], path
+
+
+def test_no_xhigh_po(netlists):
+    assert "xhigh_po" not in netlists["lna"].read_text()
+    assert netlist.check(CASES / "xhigh_po.spice") == [
+        "XRL is a sky130_fd_pr__res_xhigh_po_1p41"]
+
+
+def test_nf_needs_wnflag():
+    assert netlist.check(CASES / "nf_without_wnflag.spice") == [
+        "devices carry nf= and the deck does not set wnflag=1"]
+    assert netlist.check(CASES / "nf_with_wnflag.spice") == []
+
+
+def test_undefined_subcircuit():
+    assert netlist.check(CASES / "undefined.spice") == ["xlna uses lna, which is not defined"]
+
+
+@pytest.mark.parametrize("name", ["garbled.spice", "unclosed.spice", "no_such_file.spice"])
+def test_unreadable_netlist_stops(name):
+    with pytest.raises(netlist.NetlistError):
+        netlist.check(CASES / name)
+
+
+def test_missing_symbol_stops(folder):
+    with pytest.raises(netlist.NetlistError, match="xschem stopped|IS MISSING"):
+        netlist.write(CASES / "missing_symbol.sch", folder, True)
+
+
+def test_missing_schematic_stops(folder):
+    with pytest.raises(netlist.NetlistError, match="missing"):
+        netlist.write(CASES / "no_such.sch", folder, True)
+
+
+def test_held_without_lna(design):
+    assert schematic.held(CASES / "undefined.spice", design) == [
+        f"{CASES / 'undefined.spice'} has no subcircuit lna"]
+
+
+# ------------------------------------------------------------------------------
+# Testbenches
+# ------------------------------------------------------------------------------
+
+def deck_lines(path):
+    return netlist.logical_lines(Path(path).read_text())
+
+
+@pytest.mark.parametrize("bench", ["tb_op", "tb_ac", "tb_noise"])
+def test_bench_deck(netlists, design, bench):
+    lines = deck_lines(netlists[bench])
+    read = netlist.read(netlists[bench])
+    top = {item.name: item for item in read.top}
+    assert top["xlna"].nodes == ["in", "vbias", "out", "iref", "vdda", "vddb", "0"]
+    assert top["xnet"].nodes == ["emf", "in", "vbias"] and top["xnet"].cell == "bench_network"
+    assert read.includes == [str(dp.BENCH_NETWORK)]
+    assert "bench_network" not in read.subcircuits
+    assert "Cload out 0 2.5e-13 m=1" in lines
+    assert "Ccouple out in 4e-15 m=1" in lines
+    assert {"rshunt=1e12", "wnflag=1"} <= set(read.options)
+    assert float(top["xnet"].params["ctune"]) == pytest.approx(design.c_tune, rel=1e-9)
+
+
+def test_op_bench_stand_in_reference(netlists, design):
+    lines = deck_lines(netlists["tb_op"])
+    assert "B1 vddb iref I = {iref} * min(1, max(0, (v(vddb) - v(iref)) / 0.1)) m=1" in lines
+    assert f".param iref = {design.iref:.9g}" in lines
+
+
+def test_noise_bench_reads_coil_of_network(netlists):
+    text = netlists["tb_noise"].read_text()
+    assert f"290 * {schematic.coil_r():.9g} *" in text
+    assert schematic.coil_r() == 1.7
