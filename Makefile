@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup kit layout netlists analysis design-point device-data figures test signoff pending tree clean
+.PHONY: all setup kit layout netlists schematic analysis design-point device-data figures test signoff pending tree clean
 
 all: analysis signoff
 
@@ -53,6 +53,10 @@ SCHEMATICS := lna tb_op tb_ac tb_noise
 netlists: kit layout
 	rm -rf build/xschem
 	$(PYTHON) -m analysis.netlist build/xschem $(SCHEMATICS:%=xschem/%.sch)
+
+# The committed schematic, symbols and testbenches, from the design point.
+schematic: kit setup
+	$(PYTHON) -m analysis.schematic xschem
 
 # Hand analysis figures, the device data of the CI cut and the design point
 # against ngspice at every corner, in build/analysis.

@@ -66,10 +66,10 @@ class Sheet:
         self.lines.append(f"C {{code_shown.sym}} {x} {y} 0 0 {{name={name} only_toplevel=false "
                           f"value={quoted(value)}}}")
 
-    def text(self, body):
+    def text(self):
         return (HEADER + "G {}\nK {}\nV {}\nS {}\nE {}\n"
                 + f"T {{{NOTE}}} 0 -160 0 0 0.4 0.4 {{}}\n"
-                + "\n".join(self.lines) + "\n") if body is None else body
+                + "\n".join(self.lines) + "\n")
 
 
 def quoted(value):
@@ -92,7 +92,8 @@ def symbol(kind, format_text, template, pins, extra="", right=("out",)):
     lines += ["}", "V {}", "S {}", "E {}",
               f"L 4 -80 -20 80 -20 {{}}", f"L 4 80 -20 80 {height} {{}}",
               f"L 4 80 {height} -80 {height} {{}}", f"L 4 -80 {height} -80 -20 {{}}",
-              "T {@symname} -70 -40 0 0 0.25 0.25 {}", "T {@name} -70 -55 0 0 0.25 0.25 {}"]
+              "T {@symname} -70 -40 0 0 0.25 0.25 {}", "T {@name} -70 -55 0 0 0.25 0.25 {}",
+              f"T {{{NOTE}}} -80 {height + 10} 0 0 0.1 0.1 {{}}"]
     places = {}
     for index, (name, direction) in enumerate(left):
         places[name] = (-100, 20 * index, direction)
@@ -209,7 +210,7 @@ def lna_schematic(design):
     # decoupling
     mim(sheet, "C", design.decouple, "vcas", "VSS")
     mim(sheet, "B", design.decouple, "VBIAS", "VSS")
-    return sheet.text(None)
+    return sheet.text()
 
 
 # ------------------------------------------------------------------------------
@@ -290,7 +291,7 @@ def testbench(kind, design, inputs):
                         "print nf_db",
                         ".endc"]
     sheet.code("bench", "\n".join(control))
-    return sheet.text(None)
+    return sheet.text()
 
 
 # ------------------------------------------------------------------------------

@@ -43,6 +43,8 @@ targets are listed below.
 | Target | Result |
 |---|---|
 | `make layout` | `build/mag`, `build/gds`, `build/netlist` (subcircuits) and `build/report` (computed figures) |
+| `make netlists` | the netlists of the LNA schematic and its testbenches in `build/xschem` (section 6.1), after `make layout` |
+| `make schematic` | the committed schematic, symbols and testbenches in `xschem/`, from the design point |
 | `make analysis` | the hand analysis figures in `build/analysis/report.txt`, the device data of the CI cut in `build/analysis/device_data.csv`, and the design point against ngspice at every corner in `build/analysis/model_check.txt` |
 | `make design-point` | the committed design point `analysis/design_point.json` and bench network `benches/bench_network.sp`, with the Monte Carlo of the bias (520 samples); about 45 minutes on 2 cores |
 | `make device-data` | the full device sweep in `build/device_data` |
@@ -598,7 +600,7 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 | Configuration | Verdict |
 |---|---|
 | signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the twenty-seven cells, the rows mirror_error and res_error are met at every corner that they name, and the stretch rows are measured (mirror_sigma 0.0141, pair_offset 1.19 mV, cap_ratio 1.516 % at worst) |
-| signoff/lna.toml | SIGNOFF OPEN: the amplifier is declared with no layout or schematic, so every row runs and stands open |
+| signoff/lna.toml | SIGNOFF OPEN: every row is met on the schematic at all eleven corners (section 6.2) and stands open until the layout exists; the faults of the halved input device pass |
 
 Open items, each own test case that misses, and their reasons are in
 `signoff/pending`. Eight own cases miss at present. The extracted input device
@@ -624,7 +626,7 @@ current at 0.038 against its 0.035 budget (section 6 and
 
 ## 6. Low-noise amplifier
 
-The amplifier is not drawn yet. Its specification, corners and rows are in
+The amplifier's schematic is drawn (section 6.1) and its layout is not. Its specification, corners and rows are in
 `signoff/lna.limits.toml`, its design review in `doc/design_review.rst`, and
 its hand analysis (the note's noise factor, the coil, the input network, the
 device data, the stage model and the design point) in `doc/hand_analysis.rst`.
@@ -692,6 +694,128 @@ every amplifier noise resistance up to 454 Ohm, and the candidate has about
 130 Ohm. With the 47 pF blocking capacitor, the 1 MOhm bias resistor and
 404 fF at IN, the bench network adds 0.190 dB on its own. A bias fed through
 the coil would add 0.304 dB, and an on-chip res_high_po bias line 0.235 dB.
+
+### 6.1 Schematic
+
+The schematic `xschem/lna.sch`, its symbol `xschem/lna.sym` and the three
+testbenches of section 6.2 are written from the design point by
+`python -m analysis.schematic` (`make schematic`) and are not edited by
+hand. The ports are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| IN | input | gate of M1 |
+| VBIAS | output | gate bias from the replica |
+| OUT | output | drain of M2 and the load |
+| IREF | input | reference current into the nfet mirror |
+| VDDA | supply | load, M2 and M1 |
+| VDDB | supply | pfet mirror and the reference |
+| VSS | ground | sources, bodies and the nfet mirror |
+
+Every finger of M1, M2 and the replica devices M1r and M2r is one kit
+nfet_01v8 with the drain and source diffusion that rf_nfet draws for it.
+Fingers of equal diffusion form one vectored instance, so `M1[110:1]` is
+netlisted as 110 devices and the two end fingers stand apart. The kit symbol
+writes nf=1 and its own nrd and nrs, so every testbench sets
+`.option wnflag=1`, and nrd and nrs are set to the model's default of
+0.14/w, which the stage netlist of the hand analysis leaves to the model.
+The load is four res_high_po of 1.41 um by 6.46 um in parallel, the level
+shift one of 5.73 um by 4.44 um, and VCAS and VBIAS each carry twelve
+cap_mim_m3_1 of 20 um square. The two mirror cells are leaf symbols whose
+subcircuits xschem reads from `build/netlist` when netlisting, so their
+netlists are those of the layout build.
+
+`make netlists` netlists the schematic and the testbenches into `build/xschem`
+with xschem in batch mode (`analysis/netlist.py`), on the kit's xschemrc with
+a HOME of its own under `build/` and the project's symbols on
+`XSCHEM_USER_LIBRARY_PATH`. A symbol that xschem cannot find, a subcircuit
+that no file defines, a device with nf= in a deck without wnflag=1 and any
+res_xhigh_po stop the target. `make test` netlists the schematic again and
+holds every group of devices to the design point: finger counts, w, l, the
+diffusion of every finger, nrd and nrs, the resistor and capacitor sizes,
+the nets, and the mirror cells against the netlist of the mirror procedure.
+
+### 6.2 Testbenches
+
+Each testbench holds the LNA symbol, the bench network
+(`benches/bench_network.sp`, included), 250 fF from OUT to ground, the 4 fF
+coupling budget from OUT to IN and `.option rshunt=1e12`. Both supplies are
+at vdd. The benches are listed below.
+
+| Bench | IREF | Prints | Definition |
+|---|---|---|---|
+| `tb_op` | stand-in source from VDDB whose current falls to zero within 0.1 V of VDDB | idd_ma, ibias_ma, iref_room_v | current from both supplies (IREF counted once), current from VDDA, and VDDB less the IREF pin |
+| `tb_ac` | ideal | gain_db, isolation_db | 20 log10 of v(OUT) over the EMF at 200 MHz, and of v(OUT) over v(IN) for an AC current into OUT with the EMF shorted |
+| `tb_noise` | ideal | nf_db | 10 log10(1 + Sout/(4 k 290 K Rcoil G^2)), with G from an AC run of the same deck |
+
+In a sign-off run ngspice warns that the mirror subcircuits are defined
+twice, because signoff adds the cell's netlist beside the deck's own copy.
+Both come from the same file, and ngspice keeps the first.
+
+The figures of `signoff run signoff/lna.toml` on the schematic are listed
+below, with the hand model's prediction at the same corner.
+
+| Row | Limit | Schematic, worst of 11 corners | Corner | Predicted |
+|---|---|---|---|---|
+| nf | at most 1.5 dB | 0.497 dB | ss_hot | 0.495 dB (kit terms) |
+| gain | at least 18 dB | 49.72 dB | ff_hot | 49.80 dB |
+| idd | at most 5 mA | 2.888 mA | ff_cold | 2.888 mA |
+| isolation | at least 30 dB | 34.39 dB | ss_hot | 34.99 dB |
+| bias_mismatch | at most 0.05 | 0.0279 (40 samples) | tt | |
+| iref_room_v (goal) | at least 0.4 V | 0.879 V | ss_cold | 0.879 V |
+| gain_spread_schematic_db (goal) | at most 3 dB | 2.09 dB | | |
+| bias_drift_schematic (goal) | at most 0.15 | 0.026 | | |
+
+Until a layout exists signoff names each row's figure `spec.ROW.schematic`,
+so the locked goals gain_spread_db and bias_drift find no figure and stand
+open in `signoff/pending`. The two goals named `_schematic` compute the same
+spread and drift from the schematic rows.
+
+### 6.3 Model check
+
+`python -m analysis.bench_check` runs the three netlisted testbenches at every
+corner and compares them with the design point's predictions. It exits 1 on a
+miss and 2 when a bench cannot run or prints a figure that cannot be read.
+The tolerances are listed below.
+
+| Figure | Bench figure | Tolerance |
+|---|---|---|
+| gain_db | gain_db | 1.5 dB |
+| excess (F - 1) | from nf_db | 30 % |
+| current_ma | ibias_ma | 5 % |
+| isolation_db | isolation_db | 1.5 dB |
+
+The worst corner of each figure is listed below, from
+`python -m analysis.bench_check` on the netlists of `make netlists` (33 runs,
+204 s on one core).
+
+| Figure | Worst corner | Bench | Predicted | Error over tolerance |
+|---|---|---|---|---|
+| gain_db | ff_res_high | 52.874 dB | 52.982 dB | 0.072 |
+| excess | ff_cold | 0.06413 | 0.06327 | 0.045 |
+| current_ma | ss_cold | 1.8364 mA | 1.8366 mA | 0.002 |
+| isolation_db | ff_cold | 35.297 dB | 36.116 dB | 0.546 |
+
+The isolation reads 0.5 dB to 0.8 dB under the hand model at every corner,
+and the other figures agree closely.
+
+The fault `input_fingers_halved` (`tests/faults/input_fingers_halved.patch`)
+halves M1 in the schematic. It fails no binding row, so two fault entries of
+`signoff/lna.toml` run the model check on the patched schematic, one on the
+gain and one on F - 1.
+
+On the patched schematic the gain reads 43.46 dB at ss_res_low against
+50.42 dB (4.6 times the tolerance), and F - 1 reads 0.237 at ss_hot against 0.121 (3.2 times).
+
+The times on one core are listed below.
+
+| Run | Time |
+|---|---|
+| `signoff sim signoff/lna.toml op --corner tt --samples 0` | 2.3 s |
+| `signoff sim signoff/lna.toml ac --corner tt --samples 0` | 4.4 s |
+| `signoff sim signoff/lna.toml noise --corner tt --samples 0` | 2.6 s |
+| `signoff sim signoff/lna.toml op --corner tt --samples 40` | 66 s |
+| `signoff run signoff/lna.toml` | 443 s, of which spec 146 s and the two faults 297 s |
 
 ## 7. Tests
 
