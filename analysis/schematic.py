@@ -235,12 +235,13 @@ def testbench(kind, design, inputs):
     _, lna_places = lna_symbol()
     _, net_places = network_symbol()
     sheet.add("lna.sym", "name=xlna", pin_places(lna_places),
-              {port: port.lower() for port, _ in PORTS} | {"VSS": "0"})
+              {port: port.lower() for port, _ in PORTS})
     sheet.add("bench_network.sym", f"name=xnet ctune={design.c_tune:.9g} "
               f"cblock={design.c_block:.9g}", pin_places(net_places),
               {"emf": "emf", "in": "in", "vbias": "vbias"})
 
-    # supplies, load and coupling budget
+    # supplies, load and coupling budget; VSS returns to ground through a meter
+    sheet.add("vsource.sym", "name=Vss value=0", TWO_PINS, {"p": "vss", "m": "0"})
     sheet.add("vsource.sym", f"name=Vdda value={quoted('{vdd}')}", TWO_PINS, {"p": "vdda", "m": "0"})
     sheet.add("vsource.sym", f"name=Vddb value={quoted('{vdd}')}", TWO_PINS, {"p": "vddb", "m": "0"})
     sheet.add("capa.sym", f"name=Cload value={design.c_load:.9g} m=1", TWO_PINS,
@@ -261,7 +262,7 @@ def testbench(kind, design, inputs):
                    ".option wnflag=1",
                    ".control",
                    "op",
-                   "let idd_ma = 1e3 * (-i(vdda) - i(vddb))",
+                   "let idd_ma = 1e3 * i(vss)",
                    "let ibias_ma = -1e3 * i(vdda)",
                    "let iref_room_v = v(vddb) - v(iref)",
                    "print idd_ma ibias_ma iref_room_v",

@@ -21,7 +21,7 @@ def design():
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
+def netlists():
     """The committed schematics netlisted once by xschem, under build/."""
     folder = ROOT / "build" / "test" / "python" / "schematic_netlists"
     written = {}
@@ -148,10 +148,11 @@ def test_bench_deck(netlists, design, bench):
     lines = deck_lines(netlists[bench])
     read = netlist.read(netlists[bench])
     top = {item.name: item for item in read.top}
-    assert top["xlna"].nodes == ["in", "vbias", "out", "iref", "vdda", "vddb", "0"]
+    assert top["xlna"].nodes == ["in", "vbias", "out", "iref", "vdda", "vddb", "vss"]
     assert top["xnet"].nodes == ["emf", "in", "vbias"] and top["xnet"].cell == "bench_network"
     assert read.includes == [str(dp.BENCH_NETWORK)]
     assert "bench_network" not in read.subcircuits
+    assert "Vss vss 0 0" in lines
     assert "Cload out 0 2.5e-13 m=1" in lines
     assert "Ccouple out in 4e-15 m=1" in lines
     assert {"rshunt=1e12", "wnflag=1"} <= set(read.options)

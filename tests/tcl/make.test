@@ -70,7 +70,7 @@ test make_layout_unparsed {a build script that Tcl cannot parse stops make layou
 # Kit
 # ------------------------------------------------------------------------------
 
-set targets {layout test signoff analysis design-point device-data figures}
+set targets {layout netlists schematic test signoff analysis design-point device-data figures}
 
 test make_kit_present {the kit check passes on the kit} {
     make_in [project kit] kit PDK_ROOT=$::env(PDK_ROOT)
@@ -85,7 +85,7 @@ test make_kit_missing {every target that reads the kit stops on a PDK_ROOT witho
         lappend stops [list $target $status [has_line $output "PDK_ROOT=$missing holds no sky130A"]]
     }
     set stops
-} {{layout 1 1} {test 1 1} {signoff 1 1} {analysis 1 1} {design-point 1 1} {device-data 1 1} {figures 1 1}}
+} {{layout 1 1} {netlists 1 1} {schematic 1 1} {test 1 1} {signoff 1 1} {analysis 1 1} {design-point 1 1} {device-data 1 1} {figures 1 1}}
 
 test make_kit_one_level_down {PDK_ROOT set to the kit folder itself} {
     set kit [file join $::env(PDK_ROOT) sky130A]

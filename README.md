@@ -744,7 +744,7 @@ at vdd. The benches are listed below.
 
 | Bench | IREF | Prints | Definition |
 |---|---|---|---|
-| `tb_op` | stand-in source from VDDB whose current falls to zero within 0.1 V of VDDB | idd_ma, ibias_ma, iref_room_v | current from both supplies (IREF counted once), current from VDDA, and VDDB less the IREF pin |
+| `tb_op` | stand-in source from VDDB whose current falls to zero within 0.1 V of VDDB | idd_ma, ibias_ma, iref_room_v | current returned through VSS (on a 0 V source), which counts IREF once, current from VDDA, and VDDB less the IREF pin |
 | `tb_ac` | ideal | gain_db, isolation_db | 20 log10 of v(OUT) over the EMF at 200 MHz, and of v(OUT) over v(IN) for an AC current into OUT with the EMF shorted |
 | `tb_noise` | ideal | nf_db | 10 log10(1 + Sout/(4 k 290 K Rcoil G^2)), with G from an AC run of the same deck |
 
@@ -873,7 +873,18 @@ frequency of the inputs reaching the stage model and its simulation, the
 rf_nfet diffusion against Magic's extraction and a hand sum, and
 `python -m analysis` on a missing or garbled design point, a missing
 predicted figure and a missing input, each of which must fail with one line
-before any simulation. The runner prints one line for each test file as
+before any simulation. The schematic's tests hold the committed `xschem/`
+files to their generator and the netlisted schematic to the design point,
+and fail on one finger fewer in M1 (`tests/cases/schematic`), a changed
+diffusion, resistor, capacitor or mirror finger, and the halved design
+point. They cover the netlist check on a res_xhigh_po, an nf= device with
+and without wnflag, an undefined subcircuit, a missing, garbled or unclosed
+netlist and a missing symbol, and each testbench's load, coupling, options,
+stand-in reference and included bench network. The model check of section
+6.3 is tested just inside and just past each tolerance on both sides, on the
+worst corner picked from unequal values in both orders, on missing, garbled
+and nan bench output, a missing prediction, the kit name nokit, and on the
+three benches at tt. The fault patch is checked to halve M1. The runner prints one line for each test file as
 it finishes, with its counts of passed, failed and listed tests, and the
 details of an unlisted failure only. It keeps the whole transcript in
 `build/test/results.txt`. A test that fails and is listed
