@@ -133,6 +133,9 @@ def check(path):
             faults.append(f"{item.name} uses {item.cell}, which is not defined")
         if "xhigh_po" in item.cell:
             faults.append(f"{item.name} is a {item.cell}")
+    for line in logical_lines(Path(path).read_text().partition("\n")[2]):
+        if "xhigh_po" in line and not line.lower().startswith("x"):
+            faults.append(f"a res_xhigh_po is named in {line!r}")
     wnflag = any(o.lower().replace(" ", "") == "wnflag=1" for o in netlist.options)
     if netlist.top and not wnflag and any("nf" in i.params for i in everything):
         faults.append("devices carry nf= and the deck does not set wnflag=1")

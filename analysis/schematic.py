@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import constants
 from . import design_point as dp
 from . import inputs as stated
 from . import netlist as spice_netlist
@@ -143,7 +144,7 @@ def network_symbol():
 # LNA schematic
 # ------------------------------------------------------------------------------
 
-def fet_groups(name, fet):
+def fet_groups(fet):
     """Runs of fingers with equal diffusion, as vectored instances (first and
     last finger index, diffusion)."""
     diffusion = dp.rf_nfet(fet).diffusion
@@ -160,7 +161,7 @@ def nfet(sheet, name, fet, nets):
     # the kit symbol writes nrd and nrs, so they take the model's own default
     # of 0.14/w, which the stage netlist leaves to the model
     nr = 0.14 / fet.w
-    for first, last, (ad, as_, pd, ps) in fet_groups(name, fet):
+    for first, last, (ad, as_, pd, ps) in fet_groups(fet):
         index = f"[{last}:{first}]" if last > first else f"[{first}]"
         sheet.add("sky130_fd_pr/nfet_01v8.sym",
                   f"name=M{name}{index} W={fet.w:.6g} L={fet.l:.6g} nf=1 ad={ad:.6g} as={as_:.6g} "
@@ -251,15 +252,16 @@ def testbench(kind, design, inputs):
     sheet.add("vsource.sym", f"name=Vemf value={quoted('dc 0 ac 1')}", TWO_PINS,
               {"p": "emf", "m": "0"})
 
+    # The kit symbol writes nf=1, so wnflag keeps each device on the model bin
+    # of its finger width.
+    options = [".option rshunt=1e12", ".option wnflag=1"]
     frequency = frequency_text(inputs)
     if kind == "op":
         # stand-in reference: its current falls to zero within 0.1 V of VDDB
         function = "{iref} * min(1, max(0, (v(vddb) - v(iref)) / 0.1))"
         sheet.add("bsource.sym", f"name=B1 VAR=I FUNC={quoted(function)} m=1", TWO_PINS,
                   {"p": "vddb", "m": "iref"})
-        control = [f".param iref = {design.iref:.9g}",
-                   ".option rshunt=1e12",
-                   ".option wnflag=1",
+        control = [f".param iref = {design.iref:.9g}", *options,
                    ".control",
                    "op",
                    "let idd_ma = 1e3 * i(vss)",
@@ -270,7 +272,7 @@ def testbench(kind, design, inputs):
     else:
         sheet.add("isource.sym", f"name=Iref value={design.iref:.9g}", TWO_PINS,
                   {"p": "vddb", "m": "iref"})
-        control = [".option rshunt=1e12", ".option wnflag=1", ".control",
+        control = [*options, ".control",
                    f"ac lin 1 {frequency} {frequency}",
                    "let gain = mag(v(out))"]
         if kind == "ac":
@@ -285,7 +287,8 @@ def testbench(kind, design, inputs):
                         "print isolation_db",
                         ".endc"]
         else:
-            control += [f"let source = 4 * 1.380649e-23 * 290 * {coil_r():.9g} * gain^2",
+            source = 4 * constants.BOLTZMANN * constants.T0 * coil_r()
+            control += [f"let source = {source:.9g} * gain^2",
                         f"noise v(out) vemf lin 1 {frequency} {frequency} 1",
                         "setplot noise1",
                         "let nf_db = 10 * log10(1 + onoise_spectrum^2 / ac1.source)",

@@ -102,6 +102,8 @@ def test_no_xhigh_po(netlists):
     assert "xhigh_po" not in netlists["lna"].read_text()
     assert netlist.check(CASES / "xhigh_po.spice") == [
         "XRL is a sky130_fd_pr__res_xhigh_po_1p41"]
+    assert netlist.check(CASES / "xhigh_po_r_line.spice") == [
+        "a res_xhigh_po is named in 'R1 OUT VDDA sky130_fd_pr__res_xhigh_po w=1.41 l=6.46'"]
 
 
 def test_nf_needs_wnflag():
@@ -166,6 +168,8 @@ def test_op_bench_stand_in_reference(netlists, design):
 
 
 def test_noise_bench_reads_coil_of_network(netlists):
-    text = netlists["tb_noise"].read_text()
-    assert f"290 * {schematic.coil_r():.9g} *" in text
+    lines = deck_lines(netlists["tb_noise"])
+    source = [line.split()[3] for line in lines if line.startswith("let source = ")]
     assert schematic.coil_r() == 1.7
+    assert len(source) == 1 and float(source[0]) == pytest.approx(4 * 1.380649e-23 * 290 * 1.7,
+                                                                  rel=1e-8)

@@ -815,7 +815,7 @@ The times on one core are listed below.
 | `signoff sim signoff/lna.toml ac --corner tt --samples 0` | 4.4 s |
 | `signoff sim signoff/lna.toml noise --corner tt --samples 0` | 2.6 s |
 | `signoff sim signoff/lna.toml op --corner tt --samples 40` | 66 s |
-| `signoff run signoff/lna.toml` | 443 s, of which spec 146 s and the two faults 297 s |
+| `signoff run signoff/lna.toml` | 339 s, of which spec 128 s and the two faults 211 s |
 
 ## 7. Tests
 
