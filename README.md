@@ -796,16 +796,15 @@ The worst corner of each figure is listed below, from
 | current_ma | ss_cold | 1.8364 mA | 1.8366 mA | 0.002 |
 | isolation_db | ff_cold | 35.297 dB | 36.116 dB | 0.546 |
 
-The isolation reads 0.5 dB to 0.8 dB under the hand model at every corner,
-and the other figures agree closely.
+The isolation reads 0.60 dB to 0.82 dB under the hand model and the gain
+0.06 dB to 0.11 dB under it, at every corner.
 
 The fault `input_fingers_halved` (`tests/faults/input_fingers_halved.patch`)
 halves M1 in the schematic. It fails no binding row, so two fault entries of
 `signoff/lna.toml` run the model check on the patched schematic, one on the
-gain and one on F - 1.
-
-On the patched schematic the gain reads 43.46 dB at ss_res_low against
-50.42 dB (4.6 times the tolerance), and F - 1 reads 0.237 at ss_hot against 0.121 (3.2 times).
+gain and one on F - 1. On the patched schematic the gain reads 43.46 dB at
+ss_res_low against 50.42 dB (4.6 times the tolerance), and F - 1 reads
+0.237 at ss_hot against 0.121 (3.2 times).
 
 The times on one core are listed below.
 
