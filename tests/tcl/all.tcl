@@ -73,7 +73,7 @@ if {[catch {open |$command r} pipe]} {
     set chunk ""
     while {[gets $pipe line] >= 0} {
         append output $line\n
-        if {![regexp {^(\S+\.py)::\S+ (PASSED|FAILED|ERROR)} $line -> path]} {
+        if {![regexp {^(\S+\.py)::.+ (PASSED|FAILED|ERROR)( +\[ *[0-9]+%\])?$} $line -> path]} {
             continue
         }
         if {$path ne $current} {
@@ -88,6 +88,9 @@ if {[catch {open |$command r} pipe]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1} {
             append output "\n==== pytest FAILED (pytest stopped: $code)"
+        } elseif {![llength [dict get [runner::results $output] failed]]} {
+            # pytest found failures that no verdict line showed
+            append output "\n==== pytest FAILED (pytest failed without a failed case read)"
         }
     }
 }

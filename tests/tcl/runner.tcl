@@ -16,7 +16,7 @@ proc runner::results {text} {
             lappend passed $name
         } elseif {[regexp {^==== (\S+) FAILED} $line -> name]} {
             lappend failed $name
-        } elseif {[regexp {^\S+\.py::(\S+) (PASSED|FAILED|ERROR)} $line -> name verdict]} {
+        } elseif {[regexp {^\S+\.py::(.+) (PASSED|FAILED|ERROR)( +\[ *[0-9]+%\])?$} $line -> name verdict]} {
             if {$verdict eq "PASSED"} {
                 lappend passed $name
             } else {

@@ -22,6 +22,12 @@ test runner_results_pytest {pytest verdicts; an error in tear-down fails} {
     runner::results $pytest
 } {passed {test_d test_f} failed {test_e test_f}}
 
+test runner_results_pytest_spaces {a parameter with spaces, passed and failed, with and without the percentage} {
+    runner::results "tests/python/test_a.py::test_g\[a b-c d\] FAILED \[ 50%\]
+tests/python/test_a.py::test_h\[x y\] PASSED
+tests/python/test_a.py::test_i\[PASSED x\] PASSED \[100%\]"
+} {passed {{test_h[x y]} {test_i[PASSED x]}} failed {{test_g[a b-c d]}}}
+
 test runner_listed {tests rows only} {
     runner::listed $cases/listed
 } sample_miss
@@ -165,6 +171,10 @@ test runner_whole_listed {the whole runner passes a listed miss} {
 test runner_whole_unlisted {the whole runner fails an unlisted one} {
     run_all tests/cases/runner/unlisted
 } {1 {2 passed, 1 failed}}
+
+test runner_whole_pytest_space {a failing case whose name holds a space fails the run} {
+    run_all tests/cases/runner/listed tests/cases/runner/python_space
+} {1 {1 passed, 1 failed}}
 
 test runner_whole_pytest_stopped {pytest that cannot run fails the run} {
     run_all tests/cases/runner/listed tests/cases/runner/absent
