@@ -343,8 +343,8 @@ figures with the mirrors built are in the hand analysis, section 6.4.
      - The pfet mirror's three sizes and the design point's two mirror cells
        in the primitives' sign-off (drc, lvs, pex); the ngspice comparison at
        every corner with both mirrors in the stage
-       (test_check_design_point_at_every_corner); the op bench at every
-       corner (unbuilt:lna_benches)
+       (test_check_design_point_at_every_corner); the idd row of the op bench
+       on the schematic at every corner (signoff/lna.toml)
    * - 25
      - A pfet mirror input leaves the IREF pin no compliance at ss_cold
      - pfet_01v8 reads an absolute Vth of 1.11 V to 1.15 V at ss_cold, so
@@ -358,8 +358,9 @@ figures with the mirrors built are in the hand analysis, section 6.4.
        5 % high
      - test_design_budget[iref_room_v], test_design_budget[iref_room_v_iref],
        the iref_room_v case of test_design_budgets_at_least,
-       test_design_tolerance_room_just_past; iref_room_v of the op bench
-       (unbuilt:lna_benches)
+       test_design_tolerance_room_just_past; the goal iref_room_v of the op
+       bench on the schematic at every corner (signoff/lna.toml, 0.879 V at
+       ss_cold)
    * - 26
      - The mismatch row has no room left
      - With the design point's own netlist, one kit device per finger and an
@@ -374,7 +375,8 @@ figures with the mirrors built are in the hand analysis, section 6.4.
        tt, 40 at every other corner, fixed seed) and gives each part's share
      - test_design_budget[bias_sigma], test_design_mismatch_row_just_past,
        test_design_mismatch_samples_regenerate; the bias_mismatch row at 40
-       samples (lna:spec:bias_mismatch)
+       samples, met on the schematic (0.0279 at tt) and open until the
+       layout (lna:spec:bias_mismatch)
    * - 27
      - An ideal IREF makes start-up unphysical
      - With a pfet input at ss_cold, the first point of the supply ramp had
@@ -385,7 +387,8 @@ figures with the mirrors built are in the hand analysis, section 6.4.
        supply as it ramps, whose current falls to zero within about 0.1 V of
        its rail. The generator's own runs keep an ideal IREF, which the
        nfet input's room of 0.4 V or more leaves in its linear range
-     - The start-up bench on the schematic and on the extracted netlist
+     - The stand-in in the op bench on the schematic (signoff/lna.toml); the
+       start-up bench on the schematic and on the extracted netlist
        (unbuilt:lna_benches, unbuilt:lna_extracted)
    * - 28
      - The design point leaves out the mirror's current error, and idd_ma
