@@ -89,8 +89,8 @@ figures with the mirrors built are in the hand analysis, section 6.4.
        LNA uses res_high_po
      - test_resistor_noise.py: res_high_po_1p41 at the load's geometry
        reads 100.00 % of 4kTR and res_xhigh_po_1p41 1.42 %, against 10 %
-       (listed miss tests:test_resistor_noise_xhigh_po); a test that the LNA
-       netlist has no res_xhigh_po on the signal path (unbuilt:lna_schematic)
+       (listed miss tests:test_resistor_noise_xhigh_po); make netlists stops
+       on any res_xhigh_po in the LNA's netlists (test_schematic.py)
    * - 3
      - Reverse isolation misses 30 dB through the cascode
      - A current into OUT moves node X by gds2/(gm2 + gmb2), and Cgd1 carries
@@ -110,7 +110,8 @@ figures with the mirrors built are in the hand analysis, section 6.4.
      - Gate-side headroom line held at ss_hot, ss_cold, sf_hot and
        ff_res_high; Id Rdeg moved towards 0.15 V
      - Headroom table over corners (unbuilt:analysis); Vds - Vdsat of M1 and
-       M2 printed by the schematic runs (unbuilt:lna_schematic)
+       M2 of the stage in ngspice at every corner
+       (test_check_design_point_at_every_corner)
    * - 5
      - The weighting Gs (1 + Qs^2) overstates series noise sources
      - Rdeg read 0.079 by the formula against 0.017 in ngspice, the load
@@ -274,9 +275,9 @@ figures with the mirrors built are in the hand analysis, section 6.4.
      - The IREF pin's voltage (VCAS, 1.00 V to 1.19 V over the corners) is
        stated with the design point; the benches keep the ideal IREF of the
        specification
-     - Headroom table of doc/hand_analysis.rst (VCAS at every corner); an op
-       bench with a compliance-limited IREF with the benches
-       (unbuilt:lna_benches)
+     - Superseded by findings 24 and 25: IREF now enters an nfet mirror,
+       whose pin keeps 0.88 V of room at ss_cold; the op bench drives it from
+       a compliance-limited stand-in on the schematic (signoff/lna.toml)
    * - 19
      - The predicted drift of the bias current depends on the device form
      - The reviewer's form gave 1.8907 mA (sf_hot) to 1.9306 mA (fs_cold),
