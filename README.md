@@ -35,8 +35,8 @@ section 3:
 Both first run `make setup`, which checks the tools that come with the
 machine, installs the Debian packages of section 3 where they are missing,
 and puts the packages of `requirements.txt` into `build/venv`. On this
-machine with two cores, `make test` took 740 s and `make` (the analysis and
-both sign-off runs) 518 s in a clean-clone CI run of 1283 s in all. The other
+machine with two cores, `make test` took 638 s and `make` (the analysis and
+both sign-off runs) 476 s in a clean-clone CI run of 1141 s in all. The other
 targets are listed below.
 
 | Target | Result |
@@ -814,6 +814,14 @@ The times on one core are listed below.
 | `signoff sim signoff/lna.toml noise --corner tt --samples 0` | 2.6 s |
 | `signoff sim signoff/lna.toml op --corner tt --samples 40` | 66 s |
 | `signoff run signoff/lna.toml` | 339 s, of which spec 128 s and the two faults 211 s |
+
+In the clean-clone CI run on two cores the lna sign-off took 66 s for the
+spec rows and 113 s for the two faults. The rc-extracted netlist is not
+built yet. The plan's measurement of one extracted 46-finger rf_nfet (a
+transient 25 times slower than its schematic netlist) puts the spec rows on
+the extracted LNA at about 25 times 66 s, some 30 minutes on two cores,
+which the layout issue must measure and cut (a reduced extraction through
+signoff's `extracted =`).
 
 ## 7. Tests
 
