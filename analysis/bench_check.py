@@ -11,6 +11,7 @@ from pathlib import Path
 from . import corners as corner_set
 from . import design_point as dp
 from . import inputs as stated
+from . import model_check
 from . import spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,10 +44,13 @@ class Tolerance:
         return abs(simulated - predicted) / self.limit
 
 
-TOLERANCES = (Tolerance("gain_db", "gain_db", 1.5, False),
-              Tolerance("excess", "excess", 0.30, True),
-              Tolerance("current_ma", "ibias_ma", 0.05, True),
-              Tolerance("isolation_db", "isolation_db", 1.5, False))
+# the bars of the stage's model check, so that both checks hold one set
+TOLERANCES = tuple(Tolerance(figure, bench, model_check.TOLERANCES[row][1],
+                             model_check.TOLERANCES[row][0] == "relative")
+                   for figure, bench, row in (("gain_db", "gain_db", "gain_db"),
+                                              ("excess", "excess", "excess"),
+                                              ("current_ma", "ibias_ma", "current"),
+                                              ("isolation_db", "isolation_db", "isolation_db")))
 
 
 # ------------------------------------------------------------------------------
