@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup kit layout netlists schematic analysis design-point device-data figures test signoff pending tree clean
+.PHONY: all setup kit layout netlists schematic analysis design-point device-data figures characterise test signoff pending tree clean
 
 all: analysis signoff
 
@@ -48,7 +48,7 @@ layout: kit setup
 PYTHON := PYTHONDONTWRITEBYTECODE=1 build/venv/bin/python
 
 # Schematic netlists in build/xschem, by xschem in batch mode (analysis/netlist.py).
-SCHEMATICS := lna tb_op tb_ac tb_noise
+SCHEMATICS := lna tb_op tb_ac tb_noise tb_startup tb_kick
 
 netlists: kit layout
 	rm -rf build/xschem
@@ -77,6 +77,11 @@ device-data: kit setup
 figures: kit setup
 	$(PYTHON) -m analysis plots doc/figures
 	$(PYTHON) -m analysis tables doc/tables
+
+# The start-up and kick benches in their full form at every corner, with the
+# kick at two more burst levels, in build/characterise; CI does not run this.
+characterise: kit netlists
+	$(PYTHON) -m analysis.characterise build/characterise
 
 test: kit layout netlists
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/tcl/all.tcl

@@ -110,7 +110,7 @@ def parse(text, path):
         elif word[0] == "x":
             item = instance(line)
             (netlist.subcircuits[current][1] if current else netlist.top).append(item)
-        elif word[0] in "rcvibelmkdq" or word in (".param", ".end", ".temp", ".lib"):
+        elif word[0] in "rcvibelmkdq" or word in (".param", ".end", ".temp", ".lib", ".save"):
             continue
         else:
             raise NetlistError(f"netlist: {path} has a line that is not read: {line!r}")

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ from . import constants
 from . import design_point as dp
 from . import inputs as stated
 from . import netlist as spice_netlist
+from . import transient
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "xschem"
@@ -22,6 +24,9 @@ PORTS = (("IN", "in"), ("VBIAS", "out"), ("OUT", "out"), ("IREF", "in"),
 NFET_PINS = ((20, -30, "d"), (-20, 0, "g"), (20, 30, "s"), (20, 0, "b"))
 RES_PINS = ((0, -30, "p"), (0, 30, "m"), (-20, 0, "b"))
 TWO_PINS = ((0, -30, "p"), (0, 30, "m"))
+
+
+BENCHES = ("op", "ac", "noise", "startup", "kick")
 
 
 class SchematicError(Exception):
@@ -231,6 +236,63 @@ def coil_r():
     raise SchematicError(f"schematic: {dp.BENCH_NETWORK} has no Rcoil")
 
 
+# The kick burst starts at the EMF at t = 0 and lasts a whole number of RF
+# periods, so it ends at a zero crossing. The envelope is read over one period
+# centred on each reading time, and the span ends one period past the last.
+KICK_EMF = 3e-3               # V
+KICK_PERIODS = 4              # 20 ns at 200 MHz
+KICK_STEPS = 50               # time steps an RF period
+
+# Kick tolerances. A run at the default reltol of 1e-3 loses charge on the
+# IN node at every Newton step, and the 47 us recovery of that error through
+# the gate feed swamped the ring at 1 us (31 uV at OUT against 30 nV); at
+# reltol 1e-6 the error falls under a tenth of the real rectified tail. The
+# time step is held by tmax, so trtol only keeps LTE from shortening it.
+KICK_OPTIONS = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9 trtol=100"
+
+STARTUP_RAMP = 1e-6           # s, supply from 0 to vdd
+STARTUP_STEP = 1e-6           # s
+STARTUP_SPAN = 15             # gate feed time constants
+
+
+def kick_control(inputs):
+    """Control lines of the kick bench: the burst run, then the same deck with
+    the burst at zero for the numerical floor. Each run writes v(OUT) less
+    its operating point, which the transient starts from."""
+    period = 1 / inputs["source"]["frequency"]
+    step = f"{period / KICK_STEPS:.6g}"
+    stop = f"{transient.KICK_TIMES[-1] + period:.6g}"
+    lines = [f".param kick = {KICK_EMF:g}", KICK_OPTIONS, ".save v(out)", ".control",
+             "set wr_singlescale", "set wr_vecnames"]
+    for name, amplitude in ((transient.BURST_FILE, None), (transient.FLOOR_FILE, 0)):
+        if amplitude is not None:
+            lines += [f"alterparam kick = {amplitude}", "reset"]
+        lines += [f"tran {step} {stop} 0 {step}",
+                  "let dout = v(out) - v(out)[0]",
+                  f"wrdata {name} dout"]
+    return lines + [".endc"]
+
+
+def startup_control(design, inputs):
+    """Control lines of the start-up bench: the operating point with both
+    supplies held at vdd gives the final current, then both ramp from 0."""
+    span = STARTUP_SPAN * inputs["parts"]["r_bias"] * design.c_block
+    held = "[ 0 $&supply {ramp:g} $&supply ]".format(ramp=STARTUP_RAMP)
+    ramp = "[ 0 0 {ramp:g} $&supply ]".format(ramp=STARTUP_RAMP)
+    return [f".param iref = {design.iref:.9g}", ".control",
+            "set wr_singlescale", "set wr_vecnames",
+            "let supply = @vdda[dc]",
+            f"alter @vdda[pwl] = {held}", f"alter @vddb[pwl] = {held}",
+            "op",
+            "let final_ma = -1e3 * i(vdda)",
+            f"alter @vdda[pwl] = {ramp}", f"alter @vddb[pwl] = {ramp}",
+            f"tran {STARTUP_STEP:g} {span:.3g}",
+            "let ibias_ma = -1e3 * i(vdda)",
+            "let final_ma = ibias_ma * 0 + op1.final_ma",
+            f"wrdata {transient.STARTUP_FILE} ibias_ma final_ma",
+            ".endc"]
+
+
 def testbench(kind, design, inputs):
     sheet = Sheet()
     _, lna_places = lna_symbol()
@@ -243,24 +305,41 @@ def testbench(kind, design, inputs):
 
     # supplies, load and coupling budget; VSS returns to ground through a meter
     sheet.add("vsource.sym", "name=Vss value=0", TWO_PINS, {"p": "vss", "m": "0"})
-    sheet.add("vsource.sym", f"name=Vdda value={quoted('{vdd}')}", TWO_PINS, {"p": "vdda", "m": "0"})
-    sheet.add("vsource.sym", f"name=Vddb value={quoted('{vdd}')}", TWO_PINS, {"p": "vddb", "m": "0"})
+    supply = "{vdd}"
+    if kind == "startup":
+        supply = f"dc {{vdd}} pwl(0 0 {STARTUP_RAMP:g} {{vdd}})"
+    sheet.add("vsource.sym", f"name=Vdda value={quoted(supply)}", TWO_PINS, {"p": "vdda", "m": "0"})
+    sheet.add("vsource.sym", f"name=Vddb value={quoted(supply)}", TWO_PINS, {"p": "vddb", "m": "0"})
     sheet.add("capa.sym", f"name=Cload value={design.c_load:.9g} m=1", TWO_PINS,
               {"p": "out", "m": "0"})
     sheet.add("capa.sym", f"name=Ccouple value={design.c_coupling:.9g} m=1", TWO_PINS,
               {"p": "out", "m": "in"})
-    sheet.add("vsource.sym", f"name=Vemf value={quoted('dc 0 ac 1')}", TWO_PINS,
-              {"p": "emf", "m": "0"})
+    frequency = frequency_text(inputs)
+    if kind == "kick":
+        burst = KICK_PERIODS / inputs["source"]["frequency"]
+        function = f"{{kick}} * sin({2 * math.pi:.17g} * {frequency} * time) * u({burst:g} - time)"
+        sheet.add("bsource.sym", f"name=Bemf VAR=V FUNC={quoted(function)} m=1", TWO_PINS,
+                  {"p": "emf", "m": "0"})
+    else:
+        sheet.add("vsource.sym", f"name=Vemf value={quoted('dc 0 ac 1')}", TWO_PINS,
+                  {"p": "emf", "m": "0"})
 
     # The kit symbol writes nf=1, so wnflag keeps each device on the model bin
     # of its finger width.
     options = [".option rshunt=1e12", ".option wnflag=1"]
-    frequency = frequency_text(inputs)
-    if kind == "op":
+    if kind in ("op", "startup"):
         # stand-in reference: its current falls to zero within 0.1 V of VDDB
         function = "{iref} * min(1, max(0, (v(vddb) - v(iref)) / 0.1))"
         sheet.add("bsource.sym", f"name=B1 VAR=I FUNC={quoted(function)} m=1", TWO_PINS,
                   {"p": "vddb", "m": "iref"})
+    else:
+        sheet.add("isource.sym", f"name=Iref value={design.iref:.9g}", TWO_PINS,
+                  {"p": "vddb", "m": "iref"})
+    if kind == "ac":
+        sheet.add("isource.sym", f"name=Iinject value={quoted('dc 0 ac 0')}", TWO_PINS,
+                  {"p": "0", "m": "out"})
+
+    if kind == "op":
         control = [f".param iref = {design.iref:.9g}", *options,
                    ".control",
                    "op",
@@ -269,31 +348,33 @@ def testbench(kind, design, inputs):
                    "let iref_room_v = v(vddb) - v(iref)",
                    "print idd_ma ibias_ma iref_room_v",
                    ".endc"]
-    else:
-        sheet.add("isource.sym", f"name=Iref value={design.iref:.9g}", TWO_PINS,
-                  {"p": "vddb", "m": "iref"})
+    elif kind == "startup":
+        control = options + startup_control(design, inputs)
+    elif kind == "kick":
+        control = options + kick_control(inputs)
+    elif kind == "ac":
         control = [*options, ".control",
                    f"ac lin 1 {frequency} {frequency}",
-                   "let gain = mag(v(out))"]
-        if kind == "ac":
-            sheet.add("isource.sym", f"name=Iinject value={quoted('dc 0 ac 0')}", TWO_PINS,
-                      {"p": "0", "m": "out"})
-            control += ["let gain_db = 20 * log10(gain)",
-                        "print gain_db",
-                        "alter vemf ac = 0",
-                        "alter iinject ac = 1",
-                        f"ac lin 1 {frequency} {frequency}",
-                        "let isolation_db = 20 * log10(mag(v(out)) / mag(v(in)))",
-                        "print isolation_db",
-                        ".endc"]
-        else:
-            source = 4 * constants.BOLTZMANN * constants.T0 * coil_r()
-            control += [f"let source = {source:.9g} * gain^2",
-                        f"noise v(out) vemf lin 1 {frequency} {frequency} 1",
-                        "setplot noise1",
-                        "let nf_db = 10 * log10(1 + onoise_spectrum^2 / ac1.source)",
-                        "print nf_db",
-                        ".endc"]
+                   "let gain = mag(v(out))",
+                   "let gain_db = 20 * log10(gain)",
+                   "print gain_db",
+                   "alter vemf ac = 0",
+                   "alter iinject ac = 1",
+                   f"ac lin 1 {frequency} {frequency}",
+                   "let isolation_db = 20 * log10(mag(v(out)) / mag(v(in)))",
+                   "print isolation_db",
+                   ".endc"]
+    else:
+        source = 4 * constants.BOLTZMANN * constants.T0 * coil_r()
+        control = [*options, ".control",
+                   f"ac lin 1 {frequency} {frequency}",
+                   "let gain = mag(v(out))",
+                   f"let source = {source:.9g} * gain^2",
+                   f"noise v(out) vemf lin 1 {frequency} {frequency} 1",
+                   "setplot noise1",
+                   "let nf_db = 10 * log10(1 + onoise_spectrum^2 / ac1.source)",
+                   "print nf_db",
+                   ".endc"]
     sheet.code("bench", "\n".join(control))
     return sheet.text()
 
@@ -424,7 +505,7 @@ def files(design, inputs):
     for mirror in (design.mirror_n, design.mirror_p):
         cell = dp.mirror_cell(mirror)[0]
         out[f"{cell}.sym"] = mirror_symbol(cell)[0]
-    for kind in ("op", "ac", "noise"):
+    for kind in BENCHES:
         out[f"tb_{kind}.sch"] = testbench(kind, design, inputs)
     return out
 

@@ -25,7 +25,7 @@ def netlists():
     """The committed schematics netlisted once by xschem, under build/."""
     folder = ROOT / "build" / "test" / "python" / "schematic_netlists"
     written = {}
-    for name in ("lna", "tb_op", "tb_ac", "tb_noise"):
+    for name in ("lna", *(f"tb_{kind}" for kind in schematic.BENCHES)):
         written[name] = netlist.write(XSCHEM / f"{name}.sch", folder, name == "lna")
     return written
 
@@ -145,7 +145,7 @@ def deck_lines(path):
     return netlist.logical_lines(Path(path).read_text())
 
 
-@pytest.mark.parametrize("bench", ["tb_op", "tb_ac", "tb_noise"])
+@pytest.mark.parametrize("bench", [f"tb_{kind}" for kind in schematic.BENCHES])
 def test_bench_deck(netlists, design, bench):
     lines = deck_lines(netlists[bench])
     read = netlist.read(netlists[bench])
@@ -173,3 +173,34 @@ def test_noise_bench_reads_coil_of_network(netlists):
     assert schematic.coil_r() == 1.7
     assert len(source) == 1 and float(source[0]) == pytest.approx(4 * 1.380649e-23 * 290 * 1.7,
                                                                   rel=1e-8)
+
+
+def test_startup_bench_ramps_both_supplies(netlists, design, inputs):
+    lines = deck_lines(netlists["tb_startup"])
+    for supply in ("Vdda vdda", "Vddb vddb"):
+        assert f"{supply} 0 dc {{vdd}} pwl(0 0 1e-06 {{vdd}})" in lines
+    assert "B1 vddb iref I = {iref} * min(1, max(0, (v(vddb) - v(iref)) / 0.1)) m=1" in lines
+    assert f".param iref = {design.iref:.9g}" in lines
+    span = [float(line.split()[2]) for line in lines if line.startswith("tran ")]
+    gate_feed = inputs["parts"]["r_bias"] * design.c_block
+    assert len(span) == 1 and span[0] >= 10 * gate_feed
+    assert "wrdata startup.txt ibias_ma final_ma" in lines
+
+
+def test_kick_bench_burst_and_floor_run(netlists, inputs):
+    lines = deck_lines(netlists["tb_kick"])
+    period = 1 / inputs["source"]["frequency"]
+    burst = [line for line in lines if line.startswith("Bemf emf 0 V = {kick} * sin(")]
+    assert len(burst) == 1 and burst[0].endswith(" * time) * u(2e-08 - time) m=1")
+    assert ".param kick = 0.003" in lines
+    assert "Vemf" not in " ".join(lines)
+    runs = [line.split() for line in lines if line.startswith("tran ")]
+    assert len(runs) == 2 and runs[0] == runs[1]
+    step, stop, _, most = (float(word) for word in runs[0][1:])
+    assert step == most == pytest.approx(period / 50)
+    assert stop == pytest.approx(2e-6 + period)
+    written = [line for line in lines if line.startswith("wrdata ")]
+    assert written == ["wrdata kick_burst.txt dout", "wrdata kick_floor.txt dout"]
+    between = lines[lines.index(written[0]):lines.index(written[1])]
+    assert "alterparam kick = 0" in between and "reset" in between
+    assert ".option reltol=1e-6 abstol=1e-15 vntol=1e-9 trtol=100" in lines
