@@ -21,12 +21,13 @@ DECKS = ROOT / "build" / "xschem"
 
 # The full form halves the time step and tightens every tolerance tenfold.
 # Where it agrees with the short form that signoff runs, the short form's
-# figures are not set by the simulator. The burst forms show how the
-# rectified tail grows with the kick, and the block form keeps the first
-# blocking capacitor, whose tail failed the ringdown row.
+# figures are not set by the simulator. The loose form runs at ngspice's
+# default tolerances, the burst forms show how the rectified tail grows with
+# the kick, and the block form keeps the first blocking capacitor, whose
+# tail failed the ringdown row.
 TIGHT_OPTIONS = ".option reltol=1e-7 abstol=1e-16 vntol=1e-10 trtol=100"
 BURSTS = (1e-3, 10e-3)                   # V
-BURST_CORNERS = ("tt", "ss_hot")
+FEW_CORNERS = ("tt", "ss_hot")          # of the loose and burst forms
 FIRST_BLOCK = 47e-12                     # F
 STARTUP_FINE = 0.2e-6                    # s
 
@@ -55,6 +56,8 @@ def kick_edits(period, form, c_block):
         return ()
     if form == "block":
         return ((f"cblock={c_block:.9g}", f"cblock={FIRST_BLOCK:.9g}", 1),)
+    if form == "loose":
+        return ((schematic.KICK_OPTIONS + "\n", "", 1),)
     stop = f"{transient.KICK_TIMES[-1] + period:.6g}"
     if form == "full":
         step, fine = (f"{period / n:.6g}" for n in (schematic.KICK_STEPS,
@@ -71,17 +74,22 @@ def startup_edits(form):
     return ((f"tran {schematic.STARTUP_STEP:g} ", f"tran {STARTUP_FINE:g} ", 1),)
 
 
-def jobs(kit_root, corners, period, c_block, folder):
+def jobs(kit_root, corners, period, c_block, folder, forms=None):
     out = []
     for corner in corners:
-        forms = ["short", "full", "block"]
-        if corner.name in BURST_CORNERS:
-            forms += [f"burst_{amplitude:g}" for amplitude in BURSTS]
-        for form in forms:
+        kicks = ["short", "full", "block"]
+        if corner.name in FEW_CORNERS:
+            kicks += ["loose"] + [f"burst_{amplitude:g}" for amplitude in BURSTS]
+        for form in kicks:
             out.append(Job("kick", form, corner, kick_edits(period, form, c_block), kit_root,
                            folder, period))
         for form in ("short", "full"):
             out.append(Job("startup", form, corner, startup_edits(form), kit_root, folder, period))
+    if forms:
+        unknown = set(forms) - {job.form for job in out}
+        if unknown:
+            raise CharacteriseError(f"characterise: no form {', '.join(sorted(unknown))}")
+        out = [job for job in out if job.form in forms]
     # longest first, so that no worker is left with a full form at the end
     return sorted(out, key=lambda job: job.form != "full")
 
@@ -136,6 +144,7 @@ def main(argv):
                                      description="Full form of the start-up and kick benches.")
     parser.add_argument("folder", nargs="?", default=str(ROOT / "build" / "characterise"))
     parser.add_argument("--corner", action="append", help="one corner (default: all)")
+    parser.add_argument("--form", action="append", help="one form (default: all)")
     args = parser.parse_args(argv)
     try:
         inputs = stated.load()
@@ -149,7 +158,12 @@ def main(argv):
         return 2
     folder = Path(args.folder)
     period = 1 / inputs["source"]["frequency"]
-    results = spice.each(run, jobs(kit_root, corners, period, design.c_block, folder))
+    try:
+        selected = jobs(kit_root, corners, period, design.c_block, folder, args.form)
+    except CharacteriseError as error:
+        print(error, file=sys.stderr)
+        return 2
+    results = spice.each(run, selected)
     lines = lines_of(results)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "transient.txt").write_text("\n".join(lines) + "\n")

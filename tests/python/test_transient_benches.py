@@ -101,12 +101,20 @@ def test_characterise_forms_apply(inputs):
     jobs = characterise.jobs(stated.kit_root(inputs["kit"]), corner_set.load(), 5e-9,
                              design.c_block, ROOT / "build" / "test")
     assert {(job.bench, job.form) for job in jobs} == {
-        ("kick", "short"), ("kick", "full"), ("kick", "block"), ("kick", "burst_0.001"),
-        ("kick", "burst_0.01"), ("startup", "short"), ("startup", "full")}
+        ("kick", "short"), ("kick", "full"), ("kick", "block"), ("kick", "loose"),
+        ("kick", "burst_0.001"), ("kick", "burst_0.01"), ("startup", "short"),
+        ("startup", "full")}
     for job in jobs:
         text = characterise.deck(job)
-        for _, new, _ in job.edits:
-            assert new in text
+        for old, new, _ in job.edits:
+            assert old not in text and (not new or new in text)
+
+
+def test_characterise_unknown_form_stops(inputs):
+    from analysis import characterise
+    with pytest.raises(characterise.CharacteriseError, match="no form burst_1"):
+        characterise.jobs(stated.kit_root(inputs["kit"]), corner_set.load(), 5e-9, 1e-10,
+                          ROOT / "build" / "test", ["short", "burst_1"])
 
 
 def test_characterise_missing_edit_stops(inputs):

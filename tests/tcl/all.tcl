@@ -39,6 +39,22 @@ proc finished {name output} {
     flush stdout
 }
 
+# pytest starts first and runs beside the Magic files, on a core of its own.
+# Its transcript and exit status go to files beside the results file, which
+# are read once the Magic files are done.
+set python [file join $root build venv bin python]
+set pytests [expr {[info exists ::env(ATILAY_PYTESTS)] ? $::env(ATILAY_PYTESTS) : "tests/python"}]
+set pytest_log [file join [file dirname $results_path] pytest.txt]
+set pytest_status $pytest_log.status
+file delete -force $pytest_log $pytest_status $pytest_status.part
+set command [list env PYTHONDONTWRITEBYTECODE=1 PYTHONUNBUFFERED=1 \
+    $python -m pytest -v -p no:cacheprovider [file join $root $pytests]]
+set started [catch {
+    exec env PYTEST_LOG=$pytest_log PYTEST_STATUS=$pytest_status \
+        sh -c {"$@" > "$PYTEST_LOG" 2>&1; echo $? > "$PYTEST_STATUS.part"
+               mv "$PYTEST_STATUS.part" "$PYTEST_STATUS"} sh {*}$command &
+} message]
+
 # Each file runs in a Magic of its own, so that no cell or state leaks.
 foreach file [lsort [glob -nocomplain -directory [file join $root $folder] *.test]] {
     set ::env(ATILAY_TEST) $file
@@ -48,11 +64,10 @@ foreach file [lsort [glob -nocomplain -directory [file join $root $folder] *.tes
     finished $file $output
 }
 
-# Python tests under pytest in the project's venv, read as they run so that
-# each file reports when its last case is done. The failure report comes
-# at the end of pytest's output, so details wait for the whole run. Exit 1
-# means that tests failed, which the tally weighs; any other failure stops
-# the run.
+# Each Python file reports when its last case is done. The failure report
+# comes at the end of pytest's output, so details wait for the whole run.
+# Exit 1 means that tests failed, which the tally weighs; any other failure
+# stops the run.
 proc pytest_file {path chunk} {
     global listed
     if {$path ne ""} {
@@ -61,17 +76,17 @@ proc pytest_file {path chunk} {
     }
 }
 
-set python [file join $root build venv bin python]
-set pytests [expr {[info exists ::env(ATILAY_PYTESTS)] ? $::env(ATILAY_PYTESTS) : "tests/python"}]
-set command [list env PYTHONDONTWRITEBYTECODE=1 PYTHONUNBUFFERED=1 \
-    $python -m pytest -v -p no:cacheprovider [file join $root $pytests] 2>@1]
 set output ""
-if {[catch {open |$command r} pipe]} {
-    set output "==== pytest FAILED (pytest did not start: $pipe)"
+if {$started} {
+    set output "==== pytest FAILED (pytest did not start: $message)"
 } else {
+    while {![file exists $pytest_status]} {
+        after 500
+    }
+    set status [string trim [join [figures::read_lines $pytest_status] ""]]
     set current ""
     set chunk ""
-    while {[gets $pipe line] >= 0} {
+    foreach line [figures::read_lines $pytest_log] {
         append output $line\n
         if {![regexp {^(\S+\.py)::.+ (PASSED|FAILED|ERROR)( +\[ *[0-9]+%\])?$} $line -> path]} {
             continue
@@ -84,14 +99,11 @@ if {[catch {open |$command r} pipe]} {
         append chunk $line\n
     }
     pytest_file $current $chunk
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1} {
-            append output "\n==== pytest FAILED (pytest stopped: $code)"
-        } elseif {![llength [dict get [runner::results $output] failed]]} {
-            # pytest found failures that no verdict line showed
-            append output "\n==== pytest FAILED (pytest failed without a failed case read)"
-        }
+    if {$status ni {0 1}} {
+        append output "\n==== pytest FAILED (pytest stopped with status $status)"
+    } elseif {$status == 1 && ![llength [dict get [runner::results $output] failed]]} {
+        # pytest found failures that no verdict line showed
+        append output "\n==== pytest FAILED (pytest failed without a failed case read)"
     }
 }
 set results [runner::results $output]
