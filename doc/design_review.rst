@@ -212,8 +212,10 @@ figures with the mirrors built are in the hand analysis, section 6.4.
      - The envelope is read directly at 1 us and 2 us, valid only when the
        1 us reading stands 100 times above the floor of a run without the
        burst
-     - Planted-tail cases of the kick reading with the kick bench
-       (unbuilt:lna_benches); ring-down row (lna:spec:ringdown)
+     - Planted-tail cases of the kick reading (tests/cases/transient,
+       test_planted_tail_reads_above_half, test_floor_within_100_times_gives_no_figure);
+       the ringdown row at eleven corners, met on the schematic (0.409 at
+       ss_hot) and open until the layout (lna:spec:ringdown)
    * - 14
      - A bypass capacitor in the coil's loop adds its series resistance to
        the source
@@ -388,9 +390,9 @@ figures with the mirrors built are in the hand analysis, section 6.4.
        supply as it ramps, whose current falls to zero within about 0.1 V of
        its rail. The generator's own runs keep an ideal IREF, which the
        nfet input's room of 0.4 V or more leaves in its linear range
-     - The stand-in in the op bench on the schematic (signoff/lna.toml); the
-       start-up bench on the schematic and on the extracted netlist
-       (unbuilt:lna_benches, unbuilt:lna_extracted)
+     - The stand-in in the op and start-up benches on the schematic
+       (signoff/lna.toml; settle_us 668 us to 718 us over the corners); the
+       start-up bench on the extracted netlist (unbuilt:lna_extracted)
    * - 28
      - The design point leaves out the mirror's current error, and idd_ma
        counts IREF twice with a pfet input

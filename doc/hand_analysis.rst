@@ -8,10 +8,10 @@ atilay: hand analysis of the 200 MHz LNA
 The low-noise amplifier is sized by hand analysis before it is drawn. This
 part settles the input network. The coil (1.7 Ohm in series with 56 nH) is
 tuned by an off-chip shunt capacitor, so the gate sees the coil's own
-parallel equivalent of 2.91 kOhm. The gate is coupled to the tank by a 47 pF
+parallel equivalent of 2.91 kOhm. The gate is coupled to the tank by a 100 pF
 blocking capacitor and biased from VBIAS through an off-chip 1 MOhm resistor.
 With every off-chip part written as a stated real part, this network adds
-0.190 dB on its own at 27 C, and 0.390 dB with an amplifier of 130 Ohm noise
+0.190 dB on its own at 27 C, and 0.389 dB with an amplifier of 130 Ohm noise
 resistance. No step-up of the source resistance does better for any
 amplifier noise resistance below 454 Ohm.
 
@@ -29,11 +29,11 @@ and carries 1.9 mA; the cascode M2 has 192 fingers of 2 um at 0.3 um; the
 load is 4 strings of res_high_po (441 Ohm at tt); IREF of 7.42 uA enters an
 nfet mirror (1:4) whose output feeds a pfet mirror (1:32), which biases both
 through a replica scaled down by 2 and a res_high_po level shift. The hand
-model predicts 0.28 dB to 0.52 dB of noise figure, 49.8 dB to 53.2 dB of
-gain, at least 35.0 dB of isolation with the 4 fF coupling budget over the
+model predicts 0.28 dB to 0.52 dB of noise figure, 49.8 dB to 53.3 dB of
+gain, at least 34.9 dB of isolation with the 4 fF coupling budget over the
 eleven corners, and a sigma/mean of M1's current of 0.027 at most under
 mismatch. Every budget of the plan's section 4 closes at every corner except
-the noise of the load and the cascode, 1.8 % over at ff_hot, and the bias
+the noise of the load and the cascode, 1.4 % over at ff_hot, and the bias
 current, 0.98 mA against 0.5 mA (sections 6.4 and 7.4). The sizes and predictions are in
 analysis/design_point.json, which ``make design-point`` writes
 (analysis/design.py) and which ``make test`` holds to a fresh run of that
@@ -438,18 +438,18 @@ Rn = 130 Ohm, and the share of F - 1 that the feed adds.
      - NF alone
      - NF with Rn = 130 Ohm
      - Feed's share of F - 1
-   * - Blocking capacitor 47 pF and off-chip 1 MOhm (chosen)
+   * - Blocking capacitor 100 pF and off-chip 1 MOhm (chosen)
      - 0.190 dB
-     - 0.390 dB
+     - 0.389 dB
      - 0.0030 (bias resistor) + 0.00006 (blocking capacitor)
    * - Bias through the coil, 10 nF bypass at its cold end
      - 0.304 dB
      - 0.503 dB
      - 0.0304 (bypass ESR in the coil's loop)
    * - Blocking capacitor and an on-chip res_high_po line of 1.1 MOhm
-     - 0.235 dB
-     - 0.438 dB
-     - 0.0140 (line conductance)
+     - 0.236 dB
+     - 0.437 dB
+     - 0.0141 (line conductance)
 
 The bypass capacitor's 50 mOhm adds its value over 1.7 Ohm to F - 1, which is
 second-review finding 14. The on-chip line is drawn as 32 kit devices in
@@ -473,8 +473,8 @@ test_poly_feed.py, 0.05 dB bar). The gain to IN is held within 1 %.
      - Hand
      - ngspice
    * - Chosen network with its feed and 404 fF
-     - 0.18991 dB
-     - 0.18991 dB
+     - 0.19001 dB
+     - 0.19001 dB
    * - Series inductor at 10 kOhm
      - 1.17696 dB
      - 1.17696 dB
@@ -485,8 +485,8 @@ test_poly_feed.py, 0.05 dB bar). The gain to IN is held within 1 %.
      - 4.43097 dB
      - 4.43097 dB
    * - On-chip poly line feed, kit models
-     - 0.2354 dB
-     - 0.2354 dB
+     - 0.2360 dB
+     - 0.2360 dB
 
 The ladder is exact, so the two agree to the last digit. The simple loss sum
 of section 4.5 is the hand figure that is not exact.
@@ -518,10 +518,10 @@ Its parameters are listed below.
      - Default
      - Description
    * - ctune
-     - 10.806 pF
+     - 10.805 pF
      - tuning capacitance; the default resonates 404 fF at IN
    * - cblock
-     - 47 pF
+     - 100 pF
      - blocking capacitance
    * - rbias
      - 1 MOhm
@@ -541,25 +541,102 @@ hold the subcircuit to its hand values with the LNA replaced by 404 fF
      - ngspice
      - Bar
    * - Resistance at IN at 200 MHz
-     - 2748.5 Ohm
-     - 2748.4 Ohm
+     - 2773.5 Ohm
+     - 2773.4 Ohm
      - 1 %
    * - Resonance at IN
      - 200 MHz
      - 200.00 MHz
      - 1 %
    * - Noise figure alone, against the loss sum (T/290 K)(G_tune Rp + n^2 Rp/R_b + r_block/Rp)
-     - 0.18975 dB
-     - 0.18991 dB
+     - 0.18984 dB
+     - 0.19001 dB
      - 0.02 dB
    * - Default ctune against the analysis
-     - 10.806 pF
+     - 10.805 pF
      - \ 
      - 0.1 %
 
 The resistance at IN is the coil's 2914.7 Ohm in parallel with the tuning
 capacitor's loss, stepped down by the square of the capacitive divider
 n = C_block/(C_block + C_in) and in parallel with the bias resistor.
+
+4.6 Blocking capacitance
+------------------------
+
+Besides its small loss, the blocking capacitor sets the gate feed's time
+constant R_b C_block, which the start-up bench reads, and the tail that
+follows a strong kick. M1's gate capacitance is nonlinear, so while the input
+tank rings after a burst the mean of IN moves off VBIAS and the bias resistor
+carries a small net charge. Once the ring has gone, IN sits off VBIAS by that
+charge over the capacitance at IN, which is mostly C_block, and returns with
+R_b C_block. The mean's offset is the nonlinear part of the charge over the
+whole capacitance at IN, so the tail at IN falls with the square of C_block,
+and both grow with the square of the burst. The ring decays with about 60 ns
+and is 1e-7 of its peak at 1 us, so a tail of a few nanovolts at OUT moves
+the ringdown figure, which compares the envelopes at 2 us and at 1 us
+(README, section 6.3).
+
+The first design point took 47 pF. The table below gives ringdown for a
+3 mV burst with 47 pF and with 100 pF at every corner, from
+``make characterise`` (the block and short forms). With 47 pF the row of at
+most 0.5 failed at ss_hot, ss_cold and ff_res_high. At ss_hot the envelope at
+2 us, which is the tail, reads 69.2 nV with 47 pF and 15.3 nV with 100 pF,
+4.52 times less against (100/47)^2 = 4.53.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 47 pF
+     - 100 pF
+   * - tt
+     - 0.419
+     - 0.108
+   * - ss_hot
+     - 0.748
+     - 0.412
+   * - ss_cold
+     - 0.646
+     - 0.276
+   * - ff_cold
+     - 0.316
+     - 0.031
+   * - ff_hot
+     - 0.314
+     - 0.055
+   * - sf_hot
+     - 0.454
+     - 0.141
+   * - sf_cold
+     - 0.433
+     - 0.110
+   * - fs_hot
+     - 0.476
+     - 0.151
+   * - fs_cold
+     - 0.446
+     - 0.112
+   * - ss_res_low
+     - 0.283
+     - 0.047
+   * - ff_res_high
+     - 0.564
+     - 0.207
+
+The blocking capacitor is therefore 100 pF, the top of the plan's range of
+20 pF to 100 pF. Its series resistance stays at the 50 mOhm floor of the
+stated parts at either value, so the noise figure of the network is
+unchanged (0.190 dB alone, section 4.3), and the tuning capacitance moves by
+0.5 fF. The start-up time grows with the gate feed's constant, from 333 us
+to 705 us at tt by the hand figure of the README (section 6.3), and the
+start-up row is a stretch row with no limit. The ringdown row holds for a
+3 mV burst, which swings OUT by 0.35 V. With the burst at 1 mV and at 10 mV
+ringdown reads 0.048 and 0.392 at tt, and 0.184 and 0.731 at ss_hot. The
+tail at 2 us at ss_hot grows 9.2 times from 1 mV to 3 mV, as the square of
+the burst gives, so the tail over the ring grows as the burst. At 3 mV that
+share is 0.70 at ss_hot (ringdown 0.41), and it reaches 1 (ringdown 0.5)
+near 4.3 mV.
 
 5. Device data
 ==============
@@ -894,8 +971,8 @@ The sizes of analysis/design_point.json are listed below.
      - each ohm costs about 3.4e-4 in F - 1, and the gain spread closes
        without it
    * - Blocking capacitance
-     - 47 pF
-     - the stated part
+     - 100 pF
+     - the stated part, sized for the tail after a kick (section 4.6)
    * - Tuning capacitance
      - from the typical input capacitance of the hand model
      - resonates IN at 200 MHz; the extracted netlist will set the committed
@@ -1059,7 +1136,8 @@ with the margins of M1 and M2 for IREF off by 5 % (test_design_budget, one
 case each), the least margin of the bias devices and the IREF pin's room
 for IREF off by 5 %, and the mismatch row from the generator's Monte Carlo.
 Every one closes except two. The noise of the load and the cascode reads
-0.00509 at ff_hot against 0.005 (0.00506 before the mirror bias). It closed
+0.00507 at ff_hot against 0.005 (0.00509 with the 47 pF blocking capacitor of
+section 4.6, 0.00506 before the mirror bias). It closed
 at 0.00498 before the stage carried the rf_nfet diffusion (section 5.1). The
 junction capacitance at X raises the share of M2's channel noise by 6.6 %.
 The bias current reads 0.982 mA at ff_cold against 0.5 mA, which the

@@ -33,7 +33,7 @@ def run_folder(folder, burst, floor):
 
 
 def main(*args):
-    return subprocess.run([sys.executable, "-m", "analysis.transient", *args], cwd=ROOT,
+    return subprocess.run([sys.executable, "-B", "-m", "analysis.transient", *args], cwd=ROOT,
                           capture_output=True, text=True)
 
 
@@ -221,7 +221,7 @@ def test_main_fails_on_an_empty_folder(tmp_path, bench):
 
 
 def test_main_needs_a_folder():
-    result = subprocess.run([sys.executable, "-m", "analysis.transient", "kick"], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-B", "-m", "analysis.transient", "kick"], cwd=ROOT,
                             capture_output=True, text=True,
                             env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)})
     assert result.returncode == 2 and "SIGNOFF_DIR" in result.stderr

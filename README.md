@@ -48,13 +48,15 @@ targets are listed below.
 | `make design-point` | the committed design point `analysis/design_point.json` and bench network `benches/bench_network.sp`, with the Monte Carlo of the bias (520 samples); about 45 minutes on 2 cores |
 | `make device-data` | the full device sweep in `build/device_data` |
 | `make figures` | the committed plots in `doc/figures` and tables in `doc/tables` |
+| `make characterise` | the start-up and kick benches in their full form at every corner, with the kick at two more burst levels and with the first blocking capacitor, in `build/characterise/transient.txt` (section 6.3) |
 | `make pending` | the open items |
 | `make clean` | removes `build/` |
 
 Every target that reads the kit first checks that `$PDK_ROOT` holds sky130A
 and stops with a message naming `PDK_ROOT` if it does not. An error in the
 layout build script stops `make layout` with its cause printed last.
-CI runs neither `make design-point`, `make device-data` nor `make figures`.
+CI runs neither `make design-point`, `make device-data`, `make figures` nor
+`make characterise`.
 `make test` holds the committed design point to a fresh run of its
 generator, and the committed bench network to its generated form. The
 generator's Monte Carlo (about 40 minutes) takes the committed table in that
@@ -599,7 +601,7 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 | Configuration | Verdict |
 |---|---|
 | signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the twenty-seven cells, the rows mirror_error and res_error are met at every corner that they name, and the stretch rows are measured (mirror_sigma 0.0141, pair_offset 1.19 mV, cap_ratio 1.516 % at worst) |
-| signoff/lna.toml | SIGNOFF OPEN: every row is met on the schematic at all eleven corners (section 6.2) and stands open until the layout exists; the faults of the halved input device pass |
+| signoff/lna.toml | SIGNOFF OPEN: every row, the ringdown row among them, is met on the schematic at all eleven corners (section 6.2) and stands open until the layout exists; the start-up row is recorded; the faults of the halved input device pass |
 
 Open items, each own test case that misses, and their reasons are in
 `signoff/pending`. Eight own cases miss at present. The extracted input device
@@ -617,7 +619,7 @@ Vdsat at ss, res high, 125 C and 1.62 V (`doc/design_review.rst`, finding
 expression that ngspice treats as noiseless (finding 2). The res_high_po of
 the load gives 100.00 %. Since the design point carries the drain and source
 diffusion that rf_nfet draws, the noise of the load and the cascode reads
-F - 1 of 0.00509 at ff_hot against its budget of 0.005 (`doc/hand_analysis.rst`,
+F - 1 of 0.00507 at ff_hot against its budget of 0.005 (`doc/hand_analysis.rst`,
 section 7.4). The bias current reads 0.98 mA against the plan's 0.5 mA,
 because the replica ratio of 4 that fits 0.5 mA leaves sigma/mean of M1's
 current at 0.038 against its 0.035 budget (section 6 and
@@ -647,8 +649,8 @@ test_check_design_point_at_every_corner).
 | Figure | Predicted | Worst corner |
 |---|---|---|
 | Noise figure, every term | 0.28 dB to 0.52 dB | 0.52 dB at ss_hot |
-| Gain from EMF to OUT | 49.8 dB to 53.2 dB (51.9 dB at tt) | spread 2.1 dB at ff_hot |
-| Isolation with 4 fF from OUT to IN | 35.0 dB to 36.2 dB | 35.0 dB at ss_hot |
+| Gain from EMF to OUT | 49.8 dB to 53.3 dB (51.9 dB at tt) | spread 2.1 dB at ff_hot |
+| Isolation with 4 fF from OUT to IN | 34.9 dB to 36.1 dB | 34.9 dB at ss_hot |
 | M1 current, mirrors in place | 1.837 mA to 1.906 mA | drift 2.6 % at ss_cold |
 | sigma/mean of M1's current, mismatch, one kit device per finger | 0.0203 to 0.0271 (120 samples at tt, 40 elsewhere) | 0.0271 at ff_cold, budget 0.035 |
 | Room between the IREF pin and VDDB | 0.88 V to 1.28 V | 0.88 V at ss_cold, budget 0.4 V |
@@ -660,9 +662,9 @@ The receive coil (1.7 Ohm in series with 56 nH, Q = 41.4 at 200 MHz) is
 tuned to 200 MHz by an off-chip capacitor across it, so the amplifier sees
 the coil's own parallel equivalent of 2.91 kOhm. The coil's cold end is
 grounded and its loop holds nothing but the coil and the tuning capacitor.
-An off-chip blocking capacitor couples the tuned node to IN, and an off-chip
-1 MOhm resistor feeds the gate bias from VBIAS to IN. Every LNA bench will
-include this one bench network, `benches/bench_network.sp`, whose off-chip
+An off-chip 100 pF blocking capacitor couples the tuned node to IN, and an
+off-chip 1 MOhm resistor feeds the gate bias from VBIAS to IN. Every LNA bench
+includes this one bench network, `benches/bench_network.sp`, whose off-chip
 parts are stated real parts.
 Each capacitor carries 0.5 nH in series and a series resistance of X/1000 at
 200 MHz (Q = 1000) or 50 mOhm, whichever is larger, and the bias resistor is
@@ -690,13 +692,17 @@ as `tests:offchip_loss`.
 The network study of `doc/hand_analysis.rst` (section 4) confirms the choice
 with the amplifier's noise included. The tuned coil is the best network for
 every amplifier noise resistance up to 454 Ohm, and the candidate has about
-130 Ohm. With the 47 pF blocking capacitor, the 1 MOhm bias resistor and
+130 Ohm. With the 100 pF blocking capacitor, the 1 MOhm bias resistor and
 404 fF at IN, the bench network adds 0.190 dB on its own. A bias fed through
-the coil would add 0.304 dB, and an on-chip res_high_po bias line 0.235 dB.
+the coil would add 0.304 dB, and an on-chip res_high_po bias line 0.236 dB.
+The blocking capacitor was 47 pF until the kick bench (section 6.2) showed
+a slow tail after the burst that failed the ringdown row at three corners.
+The larger part leaves the noise figure as it was, because its series
+resistance stays at the 50 mOhm floor (`doc/hand_analysis.rst`, section 4.6).
 
 ### 6.1 Schematic
 
-The schematic `xschem/lna.sch`, its symbol `xschem/lna.sym` and the three
+The schematic `xschem/lna.sch`, its symbol `xschem/lna.sym` and the five
 testbenches of section 6.2 are written from the design point by
 `python -m analysis.schematic` (`make schematic`) and are not edited by
 hand. The ports are listed below.
@@ -739,13 +745,15 @@ the nets, and the mirror cells against the netlist of the mirror procedure.
 Each testbench holds the LNA symbol, the bench network
 (`benches/bench_network.sp`, included), 250 fF from OUT to ground, the 4 fF
 coupling budget from OUT to IN and `.option rshunt=1e12`. Both supplies are
-at vdd. The benches are listed below.
+at vdd, and ramp to it in the start-up bench. The benches are listed below.
 
 | Bench | IREF | Prints | Definition |
 |---|---|---|---|
 | `tb_op` | stand-in source from VDDB whose current falls to zero within 0.1 V of VDDB | idd_ma, ibias_ma, iref_room_v | current returned through VSS (on a 0 V source), which counts IREF once, current from VDDA, and VDDB less the IREF pin |
 | `tb_ac` | ideal | gain_db, isolation_db | 20 log10 of v(OUT) over the EMF at 200 MHz, and of v(OUT) over v(IN) for an AC current into OUT with the EMF shorted |
 | `tb_noise` | ideal | nf_db | 10 log10(1 + Sout/(4 k 290 K Rcoil G^2)), with G from an AC run of the same deck |
+| `tb_startup` | stand-in source from the ramping VDDB | settle_us | time from the start of the supply ramp (0 to vdd in 1 us) until the current from VDDA stays within 1 % of its value at the operating point (section 6.3) |
+| `tb_kick` | ideal | ringdown | envelope of v(OUT) at 2 us after a 20 ns burst at the EMF over the envelope at 1 us, read against the floor of a run without the burst (section 6.3) |
 
 In a sign-off run ngspice warns that the mirror subcircuits are defined
 twice, because signoff adds the cell's netlist beside the deck's own copy.
@@ -756,13 +764,15 @@ below, with the hand model's prediction at the same corner.
 
 | Row | Limit | Schematic, worst of 11 corners | Corner | Predicted |
 |---|---|---|---|---|
-| nf | at most 1.5 dB | 0.497 dB | ss_hot | 0.495 dB (kit terms) |
-| gain | at least 18 dB | 49.72 dB | ff_hot | 49.80 dB |
+| nf | at most 1.5 dB | 0.496 dB | ss_hot | 0.494 dB (kit terms) |
+| gain | at least 18 dB | 49.75 dB | ff_hot | 49.83 dB |
 | idd | at most 5 mA | 2.888 mA | ff_cold | 2.888 mA |
-| isolation | at least 30 dB | 34.39 dB | ss_hot | 34.99 dB |
+| isolation | at least 30 dB | 34.32 dB | ss_hot | 34.92 dB |
 | bias_mismatch | at most 0.05 | 0.0279 (40 samples) | tt | |
+| ringdown | at most 0.5 | 0.409 | ss_hot | |
+| startup (stretch) | none | 718 us | fs_cold | 705 us at tt (section 6.3) |
 | iref_room_v (goal) | at least 0.4 V | 0.879 V | ss_cold | 0.879 V |
-| gain_spread_schematic_db (goal) | at most 3 dB | 2.09 dB | | |
+| gain_spread_schematic_db (goal) | at most 3 dB | 2.08 dB | | |
 | bias_drift_schematic (goal) | at most 0.15 | 0.026 | | |
 
 Until a layout exists signoff names each row's figure `spec.ROW.schematic`,
@@ -770,7 +780,111 @@ so the locked goals gain_spread_db and bias_drift find no figure and stand
 open in `signoff/pending`. The two goals named `_schematic` compute the same
 spread and drift from the schematic rows.
 
-### 6.3 Model check
+### 6.3 Start-up and kick
+
+`tb_startup` first solves the operating point with both supplies held at
+vdd, whose current from VDDA is the final value, then ramps both supplies
+from 0 to vdd in 1 us and runs for 15 times R_b C_block (1.5 ms) with a
+1 us step. IREF comes from the stand-in fed from the ramping VDDB.
+`python -m analysis.transient startup`, the bench's post script in
+`signoff/lna.toml`, reads the waveform that the deck writes into its run
+folder and prints settle_us, the last time that the current lies more than
+1 % from its final value, interpolated between samples. A run that ends more
+than 0.1 % from the final value gives no figure.
+
+The bias follows the supply ramp, and VBIAS is within 1 % of its final value
+a few microseconds after it. IN then charges from VBIAS through R_b onto
+C_block and M1's input capacitance, with tau = R_b (C_block + C_in) =
+100.4 us at tt, and M1's current is within 1 % once IN lies within
+0.01 I/gm of VBIAS. The hand figure is therefore
+1 us + tau ln(VBIAS gm/(0.01 I)) = 705 us at tt, against 696 us on the
+schematic (test_startup_against_gate_feed, 5 % bar). Over the corners
+settle_us runs from 668 us (sf_hot) to 718 us (fs_cold).
+
+`tb_kick` drives the EMF with a 3 mV burst at 200 MHz for four periods
+(20 ns) from t = 0, which swings OUT by 0.35 V at its peak, and IREF is
+ideal. The deck writes v(OUT) less its operating point, runs again with the
+burst at zero (alterparam and reset) and writes the same for the floor.
+`python -m analysis.transient kick` reads both files. The envelope at a time
+is the largest excursion over one RF period centred on it. The figure
+ringdown is the envelope at 2 us over the envelope at 1 us, and it is printed
+only when the envelope at 1 us stands at least 100 times above the larger
+of the two floors. Otherwise the script says why and exits 1, so that the row
+fails. It also prints both envelopes, the floor, and the time constant of
+the ring between 100 ns and 500 ns (decay_ns). The reading's cases are
+synthetic waveforms in `tests/cases/transient`, written by the generator
+beside them: the tank's decay alone reads 1e-7, a 7 us tail of 5e-5 or of
+2e-4 of the peak reads 0.87, and a floor 99 times under the 1 us envelope
+at either time gives no figure where 101 times gives one.
+
+The step is a fiftieth of the RF period (100 ps), held by tmax, and the
+tolerances are reltol 1e-6, abstol 1e-15 and vntol 1e-9. At ngspice's
+default tolerances every Newton step leaves a little charge on IN, which
+recovers through R_b with the gate feed's constant of 100 us and so reads
+alike at 1 us and 2 us. In the loose form of `make characterise` (run as
+`python -m analysis.characterise build/characterise_loose --form loose`) it
+stood at 15.0 uV at OUT at 1 us at tt against 37 nV with the bench's
+tolerances, and ringdown read 0.99 at tt and at ss_hot.
+
+Even at tight tolerances a slow tail remains, and it is the circuit's own.
+M1's gate capacitance is nonlinear, so the mean of IN moves off VBIAS while
+the input tank rings, and R_b carries a small net charge. After the ring IN
+sits off VBIAS by that charge over C_block and recovers with R_b C_block.
+The charge grows with the square of the burst, and the tail at OUT falls with
+the square of C_block. With the first design point's 47 pF the tail failed
+the row at three corners, so the blocking capacitor is now 100 pF, the top of
+the plan's range (`doc/hand_analysis.rst`, section 4.6). The figures of
+`signoff run signoff/lna.toml` on the schematic are listed below. The margin
+is the envelope at 1 us over the floor.
+
+| Corner | ringdown | Envelope at 1 us | Envelope at 2 us | Margin over the floor | decay_ns | settle_us |
+|---|---|---|---|---|---|---|
+| tt | 0.108 | 36.7 nV | 3.95 nV | 5336 | 60.3 | 696 |
+| ss_hot | 0.409 | 37.3 nV | 15.25 nV | 2604 | 59.1 | 677 |
+| ss_cold | 0.275 | 40.0 nV | 11.00 nV | 305 | 59.2 | 716 |
+| ff_cold | 0.031 | 40.4 nV | 1.27 nV | 769 | 61.0 | 709 |
+| ff_hot | 0.055 | 33.2 nV | 1.82 nV | 3760 | 61.1 | 671 |
+| sf_hot | 0.140 | 34.5 nV | 4.84 nV | 470 | 60.4 | 668 |
+| sf_cold | 0.109 | 41.7 nV | 4.55 nV | 664 | 60.3 | 706 |
+| fs_hot | 0.150 | 31.5 nV | 4.73 nV | 1109 | 60.0 | 681 |
+| fs_cold | 0.111 | 38.4 nV | 4.26 nV | 2141 | 60.1 | 718 |
+| ss_res_low | 0.048 | 35.9 nV | 1.72 nV | 782 | 61.1 | 698 |
+| ff_res_high | 0.207 | 37.5 nV | 7.74 nV | 278 | 59.4 | 693 |
+
+The ring's time constant is 2 Q/w0. Q is 39.8 for the coil and the tuning
+capacitor alone (63.3 ns), and 37.8 with M1's input conductance of 19.0 uS
+at tt in parallel (60.1 ns). The bench reads 60.3 ns at tt
+(test_kick_decay_against_loaded_q holds it within 10 % of the first and 2 %
+of the second).
+
+The short form above is the one that signoff runs. `make characterise` runs
+the full form, with the step halved to 50 ps and every tolerance ten times
+tighter, at every corner, and writes `build/characterise/transient.txt`. At
+ss_hot the full form reads ringdown 0.4085 against 0.4117 for the short form
+of the same run, and at every corner it reads less than the short form, by
+0.0032 at ss_hot and by 0.012 at most (ss_res_low, 0.047 against 0.035). The
+residue of numerical charge in the short form therefore adds to the tail and
+hides none of it. settle_us agrees within 0.2 us at every corner between the
+1 us step and a 0.2 us step.
+
+The times are listed below. The single runs were made on an otherwise idle
+core; the full forms ran six at once on six cores.
+
+| Run | Time |
+|---|---|
+| `signoff sim signoff/lna.toml kick --corner tt --schematic` (burst and floor runs) | 111 s |
+| `signoff sim signoff/lna.toml startup --corner tt --schematic` | 8 s |
+| kick, full form, one corner (`make characterise`) | 770 s to 1890 s |
+
+The kick is the longest run of the LNA's sign-off. On signoff's rc netlist of
+M1 and M2 alone a 2.2 us kick took 12.5 times as long as on the schematic,
+and 3.1 times as long with the body-ring resistors left out (the design
+review, fourth round, finding 30). Scaled from the 111 s above, that is
+about 345 s a corner on the reduced rc extraction and 1390 s on the full one,
+or 35 minutes and 2.3 hours for the eleven corners on two cores, before every
+other bench. These are projections, not runs.
+
+### 6.4 Model check
 
 `python -m analysis.bench_check` runs the three netlisted testbenches at every
 corner and compares them with the design point's predictions. It exits 1 on a
@@ -786,14 +900,14 @@ The tolerances are listed below.
 
 The worst corner of each figure is listed below, from
 `python -m analysis.bench_check` on the netlists of `make netlists` (33 runs,
-204 s on one core).
+47 s on four workers).
 
 | Figure | Worst corner | Bench | Predicted | Error over tolerance |
 |---|---|---|---|---|
-| gain_db | ff_res_high | 52.874 dB | 52.982 dB | 0.072 |
-| excess | ff_cold | 0.06413 | 0.06327 | 0.045 |
+| gain_db | ff_res_high | 52.905 dB | 53.013 dB | 0.072 |
+| excess | ff_cold | 0.06396 | 0.06310 | 0.046 |
 | current_ma | ss_cold | 1.8364 mA | 1.8366 mA | 0.002 |
-| isolation_db | ff_cold | 35.297 dB | 36.116 dB | 0.546 |
+| isolation_db | ff_cold | 35.228 dB | 36.047 dB | 0.546 |
 
 The isolation reads 0.60 dB to 0.82 dB under the hand model and the gain
 0.06 dB to 0.11 dB under it, at every corner.
@@ -801,9 +915,10 @@ The isolation reads 0.60 dB to 0.82 dB under the hand model and the gain
 The fault `input_fingers_halved` (`tests/faults/input_fingers_halved.patch`)
 halves M1 in the schematic. It fails no binding row, so two fault entries of
 `signoff/lna.toml` run the model check on the patched schematic, one on the
-gain and one on F - 1. On the patched schematic the gain reads 43.46 dB at
-ss_res_low against 50.42 dB (4.6 times the tolerance), and F - 1 reads
-0.237 at ss_hot against 0.121 (3.2 times).
+gain and one on F - 1. On the patched schematic the gain reads 43.47 dB at
+ss_res_low against 50.45 dB (4.6 times the tolerance), and F - 1 reads
+0.237 at ss_hot against 0.120 (3.2 times), in the fault runs of
+`signoff run signoff/lna.toml`.
 
 The times on one core are listed below.
 
@@ -813,20 +928,21 @@ The times on one core are listed below.
 | `signoff sim signoff/lna.toml ac --corner tt --samples 0` | 4.4 s |
 | `signoff sim signoff/lna.toml noise --corner tt --samples 0` | 2.6 s |
 | `signoff sim signoff/lna.toml op --corner tt --samples 40` | 66 s |
-| `signoff run signoff/lna.toml` | 339 s, of which spec 128 s and the two faults 211 s |
+| `signoff sim signoff/lna.toml startup --corner tt --schematic` | 8 s |
+| `signoff sim signoff/lna.toml kick --corner tt --schematic` | 111 s |
 
-In the clean-clone CI run on two cores the lna sign-off took 66 s for the
-spec rows and 113 s for the two faults. The rc-extracted netlist is not
-built yet. The plan's measurement of one extracted 46-finger rf_nfet (a
-transient 25 times slower than its schematic netlist) puts the spec rows on
-the extracted LNA at about 25 times 66 s, some 30 minutes on two cores,
-which the layout issue must measure and cut (a reduced extraction through
-signoff's `extracted =`).
+In the clean-clone CI run on two cores the lna sign-off took CI_SPEC s for the
+spec rows, of which the kick bench at eleven corners is about 610 s, and
+CI_FAULTS s for the two faults. The rc-extracted netlist is not built yet.
+Section 6.3 projects the kick bench alone on it at 35 minutes on two cores
+with the reduced extraction that the plan names, which the layout issues
+must measure and cut.
 
 ## 7. Tests
 
-`make test` runs every `tests/tcl/*.test` file in a Magic of its own, then
-the Python tests of `tests/python` under pytest in `build/venv`. The Tcl
+`make test` runs every `tests/tcl/*.test` file in a Magic of its own, and
+beside them, on the second core, the Python tests of `tests/python` under
+pytest in `build/venv`. The Tcl
 tests cover each out-of-range parameter of every primitive, a garbled
 parameter list, a missing or unbuilt child, the drawn ports and netlists, the
 rings and the pocket against their spacings, Magic's full rules over each
@@ -886,11 +1002,23 @@ diffusion, resistor, capacitor or mirror finger, and the halved design
 point. They cover the netlist check on a res_xhigh_po, an nf= device with
 and without wnflag, an undefined subcircuit, a missing, garbled or unclosed
 netlist and a missing symbol, and each testbench's load, coupling, options,
-stand-in reference and included bench network. The model check of section
-6.3 is tested just inside and just past each tolerance on both sides, on the
-worst corner picked from unequal values in both orders, on missing, garbled
-and nan bench output, a missing prediction, the kit name nokit, and on the
-three benches at tt. The fault patch is checked to halve M1. The runner prints one line for each test file as
+stand-in reference and included bench network, the start-up bench's ramp
+and span, and the kick bench's burst, step, tolerances and floor run. The
+transient reading of section 6.3 is tested on the synthetic waveforms of
+`tests/cases/transient`, which must equal their generator's output: the
+tank's decay alone, the two planted tails, floors 99 times under the 1 us
+envelope at either time and 101 times under it at both, an exponential
+start-up, runs that end just inside and just outside 0.1 % of the final
+current, a current that leaves the band once more, the largest excursion of
+either sign in both orders, windows that the samples miss or cover thinly,
+and missing, empty, garbled, short, non-finite and backward waveform files.
+The start-up time and the ring's decay are held to their hand figures at tt,
+and every form of `make characterise` is checked to edit the netlisted
+benches as it must. The model check of section 6.4 is tested just inside
+and just past each tolerance on both sides, on the worst corner picked from
+unequal values in both orders, on missing, garbled and nan bench output, a
+missing prediction, the kit name nokit, and on the three benches at tt. The
+fault patch is checked to halve M1. The runner prints one line for each test file as
 it finishes, with its counts of passed, failed and listed tests, and the
 details of an unlisted failure only. It keeps the whole transcript in
 `build/test/results.txt`. A test that fails and is listed
