@@ -118,10 +118,7 @@ def run(job):
             figures = transient.startup(folder)
         else:
             reading = transient.kick(folder, job.period)
-            figures = {"envelope_1us_v": reading.envelopes[0],
-                       "envelope_2us_v": reading.envelopes[1],
-                       "floor_v": reading.floor, "decay_ns": 1e9 * reading.decay,
-                       "ringdown": reading.ringdown}
+            figures = {**reading.figures(), "ringdown": reading.ringdown}
     except (spice.SpiceError, transient.TransientError, CharacteriseError,
             bench_check.BenchCheckError, corner_set.CornerError) as error:
         figures = {"error": str(error).splitlines()[0]}

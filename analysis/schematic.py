@@ -243,11 +243,11 @@ KICK_EMF = 3e-3               # V
 KICK_PERIODS = 4              # 20 ns at 200 MHz
 KICK_STEPS = 50               # time steps an RF period
 
-# Kick tolerances. A run at the default reltol of 1e-3 loses charge on the
-# IN node at every Newton step, and the 47 us recovery of that error through
-# the gate feed swamped the ring at 1 us (31 uV at OUT against 30 nV); at
-# reltol 1e-6 the error falls under a tenth of the real rectified tail. The
-# time step is held by tmax, so trtol only keeps LTE from shortening it.
+# Kick tolerances. At ngspice's defaults every Newton step leaves charge on
+# IN, which recovers through the gate feed over 100 us and swamps the ring
+# at 1 us. At these, ringdown lies within 0.012 of a run with half the step
+# and tolerances ten times tighter. tmax holds the step, so trtol only keeps
+# LTE from shortening it.
 KICK_OPTIONS = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9 trtol=100"
 
 STARTUP_RAMP = 1e-6           # s, supply from 0 to vdd
@@ -277,8 +277,8 @@ def startup_control(design, inputs):
     """Control lines of the start-up bench: the operating point with both
     supplies held at vdd gives the final current, then both ramp from 0."""
     span = STARTUP_SPAN * inputs["parts"]["r_bias"] * design.c_block
-    held = "[ 0 $&supply {ramp:g} $&supply ]".format(ramp=STARTUP_RAMP)
-    ramp = "[ 0 0 {ramp:g} $&supply ]".format(ramp=STARTUP_RAMP)
+    held = f"[ 0 $&supply {STARTUP_RAMP:g} $&supply ]"
+    ramp = f"[ 0 0 {STARTUP_RAMP:g} $&supply ]"
     return [f".param iref = {design.iref:.9g}", ".control",
             "set wr_singlescale", "set wr_vecnames",
             "let supply = @vdda[dc]",

@@ -125,6 +125,11 @@ class Kick:
     def floor(self):
         return max(self.floors)
 
+    def figures(self):
+        """Every figure but ringdown, which has its own condition."""
+        return {"envelope_1us_v": self.envelopes[0], "envelope_2us_v": self.envelopes[1],
+                "floor_v": self.floor, "decay_ns": 1e9 * self.decay}
+
     @property
     def ringdown(self):
         """Envelope at the last time over the first; none when the first
@@ -174,10 +179,7 @@ def main(argv):
         else:
             period = 1 / stated.load()["source"]["frequency"]
             reading = kick(folder, period)
-            figures = {"envelope_1us_v": reading.envelopes[0],
-                       "envelope_2us_v": reading.envelopes[1],
-                       "floor_v": reading.floor,
-                       "decay_ns": 1e9 * reading.decay}
+            figures = reading.figures()
     except (TransientError, stated.InputError) as error:
         print(error, file=sys.stderr)
         return 1
