@@ -65,6 +65,12 @@ if {[catch {
         lappend cells [atilay::mim_array n $n w 4.0 l 4.0]
     }
 
+    # The one draw of a random draw of sizes (seed 41224) that builds but
+    # failed DRC: a deep n-well pocket with a wide n-tap ring.
+    lappend cells [atilay::deep_nwell cell rf_nfet_w2p00_l0p15_nf16 \
+        clearance 0.29 gap 61.385 inside 82.095 outside 90.54 width 66.11 \
+        name rf_nfet_w2p00_l0p15_nf16_dnw_clearance0p29_gap61p385_inside82p095_outside90p54_width66p11]
+
     foreach cell $cells {
         atilay::write_gds $cell
     }
