@@ -65,11 +65,31 @@ if {[catch {
         lappend cells [atilay::mim_array n $n w 4.0 l 4.0]
     }
 
-    # The one draw of a random draw of sizes (seed 41224) that builds but
-    # failed DRC: a deep n-well pocket with a wide n-tap ring.
+    # Sizes of a random draw (seed 41224) that stopped off the grid or
+    # failed DRC before the procedures were mended, then sizes at the mended
+    # limits: buses over 3 um, straps at 3 um, wide tap rings, a ring brought
+    # within the latch-up reach, and the long fingers of the draw.
+    lappend cells [atilay::rf_nfet w 0.535]
+    lappend cells [atilay::rf_nfet w 2.005]
+    lappend cells [atilay::mirror l 0.205]
+    lappend cells [atilay::mirror l 55.275]
+    lappend cells [atilay::diff_pair l 1.005]
+    lappend cells [atilay::diff_pair w 6.385]
+    lappend cells [atilay::diff_pair bus 0.605]
     lappend cells [atilay::deep_nwell cell rf_nfet_w2p00_l0p15_nf16 \
-        clearance 0.29 gap 61.385 inside 82.095 outside 90.54 width 66.11 \
-        name rf_nfet_w2p00_l0p15_nf16_dnw_clearance0p29_gap61p385_inside82p095_outside90p54_width66p11]
+        clearance 0.29 gap 61.385 inside 82.095 outside 90.54 width 66.11]
+    lappend cells [atilay::rf_nfet w 5.0 l 0.235 nf 16 strap 3.0 bus 3.5 ring 0.285]
+    lappend cells [atilay::mirror device n w 10.0 l 0.18 ratio 26 units 2 dummies 4 \
+        strap 3.0 bus 3.115 ring 0.315]
+    lappend cells [atilay::mirror device p w 0.595 l 0.68 ratio 25 units 1 dummies 4 \
+        strap 0.265 bus 3.815 ring 1.0]
+    lappend cells [atilay::mirror device n w 88.87 l 0.21 ratio 24 units 1 dummies 4 \
+        strap 3.0 bus 0.29 ring 0.275]
+    lappend cells [atilay::mirror device p w 0.545 l 55.28 ratio 1 units 7 dummies 1]
+    lappend cells [atilay::diff_pair w 2.0 l 1.0 units 4 rows 2 dummies 4 \
+        strap 0.305 bus 3.05 ring 0.3]
+    lappend cells [atilay::ptap_ring cell rf_nfet_w2p00_l0p15_nf16 clearance 0.28 width 3.5]
+    lappend cells [atilay::nwell_ring cell rf_nfet_w2p00_l0p15_nf16 clearance 0.59 width 3.5]
 
     foreach cell $cells {
         atilay::write_gds $cell

@@ -27,6 +27,7 @@ namespace eval atilay::deep_nwell_impl {
 # needs no check of its own.
 proc atilay::deep_nwell_params {arglist} {
     set p [params deep_nwell $deep_nwell_impl::defaults $arglist]
+    set p [normalise deep_nwell $p {clearance gap inside outside width}]
     dict with p {}
     if {$cell eq ""} {
         error "deep_nwell: cell is not given"
@@ -53,7 +54,7 @@ proc atilay::deep_nwell_params {arglist} {
         error "deep_nwell: net = $net is the body net too"
     }
     if {$name eq ""} {
-        dict set p name ${cell}_dnw
+        dict set p name ${cell}_dnw[extra_tag $p $deep_nwell_impl::defaults {clearance gap inside outside width}]
     }
     check_name deep_nwell name [dict get $p name]
 

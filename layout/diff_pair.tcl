@@ -22,6 +22,7 @@ namespace eval atilay::diff_pair_impl {
 
 proc atilay::diff_pair_params {arglist} {
     set p [params diff_pair $diff_pair_impl::defaults $arglist]
+    set p [normalise diff_pair $p {w l strap bus ring} {units rows dummies}]
     dict with p {}
 
     check_finger_row diff_pair $p
@@ -43,15 +44,25 @@ proc atilay::diff_pair_params {arglist} {
     }
 
     if {$name eq ""} {
-        dict set p name [diff_pair_name $w $l $units $rows]
+        dict set p name [diff_pair_name $w $l $units $rows][extra_tag $p $diff_pair_impl::defaults {dummies strap bus ring}]
     }
     check_name diff_pair name [dict get $p name]
+
+    # every row within the latch-up reach of the own ring
+    set g [diff_pair_geometry $p]
+    set diffs {}
+    foreach frame [dict get $g frames] {
+        lassign [diff_pair_span $frame 0.0 $w] y1 y2
+        lappend diffs [list 0.0 $y1 [dict get $g xd] $y2]
+    }
+    check_latchup diff_pair $p {w l units rows dummies strap bus ring} \
+        $diffs [dict get $g ring_box] n
     return $p
 }
 
 # Rows other than two are named, so that no two sizes share a name.
 proc atilay::diff_pair_name {w l units rows} {
-    set tag [string map {. p} [format "w%.2f_l%.2f" $w $l]]
+    set tag "w[size_tag $w]_l[size_tag $l]"
     set name "diff_pair_${tag}_u$units"
     if {$rows != 2} {
         append name "_r$rows"
@@ -91,7 +102,7 @@ proc atilay::diff_pair_geometry {p} {
     set row [finger_row $w $l $row_fingers]
     dict with row {}
     set licon [rule licon_size]
-    set gap [rule m2_space]
+    set gap [rule [expr {$bus > [rule wide_metal] ? "m2_wide_space" : "m2_space"}]]
 
     # column kinds: S (source), A and B (drains of device 1 and 2)
     set kinds {}
@@ -119,7 +130,8 @@ proc atilay::diff_pair_geometry {p} {
     set pad_bottom [expr {$cut_row + $licon + [rule poly_licon_end]}]
 
     # met2 tracks: two gate buses past the straps, source and drain buses
-    # past the dummy pads, each list from the diffusion outwards
+    # past the dummy pads, each list from the diffusion outwards. Buses over
+    # 3 um keep met2.3b's wide spacing, between rows too.
     set gate_tracks {}
     for {set k 0} {$k < 2} {incr k} {
         set y1 [expr {$w + $reach + $k * ($bus + $gap)}]
@@ -149,23 +161,29 @@ proc atilay::diff_pair_geometry {p} {
     # met3 trunks: G1 and D1 left of the rows, D2 and G2 right of them as
     # their image, S down the middle over the centre source column. The
     # via2 sits inside a trunk far enough for via2.4a along the bus and
-    # met3.4 across it.
+    # met3.4 across it. A trunk is at least as wide as a bus and an even
+    # number of grid steps, so that the S trunk centres on the grid. A trunk
+    # over 3 um keeps met3.3d from the next, and the first side trunk keeps
+    # that spacing from the S trunk too, which a wide bus over a short row
+    # would otherwise reach.
     set via2_tile [expr {[rule via2_size] + 2 * [rule m2_via2_encl]}]
     set via2_m2 [expr {[rule m2_via2_end] - [rule m2_via2_encl]}]
     set via2_m3 [expr {[rule m3_via2_encl] - [rule m2_via2_encl]}]
     set via2_inset [expr {max($via2_m2, $via2_m3)}]
-    set trunk_width [expr {max($bus, $via2_tile + 2 * $via2_inset, [rule m3_width])}]
-    set trunk_pitch [expr {$trunk_width + [rule m3_space]}]
+    set trunk_width [expr {2 * [snap_up [expr {max($bus, $via2_tile + 2 * $via2_inset, [rule m3_width]) / 2.0}]]}]
+    set trunk_space [rule [expr {$trunk_width > [rule wide_metal] ? "m3_wide_space" : "m3_space"}]]
+    set trunk_pitch [expr {$trunk_width + $trunk_space}]
+    set half_trunk [expr {$trunk_width / 2.0}]
+    set first [expr {max($xd + [rule m3_space], $xd / 2.0 + $half_trunk + $trunk_space)}]
     set trunks {}
     foreach net {D2 G2} slot {0 1} {
-        set x1 [expr {$xd + [rule m3_space] + $slot * $trunk_pitch}]
+        set x1 [expr {$first + $slot * $trunk_pitch}]
         dict set trunks $net [list $x1 [expr {$x1 + $trunk_width}]]
     }
     foreach net {D1 G1} image {D2 G2} {
         lassign [dict get $trunks $image] x1 x2
         dict set trunks $net [list [expr {$xd - $x2}] [expr {$xd - $x1}]]
     }
-    set half_trunk [expr {$trunk_width / 2.0}]
     dict set trunks S [list [expr {$xd / 2.0 - $half_trunk}] [expr {$xd / 2.0 + $half_trunk}]]
     set bus_x1 [lindex [dict get $trunks G1] 0]
     set bus_x2 [lindex [dict get $trunks G2] 1]
@@ -254,7 +272,7 @@ proc atilay::diff_pair {args} {
             set x [lindex $gates $f]
             if {$f < $dummies || $f >= $row_fingers - $dummies} {
                 diff_pair_rect $frame poly $x [expr {-$pad_bottom}] [expr {$x + $l}] [expr {$w + $endcap}]
-                set cut [expr {$x + $l / 2.0 - $licon / 2.0}]
+                set cut [snap_up [expr {$x + $l / 2.0 - $licon / 2.0}]]
                 diff_pair_rect $frame pc $cut [expr {-$cut_row - $licon}] [expr {$cut + $licon}] [expr {-$cut_row}]
             } else {
                 diff_pair_rect $frame poly $x [expr {-$endcap}] [expr {$x + $l}] [expr {$w + $poly_strap}]
@@ -297,7 +315,7 @@ proc atilay::diff_pair {args} {
             sd_column $shifted $xc 0
             if {$kind eq "S"} {
                 diff_pair_rect $frame locali [expr {$xc - $half_li}] [expr {-$cut_row - $licon}] \
-                    [expr {$xc + $half_li}] [expr {$w / 2.0}]
+                    [expr {$xc + $half_li}] [snap_up [expr {$w / 2.0}]]
             }
             diff_pair_rect $frame metal1 [expr {$xc - $half_m1}] $low_bottom [expr {$xc + $half_m1}] $m1_col_lo
             lassign [dict get $track_of [dict get $drain_net $kind]] t1 t2

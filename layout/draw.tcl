@@ -100,6 +100,15 @@ proc atilay::finger_row {w l fingers {contact ndc}} {
     set m1_col_lo [snap_up [expr {$w / 2.0 - $m1_half}]]
     set m1_col_hi [expr {$w - $m1_col_lo}]
 
+    # The mcon row snaps as contact_row places it, which may leave it a
+    # grid step off the middle: the column follows it (m1.5).
+    if {$mcon_cuts > 0} {
+        set used [expr {$mcon_cuts * $pitch_cut - [rule mcon_space]}]
+        set first [snap_up [expr {$span_lo + ($span_hi - $span_lo - $used) / 2.0}]]
+        set m1_col_lo [expr {min($m1_col_lo, $first - [rule m1_mcon_end])}]
+        set m1_col_hi [expr {max($m1_col_hi, $first + $used + [rule m1_mcon_end])}]
+    }
+
     return [dict create diff_contact $contact \
         sd_out $sd_out pitch $pitch xd $xd gates $gates centres $centres half_m1 $half_m1 \
         span_lo $span_lo span_hi $span_hi mcon_cuts $mcon_cuts \
@@ -322,6 +331,10 @@ proc atilay::write_report {name figures} {
 # A closed tap ring of the given width whose inner edge is the box
 # (x1 y1 x2 y2), contacted to li and covered in met1. Top and bottom rows
 # run the full length; the side columns stop clear of the corner contacts.
+# A narrow ring has one row of contacts, centred across it. A ring wider
+# than one row pitch (tap_row_pitch) carries rows across its whole width,
+# at most that pitch apart, so that no part of the tap or of the well
+# round it lies far from a contact (nwell.4 and the latch-up reach).
 proc atilay::tap_ring {x1 y1 x2 y2 width {tap psubdiff} {cut psubdiffcont}} {
     set licon [rule licon_size]
     set mcon [rule mcon_size]
@@ -337,21 +350,26 @@ proc atilay::tap_ring {x1 y1 x2 y2 width {tap psubdiff} {cut psubdiffcont}} {
         rect $tap {*}$side
     }
 
-    # contacts, centred across the ring
-    set inset [snap_up [expr {($width - $licon) / 2.0}]]
-    foreach row_at [list [expr {$yo1 + $inset}] [expr {$y2 + $inset}]] {
-        contact_row $cut x [expr {$xo1 + $inset}] [expr {$xo2 - $inset}] \
-            $row_at $licon [rule licon_space]
-        contact_row mcon x [expr {$xo1 + $inset}] [expr {$xo2 - $inset}] \
-            $row_at $mcon [rule mcon_space]
+    # contact rows, each at its inset from the ring's outer edge
+    set insets [tap_row_insets $width]
+    set inner [expr {$width - [lindex $insets end]}]
+    foreach inset $insets {
+        foreach row_at [list [expr {$yo1 + $inset}] [expr {$yo2 - $inset - $licon}]] {
+            contact_row $cut x [expr {$xo1 + [lindex $insets 0]}] [expr {$xo2 - [lindex $insets 0]}] \
+                $row_at $licon [rule licon_space]
+            contact_row mcon x [expr {$xo1 + [lindex $insets 0]}] [expr {$xo2 - [lindex $insets 0]}] \
+                $row_at $mcon [rule mcon_space]
+        }
     }
-    set clear_licon [expr {[rule licon_space] - $inset}]
-    set clear_mcon [expr {[rule mcon_space] - $inset}]
-    foreach col_at [list [expr {$xo1 + $inset}] [expr {$x2 + $inset}]] {
-        contact_row $cut y [expr {$y1 + $clear_licon}] [expr {$y2 - $clear_licon}] \
-            $col_at $licon [rule licon_space]
-        contact_row mcon y [expr {$y1 + $clear_mcon}] [expr {$y2 - $clear_mcon}] \
-            $col_at $mcon [rule mcon_space]
+    set clear_licon [expr {[rule licon_space] - ($inner - $licon)}]
+    set clear_mcon [expr {[rule mcon_space] - ($inner - $licon)}]
+    foreach inset $insets {
+        foreach col_at [list [expr {$xo1 + $inset}] [expr {$xo2 - $inset - $licon}]] {
+            contact_row $cut y [expr {$y1 + $clear_licon}] [expr {$y2 - $clear_licon}] \
+                $col_at $licon [rule licon_space]
+            contact_row mcon y [expr {$y1 + $clear_mcon}] [expr {$y2 - $clear_mcon}] \
+                $col_at $mcon [rule mcon_space]
+        }
     }
 
     foreach side $sides {
@@ -359,6 +377,26 @@ proc atilay::tap_ring {x1 y1 x2 y2 width {tap psubdiff} {cut psubdiffcont}} {
         rect metal1 {*}$side
     }
     return [list $xo1 $yo1 $xo2 $yo2]
+}
+
+# Insets of a ring's contact rows from its outer edge, outermost first. One
+# row is centred; wider rings take rows from licon.7 inside each edge, evenly
+# spread at most tap_row_pitch apart, each snapped to the grid.
+proc atilay::tap_row_insets {width} {
+    set licon [rule licon_size]
+    set centred [snap_up [expr {($width - $licon) / 2.0}]]
+    set first [rule tap_licon_end]
+    set last [expr {$width - [rule tap_licon_end] - $licon}]
+    set band [expr {$last - $first}]
+    if {$band < [rule tap_row_pitch] - 1e-9} {
+        return [list $centred]
+    }
+    set gaps [expr {int(ceil($band / [rule tap_row_pitch] - 1e-9))}]
+    set insets {}
+    for {set k 0} {$k <= $gaps} {incr k} {
+        lappend insets [snap_up [expr {$first + $k * $band / $gaps}]]
+    }
+    return $insets
 }
 
 # A closed n-tap ring inside a closed n-well ring. The box is the inner

@@ -22,6 +22,7 @@ namespace eval atilay::mim_array_impl {
 
 proc atilay::mim_array_params {arglist} {
     set p [params mim_array $mim_array_impl::defaults $arglist]
+    set p [normalise mim_array $p {w l} {n}]
     dict with p {}
 
     set sizes $mim_array_impl::sizes

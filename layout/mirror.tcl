@@ -23,6 +23,7 @@ namespace eval atilay::mirror_impl {
 
 proc atilay::mirror_params {arglist} {
     set p [params mirror $mirror_impl::defaults $arglist]
+    set p [normalise mirror $p {w l strap bus ring} {ratio units dummies}]
     dict with p {}
 
     if {$device ni {n p}} {
@@ -37,14 +38,19 @@ proc atilay::mirror_params {arglist} {
         error "mirror: units = $units and ratio = $ratio give $fingers fingers, over [rule nf_max]"
     }
     if {$name eq ""} {
-        dict set p name [mirror_name $device $w $l $ratio $units]
+        dict set p name [mirror_name $device $w $l $ratio $units][extra_tag $p $mirror_impl::defaults {dummies strap bus ring}]
     }
     check_name mirror name [dict get $p name]
+
+    # every finger within the latch-up reach of the own ring
+    set g [mirror_geometry $p]
+    check_latchup mirror $p {w l ratio units dummies strap bus ring} \
+        [list [list 0.0 0.0 [dict get $g xd] $w]] [dict get $g ring_box] $device
     return $p
 }
 
 proc atilay::mirror_name {device w l ratio units} {
-    set tag [string map {. p} [format "w%.2f_l%.2f" $w $l]]
+    set tag "w[size_tag $w]_l[size_tag $l]"
     set name "mirror_${device}_${tag}_r$ratio"
     if {$units > 1} {
         append name "_u$units"
@@ -161,7 +167,7 @@ proc atilay::mirror {args} {
         set x [lindex $gates $f]
         if {$f < $dummies || $f >= $fingers - $dummies} {
             rect poly $x [expr {-$pad_bottom}] [expr {$x + $l}] [expr {$w + [rule poly_endcap]}]
-            set cut [expr {$x + $l / 2.0 - $licon / 2.0}]
+            set cut [snap_up [expr {$x + $l / 2.0 - $licon / 2.0}]]
             rect pc $cut [expr {-$cut_row - $licon}] [expr {$cut + $licon}] [expr {-$cut_row}]
         } else {
             rect poly $x [expr {-[rule poly_endcap]}] [expr {$x + $l}] [expr {$w + $poly_strap}]
@@ -200,6 +206,17 @@ proc atilay::mirror {args} {
                 sd_column $g $xc 1
                 rect metal2 [expr {$xc - $half_m1}] $m1_col_lo [expr {$xc + $half_m1}] [expr {$w + $reach}]
                 lappend outputs $xc
+            }
+        }
+    }
+
+    # Neighbouring source columns, as at the dummies, leave a notch under
+    # met2.3a where the source bus is wide: it is filled.
+    if {$bus > [rule wide_metal] + 1e-9} {
+        for {set j 1} {$j < [llength $kinds]} {incr j} {
+            if {[lindex $kinds $j] eq "S" && [lindex $kinds [expr {$j - 1}]] eq "S"} {
+                rect metal2 [expr {[lindex $centres [expr {$j - 1}]] + $half_m1}] [expr {-$reach}] \
+                    [expr {[lindex $centres $j] - $half_m1}] $m1_col_hi
             }
         }
     }

@@ -21,6 +21,7 @@ namespace eval atilay::nwell_ring_impl {
 # diff/tap.9, n-well nwell.2a and deep n-well nwell.7.
 proc atilay::nwell_ring_params {arglist} {
     set p [params nwell_ring $nwell_ring_impl::defaults $arglist]
+    set p [normalise nwell_ring $p {clearance width}]
     dict with p {}
     if {$cell eq ""} {
         error "nwell_ring: cell is not given"
@@ -32,7 +33,7 @@ proc atilay::nwell_ring_params {arglist} {
     check_grid   nwell_ring width $width
     check_name   nwell_ring net $net
     if {$name eq ""} {
-        dict set p name ${cell}_nw
+        dict set p name ${cell}_nw[extra_tag $p $nwell_ring_impl::defaults {clearance width}]
     }
     check_name nwell_ring name [dict get $p name]
 

@@ -14,6 +14,7 @@ namespace eval atilay::ptap_ring_impl {
 
 proc atilay::ptap_ring_params {arglist} {
     set p [params ptap_ring $ptap_ring_impl::defaults $arglist]
+    set p [normalise ptap_ring $p {clearance width}]
     dict with p {}
     if {$cell eq ""} {
         error "ptap_ring: cell is not given"
@@ -23,9 +24,16 @@ proc atilay::ptap_ring_params {arglist} {
     check_grid   ptap_ring clearance $clearance
     check_number ptap_ring width $width ring_width 20.0
     check_grid   ptap_ring width $width
+    if {$width > [rule wide_metal] + 1e-9} {
+        set wide [rule m1_wide_space]
+        if {$clearance < $wide - 1e-9} {
+            error "ptap_ring: clearance = $clearance is under $wide ([rule_name m1_wide_space])\
+                   beside a ring width = $width over [rule wide_metal] um"
+        }
+    }
     check_name   ptap_ring net $net
     if {$name eq ""} {
-        dict set p name ${cell}_ptap
+        dict set p name ${cell}_ptap[extra_tag $p $ptap_ring_impl::defaults {clearance width}]
     }
     check_name ptap_ring name [dict get $p name]
     return $p

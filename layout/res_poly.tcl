@@ -20,11 +20,9 @@ namespace eval atilay::res_poly_impl {
 
 proc atilay::res_poly_params {arglist} {
     set p [params res_poly $res_poly_impl::defaults $arglist]
+    set p [normalise res_poly $p {w l} {segments strings}]
     dict with p {}
 
-    if {![string is double -strict $w]} {
-        error "res_poly: w = \"$w\" is not a number"
-    }
     set kit ""
     foreach width $res_poly_impl::widths {
         if {abs($w - $width) < 1e-6} {

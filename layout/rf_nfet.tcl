@@ -20,19 +20,25 @@ namespace eval atilay::rf_nfet_impl {
 
 proc atilay::rf_nfet_params {arglist} {
     set p [params rf_nfet $rf_nfet_impl::defaults $arglist]
+    set p [normalise rf_nfet $p {w l strap bus ring} {nf}]
     dict with p {}
 
     check_finger_row rf_nfet $p
     check_count  rf_nfet nf $nf 1 [rule nf_max]
     if {$name eq ""} {
-        dict set p name [rf_nfet_name $w $l $nf]
+        dict set p name [rf_nfet_name $w $l $nf][extra_tag $p $rf_nfet_impl::defaults {strap bus ring}]
     }
     check_name rf_nfet name [dict get $p name]
+
+    # every finger within the latch-up reach of the own ring
+    set g [rf_nfet_geometry $p]
+    check_latchup rf_nfet $p {w l nf strap bus ring} \
+        [list [list 0.0 0.0 [dict get $g xd] $w]] [dict get $g ring_box] n
     return $p
 }
 
 proc atilay::rf_nfet_name {w l nf} {
-    set tag [string map {. p} [format "w%.2f_l%.2f" $w $l]]
+    set tag "w[size_tag $w]_l[size_tag $l]"
     return "rf_nfet_${tag}_nf$nf"
 }
 
@@ -224,7 +230,8 @@ proc atilay::rf_nfet {args} {
 
     # ports
     pin D metal2 $d_x1 [expr {$w + $reach}] $d_x2 [expr {$w + $reach + $bus}]
-    pin G metal1 $bar_x1 [expr {$w / 2.0 - 0.1}] [expr {$bar_x1 + $strap}] [expr {$w / 2.0 + 0.1}]
+    set mid [snap_up [expr {$w / 2.0 - 0.1}]]
+    pin G metal1 $bar_x1 $mid [expr {$bar_x1 + $strap}] [expr {$mid + 0.2}]
     pin S metal2 $s_x1 [expr {-$reach - $bus}] $s_x2 [expr {-$reach}]
     pin B metal1 $rx1 [expr {$ry1 - $rw}] $rx2 $ry1
 

@@ -52,10 +52,12 @@ namespace eval atilay {
         m3_space           {0.3     "met3.2"}
         stub_bus_min       {0.32    "via.1a + 2 x via.5a, a via1 inside a met2 bus"}
         strap_min          {0.26    "met1 gate strap one via1 tile wide, kept by the builder"}
+        strap_max          {3.0     "met1 gate strap under the wide-metal width of met1.3b, kept by the builder"}
         bus_min            {0.26    "met2 bus one via1 tile wide, kept by the builder"}
         bar_gap            {0.2     "met1 column to gate bar, kept by the builder over m1.2"}
         diff_tap_space     {0.27    "diff/tap.3"}
         ring_width         {0.41    "tap ring, licon.7 on both sides"}
+        tap_row_pitch      {5.0     "largest pitch of contact rows across a wide tap ring, kept by the builder"}
         pdiff_nwell_encl   {0.18    "diff/tap.8"}
         ndiff_nwell_space  {0.34    "diff/tap.9"}
         ntap_nwell_encl    {0.18    "diff/tap.10"}
@@ -67,6 +69,10 @@ namespace eval atilay {
         nwell_dnwell_in    {1.03    "nwell.6, n-well inside the deep n-well edge"}
         nwell_dnwell_space {4.5     "nwell.7"}
         m1_wide_space      {0.28    "met1.3b"}
+        m2_wide_space      {0.28    "met2.3b"}
+        m3_wide_space      {0.4     "met3.3d"}
+        wide_metal         {3.0     "met1.3b, met2.3b, met3.3d: width over which the wide spacing holds"}
+        latchup_reach      {14.915  "LU.2, LU.3: Magic's tap reach, 17 x 0.84 + 0.635 um from a tap contact"}
         res_head           {2.16    "licon.1c + li.5"}
         res_space          {0.21    "poly.2"}
         res_diff_space     {0.48    "poly.9"}
@@ -159,12 +165,68 @@ proc atilay::params {procname defaults arglist} {
     return $merged
 }
 
+# Numbers are written in decimal: digits with an optional point and sign.
+# Tcl would also read 0x10, 1e3, 010 (as octal in expr), NaN and Inf, so
+# these are refused here. Each returns the value in Tcl's own form.
+proc atilay::decimal {procname key value} {
+    if {![regexp {^[+-]?([0-9]+(\.[0-9]*)?|\.[0-9]+)$} $value]} {
+        error "$procname: $key = \"$value\" is not a decimal number"
+    }
+    scan $value %f number
+    return $number
+}
+
+proc atilay::whole {procname key value} {
+    if {![regexp {^[+-]?[0-9]+$} $value]} {
+        error "$procname: $key = \"$value\" is not a whole number"
+    }
+    scan $value %d number
+    return $number
+}
+
+# The named parameters of p in that form, decimal numbers then counts.
+proc atilay::normalise {procname p decimals {counts {}}} {
+    foreach key $decimals {
+        dict set p $key [decimal $procname $key [dict get $p $key]]
+    }
+    foreach key $counts {
+        dict set p $key [whole $procname $key [dict get $p $key]]
+    }
+    return $p
+}
+
+# A size in a cell name: two decimals where they tell it exactly, else
+# three, which the 0.005 um grid always does, with p for the point.
+proc atilay::size_tag {um} {
+    set text [format %.2f $um]
+    if {abs($text - $um) > 1e-9} {
+        set text [format %.3f $um]
+    }
+    return [string map {. p} $text]
+}
+
+# The name's tail for parameters away from their defaults, key and value,
+# so that two sizes that differ only in their wiring or dummies do not
+# share a cell name: "_bus3p50" for bus 3.5, "_dummies4" for 4 dummies.
+proc atilay::extra_tag {p defaults keys} {
+    set tag ""
+    foreach key $keys {
+        set value [dict get $p $key]
+        if {abs($value - [dict get $defaults $key]) > 1e-9} {
+            if {[string is integer -strict $value]} {
+                append tag _$key$value
+            } else {
+                append tag _$key[size_tag $value]
+            }
+        }
+    }
+    return $tag
+}
+
 # Bounds are numbers or rule keys; a rule key also names the rule.
 proc atilay::check_number {procname key value min max} {
     variable rules
-    if {![string is double -strict $value]} {
-        error "$procname: $key = \"$value\" is not a number"
-    }
+    decimal $procname $key $value
     foreach bound {min max} {
         set why($bound) ""
         if {[dict exists $rules [set $bound]]} {
@@ -180,18 +242,21 @@ proc atilay::check_number {procname key value min max} {
     }
 }
 
-proc atilay::check_grid {procname key value} {
-    set grid [rule grid]
-    set steps [expr {$value / $grid}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        error "$procname: $key = $value is off the $grid um grid"
+proc atilay::check_grid {procname key value {steps 1}} {
+    set grid [expr {$steps * [rule grid]}]
+    set count [expr {$value / $grid}]
+    if {abs($count - round($count)) > 1e-6} {
+        set why [expr {$steps > 1 ? ", as it is centred on the 0.005 um grid" : ""}]
+        error "$procname: $key = $value is off the [fmt_grid $grid] um grid$why"
     }
 }
 
+proc atilay::fmt_grid {um} {
+    return [string trimright [format %.3f $um] 0]
+}
+
 proc atilay::check_count {procname key value min max} {
-    if {![string is integer -strict $value]} {
-        error "$procname: $key = \"$value\" is not a whole number"
-    }
+    set value [whole $procname $key $value]
     if {$value < $min} {
         error "$procname: $key = $value is under $min"
     }
@@ -214,8 +279,52 @@ proc atilay::check_finger_row {procname p {device n}} {
     check_grid   $procname w $w
     check_number $procname l $l ${device}fet_l_min ${device}fet_l_max
     check_grid   $procname l $l
-    foreach key {strap bus ring} minimum {strap_min bus_min diff_tap_space} {
-        check_number $procname $key [dict get $p $key] $minimum 20.0
+    foreach key {strap bus ring} minimum {strap_min bus_min diff_tap_space} maximum {strap_max 20.0 20.0} {
+        check_number $procname $key [dict get $p $key] $minimum $maximum
         check_grid   $procname $key [dict get $p $key]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Latch-up distance
+# ------------------------------------------------------------------------------
+
+# Farthest distance in um from any point of the diffusion rectangles to the
+# nearest contact of a tap ring of ring_width whose inner edge is ring_box.
+# Magic grows the tap contacts square, so the distance is the larger of the
+# two axes' and, from a point, the least over the ring's four sides. The
+# contacts sit (ring_width - licon) / 2 outside the inner edge. A point's
+# distance is least at the middle of the box, so each rectangle is read at
+# the point nearest that middle.
+proc atilay::tap_distance {diffs ring_box} {
+    lassign $ring_box x1 y1 x2 y2
+    set inset [snap_up [expr {([rule ring_width] - [rule licon_size]) / 2.0}]]
+    set xm [expr {($x1 + $x2) / 2.0}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    set worst 0.0
+    foreach rect $diffs {
+        lassign $rect a b c d
+        set x [expr {min(max($xm, $a), $c)}]
+        set y [expr {min(max($ym, $b), $d)}]
+        set dx [expr {min($x - $x1, $x2 - $x)}]
+        set dy [expr {min($y - $y1, $y2 - $y)}]
+        set worst [expr {max($worst, min($dx, $dy) + $inset)}]
+    }
+    return $worst
+}
+
+# Refuses a size whose diffusion lies past the latch-up reach of its own
+# ring, naming the parameters that set the distance. The rule is LU.2 for
+# n-diffusion and LU.3 for p-diffusion.
+proc atilay::check_latchup {procname p keys diffs ring_box device} {
+    set distance [tap_distance $diffs $ring_box]
+    set reach [rule latchup_reach]
+    if {$distance > $reach + 1e-9} {
+        set named [lmap key $keys {format "%s = %s" $key [dict get $p $key]}]
+        set last [lindex $named end]
+        set named [join [lrange $named 0 end-1] ", "]
+        set code [expr {$device eq "p" ? "LU.3" : "LU.2"}]
+        error "$procname: $named and $last put diffusion [fmt $distance] um from\
+               the nearest contact of the own tap ring, over $reach um ($code)"
     }
 }

@@ -73,7 +73,7 @@ deep_nwell: width = 0.4125 is off the 0.005 um grid}
 
 test deep_nwell_gap_text {gap that is not a number} {
     error_of {atilay::deep_nwell cell t_dnw_child gap wide}
-} {deep_nwell: gap = "wide" is not a number}
+} {deep_nwell: gap = "wide" is not a decimal number}
 
 # A child's n-well needs nwell.2a to the ring, 0.27 + 0.41 + gap.
 test deep_nwell_well_child_under {a child holding n-well, gap just short of nwell.2a} {

@@ -64,9 +64,9 @@ test pair_strap_under {gate pad too short for its mcon} {
     error_of {atilay::diff_pair strap 0.255}
 } {diff_pair: strap = 0.255 is under 0.26 (met1 gate strap one via1 tile wide, kept by the builder)}
 
-test pair_strap_over {gate pad just over the largest} {
-    error_of {atilay::diff_pair strap 20.005}
-} {diff_pair: strap = 20.005 is over 20.0}
+test pair_strap_over {gate strap just over the wide-metal width} {
+    error_of {atilay::diff_pair strap 3.005}
+} {diff_pair: strap = 3.005 is over 3.0 (met1 gate strap under the wide-metal width of met1.3b, kept by the builder)}
 
 test pair_bus_under_row {bus under the finger row's own limit} {
     error_of {atilay::diff_pair bus 0.255}

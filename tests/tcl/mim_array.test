@@ -51,7 +51,7 @@ test mim_array_w_off_grid {w off the manufacturing grid} {
 
 test mim_array_w_text {w that is not a number} {
     error_of {atilay::mim_array w wide}
-} {mim_array: w = "wide" is not a number}
+} {mim_array: w = "wide" is not a decimal number}
 
 test mim_array_l_under {l just under capm.1} {
     error_of {atilay::mim_array l 0.995}

@@ -63,7 +63,7 @@ test nwell_ring_width_off_grid {width off the manufacturing grid} {
 
 test nwell_ring_clearance_text {clearance that is not a number} {
     error_of {atilay::nwell_ring cell t_nw_child clearance wide}
-} {nwell_ring: clearance = "wide" is not a number}
+} {nwell_ring: clearance = "wide" is not a decimal number}
 
 # n-well in the child takes nwell.2a, deep n-well nwell.7
 test nwell_ring_well_child_under {a child holding n-well, clearance just under nwell.2a} {

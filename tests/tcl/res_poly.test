@@ -46,7 +46,7 @@ test res_poly_w_kit {every kit width is taken, however written} {
 
 test res_poly_w_text {a width that is not a number} {
     error_of {atilay::res_poly w wide}
-} {res_poly: w = "wide" is not a number}
+} {res_poly: w = "wide" is not a decimal number}
 
 test res_poly_l_under {l just under the drawn body's P+ poly.1a} {
     error_of {atilay::res_poly l 0.505}
@@ -66,7 +66,7 @@ test res_poly_l_off_grid {l off the manufacturing grid} {
 
 test res_poly_l_text {l that is not a number} {
     error_of {atilay::res_poly l long}
-} {res_poly: l = "long" is not a number}
+} {res_poly: l = "long" is not a decimal number}
 
 test res_poly_segments_zero {no segment} {
     error_of {atilay::res_poly segments 0}

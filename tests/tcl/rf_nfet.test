@@ -59,7 +59,7 @@ test rf_nfet_ring_under {own ring just under diff/tap.3} {
 
 test rf_nfet_w_text {finger width that is not a number} {
     error_of {atilay::rf_nfet w wide}
-} {rf_nfet: w = "wide" is not a number}
+} {rf_nfet: w = "wide" is not a decimal number}
 
 # ------------------------------------------------------------------------------
 # Garbled parameter lists

@@ -125,10 +125,10 @@ p-tap ring. Its parameters are listed below.
 | `w` | 2.0 um | finger width, 0.42 to 100 um on the 0.005 um grid |
 | `l` | 0.15 um | length, 0.15 to 100 um on the grid |
 | `nf` | 16 | finger count, 1 to 256 |
-| `strap` | 0.5 um | met1 gate strap and bar width, at least 0.26 um |
-| `bus` | 0.6 um | met2 source and drain bus width, at least 0.26 um |
-| `ring` | 0.3 um | clearance of the own p-tap ring, at least 0.27 um |
-| `name` | from the size | for example `rf_nfet_w2p00_l0p15_nf16` |
+| `strap` | 0.5 um | met1 gate strap and bar width, 0.26 to 3.0 um |
+| `bus` | 0.6 um | met2 source and drain bus width, 0.26 to 20 um |
+| `ring` | 0.3 um | clearance of the own p-tap ring, 0.27 to 20 um |
+| `name` | from the size | for example `rf_nfet_w2p00_l0p15_nf16`; section 4.11 |
 
 The ports are listed below.
 
@@ -140,7 +140,9 @@ The ports are listed below.
 | B | met1 | own p-tap ring |
 
 A parameter out of range stops the procedure with an error that names it,
-before anything is drawn.
+before anything is drawn. So does a size whose fingers lie past the
+latch-up reach of the own ring (section 4.11): with many fingers, the
+default strap, bus and ring allow w up to 26.43 um.
 
 The gate resistance is computed from the geometry and written to the netlist
 header and `build/report/CELL.rpt`. Each finger is fed at both ends, so its
@@ -159,8 +161,10 @@ the lumped value (section 5).
 its bounding box at a given clearance: tap 0.41 um wide, contacted to li and
 covered in met1. The child's ports are labelled again in the new cell, and
 the ring is labelled with the net given (`B` by default). Its parameters are
-`cell`, `clearance` (1.0 um, at least 0.27 um), `width` (0.41 um), `net` and
-`name` (the child's name with `_ptap`).
+`cell`, `clearance` (1.0 um, 0.27 to 100 um, and at least 0.28 um beside a
+ring wider than 3 um, met1.3b), `width` (0.41 to 20 um), `net` and `name`
+(the child's name with `_ptap`, and section 4.11). A ring wider than 5.41 um
+carries rows of contacts across its width, at most 5 um apart.
 
 ### 4.3 nwell_ring
 
@@ -178,10 +182,10 @@ listed below.
 | Parameter | Default | Range |
 |---|---|---|
 | `cell` | none | a built cell with ports |
-| `clearance` | 1.0 um | at least 0.34 um (diff/tap.9), 1.27 um for a child holding n-well (nwell.2a), 4.5 um for one holding deep n-well (nwell.7); the hole must be at least 1.27 um across (nwell.2a) |
-| `width` | 0.48 um | n-tap width, 0.48 to 20 um |
+| `clearance` | 1.0 um | 0.34 um (diff/tap.9) to 100 um, at least 1.27 um for a child holding n-well (nwell.2a), 4.5 um for one holding deep n-well (nwell.7); the hole must be at least 1.27 um across (nwell.2a) |
+| `width` | 0.48 um | n-tap width, 0.48 to 20 um; over 5.41 um it carries rows of contacts across it, at most 5 um apart |
 | `net` | `NW` | n-well net, not a port of the child |
-| `name` | `CELL_nw` | for example `rf_nfet_w2p00_l0p15_nf16_nw` |
+| `name` | `CELL_nw` | for example `rf_nfet_w2p00_l0p15_nf16_nw`; section 4.11 |
 
 The ports are listed below.
 
@@ -206,14 +210,14 @@ refused. The parameters are listed below.
 | Parameter | Default | Range |
 |---|---|---|
 | `cell` | none | a built cell with ports |
-| `clearance` | 1.0 um | child to the p-tap ring, at least 0.27 um (diff/tap.3) |
-| `gap` | 0.5 um | p-tap ring to the n-well, at least 0.13 um (diff/tap.11); clearance + 0.41 um + gap at least 1.27 um for a child holding n-well (nwell.2a) |
-| `inside` | 1.03 um | n-well inside the pocket's edge, at least 1.03 um (nwell.6) |
-| `outside` | 0.4 um | n-well past the pocket's edge, at least 0.4 um (nwell.5a) |
-| `width` | 0.41 um | n-tap width, from 0.41 um to inside + outside less 0.36 um (diff/tap.10 on both sides) |
+| `clearance` | 1.0 um | child to the p-tap ring, 0.27 um (diff/tap.3) to 100 um |
+| `gap` | 0.5 um | p-tap ring to the n-well, 0.13 um (diff/tap.11) to 100 um; clearance + 0.41 um + gap at least 1.27 um for a child holding n-well (nwell.2a) |
+| `inside` | 1.03 um | n-well inside the pocket's edge, 1.03 um (nwell.6) to 100 um |
+| `outside` | 0.4 um | n-well past the pocket's edge, 0.4 um (nwell.5a) to 100 um |
+| `width` | 0.41 um | n-tap width, from 0.41 um to 100 um and to inside + outside less 0.36 um (diff/tap.10 on both sides); over 5.41 um it carries rows of contacts across it, at most 5 um apart |
 | `net` | `NW` | n-well net, neither the body nor a port of the child |
 | `body` | `B` | net of the p-tap ring and the pocket's p-well |
-| `name` | `CELL_dnw` | for example `rf_nfet_w2p00_l0p15_nf16_dnw` |
+| `name` | `CELL_dnw` | for example `rf_nfet_w2p00_l0p15_nf16_dnw`; section 4.11 |
 
 The ports are listed below.
 
@@ -260,9 +264,13 @@ parameters are listed below.
 | `units` | 1 | input units, 1 to 8 |
 | `dummies` | 1 | dummy fingers at each end, 1 to 4 |
 | `strap`, `bus`, `ring` | 0.5, 0.6, 0.3 um | as rf_nfet |
-| `name` | from the size | for example `mirror_n_w2p00_l1p00_r4` |
+| `name` | from the size | for example `mirror_n_w2p00_l1p00_r4`; section 4.11 |
 
-The row may hold at most 256 fingers. The ports are listed below.
+The row may hold at most 256 fingers, and every finger must lie within the
+latch-up reach of the own ring (LU.2 for the nfet form, LU.3 for the pfet
+form, section 4.11). Where the source bus is wider than 3 um, the met2 of
+neighbouring source columns, as at the dummies, is joined near the bus, so
+that no notch stays under met2.3a. The ports are listed below.
 
 | Port | Layer | Description |
 |---|---|---|
@@ -411,8 +419,12 @@ same layout. It carries its own p-tap ring. Its parameters are listed below.
 | `rows` | 2 | rows, even, 2 to 16 |
 | `dummies` | 1 | dummy fingers at each end of every row, 1 to 4 |
 | `strap`, `ring` | 0.5, 0.3 um | as rf_nfet |
-| `bus` | 0.6 um | as rf_nfet, at least 0.32 um to hold a via1 |
-| `name` | from the size | for example `diff_pair_w2p00_l0p50_u8`, with `_r4` where rows is not 2 |
+| `bus` | 0.6 um | 0.32 um, to hold a via1, to 20 um |
+| `name` | from the size | for example `diff_pair_w2p00_l0p50_u8`, with `_r4` where rows is not 2; section 4.11 |
+
+Buses over 3 um keep 0.28 um between their tracks (met2.3b), and trunks over
+3 um keep 0.4 um from each other and from the S trunk (met3.3d). Every row
+must lie within the latch-up reach of the own ring (section 4.11).
 
 A size that cannot be common-centroid stops with an error that names units
 and rows: rows must be even, units a multiple of rows, and the units of each
@@ -574,7 +586,9 @@ the default spacings. The isolation test structure places the input device's
 pocket inside a ptap_ring on VSS. These ten cells, the eight mirrors of
 section 4.5, the three resistors of section 4.6 and the three pairs of section
 4.7 are signed off in `signoff/primitives.toml` with parasitics "rc", and the
-three capacitor arrays of section 4.8 with parasitics "c". The first device is the
+three capacitor arrays of section 4.8 with parasitics "c". So are the sixteen
+sizes of section 4.11, four long or many-fingered mirrors among them with
+parasitics "c". The first device is the
 amplifier's input device and the second its cascode. Their figures are listed
 below. Area is from the full run `signoff run signoff/primitives.toml`;
 rg by simulation and ft are from the full run's `rfnfet` bench at tt, on the
@@ -594,6 +608,77 @@ columns belong to the device and are given once, on its ptap_ring cell.
 | rf_nfet_w2p00_l0p30_nf32_dnw | 32 x 2 um, L 0.30 um | 358.53 | | | | |
 | rf_nfet_w2p00_l0p15_nf64_dnw | 64 x 2 um, L 0.15 um | 471.96 | | | | |
 | rf_nfet_w2p00_l0p15_nf16_dnw_ptap | 16 x 2 um, L 0.15 um | 310.04 | | | | |
+
+### 4.11 Parameter checks, limits and cell names
+
+Every number is read in decimal: digits with an optional point and sign.
+Tcl alone would also read 0x10, 2e0, NaN and Inf, and its `expr` reads 010
+as octal; each of these stops the procedure with an error that names the
+parameter, and a count with leading zeros is read in decimal (010 is 10).
+Every check runs before any cell is made.
+
+Latch-up. Magic's rules grow each tap contact by 0.84 um seventeen times and
+by 0.635 um once, 14.915 um in all, and flag n-diffusion outside that reach of
+a p-tap contact (LU.2) and p-diffusion outside that of an n-tap contact
+(LU.3). rf_nfet, mirror and diff_pair compute, before drawing, how far the
+farthest point of their diffusion lies from the contacts of their own ring,
+and refuse a size past 14.915 um with an error that names every parameter
+that sets the distance. For the default rf_nfet the distance is w / 2 plus
+the strap's offset of 0.18 um, strap, bus and ring, plus 0.12 um from the
+ring's inner edge to its contacts: 2.70 um, which a test holds by hand.
+
+Wide metal. Metal wider than 3 um needs 0.28 um from met1 and met2 (met1.3b,
+met2.3b) and 0.4 um on met3 (met3.3d). The gate strap is kept to 3 um, which
+no gate needs more of; buses and tap rings may be wider, and the procedures
+keep the wide spacings where they are (sections 4.2, 4.5 and 4.7). A tap ring
+wider than 5.41 um carries rows of contacts across its width, at most 5 um
+apart, so that the n-well round an n-tap ring holds contacts throughout
+(nwell.4).
+
+Grid. Every coordinate stays on the 0.005 um grid for every accepted value:
+the parts that are centred on a size of an odd number of grid steps (the
+rf_nfet gate label, the dummy gate contacts, the pair's source straps and S
+trunk, and the mcon rows that the met1 columns follow) are snapped.
+
+Names. A size in a name has two decimals where they give it exactly and
+three otherwise (l 0.23 gives `l0p23`, l 0.235 gives `l0p235`). Every
+parameter away from its default that the name does not already hold is
+appended with its key: strap, bus, ring and dummies in the transistor cells
+(`rf_nfet_w2p00_l0p15_nf16_bus0p605`), the spacings and widths in the wrappers
+(`rf_nfet_w2p00_l0p15_nf16_ptap_clearance0p28_width3p50`).
+
+A random draw of sizes that the procedures accepted (seed 41224, two
+parameter sets a primitive, skewed toward the ends of each range) found eight
+that failed DRC and four values that stopped drawing off the grid.
+`tests/tcl/draws.test` holds each; the sizes that are drawn now are built by
+`layout/build.tcl` and signed off in `signoff/primitives.toml` for drc, lvs
+and pex, with sizes at the mended limits. The outcome of each is listed
+below.
+
+| Draw | Before | Now |
+|---|---|---|
+| rf_nfet w 56.56 l 0.235 nf 116 strap 18.42 bus 0.34 ring 0.285 | DRC: wide met1 spacing, LU.2 | refused by strap; with strap 3.0, refused by LU.2 (32.2 um) |
+| mirror n w 88.87 l 0.21 ratio 24 dummies 4 strap 16.555 bus 0.29 ring 0.275 | DRC: wide met1 spacing, m1.5 | refused by strap; with strap 3.0 drawn and signed off |
+| mirror n w 83.16 l 0.18 ratio 26 units 2 dummies 4 strap 8.82 bus 3.115 ring 0.315 | DRC: wide met1 and met2 spacing, LU.2 | refused by strap; w 10 with strap 3.0 drawn and signed off |
+| mirror p w 0.595 l 0.68 ratio 25 dummies 4 strap 0.265 bus 3.815 ring 18.08 | LU.3 | refused by LU.3 (22.8 um); with ring 1.0 drawn and signed off |
+| mirror p w 0.545 l 55.28 units 7 strap 14.39 bus 19.665 ring 15.47 | LU.3 | refused by strap; with the default strap, bus and ring drawn and signed off |
+| diff_pair w 6.39 l 74.17 dummies 4 strap 0.305 bus 7.62 ring 13.285 | DRC: wide met2 and met3 spacing, LU.2 | refused by LU.2 (43.7 um) |
+| nwell_ring clearance 0.59 width 0.485 round the first rf_nfet | DRC through its child | refused through its child |
+| deep_nwell clearance 0.29 gap 61.385 inside 82.095 outside 90.54 width 66.11 | nwell.4: one row of contacts on a 66 um n-tap | drawn with rows across the tap, signed off |
+| rf_nfet w 0.535, w 2.005 | stopped off the grid | drawn, signed off |
+| mirror l 0.205, l 55.275 | stopped off the grid | drawn, signed off |
+| diff_pair l 1.005, w 6.385, bus 0.605 | stopped off the grid | drawn, signed off |
+| diff_pair bus 7.615 | stopped off the grid | refused by LU.2 (20.4 um) |
+| rf_nfet nf 0x10 | read as 16 | refused by name |
+| rf_nfet w NaN | a Tcl error without the parameter | refused by name |
+| rf_nfet l 0.235 and l 0.23 | one name for both | two names |
+| deep_nwell width over 100 um | refused, the range not given here | the range is given (section 4.4) |
+
+The kit's nfet_01v8 and pfet_01v8 models hold bins from 20 um to 100 um of
+length for every width range at each process corner, and a pfet of
+0.545/55.28 um simulates at tt, ss, ff, sf and fs in ngspice, so the lengths
+stay limited at 100 um. The long pfet mirror above is signed off for drc,
+lvs and pex; no bench simulates it.
 
 ## 5. Sign-off status
 
