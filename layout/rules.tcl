@@ -242,17 +242,12 @@ proc atilay::check_number {procname key value min max} {
     }
 }
 
-proc atilay::check_grid {procname key value {steps 1}} {
-    set grid [expr {$steps * [rule grid]}]
-    set count [expr {$value / $grid}]
-    if {abs($count - round($count)) > 1e-6} {
-        set why [expr {$steps > 1 ? ", as it is centred on the 0.005 um grid" : ""}]
-        error "$procname: $key = $value is off the [fmt_grid $grid] um grid$why"
+proc atilay::check_grid {procname key value} {
+    set grid [rule grid]
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$procname: $key = $value is off the $grid um grid"
     }
-}
-
-proc atilay::fmt_grid {um} {
-    return [string trimright [format %.3f $um] 0]
 }
 
 proc atilay::check_count {procname key value min max} {

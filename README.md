@@ -625,7 +625,8 @@ farthest point of their diffusion lies from the contacts of their own ring,
 and refuse a size past 14.915 um with an error that names every parameter
 that sets the distance. For the default rf_nfet the distance is w / 2 plus
 the strap's offset of 0.18 um, strap, bus and ring, plus 0.12 um from the
-ring's inner edge to its contacts: 2.70 um, which a test holds by hand.
+ring's inner edge to its contacts: 2.70 um, and a test holds the computed
+distance to that figure.
 
 Wide metal. Metal wider than 3 um needs 0.28 um from met1 and met2 (met1.3b,
 met2.3b) and 0.4 um on met3 (met3.3d). The gate strap is kept to 3 um, which
