@@ -35,9 +35,10 @@ section 3:
 Both first run `make setup`, which checks the tools that come with the
 machine, installs the Debian packages of section 3 where they are missing,
 and puts the packages of `requirements.txt` into `build/venv`. On this
-machine with two cores, `make test` took 577 s and `make` (the analysis and
-both sign-off runs) 1209 s in a clean-clone CI run of 1802 s in all (commit
-6b23787, `taskset -c 0,1 bash .ci/run` with an empty HOME). The other
+machine with two cores, `make test` took 588 s and `make` (the analysis and
+both sign-off runs) 1312 s in a clean-clone CI run of 1919 s in all (commit
+98463fe, `taskset -c 0,1 bash .ci/run` with an empty HOME). Before the sizes
+of section 4.11 were added, the run took 1802 s (commit 6b23787). The other
 targets are listed below.
 
 | Target | Result |
@@ -1018,9 +1019,9 @@ The times on one core are listed below.
 | `signoff sim signoff/lna.toml startup --corner tt --schematic` | 8 s |
 | `signoff sim signoff/lna.toml kick --corner tt --schematic` | 111 s |
 
-In the clean-clone CI run on two cores the lna sign-off took 807 s for the
+In the clean-clone CI run on two cores the lna sign-off took 716 s for the
 spec rows, of which the kick bench at eleven corners is about 610 s, and
-96 s for the two faults (the run of section 2). The rc-extracted netlist is not built yet.
+112 s for the two faults (the run of section 2). The rc-extracted netlist is not built yet.
 Section 6.3 projects the kick bench alone on it at 35 minutes on two cores
 with the reduced extraction that the plan names, which the layout issues
 must measure and cut.
