@@ -250,8 +250,10 @@ proc atilay::rf_nfet_netlist {p rg} {
     set text "* $name : nfet_01v8, $nf fingers of [fmt $w] um at [fmt $l] um\n"
     append text "* gate resistance rg_ohm = $total (atilay::rf_nfet, contacts at both ends)\n"
     append text ".subckt $name D G S B\n"
-    for {set i 1} {$i <= $nf} {incr i} {
-        append text "XF$i D G S B sky130_fd_pr__nfet_01v8 w=$w l=$l\n"
+    set i 0
+    foreach finger [rf_nfet_diffusion $p] {
+        set diffusion [lmap key {ad as pd ps} value $finger {format %s=%.6g $key $value}]
+        append text "XF[incr i] D G S B sky130_fd_pr__nfet_01v8 w=$w l=$l [join $diffusion]\n"
     }
     append text ".ends $name\n"
     return $text
