@@ -509,28 +509,16 @@ every LNA bench includes. Its ports are listed below.
    * - vbias
      - the bias pin, through the 1 MOhm resistor to in
 
-Its parameters are listed below.
+The generator of the design point writes the subcircuit, and its parameters
+are listed below with their defaults from the design point.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Default
-     - Description
-   * - ctune
-     - 10.805 pF
-     - tuning capacitance; the default resonates 404 fF at IN
-   * - cblock
-     - 100 pF
-     - blocking capacitance
-   * - rbias
-     - 1 MOhm
-     - bias resistance
+.. include:: tables/design_network.rst
 
 Rcoil is written noisy=0, so each bench counts the source's noise as
 4 k 290 K Rcoil. The tuning capacitance is computed for the input
 capacitance of the typical extracted LNA once it exists. The tests below
-hold the subcircuit to its hand values with the LNA replaced by 404 fF
+hold the subcircuit to its hand values with the LNA replaced by the
+candidate's 404 fF and the tuning solved for it
 (tests/python/test_bench_network.py).
 
 .. list-table::
@@ -552,10 +540,10 @@ hold the subcircuit to its hand values with the LNA replaced by 404 fF
      - 0.18984 dB
      - 0.19001 dB
      - 0.02 dB
-   * - Default ctune against the analysis
-     - 10.805 pF
+   * - Committed subcircuit against its generation from the design point
      - \ 
-     - 0.1 %
+     - \ 
+     - exact
 
 The resistance at IN is the coil's 2914.7 Ohm in parallel with the tuning
 capacitor's loss, stepped down by the square of the capacitive divider
@@ -711,66 +699,36 @@ so M1 is drawn at 0.15 um.
 6.1 Circuit
 -----------
 
-The stage and its bias are listed below. Every device is a kit device, and
-the netlist of the stage is written by analysis/stage.py.
+The stage and its bias are listed below with the sizes of the design point.
+Every device is a kit device, and the netlist of the stage is written by
+analysis/stage.py.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Nodes
-     - Device
-   * - M1
-     - drain X, gate IN, source VSS
-     - nfet_01v8, fingers of 2 um at 0.15 um
-   * - M2
-     - drain OUT, gate VCAS, source X
-     - nfet_01v8, fingers of 2 um at 0.3 um
-   * - RL
-     - VDDA to OUT
-     - res_high_po strings of 1.41 um
-   * - R_shift
-     - VCAS to VBIAS
-     - res_high_po of 1.41 um
-   * - M2r
-     - drain VBIAS, gate VCAS, source XR
-     - M2 scaled down by the ratio of 4
-   * - M1r
-     - drain XR, gate VBIAS, source VSS
-     - M1 scaled down by the ratio of 4
-   * - nfet mirror
-     - input IREF, output PM, source and body VSS
-     - mirror primitive, nfet_01v8 units of two fingers of 4 um at 8 um, 1:4
-   * - pfet mirror
-     - input PM, output VCAS, source and body VDDB
-     - mirror primitive, pfet_01v8 units of two fingers of 24 um at 4 um, 1:32
-   * - Decoupling
-     - VCAS and VBIAS to VSS
-     - cap_mim_m3_1, 12 units of 20 um by 20 um on each
+.. include:: tables/design_circuit.rst
 
 IREF is sourced into the diode input of the nfet mirror, whose output pulls
-four times IREF out of the pfet mirror's diode input at node PM. The pfet
-mirror pushes 32 times that into VCAS, and the replica current flows through
-R_shift, M2r and M1r to ground. M1r's gate is M2r's drain, so the replica
-pair is a cascoded diode. M2 and M2r share their gate and their current
-density, so X sits at XR and M1 carries 4 times the replica current with its
-drain at the replica's drain voltage (finding 16). The level shift sets
-X = VBIAS + I_r R_shift - Vgs2, which leaves M1 and M2 their Vdsat plus a
-margin at every corner. A stack of two diodes, as the plan first had it,
-puts VCAS at Vgs1 + Vgs2, about 1.75 V at ss_cold, above the 1.62 V supply,
-so the cascode gate is taken from the replica's own stack. VBIAS reaches IN
-through the off-chip 1 MOhm resistor.
+its ratio times IREF out of the pfet mirror's diode input at node PM. The
+pfet mirror pushes its own ratio times that into VCAS, and the replica
+current flows through R_shift, M2r and M1r to ground. M1r's gate is M2r's
+drain, so the replica pair is a cascoded diode. M2 and M2r share their gate
+and their current density, so X sits at XR and M1 carries the replica ratio
+times the replica current with its drain at the replica's drain voltage
+(finding 16). The level shift sets X = VBIAS + I_r R_shift - Vgs2, which
+leaves M1 and M2 their Vdsat plus a margin at every corner. A stack of two
+diodes, as the plan first had it, puts VCAS at Vgs1 + Vgs2, about 1.75 V at
+ss_cold, above the 1.62 V supply, so the cascode gate is taken from the
+replica's own stack. VBIAS reaches IN through the off-chip 1 MOhm resistor.
 
 The first form of this bias fed IREF straight into VCAS, 0.32 V under the
 1.62 V supply at ss_cold (finding 18), and had a replica ratio of 8. Only a
 pfet can push current into VCAS (finding 24), and a pfet input leaves the
 IREF pin no room at ss_cold (finding 25), so the input is the nfet form and
-the pfet form only turns the current. The ratio of 4 and the mirrors' large
-units are set by the mismatch budget (finding 26, section 6.4), and the
-mirrors' gain of 128 keeps IREF and the pfet input's branch at 0.018 mA
-together, inside the 0.5 mA bias budget with the replica's 0.475 mA. The
-pfet mirror's ratio of 32 is past the 1:16 that the primitive first allowed;
-its ratio limit is now 32.
+the pfet form only turns the current. The replica ratio and the mirrors'
+large units are set by the mismatch budget (finding 26, section 6.4). The
+mirrors' gain of 128 keeps IREF and the pfet input's branch to under 4 % of
+the bias current, so the bias current is nearly all the replica's, and it
+exceeds the 0.5 mA budget (section 6.4). The pfet mirror's ratio of 32 is
+past the 1:16 that the primitive first allowed, and its ratio limit is now
+32.
 
 6.2 Model
 ---------
@@ -926,60 +884,10 @@ unmet at 0.98 mA (ff_cold), listed in signoff/pending. The supply current is
 7.1 Sizes
 ---------
 
-The sizes of analysis/design_point.json are listed below.
+The sizes of analysis/design_point.json are listed below with the basis of
+each.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Size
-     - Basis
-   * - M1
-     - 112 fingers, 2 um, 0.15 um
-     - least channel term at the sizing corner with M2 of 192 fingers
-       (section 7.2)
-   * - M2
-     - 192 fingers, 2 um, 0.3 um
-     - the plan's L of at least 0.3 um; a wide M2 lowers Vdsat2 and the
-       re-injection of section 6.2
-   * - M1 current
-     - 1.9 mA with ideal mirrors, the ratio 2 times the replica's 0.95 mA
-     - the plan's 2 mA in M1; the mirrors run the replica 0.5 % to 3.2 %
-       low (section 6.4)
-   * - Replica
-     - M1r 56 fingers, M2r 96 fingers
-     - M1 and M2 over the ratio of 2, set by the mismatch budget
-       (section 6.4)
-   * - IREF
-     - 7.42 uA
-     - the replica current over the mirrors' 4 times 32
-   * - nfet mirror
-     - 1:4, one input unit of two fingers of 8 um at 8 um
-     - the IREF pin's room and its share of the mismatch (section 6.4)
-   * - pfet mirror
-     - 1:32, one input unit of two fingers of 24 um at 2 um
-     - Vds - Vdsat of its output and of the nfet mirror's output at
-       ss_cold, and its share of the mismatch
-   * - RL
-     - 4 strings of one res_high_po of 1.41 um
-     - sized by the generator, section 7.2
-   * - R_shift
-     - one res_high_po of 1.41 um
-     - sized by the generator, section 7.2
-   * - Rdeg
-     - none
-     - each ohm costs about 3.4e-4 in F - 1, and the gain spread closes
-       without it
-   * - Blocking capacitance
-     - 100 pF
-     - the stated part, sized for the tail after a kick (section 4.6)
-   * - Tuning capacitance
-     - from the typical input capacitance of the hand model
-     - resonates IN at 200 MHz; the extracted netlist will set the committed
-       bench value
-   * - Decoupling
-     - 12 MIM units of 20 um by 20 um on VCAS and on VBIAS each
-     - 83 Ohm at 200 MHz (finding 21)
+.. include:: tables/design_sizes.rst
 
 7.2 Sizing
 ----------
@@ -995,108 +903,21 @@ source (finding 17).
 The finger counts were chosen from runs of the same generator with the
 finger counts of its inputs changed, listed below with each term at its
 worst corner (ss_hot for the series sources, ff_hot for the load and
-cascode). The rows above the last three predate the 5 % IREF tolerance and
-the twelve decoupling units, which move these terms by under 2 % (compare
-112 and 192 fingers in both forms).
+cascode). The last row is the design point's own. The rows above it are
+recorded runs from before the mirror bias and the finger diffusion of
+section 5.1, and those above the row of 96 and 192 fingers also predate the
+5 % IREF tolerance and the twelve decoupling units. At 112 and 192 fingers the
+recorded run lies within 4 % of the design point in each noise term and
+within 0.2 dB in isolation, so the rows still show the trade.
 
-.. list-table::
-   :header-rows: 1
-
-   * - M1 fingers
-     - M2 fingers
-     - Series sources at the gate (budget 0.05)
-     - Load and cascode (budget 0.005)
-     - Noise figure (dB)
-     - Isolation (dB)
-   * - 96
-     - 64
-     - 0.0510
-     - 0.0057
-     - 0.533
-     - 34.34
-   * - 128
-     - 64
-     - 0.0518
-     - 0.0064
-     - 0.530
-     - 33.64
-   * - 160
-     - 64
-     - 0.0552
-     - 0.0075
-     - 0.543
-     - 33.02
-   * - 192
-     - 64
-     - 0.0609
-     - 0.0089
-     - 0.569
-     - 32.46
-   * - 96
-     - 96
-     - 0.0504
-     - 0.0053
-     - 0.529
-     - 34.69
-   * - 128
-     - 96
-     - 0.0506
-     - 0.0058
-     - 0.523
-     - 34.07
-   * - 112
-     - 112
-     - 0.0499
-     - 0.0053
-     - 0.522
-     - 34.49
-   * - 96
-     - 128
-     - 0.0501
-     - 0.0050
-     - 0.527
-     - 34.87
-   * - 112
-     - 128
-     - 0.0497
-     - 0.0052
-     - 0.520
-     - 34.58
-   * - 128
-     - 128
-     - 0.0500
-     - 0.0055
-     - 0.519
-     - 34.30
-   * - 112
-     - 192
-     - 0.0493
-     - 0.0049
-     - 0.517
-     - 34.80
-   * - 96
-     - 192
-     - 0.0498
-     - 0.0048
-     - 0.524
-     - 35.22
-   * - 112 (design point)
-     - 192
-     - 0.0492
-     - 0.0050
-     - 0.517
-     - 34.97
-   * - 112
-     - 256
-     - 0.0490
-     - 0.0049
-     - 0.515
-     - 35.07
+.. include:: tables/design_fingers.rst
 
 More M1 fingers raise gm but also Cgd1 and C_in, which raise the return path
 and the gate resistance's cost, so the series sources at ss_hot are least
-near 112 fingers. A wider M2 helps both budgets, and 192 fingers close them;
-256 gain under 2 % more and reach the rf_nfet procedure's limit of 256
+near 112 fingers. A wider M2 helps both budgets. M2 of 192 fingers closes the
+series sources and brings the load and cascode to their budget, which the
+design point misses by 1.4 % at ff_hot (section 7.4). M2 of 256 fingers
+gains under 2 % more and reaches the rf_nfet procedure's limit of 256
 fingers. The noise map below shows the M1 trade at the design point's IR
 drops.
 
@@ -1183,7 +1004,7 @@ plan sets no bar for M1's current, the bias current, the margins, the IREF
 pin's room and the isolation, which are compared against bars set here (5 %,
 5 %, 0.02 V, 0.02 V and 1.5 dB). The hand model
 holds VCAS at AC ground, so its isolation lies 0.6 dB to 0.9 dB above
-ngspice's, whose VCAS sees 83 Ohm of decoupling. The worst entry of each compared figure over the
+ngspice's, whose VCAS sees the decoupling of section 7.1. The worst entry of each compared figure over the
 eleven corners is listed below (test_check_design_point_at_every_corner;
 ``make analysis`` writes every row to build/analysis/model_check.txt).
 
