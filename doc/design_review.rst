@@ -19,11 +19,16 @@ hunted failures of it in three passes with small ngspice runs (findings 17 to
 22). The plan then took the bias through the mirror primitive, and one more
 fresh reviewer, given the requirements, the plan and the design point, worked
 cases through that change with ngspice runs on the kit's models, the stage
-netlisted one kit device per finger (findings 24 to 28). This table keeps
-every finding, with the failing case,
-its severity, the fix taken and the test or run that covers it. A finding
-whose part is not built yet names the row of signoff/pending that holds it
-open.
+netlisted one kit device per finger (findings 24 to 28). Two more fresh
+reviewers then took the schematic built on the library's cells and the plan
+for the LNA layout. One read the schematic and its benches as a designer
+would, with ngspice runs of the decks that signoff writes. The other worked
+through the plan's section on the layout and its extraction, with the layout
+build, the benches at changed coupling and kick transients on signoff's rc
+netlist of M1 and M2 (findings 29 to 38). This table keeps every finding,
+with the failing case, its severity, the fix taken and the test or run that
+covers it. A finding whose part is not built yet names the row of
+signoff/pending that holds it open.
 
 The first review also checked and found sound the coil equivalent and the
 L-section values, the tank Q and the 8 fF half-bandwidth, the gate resistance
@@ -46,13 +51,17 @@ finding 14 removes.
 
 The findings of the first review (1 to 9), of the second look (10), of the
 work since (11 and 23), of the second review (12 to 16), of the third
-review (17 to 22) and of the review of the mirror bias (24 to 28) are listed
-below. The figures of findings 17 to 22 are from the third reviewer's own
-runs, whose devices were single instances of the whole width with diffusion
-areas, RL one res_high_po of 5.73 um and M2 of 64 fingers. The figures of
+review (17 to 22), of the review of the mirror bias (24 to 28) and of the
+review of the schematic and the layout plan (29 to 38) are listed below.
+The figures of findings 17 to 22 are from the third reviewer's own runs,
+whose devices were single instances of the whole width with diffusion areas,
+RL one res_high_po of 5.73 um and M2 of 64 fingers. The figures of
 findings 24 to 28 are from the fourth reviewer's runs of the earlier design
 point (ratio 8, IREF into VCAS) with trial mirrors; the design point's own
-figures with the mirrors built are in the hand analysis, section 6.4.
+figures with the mirrors built are in the hand analysis, section 6.4. The
+figures of findings 29 to 38 are from the fifth and sixth reviewers' runs of
+the schematic as it stood at that review and of signoff's rc netlist of M1
+and M2.
 
 .. list-table::
    :header-rows: 1
@@ -355,10 +364,10 @@ figures with the mirrors built are in the hand analysis, section 6.4.
        With trial pfet inputs at 1:8 the pin sat at -0.11 V to +0.11 V, and
        M1 fell to 1.72 mA to 1.77 mA
      - high
-     - The mirror's input is the nfet form (4 um by 8 um units); the pfet
-       form only turns the current. The generator's closing check holds the
-       pin's room to VDDB at 0.4 V or more at every corner, and with IREF
-       5 % high
+     - The mirror's input is the nfet form (units of 8 um by 8 um at the
+       design point); the pfet form only turns the current. The generator's
+       closing check holds the pin's room to VDDB at 0.4 V or more at every
+       corner, and with IREF 5 % high
      - test_design_budget[iref_room_v], test_design_budget[iref_room_v_iref],
        the iref_room_v case of test_design_budgets_at_least,
        test_design_tolerance_room_just_past; the goal iref_room_v of the op
@@ -372,8 +381,11 @@ figures with the mirrors built are in the hand analysis, section 6.4.
        0.031 to 0.035 (finding 22) came from single whole-width devices. A
        1:8 pfet mirror added 0.9 % to 2.2 % on its own
      - high
-     - Replica ratio 4 (M1r of 28 fingers, M2r of 48) and mirrors of large
-       units, sized for sigma/mean of at most 0.035. The generator runs its
+     - The replica ratio and mirrors of large units are sized for
+       sigma/mean of at most 0.035. A ratio of 4 (M1r of 28 fingers) read
+       0.038 at the cold corners, so the design point takes 2 (M1r of 56
+       fingers) and its bias current misses the 0.5 mA budget
+       (tests:test_design_budget[bias_current_ma]). The generator runs its
        own Monte Carlo in the form that signoff simulates (120 samples at
        tt, 40 at every other corner, fixed seed) and gives each part's share
      - test_design_budget[bias_sigma], test_design_mismatch_row_just_past,
@@ -407,3 +419,152 @@ figures with the mirrors built are in the hand analysis, section 6.4.
      - test_design_budget[bias_current_ma], test_design_budget[bias_drift];
        the bias current and the IREF pin's room of the ngspice comparison at
        every corner (test_check_design_point_at_every_corner)
+   * - 29
+     - The schematic's passives are not the cells that the primitives draw
+     - The schematic wrote RL and R_shift as the generic res_high_po, while
+       Magic extracts res_poly as res_high_po_1p41 with two dummies, and
+       netgen found the netlists unequal on RL alone. Each decoupling node
+       held 12 bare MIM units, which mim_array cannot draw, and the
+       signed-off load cell was 6.36 um long against the design point's
+       6.46 um
+     - high
+     - The schematic instantiates the cells that the primitives draw at the
+       design point's sizes, through symbols whose netlists are the cells'
+       own subcircuits, and each of those cells is signed off as a primitive
+       before the LNA uses it (plan, section 7.2)
+     - The LNA's cells signed off as primitives, and the schematic that
+       instantiates them; LVS of the LNA comes with the layout, not built
+       yet (unbuilt:lna_layout)
+   * - 30
+     - An open cascode gate escapes the gain row on the project's own
+       extraction, and signoff's rc netlist is too slow for CI
+     - signoff refuses an extracted netlist given to it that does not match
+       the schematic, so the faulted copy's gain row ends in an error, not a
+       failure. On signoff's rc netlist of M1 and M2 alone (13,782
+       resistors, half of them in the body rings) a 2.2 us kick transient
+       took 451 s, against 36 s on the schematic and 110 s without the ring
+       resistors. Eleven corners with their floor runs come to about 83
+       minutes on 2 cores
+     - high
+     - The first layout issue signs off on capacitance extraction. Resistance
+       follows through the project's reduced extraction, which leaves the tap
+       rings out and is compared once at tt with signoff's full rc netlist.
+       cascode_gate_open has an LVS entry and a gain entry, the latter on the
+       project's own extraction of the faulted copy, and every layout fault's
+       build redoes the extraction (plan, sections 7.2 and 10)
+     - Covered by the LNA layout, not built yet: the cascode_gate_open
+       entries, the comparison of the reduced and full netlists and CI's time
+       on 2 cores (unbuilt:lna_layout, unbuilt:lna_extracted,
+       unbuilt:cascode_gate_open)
+   * - 31
+     - The bench's 4 fF between IN and OUT is either lost to the model check
+       or counted twice once the layout exists
+     - With no coupling capacitor the ac bench read 49.15 dB of isolation at
+       tt against a prediction of 36.04 dB. With the 4 fF kept and the
+       layout's own coupling added, isolation at ss_hot read 34.39, 31.74,
+       29.71 and 28.06 dB for 4, 6, 8 and 10 fF in all, so a layout that met
+       a 4 fF budget of its own would fail the row
+     - high
+     - The benches keep 4 fF as the package and board path between the
+       pins. The layout's own coupling between IN and OUT is held to 2 fF or
+       less by a check of the project, which folds the pieces of each net of
+       an rc netlist (NET__*) into their net, and the model check adds the
+       coupling that it reads to the prediction (plan, sections 4 and 7.2)
+     - The coupling check comes with the layout, not built yet
+       (unbuilt:lna_layout); the benches keep 4 fF between IN and OUT
+   * - 32
+     - The isolation check cannot see a guard ring that ptap_ring draws in a
+       child cell
+     - The check reads the guard ring from the top cell's own paint, and
+       ptap_ring puts its ring in a wrapper cell. A probe top cell holding a
+       ptap_ring child reported no guard ring on a clean layout
+     - medium
+     - The top cell lna is the ptap_ring wrapper around a core cell that
+       holds every other cell and the wiring, and the guard_ring_deleted
+       patch makes the bare core the top cell (plan, section 7.2)
+     - Covered by the LNA layout, not built yet: the isolation check on the
+       built LNA and the guard_ring_deleted fault (unbuilt:lna_layout,
+       unbuilt:guard_ring_deleted)
+   * - 33
+     - The decoupling cannot be drawn by mim_array and takes the LNA past its
+       area row
+     - mim_array drew only square arrays of 2, 4 or 8 units a side inside
+       4n + 4 full-size dummies. Three 2 x 2 arrays of 20 um units on each
+       node took 44,890 um2, and 52,970 um2 with the other cells before
+       wiring, against 50,000 um2. The hand model held VCAS at an ideal AC
+       ground and read isolation 0.6 dB to 0.8 dB high and gain 0.07 dB to
+       0.09 dB high at six corners
+     - medium
+     - A decoupling form of mim_array with one top-plate net, one
+       bottom-plate net, any number of rows and columns and no dummy units.
+       The VCAS capacitance is chosen by a study of isolation and gain
+       against it, and the design point models the decoupling's impedance
+       (plan, sections 7.1 and 7.2)
+     - The decoupling form of mim_array and its three sizes in the
+       primitives' sign-off; the decoupling study; the model check's
+       isolation within 0.1 dB of the bench
+   * - 34
+     - rf_nfet's met2 buses exceed the kit's current density and run M1 low
+       against its replica
+     - Fed from one end, M1's 0.6 um source bus carries 1.9 mA, 3.2 mA/um
+       against 2.8 mA/um for met2 at 90 C, and drops 9.5 mV at its far end.
+       At a gm/I of 14.1 per volt M1 then runs about 6.6 % low against its
+       replica, whose bus drops 1.6 mV, past the model check's 5 % bar. Only
+       an extraction with resistance shows it
+     - medium
+     - The buses are widened or tapped along their length by via rows, the
+       replica's buses carry M1's current per finger, and the project's
+       current-density check covers every rail, strap and bus against the
+       kit's limits derated to 125 C (plan, sections 4 and 7.2)
+     - The current-density check of the cells; the op bench on the
+       rc-extracted netlist is covered by the LNA layout, not built yet
+       (unbuilt:lna_extracted)
+   * - 35
+     - M1's current depends on there being no DC current into IN
+     - M1 runs at 49 mV of overdrive behind the 1 MOhm feed. At ss_hot, 1 nA
+       drawn out of IN moved the bias current by -1.1 %, 10 nA out by
+       -10.6 % and 10 nA in by +11.3 % (isolation 32.12 dB). A pad's ESD
+       leakage at 125 C can reach nanoamperes
+     - medium
+     - The block holds no ESD device. The datasheet gives the sensitivity in
+       %/nA, and the crossing runs include +-5 nA at 125 C, with any missed
+       row listed (plan, section 4)
+     - The leakage case of the crossing runs, not built yet
+       (unbuilt:crossing_runs)
+   * - 36
+     - The schematic cannot be read as a circuit
+     - The schematic held 91 symbols and 66 labels without a wire, placed on
+       a grid in netlist order, with one M1 finger in the row of ports
+     - medium
+     - The schematic is drawn as a circuit with wires: the RL, M2 and M1
+       column, the bias beside it, the decoupling, and a note that names the
+       critical nets (IN, X, OUT, VCAS, VBIAS) with their budgets (plan,
+       section 7.2)
+     - The schematic drawn as a circuit, with its picture
+   * - 37
+     - The hand analysis still describes the earlier bias
+     - Its tables and prose gave a replica ratio of 4, R_shift 1.41 um wide,
+       nfet mirror units 4 um wide, a pfet mirror length of 4 um and a
+       replica current of 0.475 mA, where the design point has 2, 5.73 um by
+       4.44 um, 8 um by 8 um, 2 um and 0.95 mA
+     - low
+     - The tables of the hand analysis that give parts, sizes and bias
+       currents are generated from the design point, and the prose near them
+       gives no number that the design point contradicts (hand analysis,
+       sections 4.5, 6.1 and 7)
+     - test_tables_committed_match_design_point holds every table generated
+       from the design point alone to a fresh generation from the committed
+       file; test_tables_changed_design_point changes one number (the
+       replica ratio among them) and its table must differ
+   * - 38
+     - The project's own goals and two pending rows read figures that vanish
+       with the layout
+     - The own goals of the LNA's sign-off read the schematic's rows
+       (spec.ROW.schematic), which no longer exist once a layout is set. The
+       two pending rows of the locked goals blame the tool for what is its
+       documented naming of the schematic's rows
+     - low
+     - The own goals are rewritten to the extracted rows when the layout
+       lands, and the two pending rows go (plan, section 7.2)
+     - Covered by the LNA layout, not built yet: the goals check of the
+       LNA's sign-off run (unbuilt:lna_layout)

@@ -773,7 +773,7 @@ The model shows two effects that the plan's rule of thumb leaves out:
   that into the 2.7 kOhm input node, where M1 amplifies it again. With M2 of
   64 fingers this raised the channel term by 10 % to 12 % for 128 fingers of
   M1 and by 25 % for 192, against the same term without the return path;
-  |1 + j (gm1/(gm2 + gmb2)) omega Cgd1 R_node|^2 gives 8 % and 20 %. The
+  \|1 + j (gm1/(gm2 + gmb2)) omega Cgd1 R_node\|^2 gives 8 % and 20 %. The
   cascode's own noise reaches the output the same way. A wide M2 shrinks
   both, which is why M2 has 192 fingers; at the design point the return
   path adds 2 % or less.
@@ -791,7 +791,7 @@ gds2/(gm2 + gmb2) omega Cgd1 R_node, with R_node the impedance at IN.
 Every bias device is held to Vds - Vdsat of at least 0.1 V as well: M1r
 (Vds = XR), M2r (Vds = VBIAS - XR), and an input and an output finger of
 each mirror. The pfet mirror's output bounds VCAS from above more tightly
-than the upper line, VCAS <= VDD - |Vdsat| - 0.1 V, and the nfet mirror's
+than the upper line, VCAS <= VDD - \|Vdsat\| - 0.1 V, and the nfet mirror's
 output needs PM, VDDB less the pfet input's Vsg, at least its Vdsat plus
 0.1 V over ground. The IREF pin's room is VDDB less the pin's voltage, the
 nfet input's Vgs, against the plan's 0.4 V.
