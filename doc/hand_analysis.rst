@@ -767,7 +767,7 @@ The model shows two effects that the plan's rule of thumb leaves out:
 
 - A series resistance between the tank and the gate costs
   (Rg/Rp)(1 + (omega C_in Rp)^2) in F - 1, not Rg/Rp, because the gate
-  capacitance is part of the resonant tank. At the design point's 364 fF
+  capacitance is part of the resonant tank. At the design point's 363 fF
   that is 2.8 times Rg/Rp, and at 644 fF (192 fingers) 6.5 times.
 - M1's drain noise moves node X by about i_d/(gm2 + gmb2), and Cgd1 carries
   that into the 2.7 kOhm input node, where M1 amplifies it again. With M2 of
@@ -973,7 +973,7 @@ signoff/pending.
 The design point file also holds the predictions for M1 with half its
 fingers and the replica kept, which the input_fingers_halved fault will be
 held to. Halving M1 halves its current with gm and Cgs, so the gain falls by
-6.9 dB to 7.2 dB and F - 1 grows 1.9 to 2.0 times, far past the model
+6.8 dB to 7.2 dB and F - 1 grows 1.9 to 2.0 times, far past the model
 check's bars of 1.5 dB and 30 % (test_design_halved_predictions).
 
 .. include:: tables/design_halved.rst
