@@ -65,6 +65,15 @@ if {[catch {
         lappend cells [atilay::mim_array n $n w 4.0 l 4.0]
     }
 
+    # MIM decoupling: the LNA's cascode gate and VBIAS, and a small one
+    foreach {rows cols w l} {
+        3  4  20.0  20.0
+        1  2  20.0  20.0
+        2  2  10.0  10.0
+    } {
+        lappend cells [atilay::mim_decap rows $rows cols $cols w $w l $l]
+    }
+
     # Sizes of a random draw (seed 41224) that stopped off the grid or
     # failed DRC before the procedures were mended, then sizes at the mended
     # limits: buses over 3 um, straps at 3 um, wide tap rings, a ring brought
