@@ -92,7 +92,7 @@ proc mim_unit::write {path text} {
 }
 
 # One ngspice thread, which it takes from the run folder's .spiceinit.
-proc mim_unit::simulate {text folder} {
+proc mim_unit::simulate {text folder {figure c0_f}} {
     file mkdir $folder
     write [file join $folder deck.sp] $text
     write [file join $folder .spiceinit] "set num_threads=1\n"
@@ -104,7 +104,7 @@ proc mim_unit::simulate {text folder} {
     if {$failed} {
         error "mim_unit: ngspice failed in $folder: $message"
     }
-    return [figures::value [file join $folder run.log] c0_f]
+    return [figures::value [file join $folder run.log] $figure]
 }
 
 proc mim_unit::main {arguments} {

@@ -33,13 +33,17 @@ proc drc_errors {cell} {
     return [drc list count total]
 }
 
-# Rectangles of one layer in a cell's own paint, in um, as saved.
+# Rectangles of one layer in a cell's own paint, in um, as saved. When
+# every coordinate is a whole number of lambda, twice the grid, Magic saves
+# the cell in lambda and writes no magscale line.
 proc mag_rects {cell layer} {
-    set scale [atilay::rule grid]
+    set scale [expr {2 * [atilay::rule grid]}]
     set rects {}
     set inside 0
     foreach line [figures::read_lines [file join $atilay::build_dir mag $cell.mag]] {
-        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set scale [expr {2 * [atilay::rule grid] * $numerator / double($denominator)}]
+        } elseif {[regexp {^<< (\S+) >>$} $line -> section]} {
             set inside [expr {$section eq $layer}]
         } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
             set rect {}
