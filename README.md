@@ -14,8 +14,8 @@ The primitives drawn so far are the RF transistor of the amplifier's input
 and cascode devices, the p-tap guard ring and the n-well ring around it, the
 deep n-well pocket that isolates it from the substrate, the nfet current
 and pfet current mirrors of the bias, the res_high_po resistor of the load, a
-common-centroid differential pair and a MIM capacitor array with binary
-groups. A Tcl script checks that the input device sits in its pocket inside
+common-centroid differential pair, a MIM capacitor array with binary
+groups and a MIM decoupling array. A Tcl script checks that the input device sits in its pocket inside
 the guard ring. The amplifier follows (section 6). The hand
 analysis, which chose the input network and sized the amplifier, is the Python package
 `analysis/`. Its design point, `analysis/design_point.json`, holds the sizes
@@ -588,7 +588,8 @@ the default spacings. The isolation test structure places the input device's
 pocket inside a ptap_ring on VSS. These ten cells, the eight mirrors of
 section 4.5, the three resistors of section 4.6 and the three pairs of section
 4.7 are signed off in `signoff/primitives.toml` with parasitics "rc", and the
-three capacitor arrays of section 4.8 with parasitics "c". So are the sixteen
+three capacitor arrays of section 4.8 and the three decoupling arrays of
+section 4.12 with parasitics "c". So are the sixteen
 sizes of section 4.11, four long or many-fingered mirrors among them with
 parasitics "c". The first device is the
 amplifier's input device and the second its cascode. Their figures are listed
@@ -682,6 +683,52 @@ length for every width range at each process corner, and a pfet of
 0.545/55.28 um simulates at tt, ss, ff, sf and fs in ngspice, so the lengths
 stay limited at 100 um. The long pfet mirror above is signed off for drc,
 lvs and pex; no bench simulates it.
+
+### 4.12 mim_decap
+
+`atilay::mim_decap` draws a decoupling capacitor of rows x cols equal
+cap_mim_m3_1 units between two nets. It has no dummy units and no groups,
+because matching does not matter in decoupling and dummies would cost area.
+Every unit sits on one met3 plate, which is BOT. The capms are therefore
+placed at their own spacing of 0.84 um (capm.2a), and the met3 between them
+is part of the plate that surrounds them (capm.3, capm.11). Each capm is
+contacted to met4 over its whole area, 0.08 um inside its edge, and one met4
+plate over the array is TOP. The met3 plate reaches 1 um below the array and
+the met4 plate 1 um above it, and each port is labelled on its strip. The
+parameters are listed below.
+
+| Parameter | Default | Range |
+|---|---|---|
+| `rows`, `cols` | 1 | units up and across, 1 to 16 |
+| `w`, `l` | 20.0 um | capm size, 1.0 um (capm.1) to 30 um, as for mim_array |
+| `name` | from the size | for example `mim_decap_w20p00_l20p00_r3_c4` |
+
+The ports are listed below.
+
+| Port | Layer | Description |
+|---|---|---|
+| TOP | met4 | top plates of every unit, strip along the top edge |
+| BOT | met3 | bottom plate of every unit, strip along the bottom edge |
+
+The netlist holds one kit device per unit, top plate first, and Magic's
+extraction gives the ports in the same order. The report gives rows, cols,
+w_um, l_um, units, unit_ff (computed as for mim_array), c_pf (every unit at
+tt) and area_um2 (the bounding box). The bottom plate shields the top plate
+from the substrate. In the extraction of the 1 x 2 array, BOT has 15.9 fF to
+the substrate and TOP 4.7 fF, so BOT is the side to tie to ground. The built
+sizes are listed below, with the areas of the sign-off run and the
+capacitance of the report.
+
+| Cell | Use | Area (um2) | c_pf at tt |
+|---|---|---|---|
+| mim_decap_w20p00_l20p00_r3_c4 | LNA cascode gate | 5295.9 | 9.7582 |
+| mim_decap_w20p00_l20p00_r1_c2 | LNA VBIAS | 916.15 | 1.6264 |
+| mim_decap_w10p00_l10p00_r2_c2 | small decoupling | 488.29 | 0.8263 |
+
+`make test` simulates the netlist of the 3 x 4 array at tt and reads
+9.7582 pF, equal to the kit's terms by hand. The extracted array reads
+10.19 pF (4.5 % over), because the met4 plate over the met3 between units
+and the fringe of both plates add to the units.
 
 ## 5. Sign-off status
 
@@ -1060,7 +1107,11 @@ pair of groups picked from unequal values in both orders, and on a missing,
 garbled or short run log or report. The unit check of section 4.8 is run on
 a hand-written netlist against the hand value, with reported values just
 inside and just past 15 % on both sides, and on missing and garbled
-netlists. The Python tests
+netlists. The decoupling array's tests cover each of its parameters just
+past and at its limits, garbled numbers and lists, its ports, netlist,
+report and Magic's extraction, Magic's full rules at the smallest unit, and
+its capacitance in ngspice against the kit's terms read from the kit's own
+files. The Python tests
 cover the formulas of the reference note at points of known value, the
 reproduction of its figures, the reading of the stated inputs (a missing or
 garbled file and the kit name nokit fail), the coil equivalent and every
