@@ -113,17 +113,19 @@ def initial(inputs, kit_root, tt, folder):
     rl_law = segment_law(kit_root, tt, d["rl_w"], Path(folder) / "law_rl")
     shift_law = segment_law(kit_root, tt, d["shift_w"], Path(folder) / "law_shift")
     design = dp.Design(
-        m1=dp.Fet(d["m1_w"], d["m1_l"], int(d["m1_fingers"])),
-        m2=dp.Fet(d["m2_w"], d["m2_l"], int(d["m2_fingers"])),
+        m1=dp.Fet(d["m1_w"], d["m1_l"], int(d["m1_fingers"]), d["m1_bus"]),
+        m2=dp.Fet(d["m2_w"], d["m2_l"], int(d["m2_fingers"]), d["m2_bus"]),
         ratio=int(d["ratio"]), current=d["current"],
         mirror_n=dp.Mirror("n", d["mirror_n_w"], d["mirror_n_l"], int(d["mirror_n_ratio"]),
-                           int(d["mirror_n_units"])),
+                           int(d["mirror_n_units"]), d["mirror_n_bus"]),
         mirror_p=dp.Mirror("p", d["mirror_p_w"], d["mirror_p_l"], int(d["mirror_p_ratio"]),
-                           int(d["mirror_p_units"])),
+                           int(d["mirror_p_units"]), d["mirror_p_bus"]),
         rl=dp.Resistor(d["rl_w"], length_for(rl_law, d["rl_start"], 1, int(d["rl_parallel"])),
                         1, int(d["rl_parallel"])),
         shift=dp.Resistor(d["shift_w"], length_for(shift_law, d["shift_start"]), 1, 1),
-        decouple=dp.Mim(d["mim_w"], d["mim_l"], int(d["mim_count"])),
+        decouple_vcas=dp.Decap(d["mim_w"], d["mim_l"], int(d["vcas_rows"]), int(d["vcas_cols"])),
+        decouple_vbias=dp.Decap(d["mim_w"], d["mim_l"], int(d["vbias_rows"]),
+                                int(d["vbias_cols"])),
         c_tune=dp.bench_network(parts, cin=parts.stated["c_amp"]).shunt[0].value,
         c_block=parts.stated["c_block"], c_coupling=d["c_coupling"], c_load=d["c_load"])
     return design.check(), rl_law, shift_law

@@ -28,8 +28,9 @@ class DesignPointError(Exception):
 RF_NFET_SCRIPT = """
 lappend auto_path [lindex $argv 0]
 package require atilay
-lassign [lrange $argv 1 end] w l nf
-set p [atilay::rf_nfet_params [list w $w l $l nf $nf]]
+lassign [lrange $argv 1 end] w l nf bus
+set p [atilay::rf_nfet_params [list w $w l $l nf $nf bus $bus]]
+puts "name = [dict get $p name]"
 puts "rg_ohm = [dict get [atilay::rf_nfet_rg $p] total]"
 foreach finger [atilay::rf_nfet_diffusion $p] {
     puts "diffusion = $finger"
@@ -39,6 +40,7 @@ foreach finger [atilay::rf_nfet_diffusion $p] {
 
 @dataclass(frozen=True)
 class RfNfet:
+    name: str                 # cell name
     rg: float                 # Ohm, contacts at both ends
     diffusion: tuple          # (ad, as, pd, ps) of each finger, um2 and um
 
@@ -60,27 +62,33 @@ def _procedure(name, script, arguments):
 
 
 @functools.lru_cache(maxsize=None)
-def _rf_nfet(w, l, fingers):
-    output = _procedure("rf_nfet", RF_NFET_SCRIPT, [f"{w:.3f}", f"{l:.3f}", str(fingers)])
-    rg, diffusion = [], []
+def _rf_nfet(w, l, fingers, bus):
+    output = _procedure("rf_nfet", RF_NFET_SCRIPT,
+                        [f"{w:.3f}", f"{l:.3f}", str(fingers), f"{bus:.3f}"])
+    names, rg, diffusion = [], [], []
     for line in output.splitlines():
         key, _, value = line.partition(" = ")
         try:
-            if key == "rg_ohm":
+            if key == "name":
+                names.append(value)
+            elif key == "rg_ohm":
                 rg.append(float(value))
             elif key == "diffusion":
                 diffusion.append(tuple(float(v) for v in value.split()))
         except ValueError:
             raise DesignPointError(f"design point: the rf_nfet procedure printed {line!r}") from None
-    if len(rg) != 1 or len(diffusion) != fingers or any(len(f) != 4 for f in diffusion):
-        raise DesignPointError(f"design point: the rf_nfet procedure gave {len(rg)} gate "
-                               f"resistances and {len(diffusion)} of {fingers} fingers")
-    return RfNfet(rg[0], tuple(diffusion))
+    if len(names) != 1 or len(rg) != 1 or len(diffusion) != fingers \
+            or any(len(f) != 4 for f in diffusion):
+        raise DesignPointError(f"design point: the rf_nfet procedure gave {len(names)} names, "
+                               f"{len(rg)} gate resistances and {len(diffusion)} of {fingers} "
+                               "fingers")
+    return RfNfet(names[0], rg[0], tuple(diffusion))
 
 
 def rf_nfet(fet):
-    """Gate resistance and finger diffusion of a Fet drawn by atilay::rf_nfet."""
-    return _rf_nfet(round(fet.w, 3), round(fet.l, 3), fet.fingers)
+    """Cell name, gate resistance and finger diffusion of a Fet drawn by
+    atilay::rf_nfet."""
+    return _rf_nfet(round(fet.w, 3), round(fet.l, 3), fet.fingers, round(fet.bus, 3))
 
 
 # ------------------------------------------------------------------------------
@@ -96,10 +104,10 @@ puts [atilay::mirror_netlist $p [atilay::mirror_geometry $p]]
 
 
 @functools.lru_cache(maxsize=None)
-def _mirror_cell(device, w, l, ratio, units):
+def _mirror_cell(device, w, l, ratio, units, bus):
     output = _procedure("mirror", MIRROR_SCRIPT,
                         ["device", device, "w", f"{w:.3f}", "l", f"{l:.3f}", "ratio", str(ratio),
-                         "units", str(units)])
+                         "units", str(units), "bus", f"{bus:.3f}"])
     names = [line.split()[1] for line in output.splitlines()
              if line.startswith(".subckt ") and len(line.split()) == 6]
     if len(names) != 1 or ".ends" not in output:
@@ -110,18 +118,78 @@ def _mirror_cell(device, w, l, ratio, units):
 def mirror_cell(mirror):
     """Cell name and netlist (ports IN OUT S B) of a Mirror drawn by atilay::mirror."""
     return _mirror_cell(mirror.device, round(mirror.w, 3), round(mirror.l, 3), mirror.ratio,
-                        mirror.units)
+                        mirror.units, round(mirror.bus, 3))
+
+
+# ------------------------------------------------------------------------------
+# Cells of the LNA
+# ------------------------------------------------------------------------------
+
+CELL_SCRIPT = """
+lappend auto_path [lindex $argv 0]
+package require atilay
+set kind [lindex $argv 1]
+set p [atilay::${kind}_params [lrange $argv 2 end]]
+switch -- $kind {
+    rf_nfet   {set text [atilay::rf_nfet_netlist $p [atilay::rf_nfet_rg $p]]}
+    res_poly  {set text [atilay::res_poly_netlist $p [atilay::res_poly_geometry $p] \\
+                             [atilay::res_poly_value $p]]}
+    mim_decap {set text [atilay::mim_decap_netlist $p]}
+}
+puts "name = [dict get $p name]"
+puts $text
+"""
+
+
+@functools.lru_cache(maxsize=None)
+def _cell(kind, arguments):
+    """Name and netlist of a cell as its procedure writes them."""
+    output = _procedure(kind, CELL_SCRIPT, [kind, *arguments])
+    first, _, text = output.partition("\n")
+    key, _, name = first.partition(" = ")
+    if key != "name" or not name or f".subckt {name} " not in text:
+        raise DesignPointError(f"design point: the {kind} procedure wrote no subcircuit")
+    return name, text
+
+
+def fet_cell(fet):
+    return _cell("rf_nfet", ("w", f"{fet.w:.3f}", "l", f"{fet.l:.3f}", "nf", str(fet.fingers),
+                             "bus", f"{fet.bus:.3f}"))
+
+
+def pocket_cell(fet):
+    """The deep n-well pocket around an rf_nfet cell: ports D G S B NW, the
+    body on the pocket's inner ring and the n-well ring on NW."""
+    inner, text = fet_cell(fet)
+    name = f"{inner}_dnw"
+    return name, (f"{text}\n* {name} : {inner} in a deep n-well pocket, body B, n-well NW\n"
+                  f".subckt {name} D G S B NW\nX1 D G S B {inner}\n.ends {name}\n")
+
+
+def resistor_cell(r):
+    return _cell("res_poly", ("w", f"{r.w:.3f}", "l", f"{r.l:.3f}", "segments", str(r.series),
+                              "strings", str(r.parallel)))
+
+
+def decap_cell(decap):
+    return _cell("mim_decap", ("w", f"{decap.w:.3f}", "l", f"{decap.l:.3f}",
+                               "rows", str(decap.rows), "cols", str(decap.cols)))
 
 
 # ------------------------------------------------------------------------------
 # Design
 # ------------------------------------------------------------------------------
 
+def replica_bus(bus, ratio):
+    """A bus the ratio narrower, on the 0.005 um grid."""
+    return round(bus / ratio / 0.005) * 0.005
+
 @dataclass(frozen=True)
 class Fet:
     w: float                  # um, finger width
     l: float                  # um
     fingers: int
+    bus: float = 0.6          # um, met2 drain and source buses
 
 
 @dataclass(frozen=True)
@@ -134,10 +202,16 @@ class Resistor:
 
 
 @dataclass(frozen=True)
-class Mim:
+class Decap:
+    """The decoupling form of mim_array: rows by cols units of w by l."""
     w: float                  # um
     l: float                  # um
-    count: int
+    rows: int
+    cols: int
+
+    @property
+    def count(self):
+        return self.rows * self.cols
 
 
 @dataclass(frozen=True)
@@ -149,6 +223,7 @@ class Mirror:
     l: float                  # um
     ratio: int
     units: int = 1
+    bus: float = 0.6          # um
 
 
 @dataclass(frozen=True)
@@ -161,7 +236,8 @@ class Design:
     mirror_p: Mirror          # its output into VCAS and the replica
     rl: Resistor
     shift: Resistor
-    decouple: Mim             # on VCAS and on VBIAS each
+    decouple_vcas: Decap      # VCAS to VSS
+    decouple_vbias: Decap     # VBIAS to VSS
     c_tune: float             # F
     c_block: float            # F
     c_coupling: float         # F, layout budget from OUT to IN
@@ -177,13 +253,17 @@ class Design:
         """Current into the IREF pin."""
         return self.replica / (self.mirror_n.ratio * self.mirror_p.ratio)
 
+    # The replica's buses are the ratio narrower, so that they carry M1's
+    # and M2's current density.
     @property
     def m1r(self):
-        return Fet(self.m1.w, self.m1.l, self.m1.fingers // self.ratio)
+        return Fet(self.m1.w, self.m1.l, self.m1.fingers // self.ratio,
+                   replica_bus(self.m1.bus, self.ratio))
 
     @property
     def m2r(self):
-        return Fet(self.m2.w, self.m2.l, self.m2.fingers // self.ratio)
+        return Fet(self.m2.w, self.m2.l, self.m2.fingers // self.ratio,
+                   replica_bus(self.m2.bus, self.ratio))
 
     def check(self):
         for name in ("m1", "m2"):
@@ -208,8 +288,12 @@ class Design:
             r = getattr(self, name)
             if not (r.w >= 0.35 and r.l >= 0.5 and r.series >= 1 and r.parallel >= 1):
                 raise DesignPointError(f"design point: {name} = {r} lies outside w >= 0.35 um, l >= 0.5 um")
-        if not (self.decouple.w >= 2 and self.decouple.l >= 2 and self.decouple.count >= 1):
-            raise DesignPointError(f"design point: decouple = {self.decouple} lies outside 2 um and 1 unit")
+        for name in ("decouple_vcas", "decouple_vbias"):
+            decap = getattr(self, name)
+            if not (decap.w >= 2 and decap.l >= 2 and isinstance(decap.rows, int)
+                    and isinstance(decap.cols, int) and decap.rows >= 1 and decap.cols >= 1):
+                raise DesignPointError(f"design point: {name} = {decap} lies outside 2 um and "
+                                       "1 unit")
         for name in ("current", "c_tune", "c_block", "c_load"):
             if not getattr(self, name) > 0:
                 raise DesignPointError(f"design point: {name} = {getattr(self, name)!r} must be positive")
@@ -219,7 +303,7 @@ class Design:
 
     def halved(self):
         """M1 with half its fingers and the replica kept: half the current."""
-        m1 = Fet(self.m1.w, self.m1.l, self.m1.fingers // 2)
+        m1 = Fet(self.m1.w, self.m1.l, self.m1.fingers // 2, self.m1.bus)
         return replace(self, m1=m1, ratio=self.ratio // 2, current=self.current / 2)
 
     def to_dict(self):
@@ -231,7 +315,8 @@ def design_of(data):
     try:
         parts = {}
         for key, kind in (("m1", Fet), ("m2", Fet), ("rl", Resistor), ("shift", Resistor),
-                          ("decouple", Mim), ("mirror_n", Mirror), ("mirror_p", Mirror)):
+                          ("decouple_vcas", Decap), ("decouple_vbias", Decap),
+                          ("mirror_n", Mirror), ("mirror_p", Mirror)):
             parts[key] = kind(**data[key])
         for key in ("ratio",):
             parts[key] = data[key]

@@ -58,9 +58,10 @@ def resistor_lines(name, r, a, b, body):
     return lines
 
 
-def mim_lines(name, mim, top, bottom):
-    return [f"X{name}_{k} {top} {bottom} {CAPACITOR} w={mim.w:.6g} l={mim.l:.6g}"
-            for k in range(1, mim.count + 1)]
+def mim_lines(name, decap, top, bottom):
+    """One kit device a unit of a decoupling cell."""
+    return [f"X{name}_{k} {top} {bottom} {CAPACITOR} w={decap.w:.6g} l={decap.l:.6g}"
+            for k in range(1, decap.count + 1)]
 
 
 def mirror_text(design):
@@ -86,8 +87,8 @@ def subcircuit(design, mirrors=True):
     if mirrors:
         lines.append(f"XMN iref pm vss vss {dp.mirror_cell(design.mirror_n)[0]}")
         lines.append(f"XMP pm vcas vddb vddb {dp.mirror_cell(design.mirror_p)[0]}")
-    lines += mim_lines("CC", design.decouple, "vcas", "vss")
-    lines += mim_lines("CB", design.decouple, "vbias", "vss")
+    lines += mim_lines("CC", design.decouple_vcas, "vcas", "vss")
+    lines += mim_lines("CB", design.decouple_vbias, "vbias", "vss")
     lines.append(f".ends {'lna_stage' if mirrors else 'lna_replica'}")
     return "\n".join(lines) + "\n"
 
@@ -123,8 +124,37 @@ def resistors(kit_root, corner, design, folder, frequency):
 
 
 # ------------------------------------------------------------------------------
-# Bias by hand
+# Cascode gate at a corner
 # ------------------------------------------------------------------------------
+
+def vcas_admittance(kit_root, corner, design, folder, frequency):
+    """Admittance from VCAS to AC ground of everything on it but M2: the pfet
+    mirror's output, R_shift into the replica and VBIAS's decoupling, and
+    VCAS's decoupling. M2's gate draws no DC current, so the bias network
+    settles alone where it does in the stage."""
+    lines = [f"cascode gate at {corner.name}", corner_set.header(kit_root, corner),
+             mirror_text(design),
+             f"Vdd vddb 0 {corner.vdd:g}",
+             f"Iref vddb iref dc {design.iref:.9g}",
+             f"XMN iref pm 0 0 {dp.mirror_cell(design.mirror_n)[0]}",
+             f"XMP pm vcas vddb vddb {dp.mirror_cell(design.mirror_p)[0]}"]
+    lines += resistor_lines("RS", design.shift, "vcas", "vbias", "0")
+    lines += fet_lines("MR2", design.m2r, "vbias", "vcas", "xr", "0")
+    lines += fet_lines("MR1", design.m1r, "xr", "vbias", "0", "0")
+    lines += mim_lines("CC", design.decouple_vcas, "vcas", "0")
+    lines += mim_lines("CB", design.decouple_vbias, "vbias", "0")
+    lines += ["Iac 0 vcas dc 0 ac 1", ".option wnflag=1",
+              ".control", f"ac lin 1 {frequency:.9g} {frequency:.9g}",
+              "let y = 1 / v(vcas)", "let yr = real(y)", "let yi = imag(y)",
+              'echo "y_vcas_re = $&yr"', 'echo "y_vcas_im = $&yi"',
+              ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", Path(folder))
+    values = {name: spice.value(log, name) for name in ("y_vcas_re", "y_vcas_im")}
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise StageError(f"stage: {key} reads {value} in {log}")
+    return values
+
 
 # ------------------------------------------------------------------------------
 # The two mirrors at a corner
@@ -257,6 +287,7 @@ def bias(kit_root, corner, design, folder, frequency, tolerance=2e-4, limit=12):
             break
     else:
         raise StageError(f"stage: bias did not settle in {limit} steps at {corner.name}")
+    r.update(vcas_admittance(kit_root, corner, design, folder / "vcas", frequency))
     return Bias(corner, vbias, vcas, x, xr, out, current, replica, data, mirror, r, frequency,
                 step)
 
@@ -299,27 +330,35 @@ class Model:
         d = self.bias.devices
         m1, m2 = d["m1"], d["m2"]
         cc = self.design.c_coupling
-        y_rl = complex(self.bias.r["y_rl_re"], self.bias.r["y_rl_im"] * omega
-                       / (2 * math.pi * self.bias.frequency))
+        scale = omega / (2 * math.pi * self.bias.frequency)
+        y_rl = complex(self.bias.r["y_rl_re"], self.bias.r["y_rl_im"] * scale)
         y_out = y_rl + 1j * omega * self.design.c_load
-        # nodes IN, X, OUT; M2's gate and every bulk at AC ground
-        y = np.zeros((3, 3), complex)
+        # the bias network and the decoupling at VCAS, taken as capacitive
+        # away from the design frequency
+        y_gate = complex(self.bias.r["y_vcas_re"], self.bias.r["y_vcas_im"] * scale)
+        # nodes IN, X, OUT and VCAS; every bulk at AC ground
+        y = np.zeros((4, 4), complex)
         y[0, 0] = y_of(m1, "g", "g", omega) + 1j * omega * cc
         y[0, 1] = y_of(m1, "g", "d", omega)
         y[0, 2] = -1j * omega * cc
         y[1, 0] = y_of(m1, "d", "g", omega)
         y[1, 1] = y_of(m1, "d", "d", omega) + y_of(m2, "s", "s", omega)
         y[1, 2] = y_of(m2, "s", "d", omega)
+        y[1, 3] = y_of(m2, "s", "g", omega)
         y[2, 0] = -1j * omega * cc
         y[2, 1] = y_of(m2, "d", "s", omega)
         y[2, 2] = y_of(m2, "d", "d", omega) + y_out + 1j * omega * cc
+        y[2, 3] = y_of(m2, "d", "g", omega)
+        y[3, 1] = y_of(m2, "g", "s", omega)
+        y[3, 2] = y_of(m2, "g", "d", omega)
+        y[3, 3] = y_of(m2, "g", "g", omega) + y_gate
         return y
 
     def amplifier(self, omega):
         """Voltage gain IN to OUT, node X over IN, and the input admittance."""
         y = self.matrices(omega)
         inner = np.linalg.solve(y[1:, 1:], -y[1:, 0])
-        y_in = y[0, 0] + y[0, 1] * inner[0] + y[0, 2] * inner[1]
+        y_in = y[0, 0] + y[0, 1:] @ inner
         return inner[1], inner[0], y_in
 
     def solve(self):

@@ -188,9 +188,12 @@ def mirror_text(mirror):
 
 def decoupling_text(design):
     """The decoupling row of the circuit and size tables."""
-    mim = design["decouple"]
-    return (f"{mim['count']} cap_mim_m3_1 units of {mim['w']:g} um by {mim['l']:g} um "
-            f"on VCAS and on VBIAS each")
+    parts = []
+    for node, key in (("VCAS", "decouple_vcas"), ("VBIAS", "decouple_vbias")):
+        decap = design[key]
+        parts.append(f"{decap['rows']} x {decap['cols']} cap_mim_m3_1 units of {decap['w']:g} um "
+                     f"by {decap['l']:g} um on {node}")
+    return ", ".join(parts)
 
 
 def point_values(data):
@@ -273,8 +276,8 @@ SIZES = [
      "({cin_tt_ff} fF)",
      "resonates IN at 200 MHz; the extracted netlist will set the committed bench value"),
     ("Decoupling", "{decoupling}",
-     "a quiet cascode gate and bias at 200 MHz; six units left 166 Ohm on VCAS and cost "
-     "isolation (finding 21)"),
+     "VCAS from the decoupling study (section 6.5); two units on VBIAS damp the "
+     "replica's output, which peaks near 8 GHz without them"),
 ]
 
 

@@ -72,7 +72,7 @@ def test_tables_committed_match_design_point(point, vdds, inputs, name):
     ("design.rl.parallel", 3, "design_circuit.rst"),
     ("replica", 0.000475, "design_sizes.rst"),
     ("iref", 3.7109375e-06, "design_sizes.rst"),
-    ("design.decouple.count", 6, "design_circuit.rst"),
+    ("design.decouple_vcas.cols", 6, "design_circuit.rst"),
     ("design.c_tune", 1.0805e-11, "design_network.rst"),
     ("design.m1.fingers", 128, "design_fingers.rst"),
 ])
@@ -104,7 +104,8 @@ def test_tables_included_by_the_document():
 
 def test_tables_decoupling_row(point):
     text = tables.decoupling_text(point["design"])
-    assert text.startswith("12 cap_mim_m3_1 units of 20 um by 20 um")
+    assert text == ("3 x 4 cap_mim_m3_1 units of 20 um by 20 um on VCAS, "
+                    "1 x 2 cap_mim_m3_1 units of 20 um by 20 um on VBIAS")
     sizes = "\n".join(tables.sizes_table(point))
     circuit = "\n".join(tables.circuit_table(point))
     assert text in sizes and text in circuit
