@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup kit layout netlists schematic analysis design-point device-data figures characterise test signoff pending tree clean
+.PHONY: all setup kit layout netlists schematic analysis design-point device-data figures decoupling characterise test signoff pending tree clean
 
 all: analysis signoff
 
@@ -77,6 +77,11 @@ device-data: kit setup
 figures: kit setup
 	$(PYTHON) -m analysis plots doc/figures
 	$(PYTHON) -m analysis tables doc/tables
+
+# Isolation and gain against the VCAS decoupling, into doc/tables; CI does
+# not run this.
+decoupling: kit netlists
+	$(PYTHON) -m analysis.decoupling build/decoupling
 
 # The start-up and kick benches in their full form at every corner, with the
 # kick at two more burst levels, in build/characterise; CI does not run this.

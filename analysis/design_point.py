@@ -303,7 +303,7 @@ class Design:
 
     def halved(self):
         """M1 with half its fingers and the replica kept: half the current."""
-        m1 = Fet(self.m1.w, self.m1.l, self.m1.fingers // 2, self.m1.bus)
+        m1 = Fet(self.m1.w, self.m1.l, self.m1.fingers // 2, replica_bus(self.m1.bus, 2))
         return replace(self, m1=m1, ratio=self.ratio // 2, current=self.current / 2)
 
     def to_dict(self):

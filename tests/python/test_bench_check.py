@@ -128,5 +128,6 @@ def test_fault_patch_halves_m1(folder):
     subprocess.run(["patch", "-s", "-p1", "-i", str(PATCH)], cwd=copy, check=True)
     path = netlist.write(copy / "xschem" / "lna.sch", folder / "netlist", True)
     _, design, halved = dp.load()
-    assert schematic.held(path, design) == ["XM1 has 56 devices against 112 in the design point"]
+    assert schematic.held(path, design) == [
+        f"XM1 is a {dp.fet_cell(halved.m1r)[0]}, not a {dp.pocket_cell(design.m1)[0]}"]
     assert halved.m1.fingers == 56

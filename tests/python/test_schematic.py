@@ -43,42 +43,96 @@ def test_schematic_holds_design_point(netlists, design):
     assert schematic.held(netlists["lna"], design) == []
 
 
-def test_one_finger_fewer_fails(design, folder):
-    path = netlist.write(CASES / "m1_fingers_111" / "lna.sch", folder, True)
-    faults = schematic.held(path, design)
-    assert faults == ["XM1 has 111 devices against 112 in the design point"]
+def _changed(netlists, folder, name, edit):
+    path = folder / f"{name}.spice"
+    path.write_text(edit(netlists["lna"].read_text()))
+    return path
+
+
+def _drop_finger(text, cell):
+    """The netlist with the last finger of a cell's subcircuit taken out."""
+    lines = text.splitlines()
+    start = lines.index(next(l for l in lines if l.startswith(f".subckt {cell} ")))
+    end = lines.index(f".ends {cell}", start)
+    last = max(i for i in range(start, end) if lines[i].startswith("XF"))
+    return "\n".join(lines[:last] + lines[last + 1:]) + "\n"
+
+
+def test_one_finger_fewer_fails(netlists, design, folder):
+    cell = dp.fet_cell(design.m1)[0]
+    path = _changed(netlists, folder, "finger", lambda text: _drop_finger(text, cell))
+    assert schematic.held(path, design) == [
+        f"XM1 ({dp.pocket_cell(design.m1)[0]}) has 111 fingers against 112 in the design point"]
+
+
+def test_one_replica_finger_fewer_fails(netlists, design, folder):
+    cell = dp.fet_cell(design.m2r)[0]
+    path = _changed(netlists, folder, "replica", lambda text: _drop_finger(text, cell))
+    assert schematic.held(path, design) == [
+        f"XMR2 ({cell}) has 95 fingers against 96 in the design point"]
 
 
 def test_halved_design_point_fails(netlists):
     _, _, halved = dp.load()
     faults = schematic.held(netlists["lna"], halved)
-    assert "XM1 has 112 devices against 56 in the design point" in faults
+    assert f"XM1 is a {dp.pocket_cell(dp.load()[1].m1)[0]}, not a " \
+        f"{dp.pocket_cell(halved.m1)[0]}" in faults
 
 
 def test_changed_diffusion_fails(netlists, design, folder):
-    text = netlists["lna"].read_text().replace("as=0.57", "as=0.58", 1)
-    path = folder / "diffusion.spice"
-    path.write_text(text)
+    path = _changed(netlists, folder, "diffusion",
+                    lambda text: text.replace("as=0.57", "as=0.58", 1))
     faults = schematic.held(path, design)
-    assert len(faults) == 1 and faults[0].startswith("XM")
+    assert len(faults) == 1 and faults[0].endswith("differs from the netlist of its procedure")
 
 
-def test_changed_resistor_and_mim_fail(netlists, design, folder):
-    text = netlists["lna"].read_text()
-    for old, new, group in (("W=1.41 L=6.46", "W=1.41 L=6.5", "XRL"),
-                            ("W=20 L=20", "W=20 L=21", "XC")):
-        path = folder / f"{group}.spice"
-        path.write_text(text.replace(old, new, 1))
-        faults = schematic.held(path, design)
-        assert len(faults) == 1 and faults[0].startswith(group), faults
+def test_changed_resistor_length_fails(netlists, design, folder):
+    cell = dp.resistor_cell(design.rl)[0]
+    path = _changed(netlists, folder, "length",
+                    lambda text: text.replace("res_high_po_1p41 l=6.46", "res_high_po_1p41 l=6.5",
+                                              1))
+    assert schematic.held(path, design) == [
+        f"XRL ({cell}) has l 6.46 6.5 against 6.46 in the design point"]
+
+
+def test_changed_decoupling_fails(netlists, design, folder):
+    cell = dp.decap_cell(design.decouple_vcas)[0]
+    path = _changed(netlists, folder, "decap",
+                    lambda text: text.replace("XC12 TOP BOT", "*XC12 TOP BOT", 1))
+    assert schematic.held(path, design) == [
+        f"XCC ({cell}) has 11 units against 12 in the design point"]
 
 
 def test_changed_mirror_cell_fails(netlists, design, folder):
-    text = netlists["lna"].read_text().replace("XF2 OUT IN S B", "XF2 IN IN S B", 1)
-    path = folder / "mirror.spice"
-    path.write_text(text)
+    path = _changed(netlists, folder, "mirror",
+                    lambda text: text.replace("XF2 OUT IN S B", "XF2 IN IN S B", 1))
     assert schematic.held(path, design) == [
-        "mirror_n_w8p00_l8p00_r4 differs from the netlist of the mirror procedure"]
+        "mirror_n_w8p00_l8p00_r4 differs from the netlist of its procedure"]
+
+
+def test_cell_on_wrong_net_fails(netlists, design, folder):
+    path = _changed(netlists, folder, "net",
+                    lambda text: text.replace("XM2 OUT vcas x VSS", "XM2 OUT VBIAS x VSS", 1))
+    assert schematic.held(path, design) == ["XM2 is on OUT VBIAS x VSS"]
+
+
+def test_extra_instance_fails(netlists, design, folder):
+    cell = dp.decap_cell(design.decouple_vbias)[0]
+    path = _changed(netlists, folder, "extra",
+                    lambda text: text.replace(f"XCB VBIAS VSS {cell}",
+                                              f"XCB VBIAS VSS {cell}\nXCD vcas VSS {cell}", 1))
+    assert schematic.held(path, design) == ["XCD is not in the design point"]
+
+
+def test_schematic_drawn_with_wires(design):
+    """Every cell is placed apart, and the signal column is wired."""
+    text = schematic.lna_schematic(design)
+    places = [line.split()[2:4] for line in text.splitlines()
+              if line.startswith("C {") and "name=X" in line]
+    assert len(places) == len(schematic.cells(design)) == len(set(map(tuple, places)))
+    wires = [line for line in text.splitlines() if line.startswith("N ")]
+    for net in ("OUT", "x", "IN", "VBIAS", "xr"):
+        assert any(f"lab={net}}}" in line for line in wires), net
 
 
 def test_kit_devices_one_a_finger(netlists):

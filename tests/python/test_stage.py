@@ -33,7 +33,10 @@ def design(point):
     (lambda d: replace(d, m2=dp.Fet(0.41, 0.3, 64)), "w = 0.41 um lies outside"),
     (lambda d: replace(d, rl=replace(d.rl, w=0.34)), "rl = .* lies outside"),
     (lambda d: replace(d, shift=replace(d.shift, l=0.49)), "shift = .* lies outside"),
-    (lambda d: replace(d, decouple=replace(d.decouple, count=0)), "decouple = .* lies outside"),
+    (lambda d: replace(d, decouple_vcas=replace(d.decouple_vcas, rows=0)),
+     "decouple_vcas = .* lies outside"),
+    (lambda d: replace(d, decouple_vbias=replace(d.decouple_vbias, w=1.995)),
+     "decouple_vbias = .* lies outside"),
     (lambda d: replace(d, c_tune=0.0), "c_tune = 0.0 must be positive"),
     (lambda d: replace(d, c_coupling=-1e-18), "c_coupling = -1e-18 must not be negative"),
     (lambda d: replace(d, mirror_p=replace(d.mirror_p, ratio=33)), "ratio = 33 is over 32"),
@@ -42,7 +45,7 @@ def design(point):
     (lambda d: replace(d, mirror_p=replace(d.mirror_p, device="n")),
      "mirror_p device = 'n' is not p"),
     (lambda d: replace(d, mirror_n=replace(d.mirror_n, l=0.145)), "l = 0.145 is under 0.15"),
-], ids=["m1_fingers", "m2_fingers", "m2_w", "rl_w", "shift_l", "decouple", "c_tune",
+], ids=["m1_fingers", "m2_fingers", "m2_w", "rl_w", "shift_l", "decouple_vcas", "decouple_vbias", "c_tune",
         "c_coupling", "mirror_p_ratio", "mirror_p_w", "mirror_p_units", "mirror_p_device",
         "mirror_n_l"])
 def test_stage_design_limits(design, change, message):
