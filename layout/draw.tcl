@@ -139,6 +139,24 @@ proc atilay::sd_column {row xc via {li_lo ""} {m1_hi ""}} {
     }
 }
 
+# Cuts of one source or drain column: licon and mcon as contact_row places
+# them, via1 as Magic's output fills the column's via1 paint with squares.
+proc atilay::column_cuts {row} {
+    dict with row {}
+    set span [expr {$span_hi - $span_lo}]
+    set licon [expr {int(floor(($span + [rule licon_space]) / ([rule licon_size] + [rule licon_space]) + 1e-9))}]
+    set via [expr {[via1_squares [expr {2 * $half_m1}]] * [via1_squares [expr {$via_hi - $via_lo}]]}]
+    return [dict create licon $licon mcon $mcon_cuts via $via]
+}
+
+# via1 squares along one side of via1 paint of the given length
+proc atilay::via1_squares {length} {
+    set size [rule via_size]
+    set space [rule via_space]
+    set border [rule m1_via_encl]
+    return [expr {max(0, int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-9)))}]
+}
+
 proc atilay::pin {name layer x1 y1 x2 y2} {
     variable port_index
     box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
@@ -322,6 +340,37 @@ proc atilay::write_report {name figures} {
         append text "$key = $value\n"
     }
     write_text [out_path report $name .rpt] $text
+}
+
+# ------------------------------------------------------------------------------
+# Current rows
+# ------------------------------------------------------------------------------
+
+# Rows of the conductors that carry a port's DC current, read by
+# analysis/current_density.py. Layers take the names of the kit's tech LEF
+# (met1, met2, mcon, via for via1, li1, licon). The share is the largest
+# fraction of the port's current that the conductor carries at any point.
+proc atilay::conductor_row {name layer width port share} {
+    return [list conductor_$name "$layer [fmt $width] $port $share"]
+}
+
+proc atilay::cuts_row {name layer count port share} {
+    return [list cuts_$name "$layer $count $port $share"]
+}
+
+# part / whole as a reduced fraction, or 1
+proc atilay::share {part whole} {
+    set a $part
+    set b $whole
+    while {$b != 0} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    set part [expr {$part / $a}]
+    set whole [expr {$whole / $a}]
+    if {$whole == 1} {
+        return $part
+    }
+    return $part/$whole
 }
 
 # ------------------------------------------------------------------------------

@@ -294,6 +294,54 @@ proc atilay::mirror_views {p g} {
 
     set pattern [dict get $g pattern]
     set fingers [dict get $g fingers]
-    write_report $name [list cell $name w_um $w l_um $l ratio $ratio units $units \
+    set figures [list cell $name w_um $w l_um $l ratio $ratio units $units \
         dummies $dummies fingers $fingers pattern [join $pattern {}]]
+    lappend figures {*}[mirror_conductors $p $g]
+    write_report $name $figures
+}
+
+# Every finger of a mirror carries the same current, so a column's share of
+# its port is the count of active fingers beside it over the port's active
+# fingers. IN enters on the met1 gate strap and reaches the input drains down
+# their met1 columns; OUT and S run on met2. Each bus and the strap are taken
+# as fed from one end.
+proc atilay::mirror_conductors {p g} {
+    dict with p {}
+    set kinds [dict get $g kinds]
+    set fingers [dict get $g fingers]
+    set column [expr {2 * [dict get $g half_m1]}]
+    set cuts [column_cuts $g]
+
+    # largest share of each port in one column
+    set active {}
+    for {set f 0} {$f < $fingers} {incr f} {
+        lappend active [expr {$f >= $dummies && $f < $fingers - $dummies}]
+    }
+    set totals [dict create A [expr {2 * $units}] B [expr {2 * $units * $ratio}] \
+        S [expr {2 * $units * (1 + $ratio)}]]
+    set most [dict create A 0 B 0 S 0]
+    set j 0
+    foreach kind $kinds {
+        set beside [expr {($j > 0 ? [lindex $active [expr {$j - 1}]] : 0) + ($j < $fingers ? [lindex $active $j] : 0)}]
+        dict set most $kind [expr {max([dict get $most $kind], $beside)}]
+        incr j
+    }
+    foreach kind {A B S} {
+        set part($kind) [share [dict get $most $kind] [dict get $totals $kind]]
+    }
+
+    set rows {}
+    lappend rows {*}[conductor_row in_strap met1 $strap IN 1]
+    lappend rows {*}[conductor_row in_column met1 $column IN $part(A)]
+    foreach layer {mcon licon} {
+        lappend rows {*}[cuts_row in_$layer $layer [dict get $cuts $layer] IN $part(A)]
+    }
+    foreach port {OUT S} kind {B S} label {out source} {
+        lappend rows {*}[conductor_row ${label}_bus met2 $bus $port 1]
+        lappend rows {*}[conductor_row ${label}_column met2 $column $port $part($kind)]
+        foreach layer {via mcon licon} {
+            lappend rows {*}[cuts_row ${label}_$layer $layer [dict get $cuts $layer] $port $part($kind)]
+        }
+    }
+    return $rows
 }

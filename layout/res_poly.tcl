@@ -391,11 +391,40 @@ proc atilay::res_poly_views {p g r} {
     write_netlist $name [list atilay::res_poly_netlist $p $g $r]
 
     set figures [list cell $name w_um $w l_um $l segments $segments strings $strings \
-        r_ohm $total cuts_per_head [dict get $r cuts]]
+        r_ohm $total head_cuts [dict get $r cuts]]
     dict for {key value} $r {
         if {$key ni {total cuts}} {
             lappend figures r_${key}_ohm [format %.4f $value]
         }
     }
+    lappend figures {*}[res_poly_conductors $p $g]
     write_report $name $figures
+}
+
+# Each string carries 1/strings of the current through its leads, heads and
+# jumpers. The buses are taken as fed from one end, so each carries the
+# whole current across its height. The xpc under the mcon of a head is
+# Magic's licon slot array, which has no kit figure and is not listed.
+proc atilay::res_poly_conductors {p g} {
+    dict with p {}
+    set bus [dict get $g bus]
+    set part [share 1 $strings]
+    set cuts [expr {[dict get $g cols] * [dict get $g rows]}]
+    set r1_layer [dict get {metal1 met1 metal2 met2} [dict get $g r1_layer]]
+
+    set rows {}
+    lappend rows {*}[conductor_row r0_bus met1 $bus R0 1]
+    lappend rows {*}[conductor_row r0_lead met1 $w R0 $part]
+    lappend rows {*}[cuts_row r0_head mcon $cuts R0 $part]
+    if {$segments > 1} {
+        set jumper [expr {[dict get $g head] + [rule m1_mcon_encl]}]
+        lappend rows {*}[conductor_row jumper met1 $jumper R0 $part]
+    }
+    lappend rows {*}[conductor_row r1_bus $r1_layer $bus R1 1]
+    lappend rows {*}[conductor_row r1_lead met1 $w R1 $part]
+    lappend rows {*}[cuts_row r1_head mcon $cuts R1 $part]
+    if {[dict get $g r1_side] eq "bottom"} {
+        lappend rows {*}[cuts_row r1_via via [res_poly_vias $w $bus] R1 $part]
+    }
+    return $rows
 }

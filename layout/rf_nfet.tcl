@@ -271,5 +271,29 @@ proc atilay::rf_nfet_views {p rg} {
             lappend figures rg_${key}_ohm [format %.4f $value]
         }
     }
+    lappend figures {*}[rf_nfet_conductors $p]
     write_report $name $figures
+}
+
+# Each bus is taken as fed from one end. A column carries the fingers on
+# either side of it, so the largest share is 2/nf, or 1/nf at the ends.
+proc atilay::rf_nfet_conductors {p} {
+    set g [rf_nfet_geometry $p]
+    dict with p {}
+    set column [expr {2 * [dict get $g half_m1]}]
+    set cuts [column_cuts $g]
+    set rows {}
+    foreach port {D S} kind {drain source} first {1 0} {
+        set most 0
+        for {set j $first} {$j <= $nf} {incr j 2} {
+            set most [expr {max($most, ($j > 0) + ($j < $nf))}]
+        }
+        set part [share $most $nf]
+        lappend rows {*}[conductor_row ${kind}_bus met2 $bus $port 1]
+        lappend rows {*}[conductor_row ${kind}_column met2 $column $port $part]
+        foreach layer {via mcon licon} {
+            lappend rows {*}[cuts_row ${kind}_$layer $layer [dict get $cuts $layer] $port $part]
+        }
+    }
+    return $rows
 }

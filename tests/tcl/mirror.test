@@ -224,6 +224,33 @@ test mirror_row_length {diffusion length of the 1:4 mirror from its geometry} {
     list [format %.3f [dict get $geometry xd]] [join [dict get $geometry kinds] {}]
 } {15.650 SSBSBSASBSBSS}
 
+# In the 1:4 row the input column carries both input fingers, each output
+# column two of the eight output fingers, and each inner source column two of
+# the ten active fingers. w 2.0 gives 5 via1, 5 mcon and 6 licon a column.
+test mirror_rows {current rows of the 1:4 mirror} {
+    atilay::mirror ratio 4 name t_mirror_rows
+    set rows {}
+    foreach line [figures::read_lines build/test/report/t_mirror_rows.rpt] {
+        if {[regexp {^(conductor|cuts)_} $line]} {
+            lappend rows $line
+        }
+    }
+    join $rows \n
+} {conductor_in_strap = met1 0.500 IN 1
+conductor_in_column = met1 0.260 IN 1
+cuts_in_mcon = mcon 5 IN 1
+cuts_in_licon = licon 6 IN 1
+conductor_out_bus = met2 0.600 OUT 1
+conductor_out_column = met2 0.260 OUT 1/4
+cuts_out_via = via 5 OUT 1/4
+cuts_out_mcon = mcon 5 OUT 1/4
+cuts_out_licon = licon 6 OUT 1/4
+conductor_source_bus = met2 0.600 S 1
+conductor_source_column = met2 0.260 S 1/5
+cuts_source_via = via 5 S 1/5
+cuts_source_mcon = mcon 5 S 1/5
+cuts_source_licon = licon 6 S 1/5}
+
 # ------------------------------------------------------------------------------
 # pfet form
 # ------------------------------------------------------------------------------

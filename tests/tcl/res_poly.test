@@ -157,6 +157,28 @@ test res_poly_report {the value stands in the report and the netlist header} {
     list [expr {$value > 0}] [expr {$header == $value}]
 } {1 1}
 
+# w 0.69: two mcon across and six along each head, and under the met2 band
+# two via1 across and six along each R1 lead. Magic's output of the band
+# must hold the three leads' vias.
+test res_poly_rows {current rows of three strings of two segments} {
+    set rows {}
+    foreach line [figures::read_lines build/test/report/t_res_even.rpt] {
+        if {[regexp {^(conductor|cuts)_} $line]} {
+            lappend rows $line
+        }
+    }
+    set g [atilay::res_poly_geometry [atilay::res_poly_params {w 0.69 l 1.0 segments 2 strings 3}]]
+    set band [cif_cuts t_res_even VIA1 {*}[dict get $g r1_bus]]
+    list $band [join $rows \n]
+} {36 {conductor_r0_bus = met1 2.000 R0 1
+conductor_r0_lead = met1 0.690 R0 1/3
+cuts_r0_head = mcon 12 R0 1/3
+conductor_jumper = met1 2.190 R0 1/3
+conductor_r1_bus = met2 2.000 R1 1
+conductor_r1_lead = met1 0.690 R1 1/3
+cuts_r1_head = mcon 12 R1 1/3
+cuts_r1_via = via 12 R1 1/3}}
+
 # ------------------------------------------------------------------------------
 # Value against a hand calculation
 # ------------------------------------------------------------------------------

@@ -140,6 +140,68 @@ test rf_nfet_rg_halved {halving the fingers doubles the finger and contact terms
 } 2.000
 
 # ------------------------------------------------------------------------------
+# Current rows
+# ------------------------------------------------------------------------------
+
+# Three fingers: the middle columns carry two of them and the end ones one.
+test rf_nfet_rows_drawn {current rows hold the drawn buses, columns and cuts} {
+    set cell [atilay::rf_nfet w 2.0 l 0.15 nf 3 bus 0.8 name t_rf_rows]
+    set report build/test/report/$cell.rpt
+    set g [atilay::rf_nfet_geometry [atilay::rf_nfet_params {w 2.0 l 0.15 nf 3 bus 0.8}]]
+    set half [dict get $g half_m1]
+    set reach [dict get $g reach]
+
+    # bus heights from the ports, column widths from the saved met2
+    foreach entry [atilay::cell_ports $cell] {
+        lassign $entry port layer x1 y1 x2 y2
+        set height($port) [format %.3f [expr {$y2 - $y1}]]
+    }
+    set widths {}
+    foreach rect [mag_rects $cell metal2] {
+        lassign $rect x1 y1 x2 y2
+        if {$y1 >= -$reach - 1e-6 && $y2 <= 2.0 + $reach + 1e-6} {
+            lappend widths [format %.3f [expr {$x2 - $x1}]]
+        }
+    }
+    set widths [lsort -unique $widths]
+
+    # cuts of each column as Magic writes them
+    foreach layer {VIA1 MCON CONT} {
+        set seen($layer) {}
+        foreach xc [dict get $g centres] {
+            lappend seen($layer) [cif_cuts $cell $layer [expr {$xc - $half}] 0 [expr {$xc + $half}] 2.0]
+        }
+        set seen($layer) [lsort -unique $seen($layer)]
+    }
+
+    set mismatches {}
+    foreach port {D S} kind {drain source} {
+        foreach {key drawn} [list \
+            conductor_${kind}_bus    "met2 $height($port) $port 1" \
+            conductor_${kind}_column "met2 $widths $port 2/3" \
+            cuts_${kind}_via         "via $seen(VIA1) $port 2/3" \
+            cuts_${kind}_mcon        "mcon $seen(MCON) $port 2/3" \
+            cuts_${kind}_licon       "licon $seen(CONT) $port 2/3"] {
+            set reported [figures::text $report $key]
+            if {$reported ne $drawn} {
+                lappend mismatches "$key: $reported, drawn $drawn"
+            }
+        }
+    }
+    list $height(S) $widths $seen(VIA1) $seen(MCON) $seen(CONT) $mismatches
+} {0.800 0.260 5 5 6 {}}
+
+test rf_nfet_rows_shares {largest column share of each port over one to four fingers} {
+    set shares {}
+    foreach nf {1 2 3 4} {
+        set rows [atilay::rf_nfet_conductors [atilay::rf_nfet_params [list nf $nf]]]
+        lappend shares [lindex [dict get $rows conductor_drain_column] end] \
+            [lindex [dict get $rows conductor_source_column] end]
+    }
+    set shares
+} {1 1 1 1/2 2/3 2/3 1/2 1/2}
+
+# ------------------------------------------------------------------------------
 # Design rules across the parameter range
 # ------------------------------------------------------------------------------
 

@@ -52,6 +52,16 @@ proc mag_rects {cell layer} {
     return [lsort $rects]
 }
 
+# Cuts that Magic's GDS output places inside a box, in um.
+proc cif_cuts {cell layer x1 y1 x2 y2} {
+    load $cell -silent
+    box values [atilay::iu $x1] [atilay::iu $y1] [atilay::iu $x2] [atilay::iu $y2]
+    cif see $layer
+    set count [feedback count]
+    feedback clear
+    return $count
+}
+
 # Bounding box of a cell in um, each value formatted to the nanometre.
 proc bbox_of {cell} {
     set bbox {}
