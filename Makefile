@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup kit layout netlists schematic analysis design-point device-data figures characterise test signoff pending tree clean
+.PHONY: all setup kit layout netlists schematic analysis design-point device-data figures characterise current-density test signoff pending tree clean
 
 all: analysis signoff
 
@@ -82,6 +82,14 @@ figures: kit setup
 # kick at two more burst levels, in build/characterise; CI does not run this.
 characterise: kit netlists
 	$(PYTHON) -m analysis.characterise build/characterise
+
+# DC current density of the cells in CURRENTS, lines of "cell port current_ma",
+# against the kit's limits at the hottest corner; CI does not run this.
+CURRENTS ?= build/current_density/currents.txt
+
+current-density: kit setup layout
+	mkdir -p build/current_density
+	$(PYTHON) -m analysis.current_density $(CURRENTS) build/report build/current_density/report.txt
 
 test: kit layout netlists
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/tcl/all.tcl

@@ -27,6 +27,7 @@ KEYS = {
                "sizing_corner", "passes", "mirror_n_w", "mirror_n_l", "mirror_n_ratio",
                "mirror_n_units", "mirror_p_w", "mirror_p_l", "mirror_p_ratio", "mirror_p_units",
                "mc_samples_tt", "mc_samples", "mc_seed"],
+    "electromigration": ["n", "ea"],
     "sweep": ["lengths", "widths", "densities", "vds", "ci_corners",
               "ci_lengths", "ci_widths", "ci_densities", "map_fingers", "map_currents"],
 }
