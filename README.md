@@ -52,14 +52,15 @@ keep CI within 30 minutes; that miss is listed in `signoff/pending` as
 | `make device-data` | the full device sweep in `build/device_data` |
 | `make figures` | the committed plots in `doc/figures` and tables in `doc/tables` |
 | `make characterise` | the start-up and kick benches in their full form at every corner, with the kick at two more burst levels and with the first blocking capacitor, in `build/characterise/transient.txt` (section 6.3) |
+| `make current-density` | the DC current density of the cells listed in `CURRENTS` against the kit's limits at 125 C, in `build/current_density/report.txt` (section 4.12), after `make layout` |
 | `make pending` | the open items |
 | `make clean` | removes `build/` |
 
 Every target that reads the kit first checks that `$PDK_ROOT` holds sky130A
 and stops with a message naming `PDK_ROOT` if it does not. An error in the
 layout build script stops `make layout` with its cause printed last.
-CI runs neither `make design-point`, `make device-data`, `make figures` nor
-`make characterise`.
+CI runs neither `make design-point`, `make device-data`, `make figures`,
+`make characterise` nor `make current-density`.
 `make test` holds the committed design point to a fresh run of its
 generator, and the committed bench network to its generated form. The
 generator's Monte Carlo (about 40 minutes) takes the committed table in that
@@ -683,6 +684,104 @@ length for every width range at each process corner, and a pfet of
 stay limited at 100 um. The long pfet mirror above is signed off for drc,
 lvs and pex; no bench simulates it.
 
+### 4.12 Current density
+
+Every rail, strap and bus of a cell must carry its DC current within the
+kit's limits at 125 C, the hottest corner of `signoff/lna.limits.toml`. The
+kit gives the limits in its tech LEF
+(`libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`, `DCCURRENTDENSITY
+AVERAGE`) at Tj = 90 C, per um of width for a metal and per cut for a contact
+or via. They are carried to 125 C at equal lifetime by Black's equation,
+MTTF proportional to J^-n exp(Ea/kT), with n = 2 and Ea = 0.9 eV as stated in
+`analysis/inputs.toml`:
+
+    J(125 C) = J(90 C) exp(Ea/(n k) (1/398.15 K - 1/363.15 K)) = 0.2825 J(90 C)
+
+The limits that follow are listed below. li1 and licon have no figure in the
+LEF, so rows on them are counted and reported as not judged.
+
+| Layer | Kit at 90 C | At 125 C | Unit |
+|---|---|---|---|
+| met1, met2 | 2.8 | 0.7910 | mA/um |
+| met3, met4 | 6.8 | 1.9210 | mA/um |
+| met5 | 10.17 | 2.8730 | mA/um |
+| mcon | 0.36 | 0.1017 | mA per cut |
+| via (via1) | 0.29 | 0.0819 | mA per cut |
+| via2, via3 | 0.48 | 0.1356 | mA per cut |
+| via4 | 2.49 | 0.7034 | mA per cut |
+
+Cell rows. rf_nfet, mirror and res_poly write the conductors of each port
+that carries DC current into their report, one row each, with the layer named
+as in the LEF:
+
+    conductor_NAME = LAYER WIDTH_UM PORT SHARE
+    cuts_NAME = LAYER COUNT PORT SHARE
+
+The share is the largest fraction of the port's current that the conductor
+carries at any point, as a reduced fraction. Every bus and the mirror's gate
+strap are taken as fed from one end, so their share is 1. A source or drain
+column carries the fingers on either side of it. The via1 count of a column
+is what Magic's GDS output places in its via1 paint, and the Tcl tests hold
+each count to that output. The rows of each primitive are given below.
+
+| Primitive | Port | Conductors | Share |
+|---|---|---|---|
+| rf_nfet | D, S | met2 bus (bus) | 1 |
+| rf_nfet | D, S | met2 column (0.26 um), its via1, mcon and licon | 2/nf, or 1/nf where the port has only end columns |
+| mirror | IN | met1 gate strap (strap) | 1 |
+| mirror | IN | met1 input column (0.26 um), its mcon and licon | 1/units |
+| mirror | OUT | met2 bus (bus) | 1 |
+| mirror | OUT | met2 column (0.26 um), its via1, mcon and licon | 1/(ratio units) |
+| mirror | S | met2 bus (bus) | 1 |
+| mirror | S | met2 column (0.26 um), its via1, mcon and licon | 1/((1 + ratio) units) |
+| res_poly | R0, R1 | met1 bus, or the met2 band of an even count (2 um) | 1 |
+| res_poly | R0, R1 | met1 lead (w), mcon of one head, via1 of an R1 lead under the band | 1/strings |
+| res_poly | R0 | met1 jumper of a serpentine (2.19 um) | 1/strings |
+
+The check. `python -m analysis.current_density CURRENTS REPORTS OUT` reads
+CURRENTS, one line `cell port current_ma` for each port, with the largest DC
+current of that port over the corners (`#` starts a comment). For each cell
+it reads `REPORTS/cell.rpt`, and for each row it computes the current (port
+current times share), the density, the limit and their ratio. OUT holds the
+limits, every row, the worst conductor of each cell and the verdict, which
+is also printed. `--lef` names another tech LEF. `make current-density` runs
+it on `build/report` after `make layout`, with `CURRENTS` set on the command
+line (default `build/current_density/currents.txt`). The exit status is
+listed below. On status 2, OUT holds the cause in place of the table.
+
+| Status | Meaning |
+|---|---|
+| 0 | every ratio is 1 or less |
+| 1 | a ratio is over 1 |
+| 2 | a listed cell has no report, a listed port has no rows, a reported port has no current, a row or a line of CURRENTS is garbled, a layer has no kit figure (li1 and licon aside), or the LEF or the inputs cannot be read |
+
+Trial sizes. The LNA's cells were checked at trial sizes with provisional
+currents. rf_nfet's bus of 0.6 um carries M1's 1.9 mA at 3.17 mA/um, four
+times the limit, so the trial rf_nfets take buses of 3.0 um and 1.5 um. The
+worst conductor of each cell and the least change that passes are listed
+below. Each smallest size was drawn, passes Magic's full rules, and was run
+through the check together with the size one grid step under it, which fails.
+
+| Cell | Currents (mA) | Worst conductor | Ratio | Least passing size |
+|---|---|---|---|---|
+| rf_nfet w 2.0 l 0.15 nf 112 bus 3.0 | D, S 2.0 | drain and source bus | 0.843 | bus 2.53 um (0.999) |
+| rf_nfet w 2.0 l 0.3 nf 192 bus 3.0 | D, S 2.0 | drain and source bus | 0.843 | bus 2.53 um (0.999) |
+| rf_nfet w 2.0 l 0.15 nf 56 bus 1.5 | D, S 1.0 | drain and source bus | 0.843 | bus 1.265 um (0.999) |
+| rf_nfet w 2.0 l 0.3 nf 96 bus 1.5 | D, S 1.0 | drain and source bus | 0.843 | bus 1.265 um (0.999) |
+| mirror n w 8.0 l 8.0 ratio 4 | IN 0.0078, OUT 0.031, S 0.039 | source bus | 0.082 | passes at the default bus of 0.6 um |
+| mirror p w 24.0 l 2.0 ratio 32 | IN 0.031, OUT 1.0, S 1.031 | source bus | 2.172 | bus 1.305 um (0.999) |
+| res_poly w 1.41 l 6.46 segments 1 strings 4 | R0, R1 2.0 | R0 and R1 bus | 1.264 | none, see below |
+| res_poly w 5.73 l 4.44 segments 1 strings 1 | R0, R1 1.0 | R0 and R1 bus | 0.632 | passes |
+
+Every column, lead, head and cut stays under 0.46 of its limit. The pfet
+mirror fails at its default bus of 0.6 um, and its one bus parameter sets
+both buses, so S at 1.031 mA sets it (OUT alone would need 1.265 um).
+res_poly has no parameter that can mend its load form: its buses are 2 um
+high in every size (`res_poly_impl::bus`), and with the bus fed from one end
+the whole 2.0 mA crosses that height at 1.0 mA/um. A bus of 2.53 um would
+pass, as would a feed at the middle of each bus, which halves the largest
+current in it.
+
 ## 5. Sign-off status
 
 The verdicts of the last full run are below (`.ci/run`, section 2).
@@ -1107,7 +1206,18 @@ benches as it must. The model check of section 6.4 is tested just inside
 and just past each tolerance on both sides, on the worst corner picked from
 unequal values in both orders, on missing, garbled and nan bench output, a
 missing prediction, the kit name nokit, and on the three benches at tt. The
-fault patch is checked to halve M1. The runner prints one line for each test file as
+fault patch is checked to halve M1. The current density check of
+section 4.12 is tested just past and just inside the met2 and the via1
+limit, on the worst conductor and the worst cell picked from unequal
+values in both orders, on li1 and licon rows, which are not judged, and
+on a missing report, port or current, garbled rows and lines, a layer
+without a kit figure, a row of the wrong kind, and a missing, garbled or
+edited tech LEF, each of which must fail. The derated met2 limit is held
+to the hand figure of section 4.12, and the built rf_nfet's bus rows to
+the bus it was drawn with. The Tcl tests hold the rows of a small
+rf_nfet to its drawn buses and columns and to the cuts of Magic's GDS
+output, and the rows of a mirror and of a serpentine res_poly to their
+hand values. The runner prints one line for each test file as
 it finishes, with its counts of passed, failed and listed tests, and the
 details of an unlisted failure only. It keeps the whole transcript in
 `build/test/results.txt`. A test that fails and is listed
