@@ -29,6 +29,7 @@ KEYS = {
                "mirror_n_units", "mirror_n_bus", "mirror_p_w", "mirror_p_l", "mirror_p_ratio",
                "mirror_p_units", "mirror_p_bus",
                "mc_samples_tt", "mc_samples", "mc_seed"],
+    "electromigration": ["n", "ea"],
     "sweep": ["lengths", "widths", "densities", "vds", "ci_corners",
               "ci_lengths", "ci_widths", "ci_densities", "map_fingers", "map_currents"],
 }
