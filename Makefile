@@ -8,7 +8,7 @@ CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
 .PHONY: all setup kit layout netlists schematic analysis design-point device-data figures decoupling characterise current-density test signoff pending tree clean
 
-all: analysis signoff
+all: analysis current-density signoff
 
 # Tools that come with the machine are checked; Debian packages and the
 # Python packages are installed where missing.
@@ -88,13 +88,12 @@ decoupling: kit netlists
 characterise: kit netlists
 	$(PYTHON) -m analysis.characterise build/characterise
 
-# DC current density of the cells in CURRENTS, lines of "cell port current_ma",
-# against the kit's limits at the hottest corner; CI does not run this.
-CURRENTS ?= build/current_density/currents.txt
-
+# DC current density of the LNA's cells against the kit's limits at 125 C,
+# with each port's largest current over the corners from the design point.
 current-density: kit setup layout
-	mkdir -p build/current_density
-	$(PYTHON) -m analysis.current_density $(CURRENTS) build/report build/current_density/report.txt
+	$(PYTHON) -m analysis.cell_currents build/current_density/currents.txt
+	$(PYTHON) -m analysis.current_density build/current_density/currents.txt build/report \
+		build/current_density/report.txt
 
 test: kit layout netlists
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/tcl/all.tcl

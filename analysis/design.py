@@ -121,7 +121,7 @@ def initial(inputs, kit_root, tt, folder):
         mirror_p=dp.Mirror("p", d["mirror_p_w"], d["mirror_p_l"], int(d["mirror_p_ratio"]),
                            int(d["mirror_p_units"]), d["mirror_p_bus"]),
         rl=dp.Resistor(d["rl_w"], length_for(rl_law, d["rl_start"], 1, int(d["rl_parallel"])),
-                        1, int(d["rl_parallel"])),
+                        1, int(d["rl_parallel"]), d["rl_bus"]),
         shift=dp.Resistor(d["shift_w"], length_for(shift_law, d["shift_start"]), 1, 1),
         decouple_vcas=dp.Decap(d["mim_w"], d["mim_l"], int(d["vcas_rows"]), int(d["vcas_cols"])),
         decouple_vbias=dp.Decap(d["mim_w"], d["mim_l"], int(d["vbias_rows"]),

@@ -168,7 +168,7 @@ def pocket_cell(fet):
 
 def resistor_cell(r):
     return _cell("res_poly", ("w", f"{r.w:.3f}", "l", f"{r.l:.3f}", "segments", str(r.series),
-                              "strings", str(r.parallel)))
+                              "strings", str(r.parallel), "bus", f"{r.bus:.3f}"))
 
 
 def decap_cell(decap):
@@ -199,6 +199,7 @@ class Resistor:
     l: float                  # um
     series: int = 1
     parallel: int = 1
+    bus: float = 2.0          # um, met1 end buses
 
 
 @dataclass(frozen=True)

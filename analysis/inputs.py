@@ -22,7 +22,7 @@ KEYS = {
                      "finger", "r_source"],
     "poly_feed": ["resistance", "width", "r_sheet", "sections"],
     "design": ["m1_w", "m1_l", "m1_fingers", "m1_bus", "m2_w", "m2_l", "m2_fingers", "m2_bus",
-               "ratio", "current", "rl_w", "rl_parallel", "rl_start", "shift_w", "shift_start",
+               "ratio", "current", "rl_w", "rl_parallel", "rl_bus", "rl_start", "shift_w", "shift_start",
                "mim_w", "mim_l", "vcas_rows", "vcas_cols", "vbias_rows", "vbias_cols",
                "c_coupling", "c_load", "margin", "iref_tolerance",
                "sizing_corner", "passes", "mirror_n_w", "mirror_n_l", "mirror_n_ratio",

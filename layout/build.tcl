@@ -100,7 +100,7 @@ if {[catch {
     foreach key {rl shift} {
         set r [dict get $design $key]
         lappend cells [atilay::res_poly w [dict get $r w] l [dict get $r l] \
-            segments [dict get $r series] strings [dict get $r parallel]]
+            segments [dict get $r series] strings [dict get $r parallel] bus [dict get $r bus]]
     }
     foreach key {decouple_vcas decouple_vbias} {
         set decap [dict get $design $key]

@@ -8,10 +8,10 @@ namespace eval atilay::res_poly_impl {
         l           6.36
         segments    1
         strings     1
+        bus         2.0
         name        ""
     }
     variable widths {0.35 0.69 1.41 2.85 5.73}
-    variable bus    2.0
 }
 
 # ------------------------------------------------------------------------------
@@ -20,7 +20,7 @@ namespace eval atilay::res_poly_impl {
 
 proc atilay::res_poly_params {arglist} {
     set p [params res_poly $res_poly_impl::defaults $arglist]
-    set p [normalise res_poly $p {w l} {segments strings}]
+    set p [normalise res_poly $p {w l bus} {segments strings}]
     dict with p {}
 
     set kit ""
@@ -37,8 +37,13 @@ proc atilay::res_poly_params {arglist} {
     check_grid   res_poly l $l
     check_count  res_poly segments $segments 1 [rule res_segments_max]
     check_count  res_poly strings $strings 1 [rule res_strings_max]
+
+    # met1 end buses from the drawn 2 um up to the wide-metal width
+    check_number res_poly bus $bus 2.0 wide_metal
+    check_grid   res_poly bus $bus
     if {$name eq ""} {
-        dict set p name [res_poly_name $kit $l $segments $strings]
+        dict set p name [res_poly_name $kit $l $segments $strings][extra_tag $p \
+            $res_poly_impl::defaults {bus}]
     }
     check_name res_poly name [dict get $p name]
     return $p
@@ -71,7 +76,6 @@ proc atilay::res_poly_geometry {p} {
     set body [expr {$l - [rule res_l_delta]}]
     set gap [expr {max([rule res_space], [rule m1_wide_space])}]
     set pitch [expr {$w + $gap}]
-    set bus $res_poly_impl::bus
     set count [expr {$segments * $strings + 2}]
     set xs {}
     for {set i 0} {$i < $count} {incr i} {

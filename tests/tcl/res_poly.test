@@ -20,6 +20,27 @@ proc netlist_text {cell} {
 # Out-of-rule parameters
 # ------------------------------------------------------------------------------
 
+test res_poly_bus_under {a bus just under the drawn 2 um} {
+    error_of {atilay::res_poly bus 1.995}
+} {res_poly: bus = 1.995 is under 2.0}
+
+test res_poly_bus_over {a bus just over the wide-metal width} {
+    error_of {atilay::res_poly bus 3.005}
+} {res_poly: bus = 3.005 is over 3.0 (met1.3b, met2.3b, met3.3d: width over which the wide spacing holds)}
+
+test res_poly_bus_off_grid {a bus off the grid} {
+    error_of {atilay::res_poly bus 2.0025}
+} {res_poly: bus = 2.0025 is off the 0.005 um grid}
+
+test res_poly_bus_garbled {a bus that is not a number} {
+    error_of {atilay::res_poly bus wide}
+} {res_poly: bus = "wide" is not a decimal number}
+
+test res_poly_bus_at_limits {buses at both limits draw, and a wide one is named} {
+    list [dict get [atilay::res_poly_params {bus 2.0}] name] \
+        [dict get [atilay::res_poly_params {bus 3.0 strings 4 l 6.46}] name]
+} {res_poly_w1p41_l6p36_s1_p1 res_poly_w1p41_l6p46_s1_p4_bus3p00}
+
 test res_poly_w_between {a width between two kit widths} {
     error_of {atilay::res_poly w 1.415}
 } {res_poly: w = 1.415 is not a kit width (allowed: 0.35 0.69 1.41 2.85 5.73)}
@@ -251,6 +272,16 @@ test res_poly_drc_sweep {no rule error at the limits of the parameters} {
         0.69  1.00   2  16
     } {
         set cell [atilay::res_poly w $w l $l segments $segments strings $strings]
+        set count [drc_errors $cell]
+        if {$count != 0} {
+            lappend dirty "$cell $count"
+        }
+    }
+    foreach {w l segments strings} {
+        1.41  6.46   1   4
+        0.69  0.51   2   3
+    } {
+        set cell [atilay::res_poly w $w l $l segments $segments strings $strings bus 3.0]
         set count [drc_errors $cell]
         if {$count != 0} {
             lappend dirty "$cell $count"
