@@ -39,8 +39,10 @@ machine with two cores, `make test` took 588 s and `make` (the analysis and
 both sign-off runs) 1312 s in a clean-clone CI run of 1919 s in all (commit
 98463fe, `taskset -c 0,1 bash .ci/run` with an empty HOME). Before the sizes
 of section 4.11 were added, the run took 1802 s (commit 6b23787). The start-up and kick benches were to
-keep CI within 30 minutes; that miss is listed in `signoff/pending` as
-`tests:ci_time_30min`. The other targets are listed below.
+keep CI within 30 minutes, and that target is missed by 119 s; CI's limit
+is 60 minutes. `signoff/pending` holds no row for it, because its locked
+list admits only rows of sign-off checks and of own test cases, and the
+time is printed by `.ci/run` itself. The other targets are listed below.
 
 | Target | Result |
 |---|---|
