@@ -74,9 +74,10 @@ device-data: kit setup
 	$(PYTHON) -m analysis sweep build/device_data --full
 
 # The committed plots and tables of doc/hand_analysis.rst; CI does not run this.
-figures: kit setup
+figures: kit setup netlists
 	$(PYTHON) -m analysis plots doc/figures
 	$(PYTHON) -m analysis tables doc/tables
+	$(PYTHON) -m analysis.netlist --svg doc/figures/lna_schematic.svg xschem/lna.sch
 
 # Isolation and gain against the VCAS decoupling, into doc/tables; CI does
 # not run this.

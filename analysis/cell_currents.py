@@ -2,6 +2,7 @@
 # cell_currents.py : port currents of the LNA's cells
 # ==============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -15,6 +16,12 @@ def currents(data, design):
     figures = [data["predictions"][name]["figures"] for name in data["corners"]]
     if not figures:
         raise dp.DesignPointError("cell currents: the design point has no corners")
+    for name, f in zip(data["corners"], figures):
+        for key in ("current_ma", "replica_ma", "iref_ma", "bias_ma"):
+            value = f.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value < 0:
+                raise dp.DesignPointError(f"cell currents: {key} at {name} reads {value!r}")
 
     def most(value):
         return max(value(f) for f in figures)

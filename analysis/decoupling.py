@@ -18,6 +18,7 @@ TABLE = ROOT / "doc" / "tables" / "decoupling_study.rst"
 UNITS = (0, 1, 2, 6, 12, 25)            # 20 um units on VCAS
 CORNERS = ("tt", "ss_hot")
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
+SWEEP_START = 1e3                       # Hz, the impedance sweep's first point
 
 
 class StudyError(Exception):
@@ -53,8 +54,10 @@ def control(text, lines):
 
 
 PEAK = ["alter vemf ac = 0", "alter iinject ac = 0", "alter izb ac = 1",
-        "ac dec 20 1e3 1e10", "let z = mag(v(vbias))",
-        "let peak = maximum(z) / z[0]", 'echo "peak = $&peak"']
+        f"ac dec 20 {SWEEP_START:g} 1e10", "let z = mag(v(vbias))",
+        "let peak = maximum(z) / z[0]", 'echo "peak = $&peak"',
+        "let at_peak = maximum(real(frequency) * (z ge maximum(z)))",
+        'echo "peak_hz = $&at_peak"']
 
 
 def run(kit_root, corner, text, folder, names):
@@ -68,7 +71,7 @@ def run(kit_root, corner, text, folder, names):
 # Study
 # ------------------------------------------------------------------------------
 
-def study(kit_root, design, decks, folder):
+def study(kit_root, design, decks, folder, counts=UNITS, names=CORNERS, vbias=True):
     """Gain and isolation at each VCAS size and corner, and the peaking of
     VBIAS's impedance with and without its decoupling."""
     bench = Path(decks) / "tb_ac.spice"
@@ -80,16 +83,18 @@ def study(kit_root, design, decks, folder):
     vbias_cell = dp.decap_cell(design.decouple_vbias)[0]
     unit = design.decouple_vcas
     jobs = []
-    for name in CORNERS:
+    for name in names:
         corner = corner_set.by_name(corner_set.load(), name)
-        for units in UNITS:
+        for units in counts:
             deck = variant(text, vcas_cell, "vcas", units, unit.w, unit.l)
             jobs.append(("sweep", corner, units, deck, Path(folder) / f"{name}_vcas{units}"))
-        for units in (0, design.decouple_vbias.count):
-            deck = variant(text, vbias_cell, "VBIAS", units, unit.w, unit.l)
+        for units in ((0, design.decouple_vbias.count) if vbias else ()):
+            deck = variant(text, vbias_cell, "VBIAS", units, design.decouple_vbias.w,
+                           design.decouple_vbias.l)
+            jobs.append(("vbias", corner, units, deck, Path(folder) / f"{name}_vbias{units}"))
             deck = deck.replace("\nIinject ", "\nIzb 0 vbias dc 0 ac 0\nIinject ", 1)
             jobs.append(("peak", corner, units, control(deck, PEAK),
-                         Path(folder) / f"{name}_vbias{units}"))
+                         Path(folder) / f"{name}_vbias{units}_peak"))
     results = spice.each(_job, [(kit_root, *job) for job in jobs])
     sweep = {}
     peaks = {}
@@ -100,13 +105,13 @@ def study(kit_root, design, decks, folder):
         if kind == "sweep":
             sweep[(corner, units)] = values
         else:
-            peaks[(corner, units)] = values["peak"]
+            peaks.setdefault((corner, units), {}).update(values)
     return sweep, peaks
 
 
 def _job(job):
     kit_root, kind, corner, units, deck, folder = job
-    names = ("gain_db", "isolation_db") if kind == "sweep" else ("peak",)
+    names = ("peak", "peak_hz") if kind == "peak" else ("gain_db", "isolation_db")
     return kind, corner.name, units, run(kit_root, corner, deck, folder, names)
 
 
@@ -136,11 +141,20 @@ def table(design, sweep, peaks):
             values = sweep[(name, units)]
             lines += [f"     - {values['isolation_db']:.2f}", f"     - {values['gain_db']:.2f}"]
     lines += ["", ".. list-table::", "   :header-rows: 1", "",
-              "   * - Units on VBIAS"]
-    lines += [f"     - Peak of abs(Z) over its value at 1 kHz, {name}" for name in CORNERS]
+              "   * - Units on VBIAS", "     - C (pF)"]
+    for name in CORNERS:
+        lines += [f"     - Peak of abs(Z) over 1 kHz, {name}", f"     - At (GHz), {name}",
+                  f"     - Isolation at {name} (dB)", f"     - Gain at {name} (dB)"]
     for units in (0, design.decouple_vbias.count):
-        lines.append(f"   * - {units}")
-        lines += [f"     - {peaks[(name, units)]:.2f}" for name in CORNERS]
+        chosen = " (chosen)" if units == design.decouple_vbias.count else ""
+        lines += [f"   * - {units}{chosen}",
+                  f"     - {units * unit_pf(design.decouple_vbias):.2f}"]
+        for name in CORNERS:
+            values = peaks[(name, units)]
+            at = (f"{values['peak_hz'] / 1e9:.2f}" if values["peak_hz"] > 2 * SWEEP_START
+                  else "none, largest at 1 kHz")
+            lines += [f"     - {values['peak']:.2f}", f"     - {at}",
+                      f"     - {values['isolation_db']:.2f}", f"     - {values['gain_db']:.2f}"]
     return "\n".join(lines) + "\n"
 
 

@@ -28,7 +28,8 @@ TOLERANCES = {
     "iref_room": ("volts", 0.02),
     "margin1": ("volts", 0.02),
     "margin2": ("volts", 0.02),
-    "isolation_db": ("absolute", 1.5),
+    # the design point models VCAS's admittance, so isolation holds to 0.1 dB
+    "isolation_db": ("absolute", 0.1),
 }
 TERMS = ("C_tune", "C_block", "R_bias", "M1_channel", "M1_flicker", "M2_channel",
          "M2_flicker", "RL")

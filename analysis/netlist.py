@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -165,11 +166,9 @@ def number(text):
 # Netlisting
 # ------------------------------------------------------------------------------
 
-def write(schematic, folder, subcircuit):
-    """Netlist one schematic with xschem in batch mode into folder. xschem
-    reads the kit's rcfile and a HOME of its own, and finds the project's
-    symbols through XSCHEM_USER_LIBRARY_PATH. A symbol it cannot find only
-    leaves a comment in the netlist, so that comment is an error here."""
+def xschem_run(schematic, folder, options):
+    """xschem in batch mode on one schematic with the kit's rcfile, a HOME
+    of its own in folder and the project's symbols; its log goes to folder."""
     schematic = Path(schematic).resolve()
     folder = Path(folder).resolve()
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "xschem"
@@ -181,17 +180,27 @@ def write(schematic, folder, subcircuit):
         raise NetlistError(f"netlist: {schematic} is missing")
     home = folder / "home"
     home.mkdir(parents=True, exist_ok=True)
-    output = folder / f"{schematic.stem}.spice"
-    if output.exists():
-        output.unlink()
     environment = dict(os.environ, HOME=str(home), XSCHEM_USER_LIBRARY_PATH=str(SYMBOLS))
-    command = ["xschem", "--rcfile", str(kit / "xschemrc"),
-               "--tcl", f"set top_is_subckt {1 if subcircuit else 0}",
-               "-n", "-s", "-q", "--no_x", "-o", str(folder),
-               "--netlist_filename", output.name, str(schematic)]
+    command = ["xschem", "--rcfile", str(kit / "xschemrc"), *options, "-q", "--no_x",
+               str(schematic)]
     result = subprocess.run(command, cwd=schematic.parent, env=environment,
                             capture_output=True, text=True, timeout=300)
     (folder / f"{schematic.stem}.log").write_text(result.stdout + result.stderr)
+    return result
+
+
+def write(schematic, folder, subcircuit):
+    """Netlist one schematic with xschem in batch mode into folder. A symbol
+    that xschem cannot find only leaves a comment in the netlist, so that
+    comment is an error here."""
+    folder = Path(folder).resolve()
+    output = folder / f"{Path(schematic).stem}.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    if output.exists():
+        output.unlink()
+    result = xschem_run(schematic, folder,
+                        ["--tcl", f"set top_is_subckt {1 if subcircuit else 0}",
+                         "-n", "-s", "-o", str(folder), "--netlist_filename", output.name])
     if result.returncode != 0 or not output.is_file():
         raise NetlistError(f"netlist: xschem stopped with {result.returncode} on {schematic}\n"
                            f"{(result.stdout + result.stderr)[-2000:]}")
@@ -201,8 +210,38 @@ def write(schematic, folder, subcircuit):
     return output
 
 
+def picture(schematic, output):
+    """An SVG picture of one schematic, written by xschem in batch mode.
+    xschem draws a symbol that it cannot find as an empty box and says
+    nothing, so the schematic is netlisted first and a missing symbol stops
+    there."""
+    output = Path(output).resolve()
+    output.parent.mkdir(parents=True, exist_ok=True)
+    if output.exists():
+        output.unlink()
+    with tempfile.TemporaryDirectory() as folder:
+        write(schematic, folder, True)
+        result = xschem_run(schematic, folder, ["--svg", "--plotfile", str(output)])
+        log = result.stdout + result.stderr
+    if result.returncode != 0 or not output.is_file() or output.stat().st_size == 0:
+        raise NetlistError(f"netlist: xschem wrote no picture of {schematic} "
+                           f"(exit {result.returncode})\n{log[-2000:]}")
+    return output
+
+
 def main(argv):
-    """Netlist every schematic given into the folder given and check each."""
+    """Netlist every schematic given into the folder given and check each;
+    with --svg, draw one schematic into the file given."""
+    if argv[:1] == ["--svg"]:
+        if len(argv) != 3:
+            print("usage: python -m analysis.netlist --svg OUTPUT.svg SCHEMATIC", file=sys.stderr)
+            return 2
+        try:
+            print(f"written: {picture(argv[2], argv[1])}")
+        except NetlistError as error:
+            print(error)
+            return 1
+        return 0
     if len(argv) < 2:
         print("usage: python -m analysis.netlist FOLDER SCHEMATIC ...", file=sys.stderr)
         return 2

@@ -97,7 +97,7 @@ def symbol(kind, format_text, template, pins, extra="", right=("out",)):
               f"L 4 -80 -20 80 -20 {{}}", f"L 4 80 -20 80 {height} {{}}",
               f"L 4 80 {height} -80 {height} {{}}", f"L 4 -80 {height} -80 -20 {{}}",
               "T {@symname} -70 -40 0 0 0.25 0.25 {}", "T {@name} -70 -55 0 0 0.25 0.25 {}",
-              f"T {{{NOTE}}} -80 {height + 10} 0 0 0.1 0.1 {{}}"]
+              f"T {{{NOTE}}} -80 {height + 10} 0 0 0.1 0.1 {{hide=true}}"]
     places = {}
     for index, (name, direction) in enumerate(left):
         places[name] = (-100, 20 * index, direction)
@@ -161,7 +161,7 @@ def drawn_symbol(cell, pins, lines):
         text.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir=inout}}")
         text.append(f"T {{{name}}} {x + 4} {y - 14} 0 0 0.15 0.15 {{}}")
     text += ["T {@name} 45 -20 0 0 0.2 0.2 {}", "T {@symname} 45 5 0 0 0.15 0.15 {}",
-             f"T {{{NOTE}}} 45 20 0 0 0.1 0.1 {{}}"]
+             f"T {{{NOTE}}} 45 20 0 0 0.1 0.1 {{hide=true}}"]
     return "\n".join(text) + "\n"
 
 
@@ -522,6 +522,28 @@ def sizes(name, kind, netlist, cell, design_cell):
     if kind == "cap" and len(have) != len(want):
         return [f"{name} ({cell}) has {len(have)} units against {len(want)} in the design point"]
     return []
+
+
+def unbuilt(design, log, netlists):
+    """Cells of the LNA at the design point's sizes that the layout build
+    did not build: each must be named on the build log's "built:" line and
+    have its netlist in the netlists folder. A missing log or one with no
+    "built:" line stops."""
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise SchematicError(f"schematic: cannot read {log}: {error.strerror}") from None
+    lines = [line for line in text.splitlines() if line.startswith("built:")]
+    if len(lines) != 1:
+        raise SchematicError(f"schematic: {log} holds {len(lines)} \"built:\" lines, not one")
+    built = set(lines[0].split()[1:])
+    faults = []
+    for name, _, cell, _, _ in cells(design):
+        if cell not in built:
+            faults.append(f"{name}: {cell} is not built")
+        elif not (Path(netlists) / f"{cell}.spice").is_file():
+            faults.append(f"{name}: {cell} has no netlist in {netlists}")
+    return faults
 
 
 def held(path, design):

@@ -500,9 +500,13 @@ and M2.
        The VCAS capacitance is chosen by a study of isolation and gain
        against it, and the design point models the decoupling's impedance
        (plan, sections 7.1 and 7.2)
-     - The decoupling form of mim_array and its three sizes in the
-       primitives' sign-off; the decoupling study; the model check's
-       isolation within 0.1 dB of the bench
+     - The decoupling form of mim_array (mim_decap) and its three sizes in
+       the primitives' sign-off; the decoupling study (hand analysis,
+       section 6.5); the model check's isolation bar of 0.1 dB
+       (test_check_every_bar_of_the_plan) and
+       test_chosen_size_against_the_hand_model, which holds the ac bench's
+       isolation and gain to the design point within 0.1 dB at all eleven
+       corners
    * - 34
      - rf_nfet's met2 buses exceed the kit's current density and run M1 low
        against its replica
@@ -540,7 +544,9 @@ and M2.
        column, the bias beside it, the decoupling, and a note that names the
        critical nets (IN, X, OUT, VCAS, VBIAS) with their budgets (plan,
        section 7.2)
-     - The schematic drawn as a circuit, with its picture
+     - The schematic drawn as a circuit (test_schematic_drawn_with_wires),
+       with its picture in the hand analysis, section 6.1
+       (test_picture_of_the_lna)
    * - 37
      - The hand analysis still describes the earlier bias
      - Its tables and prose gave a replica ratio of 4, R_shift 1.41 um wide,

@@ -700,8 +700,13 @@ so M1 is drawn at 0.15 um.
 -----------
 
 The stage and its bias are listed below with the sizes of the design point.
-Every device is a kit device, and the netlist of the stage is written by
-analysis/stage.py.
+The stage model's netlist, written by analysis/stage.py, holds kit devices;
+the schematic that signoff measures, xschem/lna.sch, places the library's
+cells of the same sizes (rf_nfet, res_poly, mirror and mim_decap), each
+through a symbol whose netlist is the cell's own subcircuit. The picture
+below is written by ``make figures``.
+
+.. image:: figures/lna_schematic.svg
 
 .. include:: tables/design_circuit.rst
 
@@ -746,10 +751,13 @@ and the Vds - Vdsat of an input and an output finger of each mirror (finding
 voltage moves by more than 0.2 mV and the replica current by no more than
 2e-4 of itself.
 
-The small-signal model is the circuit of nodes IN, X and OUT with the probes'
-admittances of M1 and M2, the load's admittance at 200 MHz, the 250 fF bench
-load and the 4 fF coupling from OUT to IN. VCAS and every bulk are at AC
-ground. The bench network of section 4.5 is attached at IN with the
+The small-signal model is the circuit of nodes IN, X, OUT and VCAS with the
+probes' admittances of M1 and M2, the load's admittance at 200 MHz, the
+250 fF bench load and the 4 fF coupling from OUT to IN. VCAS is not an AC
+ground: its admittance to ground without M2 (the pfet mirror's output,
+R_shift into the replica, and both decoupling arrays) is read from an
+ngspice AC run of that bias network at the corner (``vcas_admittance``), and
+M2's gate terms tie it to X and OUT. Every bulk is at AC ground. The bench network of section 4.5 is attached at IN with the
 committed tuning capacitance and its parts at the corner's temperature. The
 model gives the gain from the EMF to OUT, the input admittance with the
 Miller terms of Cgd1 and the coupling, and each noise term as the output
@@ -830,11 +838,18 @@ The figures are listed below.
 
 .. include:: tables/design_mismatch.rst
 
-sigma/mean of M1's current is 0.0203 (ss_hot) to 0.0271 (ff_cold) against
-the plan's 0.035, and 0.0227 at tt over 120 samples. The replica's share
-(M1, M2, M1r, M2r and R_shift) is 0.021 to 0.028, the nfet mirror's 0.003
-to 0.004 and the pfet mirror's 0.005 to 0.006; the three add in squares to
-6 % to 8 % above the whole, within the spread of 40 samples. The cold corners lie 30 % above the hot ones,
+sigma/mean of M1's current is 0.0197 (ff_hot) to 0.0262 (ff_cold and
+fs_cold) over 40 samples against the plan's 0.035, and 0.0273 at tt over
+120 samples. The replica's share (M1, M2, M1r, M2r and R_shift) is 0.020 to
+0.026, the nfet mirror's 0.004 to 0.005 and the pfet mirror's 0.006 to
+0.008; at the corners of 40 samples the three add in squares to 7 % to 8 %
+above the whole, within the spread of 40 samples. At tt the whole reads
+10 % above the parts in squares: its first 40 samples read 0.0233, the
+next 40 0.0277 and the last 40 0.0311, a spread between groups of about
+two standard errors of a 40-sample figure. The figures changed from the
+last generation (0.0203 to 0.0271, and 0.0227 at tt) when VBIAS's
+decoupling went from twelve MIM units to two (section 6.5), which changes
+the devices that draw and so the draws that follow the seed. The cold corners lie 30 % above the hot ones,
 because gm/Id of M1 is higher at -40 C. Every corner draws the same seed,
 so the corners share their random draws and differ by the bias alone.
 
@@ -877,6 +892,37 @@ gate past 0.05 (section 7.2), and less current in M1 does the same. The
 design point therefore takes r = 2, and the plan's 0.5 mA for bias stays
 unmet at 0.98 mA (ff_cold), listed in signoff/pending. The supply current is
 2.79 mA to 2.89 mA against the specification's 5 mA.
+
+6.5 Decoupling of VCAS and VBIAS
+--------------------------------
+
+VCAS, M2's gate, is a node of the bias: the pfet mirror's output pushes the
+replica current into it, and R_shift leads from it into the replica's
+stack. A current into OUT reaches VCAS through Cgd2, and what VCAS moves
+M2's gate moves X and, through Cgd1, IN. The study below
+(analysis/decoupling.py, ``make decoupling``) replaces the VCAS decoupling
+array of the schematic with 0 to 25 units of 20 um by 20 um cap_mim_m3_1 in
+the ac bench and reads isolation and gain at tt and ss_hot. The table is
+from its run on the committed design point.
+
+.. include:: tables/decoupling_study.rst
+
+One or two units read no better than none, at tt 0.14 dB worse with one.
+From six units on the isolation rises with the capacitance and the gain
+settles within 0.05 dB. Twelve units (9.76 pF in a 3 x 4 array of
+5,296 um2) give 35.28 dB at tt and 34.35 dB at ss_hot, 4.35 dB over the
+specification's 30 dB at the worst corner of the study; twenty-five units
+would add 0.34 dB and 0.29 dB for about twice the area. The design point
+takes twelve.
+
+VBIAS has a reason of its own that does not show at 200 MHz. Without
+decoupling, the impedance from VBIAS to ground peaks at 1.83 times its
+low-frequency value near 7.9 GHz at tt and 1.78 times near 7.1 GHz at
+ss_hot: M1r's gate is M2r's drain, so the replica stack is a loop of two
+poles, at XR and at VBIAS, and the peak shows it lightly damped. Two units
+(1.63 pF, 916 um2) make VBIAS the loop's dominant pole, and the impedance
+then falls from 1 kHz on with no peak. Isolation and gain at 200 MHz move
+by 0.01 dB or less with it.
 
 7. Design point
 ===============
@@ -957,10 +1003,11 @@ with the margins of M1 and M2 for IREF off by 5 % (test_design_budget, one
 case each), the least margin of the bias devices and the IREF pin's room
 for IREF off by 5 %, and the mismatch row from the generator's Monte Carlo.
 Every one closes except two. The noise of the load and the cascode reads
-0.00507 at ff_hot against 0.005 (0.00509 with the 47 pF blocking capacitor of
-section 4.6, 0.00506 before the mirror bias). It closed
-at 0.00498 before the stage carried the rf_nfet diffusion (section 5.1). The
-junction capacitance at X raises the share of M2's channel noise by 6.6 %.
+0.00523 at ff_hot against 0.005. It read 0.00507 while the model held VCAS
+at AC ground (section 6.5), 0.00509 with the 47 pF blocking capacitor of
+section 4.6 and 0.00506 before the mirror bias. It closed at 0.00498 before
+the stage carried the rf_nfet diffusion (section 5.1), whose junction
+capacitance at X raises the share of M2's channel noise by 6.6 %.
 The bias current reads 0.982 mA at ff_cold against 0.5 mA, which the
 mismatch budget sets (section 6.4). Both misses are listed in
 signoff/pending.
@@ -1002,9 +1049,10 @@ device at the predicted bias; their comparison holds the bias prediction,
 and the gain, C_in and noise terms hold the composition of the stage. The
 plan sets no bar for M1's current, the bias current, the margins, the IREF
 pin's room and the isolation, which are compared against bars set here (5 %,
-5 %, 0.02 V, 0.02 V and 1.5 dB). The hand model
-holds VCAS at AC ground, so its isolation lies 0.6 dB to 0.9 dB above
-ngspice's, whose VCAS sees the decoupling of section 7.1. The worst entry of each compared figure over the
+5 %, 0.02 V, 0.02 V and 0.1 dB). With VCAS's admittance in the model
+(section 6.2) the isolation agrees with ngspice's within 0.005 dB at every
+corner; while the model held VCAS at AC ground it read 0.6 dB to 0.9 dB
+above. The worst entry of each compared figure over the
 eleven corners is listed below (test_check_design_point_at_every_corner;
 ``make analysis`` writes every row to build/analysis/model_check.txt).
 

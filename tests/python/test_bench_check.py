@@ -29,7 +29,7 @@ def predictions(**figures):
 EDGES = [("gain_db", "gain_db", 50.0, 1.5, False),
          ("excess", "excess", 0.1, 0.30, True),
          ("current_ma", "ibias_ma", 1.9, 0.05, True),
-         ("isolation_db", "isolation_db", 35.0, 1.5, False)]
+         ("isolation_db", "isolation_db", 35.0, 0.1, False)]
 
 
 @pytest.mark.parametrize("figure, bench, predicted, limit, relative", EDGES)

@@ -35,6 +35,7 @@ def test_check_every_bar_of_the_plan():
     bars = {f: b for f, (_, b) in check.TOLERANCES.items()}
     assert bars["gm1"] == bars["cgs1"] == bars["cgd1"] == bars["cin"] == 0.15
     assert bars["gain_db"] == 1.5
+    assert bars["isolation_db"] == 0.1
     assert bars["excess"] == 0.30
     assert all(bars[f"term_{t}"] == 0.30 for t in check.TERMS)
 

@@ -186,6 +186,26 @@ def test_missing_schematic_stops(folder):
         netlist.write(CASES / "no_such.sch", folder, True)
 
 
+def test_picture_of_the_lna(folder):
+    """The SVG picture shows the cells and the names of the critical nets."""
+    path = netlist.picture(XSCHEM / "lna.sch", folder / "lna.svg")
+    text = path.read_text()
+    assert text.lstrip().startswith("<svg") or "<svg" in text[:400]
+    for name in ("VCAS", "VBIAS", "OUT", "IREF"):
+        assert name in text
+
+
+def test_picture_with_missing_symbol_stops(folder):
+    with pytest.raises(netlist.NetlistError, match="xschem stopped|IS MISSING"):
+        netlist.picture(CASES / "missing_symbol.sch", folder / "missing.svg")
+    assert not (folder / "missing.svg").exists()
+
+
+def test_picture_of_missing_schematic_stops(folder):
+    with pytest.raises(netlist.NetlistError, match="missing"):
+        netlist.picture(CASES / "no_such.sch", folder / "none.svg")
+
+
 def test_held_without_lna(design):
     assert schematic.held(CASES / "undefined.spice", design) == [
         f"{CASES / 'undefined.spice'} has no subcircuit lna"]
@@ -258,3 +278,50 @@ def test_kick_bench_burst_and_floor_run(netlists, inputs):
     between = lines[lines.index(written[0]):lines.index(written[1])]
     assert "alterparam kick = 0" in between and "reset" in between
     assert ".option reltol=1e-6 abstol=1e-15 vntol=1e-9 trtol=100" in lines
+
+
+# ------------------------------------------------------------------------------
+# The built cells against the design point
+# ------------------------------------------------------------------------------
+
+BUILT_LOG = ROOT / "build" / "layout.log"
+BUILT_NETLISTS = ROOT / "build" / "netlist"
+
+
+def test_built_cells_hold_design_point(design):
+    assert schematic.unbuilt(design, BUILT_LOG, BUILT_NETLISTS) == []
+
+
+def test_built_cells_one_finger_fewer(design):
+    from dataclasses import replace
+    changed = replace(design, m1=replace(design.m1, fingers=design.m1.fingers - 1))
+    faults = schematic.unbuilt(changed, BUILT_LOG, BUILT_NETLISTS)
+    assert faults[0] == f"XM1: {dp.pocket_cell(changed.m1)[0]} is not built"
+    assert "nf111" in faults[0]
+
+
+def test_built_cells_resistor_length(design):
+    from dataclasses import replace
+    changed = replace(design, rl=replace(design.rl, l=round(design.rl.l + 0.1, 2)))
+    faults = schematic.unbuilt(changed, BUILT_LOG, BUILT_NETLISTS)
+    assert faults == [f"XRL: {dp.resistor_cell(changed.rl)[0]} is not built"]
+
+
+def test_built_cells_without_netlist(design, folder):
+    faults = schematic.unbuilt(design, BUILT_LOG, folder)
+    assert len(faults) == len(schematic.cells(design))
+    assert all("has no netlist" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("text", ["", "built: a b\nbuilt: c\n", "written: a b\n"],
+                         ids=["empty", "twice", "no_built_line"])
+def test_built_log_garbled_stops(design, folder, text):
+    log = folder / "layout.log"
+    log.write_text(text)
+    with pytest.raises(schematic.SchematicError, match="built:"):
+        schematic.unbuilt(design, log, BUILT_NETLISTS)
+
+
+def test_built_log_missing_stops(design, folder):
+    with pytest.raises(schematic.SchematicError, match="cannot read"):
+        schematic.unbuilt(design, folder / "none.log", BUILT_NETLISTS)

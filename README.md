@@ -52,9 +52,10 @@ time is printed by `.ci/run` itself. The other targets are listed below.
 | `make analysis` | the hand analysis figures in `build/analysis/report.txt`, the device data of the CI cut in `build/analysis/device_data.csv`, and the design point against ngspice at every corner in `build/analysis/model_check.txt` |
 | `make design-point` | the committed design point `analysis/design_point.json` and bench network `benches/bench_network.sp`, with the Monte Carlo of the bias (520 samples); about 45 minutes on 2 cores |
 | `make device-data` | the full device sweep in `build/device_data` |
-| `make figures` | the committed plots in `doc/figures` and tables in `doc/tables` |
+| `make figures` | the committed plots in `doc/figures`, tables in `doc/tables` and the picture of the LNA schematic, `doc/figures/lna_schematic.svg` (xschem in batch mode) |
+| `make decoupling` | the study of isolation and gain against the VCAS decoupling and of VBIAS's impedance, `doc/tables/decoupling_study.rst` (section 6.1); about 1 minute on 2 cores |
 | `make characterise` | the start-up and kick benches in their full form at every corner, with the kick at two more burst levels and with the first blocking capacitor, in `build/characterise/transient.txt` (section 6.3) |
-| `make current-density` | the DC current density of the cells listed in `CURRENTS` against the kit's limits at 125 C, in `build/current_density/report.txt` (section 4.12), after `make layout` |
+| `make current-density` | the DC current density of the LNA's cells against the kit's limits at 125 C, in `build/current_density/report.txt` (section 4.13), after `make layout`; `make` and CI run it |
 | `make pending` | the open items |
 | `make clean` | removes `build/` |
 
@@ -62,7 +63,7 @@ Every target that reads the kit first checks that `$PDK_ROOT` holds sky130A
 and stops with a message naming `PDK_ROOT` if it does not. An error in the
 layout build script stops `make layout` with its cause printed last.
 CI runs neither `make design-point`, `make device-data`, `make figures`,
-`make characterise` nor `make current-density`.
+`make decoupling` nor `make characterise`.
 `make test` holds the committed design point to a fresh run of its
 generator, and the committed bench network to its generated form. The
 generator's Monte Carlo (about 40 minutes) takes the committed table in that
@@ -339,6 +340,7 @@ also the body of every segment. Its parameters are listed below.
 | `l` | 6.36 um | the kit model's l, drawn body + 0.16 um, 0.51 to 500 um on the 0.005 um grid |
 | `segments` | 1 | segments in series in each string, 1 to 64 |
 | `strings` | 1 | strings in parallel, 1 to 16 |
+| `bus` | 2.0 um | height of the met1 buses and of the met2 band, 2.0 to 3.0 um (the wide-metal width) on the 0.005 um grid; another value is added to the name, as in `_bus3p00` |
 | `name` | from the size | for example `res_poly_w1p41_l6p36_s1_p4` |
 
 The kit's model starts at l = 0.50 um, but Magic's full rules hold the drawn
@@ -379,8 +381,10 @@ terminal on the body edge and adds the li from there to the middle of the
 head, 12.8 Ohm/sq over half the head at one end of a segment (9.8 Ohm on a
 1.41 um segment), which no layer of the real head carries.
 
-Three sizes are built and signed off in `signoff/primitives.toml`: the LNA's
-load RL, a degeneration of about 20 Ohm, and a serpentine of four segments.
+Five sizes are built and signed off in `signoff/primitives.toml`: a load of
+the default length, a degeneration of about 20 Ohm, a serpentine of four
+segments, and the LNA's load RL (with 3 um buses for its current, section
+4.13) and level shift R_shift at the design point's sizes.
 Their figures are listed below. The computed values are from `make layout`.
 Area and the simulated values are from the full run
 `signoff run signoff/primitives.toml` of section 5 (signoff 1.6c), whose
@@ -394,6 +398,8 @@ the locked row res_error holds to 2 %.
 | res_poly_w1p41_l6p36_s1_p4 | 4 strings of 1, 1.41 um, l 6.36 um | 198.68 | 436.152 | 436.190 | 0.0088 |
 | res_poly_w5p73_l0p51_s1_p5 | 5 strings of 1, 5.73 um, l 0.51 um | 475.89 | 20.567 | 20.548 | 0.0908 |
 | res_poly_w1p41_l4p35_s4_p1 | 1 string of 4, 1.41 um, l 4.35 um | 177.16 | 5126.145 | 5126.184 | 0.0008 |
+| res_poly_w1p41_l6p46_s1_p4_bus3p00 (RL) | 4 strings of 1, 1.41 um, l 6.46 um, 3 um buses | 223.65 | 441.901 | 441.921 | 0.0046 |
+| res_poly_w5p73_l4p44_s1_p1 (R_shift) | 1 string of 1, 5.73 um, l 4.44 um | 292.55 | 324.726 | 324.741 | 0.0046 |
 
 ### 4.7 diff_pair
 
@@ -594,7 +600,10 @@ section 4.5, the three resistors of section 4.6 and the three pairs of section
 three capacitor arrays of section 4.8 and the three decoupling arrays of
 section 4.12 with parasitics "c". So are the sixteen
 sizes of section 4.11, four long or many-fingered mirrors among them with
-parasitics "c". The first device is the
+parasitics "c", and the LNA's cells at the design point's sizes (section
+6.1): M1 in its pocket, M2, the replica pair, the pfet mirror, RL and
+R_shift with parasitics "rc", and its two decoupling arrays with "c". The
+LNA's nfet mirror is the nfet mirror of section 4.5 of the same size. The first device is the
 amplifier's input device and the second its cascode. Their figures are listed
 below. Area is from the full run `signoff run signoff/primitives.toml`;
 rg by simulation and ft are from the full run's `rfnfet` bench at tt, on the
@@ -804,32 +813,34 @@ listed below. On status 2, OUT holds the cause in place of the table.
 | 1 | a ratio is over 1 |
 | 2 | a listed cell has no report, a listed port has no rows, a reported port has no current, a row or a line of CURRENTS is garbled, a layer has no kit figure (li1 and licon aside), or the LEF or the inputs cannot be read |
 
-Trial sizes. The LNA's cells were checked at trial sizes with provisional
-currents. rf_nfet's bus of 0.6 um carries M1's 1.9 mA at 3.17 mA/um, four
-times the limit, so the trial rf_nfets take buses of 3.0 um and 1.5 um. The
-worst conductor of each cell and the least change that passes are listed
-below. Each smallest size was drawn, passes Magic's full rules, and was run
-through the check together with the size one grid step under it, which fails.
+The LNA's cells. `make current-density` writes CURRENTS from the design
+point (`python -m analysis.cell_currents`): each port's largest DC current
+over the eleven corners, M1's 1.906 mA (ff_cold) for M1, M2 and RL, the
+replica's 0.945 mA for M1r, M2r, R_shift and the pfet mirror's output, and
+the mirrors' own input and source currents. The worst conductor of each cell
+is listed below, from `make current-density` on the built cells; every cell
+passes.
 
-| Cell | Currents (mA) | Worst conductor | Ratio | Least passing size |
-|---|---|---|---|---|
-| rf_nfet w 2.0 l 0.15 nf 112 bus 3.0 | D, S 2.0 | drain and source bus | 0.843 | bus 2.53 um (0.999) |
-| rf_nfet w 2.0 l 0.3 nf 192 bus 3.0 | D, S 2.0 | drain and source bus | 0.843 | bus 2.53 um (0.999) |
-| rf_nfet w 2.0 l 0.15 nf 56 bus 1.5 | D, S 1.0 | drain and source bus | 0.843 | bus 1.265 um (0.999) |
-| rf_nfet w 2.0 l 0.3 nf 96 bus 1.5 | D, S 1.0 | drain and source bus | 0.843 | bus 1.265 um (0.999) |
-| mirror n w 8.0 l 8.0 ratio 4 | IN 0.0078, OUT 0.031, S 0.039 | source bus | 0.082 | passes at the default bus of 0.6 um |
-| mirror p w 24.0 l 2.0 ratio 32 | IN 0.031, OUT 1.0, S 1.031 | source bus | 2.172 | bus 1.305 um (0.999) |
-| res_poly w 1.41 l 6.46 segments 1 strings 4 | R0, R1 2.0 | R0 and R1 bus | 1.264 | none, see below |
-| res_poly w 5.73 l 4.44 segments 1 strings 1 | R0, R1 1.0 | R0 and R1 bus | 0.632 | passes |
+| Cell | Currents (mA) | Worst conductor | Ratio |
+|---|---|---|---|
+| rf_nfet_w2p00_l0p15_nf112_bus3p00 (M1) | D, S 1.906 | drain bus | 0.803 |
+| rf_nfet_w2p00_l0p30_nf192_bus3p00 (M2) | D, S 1.906 | drain bus | 0.803 |
+| rf_nfet_w2p00_l0p15_nf56_bus1p50 (M1r) | D, S 0.945 | drain bus | 0.797 |
+| rf_nfet_w2p00_l0p30_nf96_bus1p50 (M2r) | D, S 0.945 | drain bus | 0.797 |
+| mirror_n_w8p00_l8p00_r4 | IN 0.0074, OUT 0.030, S 0.037 | source bus | 0.078 |
+| mirror_p_w24p00_l2p00_r32_bus1p50 | IN 0.030, OUT 0.945, S 0.975 | source bus | 0.822 |
+| res_poly_w1p41_l6p46_s1_p4_bus3p00 (RL) | R0, R1 1.906 | R0 bus | 0.803 |
+| res_poly_w5p73_l4p44_s1_p1 (R_shift) | R0, R1 0.945 | R0 bus | 0.597 |
 
-Every column, lead, head and cut stays under 0.46 of its limit. The pfet
-mirror fails at its default bus of 0.6 um, and its one bus parameter sets
-both buses, so S at 1.031 mA sets it (OUT alone would need 1.265 um).
-res_poly has no parameter that can mend its load form: its buses are 2 um
-high in every size (`res_poly_impl::bus`), and with the bus fed from one end
-the whole 2.0 mA crosses that height at 1.0 mA/um. A bus of 2.53 um would
-pass, as would a feed at the middle of each bus, which halves the largest
-current in it.
+The buses set every figure: each is taken as fed from one end, so the whole
+port current crosses its width. Every column, lead, head and cut stays
+lower. rf_nfet's default bus of 0.6 um would carry M1's current at four
+times the limit, so M1 and M2 take 3 um and the replica, at half the
+current, 1.5 um. res_poly's buses were 2 um in every size and carried RL's
+current at 1.2 times the limit, so res_poly takes a `bus` parameter
+(section 4.6) and RL a bus of 3 um. The pfet mirror takes a bus of 1.5 um
+for its source. M1's pocket cell holds the same rf_nfet, so its rows are the
+rf_nfet's.
 
 ## 5. Sign-off status
 
@@ -886,10 +897,10 @@ test_check_design_point_at_every_corner).
 | Figure | Predicted | Worst corner |
 |---|---|---|
 | Noise figure, every term | 0.28 dB to 0.52 dB | 0.52 dB at ss_hot |
-| Gain from EMF to OUT | 49.8 dB to 53.3 dB (51.9 dB at tt) | spread 2.1 dB at ff_hot |
-| Isolation with 4 fF from OUT to IN | 34.9 dB to 36.1 dB | 34.9 dB at ss_hot |
+| Gain from EMF to OUT | 49.7 dB to 53.2 dB (51.8 dB at tt) | spread 2.1 dB at ff_hot |
+| Isolation with 4 fF from OUT to IN, VCAS decoupled by 9.76 pF | 34.3 dB to 35.4 dB | 34.3 dB at ss_hot |
 | M1 current, mirrors in place | 1.837 mA to 1.906 mA | drift 2.6 % at ss_cold |
-| sigma/mean of M1's current, mismatch, one kit device per finger | 0.0203 to 0.0271 (120 samples at tt, 40 elsewhere) | 0.0271 at ff_cold, budget 0.035 |
+| sigma/mean of M1's current, mismatch, one kit device per finger | 0.0197 to 0.0273 (120 samples at tt, 40 elsewhere) | 0.0273 at tt, budget 0.035 |
 | Room between the IREF pin and VDDB | 0.88 V to 1.28 V | 0.88 V at ss_cold, budget 0.4 V |
 | Least Vds - Vdsat of any device | 0.148 V | M1r at ff_hot |
 | Supply current, IREF counted once | 2.79 mA to 2.89 mA | bias current 0.98 mA at ff_cold against the plan's 0.5 mA (listed miss) |
@@ -954,18 +965,41 @@ hand. The ports are listed below.
 | VDDB | supply | pfet mirror and the reference |
 | VSS | ground | sources, bodies and the nfet mirror |
 
-Every finger of M1, M2 and the replica devices M1r and M2r is one kit
-nfet_01v8 with the drain and source diffusion that rf_nfet draws for it.
-Fingers of equal diffusion form one vectored instance, so `M1[110:1]` is
-netlisted as 110 devices and the two end fingers stand apart. The kit symbol
-writes nf=1 and its own nrd and nrs, so every testbench sets
-`.option wnflag=1`, and nrd and nrs are set to the model's default of
-0.14/w, which the stage netlist of the hand analysis leaves to the model.
-The load is four res_high_po of 1.41 um by 6.46 um in parallel, the level
-shift one of 5.73 um by 4.44 um, and VCAS and VBIAS each carry twelve
-cap_mim_m3_1 of 20 um square. The two mirror cells are leaf symbols whose
-subcircuits xschem reads from `build/netlist` when netlisting, so their
-netlists are those of the layout build.
+The schematic places the library's cells at the design point's sizes, each
+through a symbol of its own whose netlist is the cell's subcircuit, which
+xschem reads from `build/netlist` when netlisting. LVS of the layout will
+therefore compare like with like. The cells are listed below; each is built
+by `layout/build.tcl` from `analysis/design_point.json` and signed off in
+`signoff/primitives.toml`. Areas are the bounding boxes of the cells' GDS
+from `make layout`, 15,681 um2 in all before wiring against the area row's
+50,000 um2,
+and the current density of each cell's worst conductor from
+`make current-density` (section 4.13), with each port's largest current
+over the corners from the design point.
+
+| Instance | Part | Cell | Area (um2) | Worst conductor, ratio to its limit at 125 C |
+|---|---|---|---|---|
+| XM1 | M1 in its deep n-well pocket | rf_nfet_w2p00_l0p15_nf112_bus3p00_dnw | 1011 | drain and source bus, 0.803 |
+| XM2 | M2 | rf_nfet_w2p00_l0p30_nf192_bus3p00 | 1265 | drain and source bus, 0.803 |
+| XMR1 | M1r | rf_nfet_w2p00_l0p15_nf56_bus1p50 | 220 | drain and source bus, 0.797 |
+| XMR2 | M2r | rf_nfet_w2p00_l0p30_nf96_bus1p50 | 474 | drain and source bus, 0.797 |
+| XRL | RL | res_poly_w1p41_l6p46_s1_p4_bus3p00 | 224 | R0 bus, 0.803 |
+| XRS | R_shift | res_poly_w5p73_l4p44_s1_p1 | 293 | R0 bus, 0.597 |
+| XMN | nfet mirror | mirror_n_w8p00_l8p00_r4 | 1239 | source bus, 0.078 |
+| XMP | pfet mirror | mirror_p_w24p00_l2p00_r32_bus1p50 | 4743 | source bus, 0.822 |
+| XCC | VCAS decoupling, 9.76 pF | mim_decap_w20p00_l20p00_r3_c4 | 5296 | no DC current |
+| XCB | VBIAS decoupling, 1.63 pF | mim_decap_w20p00_l20p00_r1_c2 | 916 | no DC current |
+
+The rf_nfet buses of M1 and M2 are 3 um wide and those of the replica
+1.5 um, so that a replica finger's bus carries the same current per um as
+M1's. M1's cell is the rf_nfet inside a deep n-well pocket, whose extra
+ports are the pocket's well (NW, on VDDB) and the inner p-tap ring (B, on
+VSS). The schematic is drawn as a circuit: the RL, M2 and M1 column with
+wires, the replica column beside it, the decoupling and the mirrors, and a
+note that names the critical nets (IN, X, OUT, VCAS, VBIAS) with their
+budgets. `make figures` writes its picture, `doc/figures/lna_schematic.svg`.
+The stage netlist of the hand model (`analysis/stage.py`) writes the same
+sizes as kit devices. Every testbench sets `.option wnflag=1`.
 
 `make netlists` netlists the schematic and the testbenches into `build/xschem`
 with xschem in batch mode (`analysis/netlist.py`), on the kit's xschemrc with
@@ -973,9 +1007,12 @@ a HOME of its own under `build/` and the project's symbols on
 `XSCHEM_USER_LIBRARY_PATH`. A symbol that xschem cannot find, a subcircuit
 that no file defines, a device with nf= in a deck without wnflag=1 and any
 res_xhigh_po stop the target. `make test` netlists the schematic again and
-holds every group of devices to the design point: finger counts, w, l, the
-diffusion of every finger, nrd and nrs, the resistor and capacitor sizes,
-the nets, and the mirror cells against the netlist of the mirror procedure.
+holds it to the design point (test_schematic.py): each instance's cell name,
+which carries its finger count, width, length, bus and unit count, its
+nets, and each cell's subcircuit against the netlist that its procedure
+writes, down to every finger's drain and source diffusion. One finger fewer,
+a replica finger more, a resistor length or a decoupling unit count changed,
+a wrong net or an extra instance each fail there.
 
 ### 6.2 Testbenches
 
@@ -1001,15 +1038,15 @@ below, with the hand model's prediction at the same corner.
 
 | Row | Limit | Schematic, worst of 11 corners | Corner | Predicted |
 |---|---|---|---|---|
-| nf | at most 1.5 dB | 0.496 dB | ss_hot | 0.494 dB (kit terms) |
-| gain | at least 18 dB | 49.75 dB | ff_hot | 49.83 dB |
+| nf | at most 1.5 dB | 0.499 dB | ss_hot | 0.496 dB (kit terms) |
+| gain | at least 18 dB | 49.75 dB | ff_hot | 49.75 dB |
 | idd | at most 5 mA | 2.888 mA | ff_cold | 2.888 mA |
-| isolation | at least 30 dB | 34.32 dB | ss_hot | 34.92 dB |
-| bias_mismatch | at most 0.05 | 0.0279 (40 samples) | tt | |
-| ringdown | at most 0.5 | 0.409 | ss_hot | |
+| isolation | at least 30 dB | 34.35 dB | ss_hot | 34.34 dB |
+| bias_mismatch | at most 0.05 | 0.0278 (40 samples) | tt | |
+| ringdown | at most 0.5 | 0.352 | ss_hot | |
 | startup (stretch) | none | 718 us | fs_cold | 705 us at tt (section 6.3) |
 | iref_room_v (goal) | at least 0.4 V | 0.879 V | ss_cold | 0.879 V |
-| gain_spread_schematic_db (goal) | at most 3 dB | 2.08 dB | | |
+| gain_spread_schematic_db (goal) | at most 3 dB | 2.09 dB | | |
 | bias_drift_schematic (goal) | at most 0.15 | 0.026 | | |
 
 Until a layout exists signoff names each row's figure `spec.ROW.schematic`,
@@ -1071,22 +1108,25 @@ The charge grows with the square of the burst, and the tail at OUT falls with
 the square of C_block. With the first design point's 47 pF the tail failed
 the row at three corners, so the blocking capacitor is now 100 pF, the top of
 the plan's range (`doc/hand_analysis.rst`, section 4.6). The figures of
-`signoff run signoff/lna.toml` on the schematic are listed below. The margin
-is the envelope at 1 us over the floor.
+`signoff run signoff/lna.toml` on the schematic of the library's cells are
+listed below. The margin is the envelope at 1 us over the floor. On the
+earlier schematic of bare kit devices, with twelve MIM units on VBIAS in
+place of two, ringdown read 0.031 (ff_cold) to 0.409 (ss_hot), and 0.108 at
+tt; the schematic of the cells reads lower at every corner but ff_cold.
 
 | Corner | ringdown | Envelope at 1 us | Envelope at 2 us | Margin over the floor | decay_ns | settle_us |
 |---|---|---|---|---|---|---|
-| tt | 0.108 | 36.7 nV | 3.95 nV | 5336 | 60.3 | 696 |
-| ss_hot | 0.409 | 37.3 nV | 15.25 nV | 2604 | 59.1 | 677 |
-| ss_cold | 0.275 | 40.0 nV | 11.00 nV | 305 | 59.2 | 716 |
-| ff_cold | 0.031 | 40.4 nV | 1.27 nV | 769 | 61.0 | 709 |
-| ff_hot | 0.055 | 33.2 nV | 1.82 nV | 3760 | 61.1 | 671 |
-| sf_hot | 0.140 | 34.5 nV | 4.84 nV | 470 | 60.4 | 668 |
-| sf_cold | 0.109 | 41.7 nV | 4.55 nV | 664 | 60.3 | 706 |
-| fs_hot | 0.150 | 31.5 nV | 4.73 nV | 1109 | 60.0 | 681 |
-| fs_cold | 0.111 | 38.4 nV | 4.26 nV | 2141 | 60.1 | 718 |
-| ss_res_low | 0.048 | 35.9 nV | 1.72 nV | 782 | 61.1 | 698 |
-| ff_res_high | 0.207 | 37.5 nV | 7.74 nV | 278 | 59.4 | 693 |
+| tt | 0.038 | 34.0 nV | 1.30 nV | 1587 | 60.3 | 696 |
+| ss_hot | 0.352 | 33.7 nV | 11.89 nV | 3028 | 59.1 | 677 |
+| ss_cold | 0.215 | 36.8 nV | 7.93 nV | 4476 | 59.2 | 716 |
+| ff_cold | 0.039 | 39.1 nV | 1.52 nV | 1486 | 61.0 | 709 |
+| ff_hot | 0.026 | 30.8 nV | 0.79 nV | 1160 | 61.1 | 671 |
+| sf_hot | 0.071 | 31.8 nV | 2.24 nV | 634 | 60.4 | 668 |
+| sf_cold | 0.048 | 39.0 nV | 1.89 nV | 950 | 60.3 | 706 |
+| fs_hot | 0.075 | 28.8 nV | 2.16 nV | 1142 | 60.0 | 681 |
+| fs_cold | 0.044 | 35.8 nV | 1.56 nV | 1072 | 60.0 | 718 |
+| ss_res_low | 0.019 | 33.5 nV | 0.62 nV | 1162 | 61.1 | 698 |
+| ff_res_high | 0.144 | 34.6 nV | 4.99 nV | 451 | 59.4 | 693 |
 
 The ring's time constant is 2 Q/w0. Q is 39.8 for the coil and the tuning
 capacitor alone (63.3 ns), and 37.8 with M1's input conductance of 19.0 uS
@@ -1096,8 +1136,8 @@ of the second).
 
 The short form above is the one that signoff runs. `make characterise` runs
 the full form, with the step halved to 50 ps and every tolerance ten times
-tighter, at every corner, and writes `build/characterise/transient.txt`. At
-ss_hot the full form reads ringdown 0.4085 against 0.4117 for the short form
+tighter, at every corner, and writes `build/characterise/transient.txt`. On
+the earlier schematic, at ss_hot the full form read ringdown 0.4085 against 0.4117 for the short form
 of the same run, and at every corner it reads less than the short form, by
 0.0032 at ss_hot and by 0.012 at most (ss_res_low, 0.047 against 0.035). The
 residue of numerical charge in the short form therefore adds to the tail and
@@ -1133,21 +1173,24 @@ The tolerances are listed below.
 | gain_db | gain_db | 1.5 dB |
 | excess (F - 1) | from nf_db | 30 % |
 | current_ma | ibias_ma | 5 % |
-| isolation_db | isolation_db | 1.5 dB |
+| isolation_db | isolation_db | 0.1 dB |
 
 The worst corner of each figure is listed below, from
 `python -m analysis.bench_check` on the netlists of `make netlists` (33 runs,
-47 s on four workers).
+99 s on four workers).
 
 | Figure | Worst corner | Bench | Predicted | Error over tolerance |
 |---|---|---|---|---|
-| gain_db | ff_res_high | 52.905 dB | 53.013 dB | 0.072 |
-| excess | ff_cold | 0.06396 | 0.06310 | 0.046 |
+| gain_db | sf_cold | 52.727 dB | 52.732 dB | 0.003 |
+| excess | ff_cold | 0.06423 | 0.06341 | 0.043 |
 | current_ma | ss_cold | 1.8364 mA | 1.8366 mA | 0.002 |
-| isolation_db | ff_cold | 35.228 dB | 36.047 dB | 0.546 |
+| isolation_db | ss_hot | 34.347 dB | 34.342 dB | 0.051 |
 
-The isolation reads 0.60 dB to 0.82 dB under the hand model and the gain
-0.06 dB to 0.11 dB under it, at every corner.
+The hand model holds VCAS's admittance from an AC run of the bias network
+(`doc/hand_analysis.rst`, section 6.2), so the isolation agrees within
+0.005 dB and the gain within 0.005 dB at every corner, and the isolation's
+tolerance is 0.1 dB. While the model held VCAS at AC ground the isolation
+read 0.60 dB to 0.82 dB under it, with a tolerance of 1.5 dB.
 
 The fault `input_fingers_halved` (`tests/faults/input_fingers_halved.patch`)
 halves M1 in the schematic. It fails no binding row, so two fault entries of
