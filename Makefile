@@ -41,9 +41,11 @@ kit:
 # exits 0 at their end, so stdin is closed and the "built:" line is required.
 layout: kit setup
 	mkdir -p build
-	$(MAGIC) layout/build.tcl < /dev/null > build/layout.log 2>&1 && grep -q "^built:" build/layout.log \
+	$(MAGIC) layout/build.tcl < /dev/null > build/layout.log 2>&1 && grep -q "^built lna:" build/layout.log \
 		|| { cat build/layout.log; exit 1; }
-	@grep "^built:" build/layout.log
+	$(MAGIC) layout/lna_gds.tcl < /dev/null >> build/layout.log 2>&1 \
+		&& grep -q "^written: build/gds/lna.gds" build/layout.log || { cat build/layout.log; exit 1; }
+	@grep "^built" build/layout.log
 
 PYTHON := PYTHONDONTWRITEBYTECODE=1 build/venv/bin/python
 

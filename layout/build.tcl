@@ -68,44 +68,13 @@ if {[catch {
     # MIM decoupling of 10 um units; the LNA's two follow with its cells
     lappend cells [atilay::mim_decap rows 2 cols 2 w 10.0 l 10.0]
 
-    # The LNA's cells at the sizes of analysis/design_point.json. The
-    # replica has the ratio fewer fingers and buses the ratio narrower, so
-    # that its buses carry M1's and M2's current density.
-    package require json
-    set handle [open [file join [file dirname [info script]] .. analysis design_point.json]]
-    set design [dict get [json::json2dict [read $handle]] design]
-    close $handle
-    set ratio [dict get $design ratio]
-    foreach key {m1 m2} {
-        set fet [dict get $design $key]
-        set size($key) [list w [dict get $fet w] l [dict get $fet l] \
-            nf [dict get $fet fingers] bus [dict get $fet bus]]
-        set bus [expr {round([dict get $fet bus] / $ratio / 0.005) * 0.005}]
-        set size(${key}r) [list w [dict get $fet w] l [dict get $fet l] \
-            nf [expr {[dict get $fet fingers] / $ratio}] bus [format %.3f $bus]]
-    }
-    lappend cells [atilay::deep_nwell cell [atilay::rf_nfet {*}$size(m1)]]
-    foreach key {m2 m1r m2r} {
-        lappend cells [atilay::rf_nfet {*}$size($key)]
-    }
-    foreach key {mirror_n mirror_p} {
-        set mirror [dict get $design $key]
-        set arguments [list device [dict get $mirror device] w [dict get $mirror w] \
-            l [dict get $mirror l] ratio [dict get $mirror ratio] \
-            units [dict get $mirror units] bus [dict get $mirror bus]]
-        if {[dict get [atilay::mirror_params $arguments] name] ni $cells} {
-            lappend cells [atilay::mirror {*}$arguments]
+    # The LNA's cells at the sizes of analysis/design_point.json
+    set parts [atilay::lna_parts [file join [file dirname [info script]] .. analysis design_point.json]]
+    set lna_cells [atilay::lna_build $parts]
+    dict for {part cell} $lna_cells {
+        if {$cell ni $cells} {
+            lappend cells $cell
         }
-    }
-    foreach key {rl shift} {
-        set r [dict get $design $key]
-        lappend cells [atilay::res_poly w [dict get $r w] l [dict get $r l] \
-            segments [dict get $r series] strings [dict get $r parallel] bus [dict get $r bus]]
-    }
-    foreach key {decouple_vcas decouple_vbias} {
-        set decap [dict get $design $key]
-        lappend cells [atilay::mim_decap rows [dict get $decap rows] cols [dict get $decap cols] \
-            w [dict get $decap w] l [dict get $decap l]]
     }
 
     # Sizes of a random draw (seed 41224) that stopped off the grid or
@@ -138,6 +107,11 @@ if {[catch {
         atilay::write_gds $cell
     }
     puts "built: $cells"
+
+    # The LNA itself, core and guard ring, from the same cells; its GDS is
+    # written by layout/lna_gds.tcl
+    atilay::lna $lna_cells
+    puts "built lna: lna_core lna"
 } message]} {
     puts stderr $::errorInfo
     puts stderr "layout/build.tcl stopped: $message"
