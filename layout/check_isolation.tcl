@@ -147,8 +147,23 @@ proc isolation::read_mag {path} {
     if {$tech ne "sky130A"} {
         error "$path: tech \"$tech\" is not sky130A"
     }
-    if {$magscale ne {1 2}} {
-        error "$path: magscale \"$magscale\" is not sky130A's 1 2"
+    # Magic leaves the magscale line out of a cell drawn on the 0.01 um
+    # grid alone, so such a cell's numbers are doubled into 0.005 um units.
+    switch -- $magscale {
+        "" { set factor 2 }
+        "1 2" { set factor 1 }
+        default { error "$path: magscale \"$magscale\" is neither sky130A's 1 2 nor absent" }
+    }
+    if {$factor != 1} {
+        set scaled {}
+        dict for {layer rects} $layers {
+            dict set scaled $layer [lmap rect $rects {lmap value $rect {expr {$value * $factor}}}]
+        }
+        set layers $scaled
+        set uses [lmap use $uses {
+            lassign [dict get $use transform] a b c d e f
+            dict set use transform [list $a $b [expr {$c * $factor}] $d $e [expr {$f * $factor}]]
+        }]
     }
     return [dict create layers $layers uses $uses]
 }

@@ -181,6 +181,18 @@ test isolation_bad_magscale {child cell at magscale 1 1} {
     run_check bad_magscale
 } {1 {isolation: FAIL}}
 
+# Magic writes no magscale line for a cell drawn on the 0.01 um grid alone,
+# as it does for mim_decap: such a cell is read at twice its numbers. The
+# large copy holds the passing pocket's own numbers without the line, so
+# read at twice them its n-well ring leaves the guard ring's hole.
+test isolation_no_magscale {pocket cell without a magscale line, halved numbers} {
+    run_check pass_no_magscale
+} {0 {isolation: PASS}}
+
+test isolation_no_magscale_large {pocket cell without a magscale line, numbers of 1 2} {
+    run_check no_magscale_large
+} {1 {isolation: FAIL}}
+
 test isolation_array {arrayed use} {
     run_check array_use
 } {1 {isolation: FAIL}}
@@ -288,6 +300,10 @@ test isolation_built_inner_ring {the pocket cell alone, whose only top-level rin
     set faults [isolation::check build/mag/${device}_dnw.mag $device]
     list [llength $faults] [string match "no guard ring around *" [lindex $faults 0]]
 } {1 1}
+
+test isolation_built_lna {the built LNA: M1 in its pocket inside the top cell's guard ring} {
+    run_command [list build/mag/lna.mag rf_nfet_w2p00_l0p15_nf112_bus3p00]
+} {0 {isolation: PASS}}
 
 test isolation_built_guard_open {the built structure with the right side of its guard ring erased} {
     set folder [structure_copy guard_open]

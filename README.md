@@ -580,7 +580,7 @@ pass. The faults are listed below.
 | Pocket short of the device | a gate, diffusion or diffusion contact shape of a use (nmos, ndiff, ndiffc, pmos, pdiff, pdiffc) is not wholly covered by dnwell |
 | No closed n-well ring | the nwell shapes over the pocket do not close around the device |
 | No guard ring | the top cell's p-tap off the wells does not close around the pocket and its n-well ring |
-| Unreadable layout | a missing file, a line that cannot be parsed, a rect of no area, a tech other than sky130A, a magscale other than 1 2, an array, a triangle, a use with a library path, or a cell used inside itself |
+| Unreadable layout | a missing file, a line that cannot be parsed, a rect of no area, a tech other than sky130A, a magscale line other than 1 2 (a file without one, which Magic writes for a cell drawn on the 0.01 um grid alone, is read at twice its numbers), an array, a triangle, a use with a library path, or a cell used inside itself |
 
 A p-type device whose own n-well overlaps the pocket reads as covered by the
 n-well ring, so it fails. Besides the hand-written layouts of
