@@ -123,7 +123,7 @@ test res_poly_odd_list {a name without its value} {
 
 test res_poly_unknown {a misspelt parameter} {
     error_of {atilay::res_poly width 1.41}
-} {res_poly: unknown parameter "width" (known: w l segments strings name)}
+} {res_poly: unknown parameter "width" (known: w l segments strings bus name)}
 
 test res_poly_not_list {a parameter list with an open brace} {
     error_of {atilay::res_poly_params "w \{1.41"}
