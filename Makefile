@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup kit layout netlists schematic analysis design-point device-data figures decoupling characterise current-density test signoff pending tree clean
+.PHONY: all setup kit layout cells netlists schematic analysis design-point device-data figures decoupling characterise current-density test signoff pending tree clean
 
 all: analysis current-density signoff
 
@@ -36,10 +36,13 @@ build/setup.stamp: requirements.txt
 kit:
 	@test -d $(PDK_ROOT)/sky130A || { echo "PDK_ROOT=$(PDK_ROOT) holds no sky130A"; exit 1; }
 
-# The build script exits 1 with the cause at the end of its log. Magic
-# reports a script that it cannot parse, then reads commands from stdin and
-# exits 0 at their end, so stdin is closed and the "built:" line is required.
-layout: kit setup
+layout: kit setup cells
+
+# The cells alone, without the set-up, for the layout faults' builds. The
+# build script exits 1 with the cause at the end of its log. Magic reports a
+# script that it cannot parse, then reads commands from stdin and exits 0 at
+# their end, so stdin is closed and the "built lna:" line is required.
+cells: kit
 	mkdir -p build
 	$(MAGIC) layout/build.tcl < /dev/null > build/layout.log 2>&1 && grep -q "^built lna:" build/layout.log \
 		|| { cat build/layout.log; exit 1; }

@@ -17,7 +17,7 @@ def currents(data, design):
     if not figures:
         raise dp.DesignPointError("cell currents: the design point has no corners")
     for name, f in zip(data["corners"], figures):
-        for key in ("current_ma", "replica_ma", "iref_ma", "bias_ma"):
+        for key in ("current_ma", "replica_ma", "iref_ma", "bias_ma", "idd_ma"):
             value = f.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)) \
                     or not math.isfinite(value) or value < 0:
@@ -45,6 +45,10 @@ def currents(data, design):
     for r, value in ((design.rl, m1), (design.shift, replica)):
         cell = dp.resistor_cell(r)[0]
         rows += [(cell, "R0", value), (cell, "R1", value)]
+    # the core's own wiring: M1's path from VDDA, every current back to
+    # VSS, and the pfet mirror's source from VDDB
+    rows += [("lna_core", "VDDA", m1), ("lna_core", "VSS", most(lambda f: f["idd_ma"])),
+             ("lna_core", "VDDB", p_source)]
     return rows
 
 

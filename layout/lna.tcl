@@ -10,6 +10,13 @@ namespace eval atilay::lna_impl {
     variable ports      {}
     variable pins       {}
     variable cuts       {}
+    variable counted    {}
+    variable rows       {}
+    variable squares {
+        via1 {0.055 0.15 0.17}
+        via2 {0.04  0.2  0.2}
+        via3 {0.06  0.2  0.2}
+    }
     variable order      {IN VBIAS OUT IREF VDDA VDDB VSS}
     variable nets {
         m1             {x IN VSS VSS VDDB}
@@ -146,6 +153,31 @@ proc atilay::lna_via {level x1 y1 x2 y2 {pad 0.05}} {
 # contact and takes it out.
 proc atilay::lna_cut {layer x1 y1 x2 y2} {
     lappend lna_impl::cuts [list $layer $x1 $y1 $x2 $y2]
+    lassign [dict get $lna_impl::squares $layer] border size space
+    set count 1
+    foreach length [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] {
+        set fit [expr {int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-9))}]
+        set count [expr {$count * max(1, $fit - 1)}]
+    }
+    dict incr lna_impl::counted $layer $count
+}
+
+# Cuts painted since the last call, by layer, counted one short of what
+# fits along each side, as Magic aligns them to its grid.
+proc atilay::lna_counted {layer} {
+    set count [expr {[dict exists $lna_impl::counted $layer] ? [dict get $lna_impl::counted $layer] : 0}]
+    set lna_impl::counted {}
+    return $count
+}
+
+# Report rows of the wiring's current paths, read by the current-density
+# check: a conductor's width across its current, and a via array's cuts.
+proc atilay::lna_conductor {name layer width port} {
+    lappend lna_impl::rows {*}[conductor_row $name $layer $width $port 1]
+}
+
+proc atilay::lna_cuts_row {name layer count port} {
+    lappend lna_impl::rows {*}[cuts_row $name $layer $count $port 1]
 }
 
 proc atilay::lna_cuts {} {
@@ -243,6 +275,8 @@ proc atilay::lna_core {cells} {
     set lna_impl::uses {}
     set lna_impl::ports {}
     set lna_impl::pins {}
+    set lna_impl::rows {}
+    set lna_impl::counted {}
     new_cell lna_core
 
     # bias rows from the bottom rail up
@@ -281,6 +315,7 @@ proc atilay::lna_core {cells} {
     }
     save_cell lna_core
     write_netlist lna_core [list atilay::lna_netlist $cells]
+    write_report lna_core $lna_impl::rows
     return lna_core
 }
 
@@ -353,23 +388,34 @@ proc atilay::lna_wiring {width height} {
     lassign [lna_port m1 D] dx1 dy1 dx2 dy2
     set left [expr {$dx1 + 2.0}]
     set right [expr {$dx2 - 2.0}]
+    lna_counted via2
     lassign [lna_bus_via m1 D $left $right] sx1 sy1 sx2 sy2
+    lna_cuts_row x_m1_via2 via2 [lna_counted via2] VDDA
     lassign [lna_bus_via m2 S $left $right] tx1 ty1 tx2 ty2
+    lna_cuts_row x_m2_via2 via2 [lna_counted via2] VDDA
     rect metal3 $sx1 $sy1 $tx2 $ty2
+    lna_conductor x_sheet met3 [expr {$tx2 - $sx1}] VDDA
 
     # OUT: M2's drain bus to RL's R1 and on to the right edge
     lassign [lna_port m2 D] dx1 dy1 dx2 dy2
     lassign [lna_bus_via m2 D [expr {$right + 2.0}] $dx2] ox1 oy1 ox2 oy2
+    lna_cuts_row out_m2_via2 via2 [lna_counted via2] VDDA
     lassign [lna_port rl R1] rx1 ry1 rx2 ry2
     lassign [lna_m1_up rl R1 $rx1 $rx2] qx1 qy1 qx2 qy2
+    lna_cuts_row out_rl_via via1 [lna_counted via1] VDDA
     rect metal3 $ox1 $oy1 $width $oy2
     rect metal3 $qx1 $oy1 $qx2 $qy2
+    lna_conductor out_strip met3 [expr {$oy2 - $oy1}] VDDA
+    lna_conductor out_riser met3 [expr {$qx2 - $qx1}] VDDA
     dict set lna_impl::pins OUT [list metal3 [expr {$width - 1.0}] $oy1 $width $oy2]
 
     # VDDA: RL's R0 up to the top rail
     lassign [lna_port rl R0] rx1 ry1 rx2 ry2
     lassign [lna_m1_up rl R0 $rx1 $rx2] qx1 qy1 qx2 qy2
+    lna_cuts_row vdda_rl_via via1 [lna_counted via1] VDDA
     rect metal3 $qx1 $qy1 $qx2 $vdda
+    lna_conductor vdda_riser met3 [expr {$qx2 - $qx1}] VDDA
+    lna_conductor vdda_rail met3 $rail VDDA
     dict set lna_impl::pins VDDA [list metal3 [expr {$width - 1.0}] $vdda $width $height]
 
     # VSS: the rail, M1's source bus and pocket body, the replica's and the
@@ -378,10 +424,14 @@ proc atilay::lna_wiring {width height} {
     set cx1 [snap_near [expr {$column - 1.5}]]
     set cx2 [expr {$cx1 + 3.0}]
     lassign [lna_port m1 S] bx1 by1 bx2 by2
+    lna_counted via1
     lassign [lna_bus_via m1 S [expr {$bx1 + 2.0}] [expr {$bx2 - 2.0}]] vx1 vy1 vx2 vy2
+    lna_cuts_row vss_m1_via2 via2 [lna_counted via2] VSS
     lassign [lna_m1_up m1 B [expr {$bx1 + 2.0}] [expr {$bx2 - 2.0}]] wx1 wy1 wx2 wy2
     rect metal3 [expr {max($vx1, $wx1)}] $wy1 [expr {min($vx2, $wx2)}] $vy2
     rect metal3 $cx1 0 $cx2 $vy2
+    lna_conductor vss_column met3 [expr {$cx2 - $cx1}] VSS
+    lna_conductor vss_rail met3 $rail VSS
     lassign [lna_port m1r S] bx1 by1 bx2 by2
     lassign [lna_bus_via m1r S [expr {$bx2 - 12.0}] $bx2] vx1 vy1 vx2 vy2
     rect metal3 $vx1 $vy1 $cx2 $vy2
@@ -410,15 +460,21 @@ proc atilay::lna_wiring {width height} {
     # and the left edge, on met4 up the left side
     lassign [lna_port mirror_p S] bx1 by1 bx2 by2
     set x2 [expr {$nx1 - 2.0}]
+    lna_counted via2
     lassign [lna_bus_via mirror_p S $bx1 $x2] vx1 vy1 vx2 vy2
+    lna_cuts_row vddb_mirror_via2 via2 [lna_counted via2] VDDB
     lassign [lna_m1_up mirror_p B $bx1 $x2] wx1 wy1 wx2 wy2
     rect metal3 2.0 $wy1 $vx2 $vy2
+    lna_counted via3
     lna_via 3 2.2 $wy1 3.8 $vy2
+    lna_cuts_row vddb_via3 via3 [lna_counted via3] VDDB
+    lna_conductor vddb_sheet met3 [expr {$vy2 - $wy1}] VDDB
     lassign [lna_port m1 NW] bx1 by1 bx2 by2
     lassign [lna_m1_up m1 NW $bx1 [expr {$bx1 + 8.0}]] qx1 qy1 qx2 qy2
     rect metal3 2.0 $qy1 $qx2 $qy2
     rect metal3 2.0 [expr {$qy1 - 0.6}] 4.0 $qy2
     rect metal4 2.0 $wy1 4.0 $qy2
+    lna_conductor vddb_riser met4 2.0 VDDB
     lna_via 3 2.2 [expr {$qy1 - 0.5}] 3.8 [expr {$qy2 - 0.1}]
     dict set lna_impl::pins VDDB [list metal4 2.0 $wy1 4.0 [expr {$wy1 + 1.0}]]
 

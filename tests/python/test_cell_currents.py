@@ -26,8 +26,8 @@ def test_every_port_of_every_cell(point):
     cells = {cell for cell, _ in rows}
     assert cells == {dp.fet_cell(f)[0] for f in (design.m1, design.m2, design.m1r, design.m2r)} \
         | {dp.mirror_cell(m)[0] for m in (design.mirror_n, design.mirror_p)} \
-        | {dp.resistor_cell(r)[0] for r in (design.rl, design.shift)}
-    assert len(rows) == 4 * 2 + 2 * 3 + 2 * 2
+        | {dp.resistor_cell(r)[0] for r in (design.rl, design.shift)} | {"lna_core"}
+    assert len(rows) == 4 * 2 + 2 * 3 + 2 * 2 + 3
 
 
 def test_mirror_currents_add_up(point):
@@ -49,6 +49,10 @@ def test_mirror_currents_add_up(point):
     assert rows[(n, "IN")] == pytest.approx(design.iref * 1e3, rel=1e-6)
     assert rows[(m1, "D")] == pytest.approx(f["current_ma"], rel=1e-9)
     assert 1.8 < rows[(m1, "D")] < 2.0
+    # the core: VSS returns M1's current and the bias, IREF once
+    assert rows[("lna_core", "VSS")] == pytest.approx(f["idd_ma"], rel=1e-9)
+    assert rows[("lna_core", "VSS")] == pytest.approx(
+        rows[(m1, "D")] + rows[(p, "S")] + rows[(n, "IN")], rel=1e-6)
 
 
 @pytest.mark.parametrize("order", [("tt", "ff_cold"), ("ff_cold", "tt")])
