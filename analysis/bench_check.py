@@ -1,18 +1,23 @@
 # ==============================================================================
-# bench_check.py : schematic benches against the design point's predictions
+# bench_check.py : LNA benches against the design point's predictions
 # ==============================================================================
 
 import argparse
+import copy
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import corners as corner_set
+from . import coupling as coupling_check
+from . import design as sizing
 from . import design_point as dp
 from . import inputs as stated
 from . import model_check
 from . import spice
+from . import stage
+from .netlist import NetlistError, logical_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "build" / "xschem"
@@ -20,6 +25,7 @@ BENCHES = {"op": ("idd_ma", "ibias_ma", "iref_room_v"),
            "ac": ("gain_db", "isolation_db"),
            "noise": ("nf_db",)}
 SOURCE = {"gain_db": "ac", "excess": "noise", "ibias_ma": "op", "isolation_db": "ac"}
+CELL = "lna"
 
 
 class BenchCheckError(Exception):
@@ -100,6 +106,169 @@ def simulate(kit_root, corners, decks, folder, benches=tuple(BENCHES)):
 
 
 # ------------------------------------------------------------------------------
+# Extracted netlist
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Subcircuit:
+    path: Path            # extracted netlist it was read from
+    name: str
+    ports: list
+    parameters: list      # key=value words of its .subckt line
+    body: list            # element lines, continuations joined
+
+
+def words_of(header):
+    """Ports and parameters of a .subckt line."""
+    words = header.split()[2:]
+    return [w for w in words if "=" not in w], [w for w in words if "=" in w]
+
+
+def subcircuit(path, cell=CELL):
+    """One subcircuit of an extracted netlist, continuations joined and
+    comments dropped; the first line is the title. A missing or unreadable
+    file, a missing subcircuit, one defined twice or left open, and a line
+    inside it that is not an element stop."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchCheckError(f"bench check: cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise BenchCheckError(f"bench check: {path} is not text") from None
+    try:
+        lines = logical_lines(text.partition("\n")[2])
+    except NetlistError:
+        raise BenchCheckError(f"bench check: {path} opens with a continuation line") from None
+
+    header = None
+    body = []
+    inside = False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if not inside:
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+                if header is not None:
+                    raise BenchCheckError(f"bench check: {path} defines {cell} twice")
+                header = line
+                inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif keyword.startswith(".") or not keyword[0].isalpha() or len(words) < 3:
+            raise BenchCheckError(f"bench check: cannot read {line!r} in subcircuit {cell} "
+                                  f"of {path}")
+        else:
+            body.append(line)
+    if header is None:
+        raise BenchCheckError(f"bench check: {path} has no subcircuit {cell}")
+    if inside:
+        raise BenchCheckError(f"bench check: {path} leaves subcircuit {cell} open")
+    ports, parameters = words_of(header)
+    return Subcircuit(path, cell, ports, parameters, body)
+
+
+def in_order(wanted, ports, where):
+    """ports in the order of wanted, matched by name without regard to case;
+    a port missing from either side or named twice stops."""
+    by_name = {port.lower(): port for port in ports}
+    if len(by_name) != len(ports):
+        raise BenchCheckError(f"bench check: {where} names a port twice")
+    missing = [port for port in wanted if port.lower() not in by_name]
+    if missing:
+        raise BenchCheckError(f"bench check: {where} has no port {', '.join(missing)}")
+    known = {port.lower() for port in wanted}
+    extra = [port for port in ports if port.lower() not in known]
+    if extra:
+        raise BenchCheckError(f"bench check: {where} has port {', '.join(extra)}, "
+                              "which the bench's subcircuit lacks")
+    return [by_name[port.lower()] for port in wanted]
+
+
+def substitute(text, name, extracted):
+    """Deck text with its inline subcircuit of the extracted one's name
+    replaced by the extracted one, whose ports are put in the deck's order.
+    name is the deck's, for messages."""
+    cell = extracted.name
+    lines = text.splitlines()
+
+    def opens(line):
+        words = [word.lower() for word in line.split()[:2]]
+        return words == [".subckt", cell.lower()]
+
+    starts = [i for i, line in enumerate(lines) if opens(line)]
+    if len(starts) != 1:
+        held = "no" if not starts else f"{len(starts)} definitions of"
+        raise BenchCheckError(f"bench check: {name} holds {held} subcircuit {cell}")
+    start = starts[0]
+    header = lines[start]
+    end = start + 1
+    while end < len(lines) and lines[end].strip().startswith("+"):
+        header += " " + lines[end].strip()[1:]
+        end += 1
+    while end < len(lines):
+        keyword = (lines[end].split() or [""])[0].lower()
+        if keyword == ".ends":
+            break
+        if keyword == ".subckt":
+            raise BenchCheckError(f"bench check: {name} opens a subcircuit inside {cell}")
+        end += 1
+    else:
+        raise BenchCheckError(f"bench check: {name} leaves subcircuit {cell} open")
+
+    wanted, _ = words_of(header)
+    ordered = in_order(wanted, extracted.ports, f"subcircuit {cell} of {extracted.path}")
+    block = [f"* {cell} from {extracted.path}, ports in the bench's order",
+             " ".join([".subckt", cell, *ordered, *extracted.parameters]),
+             *extracted.body,
+             f".ends {cell}"]
+    return "\n".join(lines[:start] + block + lines[end + 1:]) + "\n"
+
+
+def write_decks(extracted, decks, folder, cell=CELL):
+    """Copies of the benches in folder, each with the subcircuit cell of
+    the extracted netlist in place of its own."""
+    extracted = subcircuit(extracted, cell)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for bench in BENCHES:
+        source = Path(decks) / f"tb_{bench}.spice"
+        try:
+            text = source.read_text()
+        except OSError as error:
+            raise BenchCheckError(f"bench check: cannot read {source}: "
+                                  f"{error.strerror}") from None
+        (folder / source.name).write_text(substitute(text, source, extracted))
+    return folder
+
+
+def layout_coupling(extracted, cell=CELL):
+    """Capacitance between IN and OUT of the extracted subcircuit, F."""
+    try:
+        _, total = coupling_check.coupling(extracted, "IN", "OUT", cell)
+    except coupling_check.CouplingError as error:
+        raise BenchCheckError(f"bench check: {error}") from None
+    return float(total)
+
+
+def with_coupling(predictions, inputs, corners, design, rg, extra, folder):
+    """Predictions whose isolation at each corner is the hand model's,
+    re-solved with the design's c_coupling raised by extra F; every other
+    figure stands."""
+    raised = replace(design, c_coupling=design.c_coupling + extra)
+    try:
+        models = sizing.evaluate(inputs, corners, raised, folder, rg)
+    except (spice.SpiceError, stage.StageError) as error:
+        raise BenchCheckError(f"bench check: {error}") from None
+    adjusted = copy.deepcopy(predictions)
+    for name, model in models.items():
+        if name not in adjusted:
+            raise BenchCheckError(f"bench check: no prediction at {name}")
+        adjusted[name]["figures"]["isolation_db"] = model.figures["isolation_db"]
+    return adjusted
+
+
+# ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
 
@@ -149,8 +318,20 @@ def lines_of(rows):
     return out
 
 
-def check(point, decks, folder, corner_names=None, figures=None):
-    data, _, _ = dp.load(point)
+@dataclass
+class Setting:
+    data: dict            # the design point
+    design: dp.Design
+    inputs: dict
+    kit_root: Path
+    corners: list
+    tolerances: list
+    benches: tuple
+
+
+def setting(point, corner_names=None, figures=None):
+    """The design point, inputs, corners and compared figures of a check."""
+    data, design, _ = dp.load(point)
     inputs = stated.load()
     if data["kit"] != inputs["kit"]:
         raise BenchCheckError(f"bench check: the design point is for kit {data['kit']!r}, "
@@ -166,26 +347,75 @@ def check(point, decks, folder, corner_names=None, figures=None):
     if not tolerances:
         raise BenchCheckError(f"bench check: no figure among {', '.join(figures)}")
     benches = tuple(b for b in BENCHES if any(SOURCE[t.bench] == b for t in tolerances))
-    sims = simulate(kit_root, corners, decks, folder, benches)
-    return compare(sims, data["predictions"], tolerances)
+    return Setting(data, design, inputs, kit_root, corners, tolerances, benches)
+
+
+def check(point, decks, folder, corner_names=None, figures=None):
+    setup = setting(point, corner_names, figures)
+    sims = simulate(setup.kit_root, setup.corners, decks, folder, setup.benches)
+    return compare(sims, setup.data["predictions"], setup.tolerances)
+
+
+@dataclass(frozen=True)
+class Coupling:
+    design: float         # F, the design's c_coupling
+    layout: float         # F, between IN and OUT of the extracted netlist
+    resolved: int         # corners whose isolation was re-solved
+
+    def line(self):
+        """Which coupling the isolation was predicted with."""
+        design, layout = self.design * 1e15, self.layout * 1e15
+        if not self.layout:
+            return (f"coupling IN-OUT: none in the layout; isolation predicted with the "
+                    f"committed {design:g} fF")
+        if not self.resolved:
+            return f"coupling IN-OUT: {layout:.4g} fF in the layout; isolation not compared"
+        corners = f"{self.resolved} corner{'' if self.resolved == 1 else 's'}"
+        return (f"coupling IN-OUT: {layout:.4g} fF in the layout; isolation re-solved at "
+                f"{corners} with {design:g} + {layout:.4g} = {design + layout:.4g} fF")
+
+
+def check_extracted(point, extracted, decks, folder, corner_names=None, figures=None):
+    """The check on copies of the benches in folder that hold the extracted
+    LNA, with the isolation predicted for the coupling between IN and OUT
+    that the layout adds to the design's. Rows and the Coupling used."""
+    setup = setting(point, corner_names, figures)
+    copies = write_decks(extracted, decks, folder)
+    extra = layout_coupling(extracted)
+    predictions = setup.data["predictions"]
+    resolved = 0
+    if extra and any(t.figure == "isolation_db" for t in setup.tolerances):
+        predictions = with_coupling(predictions, setup.inputs, setup.corners, setup.design,
+                                    setup.data["rg_m1_ohm"], extra, Path(folder) / "model")
+        resolved = len(setup.corners)
+    sims = simulate(setup.kit_root, setup.corners, copies, folder, setup.benches)
+    rows = compare(sims, predictions, setup.tolerances)
+    return rows, Coupling(setup.design.c_coupling, extra, resolved)
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m analysis.bench_check",
-                                     description="Schematic benches against the design point.")
+                                     description="LNA benches against the design point.")
     parser.add_argument("folder", nargs="?", default=str(ROOT / "build" / "bench_check"))
     parser.add_argument("--point", default=str(dp.COMMITTED))
     parser.add_argument("--decks", default=str(DECKS))
     parser.add_argument("--corner", action="append", help="one corner (default: all)")
     parser.add_argument("--figure", action="append",
                         help="one compared figure (default: all)")
+    parser.add_argument("--extracted", help="extracted netlist whose lna replaces the benches'")
     args = parser.parse_args(argv)
     try:
-        rows = check(args.point, args.decks, args.folder, args.corner, args.figure)
+        if args.extracted:
+            rows, coupling = check_extracted(args.point, args.extracted, args.decks,
+                                             args.folder, args.corner, args.figure)
+        else:
+            rows = check(args.point, args.decks, args.folder, args.corner, args.figure)
     except (BenchCheckError, dp.DesignPointError, stated.InputError,
             corner_set.CornerError) as error:
         print(error, file=sys.stderr)
         return 2
+    if args.extracted:
+        print(coupling.line())
     for line in lines_of(rows):
         print(line)
     misses = [row for row in rows if row.misses]
