@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup kit layout netlists schematic analysis design-point device-data figures decoupling characterise current-density test signoff pending tree clean
+.PHONY: all setup kit layout netlists schematic analysis design-point device-data figures decoupling characterise extracted-check current-density test signoff pending tree clean
 
 all: analysis current-density signoff
 
@@ -90,6 +90,14 @@ decoupling: kit netlists
 # kick at two more burst levels, in build/characterise; CI does not run this.
 characterise: kit netlists
 	$(PYTHON) -m analysis.characterise build/characterise
+
+# The model check on the benches with the extracted LNA in place of the
+# schematic's, at every corner, in build/bench_check/extracted; CI does not
+# run this.
+extracted-check: kit layout netlists
+	signoff extract signoff/lna.toml lna
+	$(PYTHON) -m analysis.bench_check build/bench_check/extracted \
+		--extracted build/extracted/lna.spice
 
 # DC current density of the LNA's cells against the kit's limits at 125 C,
 # with each port's largest current over the corners from the design point.

@@ -55,6 +55,7 @@ time is printed by `.ci/run` itself. The other targets are listed below.
 | `make figures` | the committed plots in `doc/figures`, tables in `doc/tables` and the picture of the LNA schematic, `doc/figures/lna_schematic.svg` (xschem in batch mode) |
 | `make decoupling` | the study of isolation and gain against the VCAS decoupling and of VBIAS's impedance, `doc/tables/decoupling_study.rst` (section 6.1); about 1 minute on 2 cores |
 | `make characterise` | the start-up and kick benches in their full form at every corner, with the kick at two more burst levels and with the first blocking capacitor, in `build/characterise/transient.txt` (section 6.3) |
+| `make extracted-check` | the model check of section 6.4 on the benches with the capacitance-extracted LNA in place of the schematic's, at every corner, in `build/bench_check/extracted`; about 2.5 minutes on 2 cores with the layout and netlists that it builds first |
 | `make current-density` | the DC current density of the LNA's cells against the kit's limits at 125 C, in `build/current_density/report.txt` (section 4.13), after `make layout`; `make` and CI run it |
 | `make pending` | the open items |
 | `make clean` | removes `build/` |
@@ -63,7 +64,7 @@ Every target that reads the kit first checks that `$PDK_ROOT` holds sky130A
 and stops with a message naming `PDK_ROOT` if it does not. An error in the
 layout build script stops `make layout` with its cause printed last.
 CI runs neither `make design-point`, `make device-data`, `make figures`,
-`make decoupling` nor `make characterise`.
+`make decoupling`, `make characterise` nor `make extracted-check`.
 `make test` holds the committed design point to a fresh run of its
 generator, and the committed bench network to its generated form. The
 generator's Monte Carlo (about 40 minutes) takes the committed table in that
@@ -1200,6 +1201,36 @@ ss_res_low against 50.45 dB (4.6 times the tolerance), and F - 1 reads
 0.237 at ss_hot against 0.120 (3.2 times), in the fault runs of
 `signoff run signoff/lna.toml`.
 
+With `--extracted NETLIST`, the check writes copies of the three benches
+into its folder in which the inline `lna` subcircuit is replaced by the
+`lna` subcircuit of the extracted netlist, its ports put in the benches'
+order by name, and runs on those. A port missing from either side, a
+missing subcircuit or a line that it cannot read stops with status 2. The
+capacitance between IN and OUT of the extracted subcircuit, read by
+`analysis.coupling`, is added to the design's 4 fF, and the isolation at
+each checked corner is then re-solved by the hand model with the sum; the
+other predictions stand. When that capacitance is zero the committed
+predictions stand and nothing is re-solved. The first line of the report
+names the coupling used. `make extracted-check` runs `signoff extract
+signoff/lna.toml lna` and then the check at every corner. On the layout of
+`make layout` it reads no capacitor between IN and OUT and misses on the
+isolation, as listed below (89 s on two cores for the check alone).
+
+| Figure | Worst corner | Bench | Predicted | Error over tolerance |
+|---|---|---|---|---|
+| gain_db | ss_cold | 52.580 dB | 53.179 dB | 0.400 |
+| excess | ss_hot | 0.11825 | 0.12111 | 0.079 |
+| current_ma | ss_cold | 1.8364 mA | 1.8366 mA | 0.002 |
+| isolation_db | ss_hot | 33.197 dB | 34.342 dB | 11.4 |
+
+The isolation reads 0.84 dB to 1.15 dB under the prediction at every
+corner. At tt it reads 35.29 dB against 35.28 dB with the extracted wiring
+capacitors removed, 34.95 dB without the 18 fF from IN to M1's drain (x)
+alone and 34.69 dB without the 41 fF from OUT to VCAS alone, so the layout
+couples OUT to IN through its other nets, which the IN to OUT capacitance
+does not count. `tests/python/test_extracted.py::test_extracted_lna_at_tt`
+fails on it.
+
 The times on one core are listed below.
 
 | Run | Time |
@@ -1301,7 +1332,15 @@ and every form of `make characterise` is checked to edit the netlisted
 benches as it must. The model check of section 6.4 is tested just inside
 and just past each tolerance on both sides, on the worst corner picked from
 unequal values in both orders, on missing, garbled and nan bench output, a
-missing prediction, the kit name nokit, and on the three benches at tt. The
+missing prediction, the kit name nokit, and on the three benches at tt. Its
+extracted form is tested on a small divider bench with the extracted
+subcircuit's ports in the bench's order and in another, which must give the
+same output, and on an extracted netlist without a port, with a port more,
+without the subcircuit, with it twice, left open or holding a line that is
+not an element, each of which must fail. Its isolation with 2 fF more at tt
+must fall, by 3.52 dB within 1 dB (the step of the coupling capacitor
+alone), and match the schematic's ac bench with 6 fF within the tolerance;
+the whole check runs on the extracted LNA at tt. The
 fault patch is checked to halve M1. The current density check of
 section 4.12 is tested just past and just inside the met2 and the via1
 limit, on the worst conductor and the worst cell picked from unequal
