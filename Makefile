@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup kit layout cells netlists schematic analysis design-point device-data figures decoupling characterise extracted-check current-density test signoff pending tree clean
+.PHONY: all setup kit layout cells netlists schematic analysis design-point device-data figures decoupling characterise own-extract extracted-check current-density test signoff pending tree clean
 
 all: analysis current-density signoff
 
@@ -97,6 +97,12 @@ characterise: kit netlists
 # The model check on the benches with the extracted LNA in place of the
 # schematic's, at every corner, in build/bench_check/extracted; CI does not
 # run this.
+# The project's own flat extraction of the LNA, for faults whose layout no
+# longer matches the schematic.
+own-extract: kit
+	$(MAGIC) layout/extract_lna.tcl < /dev/null > build/extract_lna.log 2>&1 \
+		&& grep -q "^written:" build/extract_lna.log || { cat build/extract_lna.log; exit 1; }
+
 extracted-check: kit layout netlists
 	signoff extract signoff/lna.toml lna
 	$(PYTHON) -m analysis.bench_check build/bench_check/extracted \

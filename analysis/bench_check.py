@@ -251,20 +251,49 @@ def layout_coupling(extracted, cell=CELL):
     return float(total)
 
 
-def with_coupling(predictions, inputs, corners, design, rg, extra, folder):
-    """Predictions whose isolation at each corner is the hand model's,
-    re-solved with the design's c_coupling raised by extra F; every other
-    figure stands."""
-    raised = replace(design, c_coupling=design.c_coupling + extra)
+def layout_wiring(extracted, cell=CELL):
+    """The extracted subcircuit's capacitors as the hand model's wiring:
+    {(node, node): F} between its nodes IN, x, OUT and vcas, every other
+    net counted as AC ground. Capacitors between two grounded nets drop
+    out. A model node that the netlist does not name stops."""
     try:
-        models = sizing.evaluate(inputs, corners, raised, folder, rg)
+        _, cells = coupling_check.read(extracted)
+    except coupling_check.CouplingError as error:
+        raise BenchCheckError(f"bench check: {error}") from None
+    scope = cells.get(cell.lower())
+    if scope is None:
+        raise BenchCheckError(f"bench check: {extracted} has no subcircuit {cell}")
+    nodes = {node.lower(): node for node in stage.NODES}
+    missing = [node for node in stage.NODES if node.lower() not in scope.nets]
+    if missing:
+        raise BenchCheckError(f"bench check: {extracted} names no net {', '.join(missing)}")
+    wiring = {}
+    for capacitor in scope.capacitors:
+        ends = [nodes.get(coupling_check.net(end), "ground")
+                for end in (capacitor.first, capacitor.second)]
+        if ends == ["ground", "ground"] or ends[0] == ends[1]:
+            continue
+        if ends[0] == "ground" or (ends[1] != "ground"
+                                   and stage.NODES.index(ends[1]) < stage.NODES.index(ends[0])):
+            ends.reverse()
+        key = tuple(ends)
+        wiring[key] = wiring.get(key, 0.0) + float(capacitor.value)
+    return wiring
+
+
+def with_wiring(predictions, inputs, corners, design, rg, wiring, folder, figures):
+    """Predictions whose compared figures at each corner are the hand
+    model's, re-solved with the layout's wiring; the others stand."""
+    try:
+        models = sizing.evaluate(inputs, corners, design, folder, rg, wiring)
     except (spice.SpiceError, stage.StageError) as error:
         raise BenchCheckError(f"bench check: {error}") from None
     adjusted = copy.deepcopy(predictions)
     for name, model in models.items():
         if name not in adjusted:
             raise BenchCheckError(f"bench check: no prediction at {name}")
-        adjusted[name]["figures"]["isolation_db"] = model.figures["isolation_db"]
+        for figure in figures:
+            adjusted[name]["figures"][figure] = model.figures[figure]
     return adjusted
 
 
@@ -357,40 +386,35 @@ def check(point, decks, folder, corner_names=None, figures=None):
 
 
 @dataclass(frozen=True)
-class Coupling:
-    design: float         # F, the design's c_coupling
-    layout: float         # F, between IN and OUT of the extracted netlist
-    resolved: int         # corners whose isolation was re-solved
+class Wiring:
+    coupling: float       # F, between IN and OUT of the extracted netlist
+    total: float          # F, every capacitor of the wiring
+    resolved: int         # corners re-solved with it
 
     def line(self):
-        """Which coupling the isolation was predicted with."""
-        design, layout = self.design * 1e15, self.layout * 1e15
-        if not self.layout:
-            return (f"coupling IN-OUT: none in the layout; isolation predicted with the "
-                    f"committed {design:g} fF")
-        if not self.resolved:
-            return f"coupling IN-OUT: {layout:.4g} fF in the layout; isolation not compared"
-        corners = f"{self.resolved} corner{'' if self.resolved == 1 else 's'}"
-        return (f"coupling IN-OUT: {layout:.4g} fF in the layout; isolation re-solved at "
-                f"{corners} with {design:g} + {layout:.4g} = {design + layout:.4g} fF")
+        """Which wiring the predictions were re-solved with."""
+        return (f"wiring: {self.total * 1e15:.4g} fF on the model's nodes, "
+                f"{self.coupling * 1e15:.4g} fF of it from IN to OUT beside the benches' "
+                f"package path; predictions re-solved at {self.resolved} corner"
+                f"{'' if self.resolved == 1 else 's'}")
 
 
 def check_extracted(point, extracted, decks, folder, corner_names=None, figures=None):
     """The check on copies of the benches in folder that hold the extracted
-    LNA, with the isolation predicted for the coupling between IN and OUT
-    that the layout adds to the design's. Rows and the Coupling used."""
+    LNA, against the hand model re-solved with the layout's wiring: its
+    capacitors between IN, X, OUT and VCAS and from each to AC ground, the
+    coupling from IN to OUT among them. Rows and the Wiring used."""
     setup = setting(point, corner_names, figures)
     copies = write_decks(extracted, decks, folder)
-    extra = layout_coupling(extracted)
-    predictions = setup.data["predictions"]
-    resolved = 0
-    if extra and any(t.figure == "isolation_db" for t in setup.tolerances):
-        predictions = with_coupling(predictions, setup.inputs, setup.corners, setup.design,
-                                    setup.data["rg_m1_ohm"], extra, Path(folder) / "model")
-        resolved = len(setup.corners)
+    wiring = layout_wiring(extracted)
+    compared = [t.figure for t in setup.tolerances]
+    predictions = with_wiring(setup.data["predictions"], setup.inputs, setup.corners,
+                              setup.design, setup.data["rg_m1_ohm"], wiring,
+                              Path(folder) / "model", compared)
     sims = simulate(setup.kit_root, setup.corners, copies, folder, setup.benches)
     rows = compare(sims, predictions, setup.tolerances)
-    return rows, Coupling(setup.design.c_coupling, extra, resolved)
+    used = Wiring(wiring.get(("IN", "OUT"), 0.0), sum(wiring.values()), len(setup.corners))
+    return rows, used
 
 
 def main(argv):
@@ -406,7 +430,7 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         if args.extracted:
-            rows, coupling = check_extracted(args.point, args.extracted, args.decks,
+            rows, used = check_extracted(args.point, args.extracted, args.decks,
                                              args.folder, args.corner, args.figure)
         else:
             rows = check(args.point, args.decks, args.folder, args.corner, args.figure)
@@ -415,7 +439,7 @@ def main(argv):
         print(error, file=sys.stderr)
         return 2
     if args.extracted:
-        print(coupling.line())
+        print(used.line())
     for line in lines_of(rows):
         print(line)
     misses = [row for row in rows if row.misses]

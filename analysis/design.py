@@ -74,16 +74,17 @@ def length_for(law, value, count=1, parallel=1):
 # ------------------------------------------------------------------------------
 
 def _evaluate(job):
-    inputs, corner, design, folder, rg = job
+    inputs, corner, design, folder, rg, wiring = job
     parts = net.Parts(inputs)
     bias = stg.bias(inputs["kit_root"], corner, design, folder, inputs["source"]["frequency"])
-    return stg.Model(design, bias, parts, rg).solve()
+    return stg.Model(design, bias, parts, rg, wiring=dict(wiring or {})).solve()
 
 
-def evaluate(inputs, corners, design, folder, rg):
+def evaluate(inputs, corners, design, folder, rg, wiring=None):
     """Hand models of a design at each corner, with the inputs passed to
-    every worker."""
-    jobs = [(inputs, c, design, Path(folder) / c.name, rg) for c in corners]
+    every worker; wiring adds capacitors of a layout between the model's
+    nodes (stage.Model)."""
+    jobs = [(inputs, c, design, Path(folder) / c.name, rg, wiring) for c in corners]
     models = spice.each(_evaluate, jobs)
     return {m.bias.corner.name: m for m in models}
 

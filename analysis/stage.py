@@ -312,6 +312,10 @@ def bench_network(parts, design, y_in, temp):
                             cin=y_in.imag / parts.omega, gin=y_in.real)
 
 
+# nodes of the small-signal model, in the order of its matrices
+NODES = ("IN", "x", "OUT", "vcas")
+
+
 @dataclass
 class Model:
     design: dp.Design
@@ -321,6 +325,9 @@ class Model:
     figures: dict = field(default_factory=dict)
     terms: dict = field(default_factory=dict)
     hand_only: dict = field(default_factory=dict)
+    # F, a layout's capacitors: (node, node) with nodes of NODES, "ground"
+    # standing for every net at AC ground
+    wiring: dict = field(default_factory=dict)
 
     @property
     def frequency(self):
@@ -352,6 +359,16 @@ class Model:
         y[3, 1] = y_of(m2, "g", "s", omega)
         y[3, 2] = y_of(m2, "g", "d", omega)
         y[3, 3] = y_of(m2, "g", "g", omega) + y_gate
+        for (a, b), c in self.wiring.items():
+            if a not in NODES or (b not in NODES and b != "ground") or a == b:
+                raise StageError(f"stage: no capacitor of the wiring can join {a} and {b}")
+            i = NODES.index(a)
+            y[i, i] += 1j * omega * c
+            if b != "ground":
+                j = NODES.index(b)
+                y[j, j] += 1j * omega * c
+                y[i, j] -= 1j * omega * c
+                y[j, i] -= 1j * omega * c
         return y
 
     def amplifier(self, omega):

@@ -187,6 +187,13 @@ proc atilay::lna_cuts {} {
     set lna_impl::cuts {}
 }
 
+# A name on an inner net, which is no port, so that an extraction of the
+# layout alone names the net as the schematic does.
+proc atilay::lna_name {name layer x1 y1 x2 y2} {
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    label $name c $layer
+}
+
 proc atilay::lna_wire {layer x1 y1 x2 y2} {
     rect $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
                 [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -394,6 +401,7 @@ proc atilay::lna_wiring {width height} {
     lassign [lna_bus_via m2 S $left $right] tx1 ty1 tx2 ty2
     lna_cuts_row x_m2_via2 via2 [lna_counted via2] VDDA
     rect metal3 $sx1 $sy1 $tx2 $ty2
+    lna_name x metal3 $sx1 $sy2 $tx2 $ty1
     lna_conductor x_sheet met3 [expr {$tx2 - $sx1}] VDDA
 
     # OUT: M2's drain bus to RL's R1 and on to the right edge
@@ -454,6 +462,7 @@ proc atilay::lna_wiring {width height} {
     lassign [lna_port mirror_p OUT] px1 py1 px2 py2
     lassign [lna_m1_up mirror_p IN $ix1 [expr {$px1 - 0.4}]] qx1 qy1 qx2 qy2
     rect metal3 $nx1 $ny1 $nx2 $qy2
+    lna_name pm metal3 $nx1 $ny2 $nx2 [expr {$ny2 + 1.0}]
     rect metal3 $qx1 $qy1 $nx2 $qy2
 
     # VDDB: the pfet mirror's source and n-tap ring, the pocket's n-well ring
@@ -485,6 +494,7 @@ proc atilay::lna_wiring {width height} {
     set jx2 [expr {$jx1 + 1.0}]
     rect metal2 [expr {$ax2 - 1.0}] [expr {$ay1 + 0.2}] $jx2 [expr {$ay2 - 0.2}]
     rect metal2 $jx1 [expr {$by1 + 0.1}] $jx2 [expr {$ay2 - 0.2}]
+    lna_name xr metal2 $jx1 [expr {$by2 + 0.5}] $jx2 [expr {$by2 + 1.0}]
     rect metal2 $jx1 [expr {$by1 + 0.1}] [expr {$bx1 + 1.0}] [expr {$by2 - 0.1}]
 
     # vcas: M2's right gate bar, down the right of M2 to the pfet mirror's
@@ -496,6 +506,7 @@ proc atilay::lna_wiring {width height} {
     lassign [lna_port mirror_p OUT] px1 py1 px2 py2
     lassign [lna_bus_via mirror_p OUT [expr {$vx1 - 6.0}] $vx2] ux1 uy1 ux2 uy2
     rect metal3 $vx1 $uy1 $vx2 $gy2
+    lna_name vcas metal3 $vx1 [expr {$uy2 + 1.0}] $vx2 [expr {$uy2 + 2.0}]
     lassign [lna_port shift R0] rx1 ry1 rx2 ry2
     lassign [lna_m1_up shift R0 $rx1 $rx2] qx1 qy1 qx2 qy2
     rect metal3 $qx1 $qy1 $vx2 $qy2

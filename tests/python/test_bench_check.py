@@ -124,6 +124,8 @@ def test_fault_patch_halves_m1(folder):
     copy = folder / "copy"
     (copy / "xschem").mkdir(parents=True, exist_ok=True)
     (copy / "xschem" / "lna.sch").write_text((ROOT / "xschem" / "lna.sch").read_text())
+    (copy / "layout").mkdir(parents=True, exist_ok=True)
+    (copy / "layout" / "lna.tcl").write_text((ROOT / "layout" / "lna.tcl").read_text())
     assert PATCH.read_text().startswith("deliberate test bug")
     subprocess.run(["patch", "-s", "-p1", "-i", str(PATCH)], cwd=copy, check=True)
     path = netlist.write(copy / "xschem" / "lna.sch", folder / "netlist", True)

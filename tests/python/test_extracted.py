@@ -100,26 +100,44 @@ def test_layout_coupling_of_a_bad_netlist_stops(name, message):
         bc.layout_coupling(CASES / name)
 
 
-def test_coupling_lines():
-    assert bc.Coupling(4e-15, 0.0, 0).line() == (
-        "coupling IN-OUT: none in the layout; isolation predicted with the committed 4 fF")
-    assert bc.Coupling(4e-15, 2e-15, 1).line() == (
-        "coupling IN-OUT: 2 fF in the layout; isolation re-solved at 1 corner "
-        "with 4 + 2 = 6 fF")
+def test_layout_wiring_by_node_pair():
+    """Pairs folded in either order, pieces of a net folded into it, other
+    nets taken as AC ground, and capacitors among grounded nets or from a
+    net to itself dropped."""
+    wiring = bc.layout_wiring(CASES / "extracted_wiring.spice")
+    assert wiring == pytest.approx({("IN", "OUT"): 2.5e-15, ("IN", "ground"): 10e-15,
+                                    ("IN", "x"): 3e-15, ("OUT", "vcas"): 4e-15,
+                                    ("OUT", "ground"): 1e-15, ("vcas", "ground"): 6e-15})
+
+
+@pytest.mark.parametrize("name, message", [
+    ("extracted_same.spice", "names no net x, vcas"),
+    ("extracted_other_cell.spice", "has no subcircuit lna"),
+    ("extracted_garbled.spice", "bench check"),
+    ("no_such_extracted.spice", "cannot read")])
+def test_layout_wiring_of_a_bad_netlist_stops(name, message):
+    with pytest.raises(bc.BenchCheckError, match=message):
+        bc.layout_wiring(CASES / name)
+
+
+def test_wiring_line():
+    assert bc.Wiring(2e-15, 26.5e-15, 1).line() == (
+        "wiring: 26.5 fF on the model's nodes, 2 fF of it from IN to OUT beside the "
+        "benches' package path; predictions re-solved at 1 corner")
 
 
 def test_two_femtofarads_lower_the_isolation_at_tt(inputs, folder):
-    """The re-solved isolation at tt with 2 fF more, against two other
-    calculations. The OUT-to-IN capacitance carries most of the isolation's
-    transfer, so 4 fF to 6 fF takes about 20 log10(6/4) = 3.52 dB off it;
-    M1's own path through Cgd1 keeps the move about 0.6 dB under that, and
-    a doubled or halved step, 1.6 dB and 1.9 dB away, falls outside 1 dB.
-    The schematic's ac bench with its coupling capacitor at 6 fF holds the
-    re-solved figure to the check's own tolerance."""
+    """The re-solved isolation at tt with 2 fF more from IN to OUT, against
+    two other calculations. The OUT-to-IN capacitance carries most of the
+    isolation's transfer, so 4 fF to 6 fF takes about 20 log10(6/4) =
+    3.52 dB off it; M1's own path through Cgd1 keeps the move about 0.6 dB
+    under that, and a doubled or halved step, 1.6 dB and 1.9 dB away, falls
+    outside 1 dB. The schematic's ac bench with its coupling capacitor at
+    6 fF holds the re-solved figure to the check's own tolerance."""
     data, design, _ = dp.load()
     tt = [corner_set.by_name(corner_set.load(), "tt")]
-    adjusted = bc.with_coupling(data["predictions"], inputs, tt, design, data["rg_m1_ohm"],
-                                2e-15, folder / "model")
+    adjusted = bc.with_wiring(data["predictions"], inputs, tt, design, data["rg_m1_ohm"],
+                              {("IN", "OUT"): 2e-15}, folder / "model", ["isolation_db"])
     before = data["predictions"]["tt"]["figures"]["isolation_db"]
     after = adjusted["tt"]["figures"]["isolation_db"]
     assert after < before
@@ -145,10 +163,10 @@ def test_two_femtofarads_lower_the_isolation_at_tt(inputs, folder):
 def test_extracted_lna_at_tt(folder):
     subprocess.run(["signoff", "extract", "signoff/lna.toml", "lna"], cwd=ROOT,
                    capture_output=True, text=True, timeout=600, check=True)
-    rows, coupling = bc.check_extracted(dp.COMMITTED, ROOT / "build" / "extracted" / "lna.spice",
-                                        ROOT / "build" / "xschem", folder, ["tt"])
+    rows, used = bc.check_extracted(dp.COMMITTED, ROOT / "build" / "extracted" / "lna.spice",
+                                    ROOT / "build" / "xschem", folder, ["tt"])
     assert [row.figure for row in rows] == ["gain_db", "excess", "current_ma", "isolation_db"]
-    assert coupling.resolved == (1 if coupling.layout else 0)
+    assert used.resolved == 1 and used.total > 0
     misses = [f"{row.figure}: bench {row.simulated:.5g}, predicted {row.predicted:.5g}"
               for row in rows if row.misses]
     assert not misses
