@@ -436,7 +436,7 @@ proc atilay::lna_wiring {width height} {
     lassign [lna_bus_via m1 S [expr {$bx1 + 2.0}] [expr {$bx2 - 2.0}]] vx1 vy1 vx2 vy2
     lna_cuts_row vss_m1_via2 via2 [lna_counted via2] VSS
     lassign [lna_m1_up m1 B [expr {$bx1 + 2.0}] [expr {$bx2 - 2.0}]] wx1 wy1 wx2 wy2
-    rect metal3 [expr {max($vx1, $wx1)}] $wy1 [expr {min($vx2, $wx2)}] $vy2
+    rect metal3 [expr {min(max($vx1, $wx1), $cx1)}] $wy1 [expr {max(min($vx2, $wx2), $cx2)}] $vy2
     rect metal3 $cx1 0 $cx2 $vy2
     lna_conductor vss_column met3 [expr {$cx2 - $cx1}] VSS
     lna_conductor vss_rail met3 $rail VSS
