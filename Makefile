@@ -6,9 +6,9 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all setup kit layout cells netlists schematic analysis design-point device-data figures decoupling characterise own-extract extracted-check current-density test signoff pending tree clean
+.PHONY: all setup kit layout cells netlists schematic analysis design-point device-data figures decoupling characterise own-extract coupling extracted-check current-density test signoff pending tree clean
 
-all: analysis current-density signoff
+all: analysis current-density signoff coupling extracted-check
 
 # Tools that come with the machine are checked; Debian packages and the
 # Python packages are installed where missing.
@@ -103,7 +103,15 @@ own-extract: kit
 	$(MAGIC) layout/extract_lna.tcl < /dev/null > build/extract_lna.log 2>&1 \
 		&& grep -q "^written:" build/extract_lna.log || { cat build/extract_lna.log; exit 1; }
 
-extracted-check: kit layout netlists
+# The LNA's own checks on signoff's extraction of the built layout, after
+# make layout netlists: the coupling from IN to OUT within 2 fF, and the
+# model check at every corner against the hand model re-solved with the
+# layout's wiring.
+coupling: kit setup
+	signoff extract signoff/lna.toml lna
+	$(PYTHON) -m analysis.coupling build/extracted/lna.spice --cell lna
+
+extracted-check: kit setup
 	signoff extract signoff/lna.toml lna
 	$(PYTHON) -m analysis.bench_check build/bench_check/extracted \
 		--extracted build/extracted/lna.spice

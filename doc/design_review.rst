@@ -432,9 +432,9 @@ and M2.
        design point's sizes, through symbols whose netlists are the cells'
        own subcircuits, and each of those cells is signed off as a primitive
        before the LNA uses it (plan, section 7.2)
-     - The LNA's cells signed off as primitives, and the schematic that
-       instantiates them; LVS of the LNA comes with the layout, not built
-       yet (unbuilt:lna_layout)
+     - The LNA's cells signed off as primitives, the schematic that
+       instantiates them, and LVS of the LNA's layout against it in
+       signoff's run of signoff/lna.toml
    * - 30
      - An open cascode gate escapes the gain row on the project's own
        extraction, and signoff's rc netlist is too slow for CI
@@ -452,10 +452,11 @@ and M2.
        cascode_gate_open has an LVS entry and a gain entry, the latter on the
        project's own extraction of the faulted copy, and every layout fault's
        build redoes the extraction (plan, sections 7.2 and 10)
-     - Covered by the LNA layout, not built yet: the cascode_gate_open
-       entries, the comparison of the reduced and full netlists and CI's time
-       on 2 cores (unbuilt:lna_layout, unbuilt:lna_extracted,
-       unbuilt:cascode_gate_open)
+     - The cascode_gate_open entries: lvs, and the gain of the project's
+       extracted check on its own extraction of the faulted copy. The
+       comparison of the reduced and full rc netlists and CI's time with
+       them come with the resistance extraction, not built yet
+       (unbuilt:lna_extracted)
    * - 31
      - The bench's 4 fF between IN and OUT is either lost to the model check
        or counted twice once the layout exists
@@ -470,8 +471,11 @@ and M2.
        less by a check of the project, which folds the pieces of each net of
        an rc netlist (NET__*) into their net, and the model check adds the
        coupling that it reads to the prediction (plan, sections 4 and 7.2)
-     - The coupling check comes with the layout, not built yet
-       (unbuilt:lna_layout); the benches keep 4 fF between IN and OUT
+     - analysis/coupling.py (make coupling, in CI) reads 0 fF between IN
+       and OUT of the extracted layout; its tests include an rc-form case
+       and two met1 wires against the hand estimate. The benches keep 4 fF,
+       and the extracted model check re-solves the hand model with the
+       layout's wiring, the coupling among it
    * - 32
      - The isolation check cannot see a guard ring that ptap_ring draws in a
        child cell
@@ -482,9 +486,8 @@ and M2.
      - The top cell lna is the ptap_ring wrapper around a core cell that
        holds every other cell and the wiring, and the guard_ring_deleted
        patch makes the bare core the top cell (plan, section 7.2)
-     - Covered by the LNA layout, not built yet: the isolation check on the
-       built LNA and the guard_ring_deleted fault (unbuilt:lna_layout,
-       unbuilt:guard_ring_deleted)
+     - The isolation check passes on the built LNA
+       (isolation_built_lna), and the guard_ring_deleted entry fails it
    * - 33
      - The decoupling cannot be drawn by mim_array and takes the LNA past its
        area row
@@ -520,9 +523,9 @@ and M2.
        replica's buses carry M1's current per finger, and the project's
        current-density check covers every rail, strap and bus against the
        kit's limits derated to 125 C (plan, sections 4 and 7.2)
-     - The current-density check of the cells; the op bench on the
-       rc-extracted netlist is covered by the LNA layout, not built yet
-       (unbuilt:lna_extracted)
+     - The current-density check of the cells and of the LNA core's
+       wiring; the op bench on the rc-extracted netlist comes with the
+       resistance extraction, not built yet (unbuilt:lna_extracted)
    * - 35
      - M1's current depends on there being no DC current into IN
      - M1 runs at 49 mV of overdrive behind the 1 MOhm feed. At ss_hot, 1 nA
@@ -572,5 +575,5 @@ and M2.
      - low
      - The own goals are rewritten to the extracted rows when the layout
        lands, and the two pending rows go (plan, section 7.2)
-     - Covered by the LNA layout, not built yet: the goals check of the
-       LNA's sign-off run (unbuilt:lna_layout)
+     - The goals of the LNA's sign-off read the extracted rows, and the two
+       pending rows went with the layout

@@ -410,7 +410,7 @@ proc atilay::lna_wiring {width height} {
     lna_cuts_row out_m2_via2 via2 [lna_counted via2] VDDA
     lassign [lna_port rl R1] rx1 ry1 rx2 ry2
     lassign [lna_m1_up rl R1 $rx1 $rx2] qx1 qy1 qx2 qy2
-    lna_cuts_row out_rl_via via1 [lna_counted via1] VDDA
+    lna_cuts_row out_rl_via via [lna_counted via1] VDDA
     rect metal3 $ox1 $oy1 $width $oy2
     rect metal3 $qx1 $oy1 $qx2 $qy2
     lna_conductor out_strip met3 [expr {$oy2 - $oy1}] VDDA
@@ -420,7 +420,7 @@ proc atilay::lna_wiring {width height} {
     # VDDA: RL's R0 up to the top rail
     lassign [lna_port rl R0] rx1 ry1 rx2 ry2
     lassign [lna_m1_up rl R0 $rx1 $rx2] qx1 qy1 qx2 qy2
-    lna_cuts_row vdda_rl_via via1 [lna_counted via1] VDDA
+    lna_cuts_row vdda_rl_via via [lna_counted via1] VDDA
     rect metal3 $qx1 $qy1 $qx2 $vdda
     lna_conductor vdda_riser met3 [expr {$qx2 - $qx1}] VDDA
     lna_conductor vdda_rail met3 $rail VDDA

@@ -16,10 +16,12 @@ deep n-well pocket that isolates it from the substrate, the nfet current
 and pfet current mirrors of the bias, the res_high_po resistor of the load, a
 common-centroid differential pair, a MIM capacitor array with binary
 groups and a MIM decoupling array. A Tcl script checks that the input device sits in its pocket inside
-the guard ring. The amplifier follows (section 6). The hand
+the guard ring. The amplifier follows (section 6): its schematic on the
+library's cells, and its layout from the same cells, signed off on the
+layout's capacitance extraction (section 6.5). The hand
 analysis, which chose the input network and sized the amplifier, is the Python package
 `analysis/`. Its design point, `analysis/design_point.json`, holds the sizes
-that the schematic and the layout will take, with the figures that the hand
+that the schematic and the layout take, with the figures that the hand
 model predicts for them at every corner (doc/hand_analysis.rst).
 
 ## 2. Set-up
@@ -46,7 +48,10 @@ time is printed by `.ci/run` itself. The other targets are listed below.
 
 | Target | Result |
 |---|---|
-| `make layout` | `build/mag`, `build/gds`, `build/netlist` (subcircuits) and `build/report` (computed figures) |
+| `make layout` | `build/mag`, `build/gds`, `build/netlist` (subcircuits) and `build/report` (computed figures), the LNA among them (section 6.5) |
+| `make cells` | the same without the set-up, for the layout faults' builds |
+| `make own-extract` | the project's own flat extraction of the LNA, `build/extracted/lna_own.spice`, after `make layout` |
+| `make coupling` | the capacitance between IN and OUT of signoff's extraction of the LNA against 2 fF (section 6.5), after `make layout`; `make` and CI run it |
 | `make netlists` | the netlists of the LNA schematic and its testbenches in `build/xschem` (section 6.1), after `make layout` |
 | `make schematic` | the committed schematic, symbols and testbenches in `xschem/`, from the design point |
 | `make analysis` | the hand analysis figures in `build/analysis/report.txt`, the device data of the CI cut in `build/analysis/device_data.csv`, and the design point against ngspice at every corner in `build/analysis/model_check.txt` |
@@ -55,7 +60,7 @@ time is printed by `.ci/run` itself. The other targets are listed below.
 | `make figures` | the committed plots in `doc/figures`, tables in `doc/tables` and the picture of the LNA schematic, `doc/figures/lna_schematic.svg` (xschem in batch mode) |
 | `make decoupling` | the study of isolation and gain against the VCAS decoupling and of VBIAS's impedance, `doc/tables/decoupling_study.rst` (section 6.1); about 1 minute on 2 cores |
 | `make characterise` | the start-up and kick benches in their full form at every corner, with the kick at two more burst levels and with the first blocking capacitor, in `build/characterise/transient.txt` (section 6.3) |
-| `make extracted-check` | the model check of section 6.4 on the benches with the capacitance-extracted LNA in place of the schematic's, at every corner, in `build/bench_check/extracted`; about 2.5 minutes on 2 cores with the layout and netlists that it builds first |
+| `make extracted-check` | the model check of section 6.4 on the benches with the capacitance-extracted LNA in place of the schematic's, at every corner, in `build/bench_check/extracted`, after `make layout netlists`; 132 s on 2 cores; `make` and CI run it |
 | `make current-density` | the DC current density of the LNA's cells against the kit's limits at 125 C, in `build/current_density/report.txt` (section 4.13), after `make layout`; `make` and CI run it |
 | `make pending` | the open items |
 | `make clean` | removes `build/` |
@@ -64,7 +69,7 @@ Every target that reads the kit first checks that `$PDK_ROOT` holds sky130A
 and stops with a message naming `PDK_ROOT` if it does not. An error in the
 layout build script stops `make layout` with its cause printed last.
 CI runs neither `make design-point`, `make device-data`, `make figures`,
-`make decoupling`, `make characterise` nor `make extracted-check`.
+`make decoupling` nor `make characterise`.
 `make test` holds the committed design point to a fresh run of its
 generator, and the committed bench network to its generated form. The
 generator's Monte Carlo (about 40 minutes) takes the committed table in that
@@ -849,8 +854,8 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 
 | Configuration | Verdict |
 |---|---|
-| signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the twenty-seven cells, the rows mirror_error and res_error are met at every corner that they name, and the stretch rows are measured (mirror_sigma 0.0141, pair_offset 1.19 mV, cap_ratio 1.516 % at worst) |
-| signoff/lna.toml | SIGNOFF OPEN: every row, the ringdown row among them, is met on the schematic at all eleven corners (section 6.2) and stands open until the layout exists; the start-up row is recorded; the faults of the halved input device pass |
+| signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the fifty-three cells, the LNA's among them, the rows mirror_error and res_error are met at every corner that they name, and the stretch rows are measured (mirror_sigma 0.0141, pair_offset 1.19 mV, cap_ratio 1.516 % at worst) |
+| signoff/lna.toml | SIGNOFF PASS: drc, lvs and pex pass for the layout, every row is met on its capacitance extraction at all eleven corners (section 6.5), the goals are met, the start-up row is recorded, and the six fault entries pass; the rows on the resistance extraction stay open in `signoff/pending` (`unbuilt:lna_extracted`) |
 
 Open items, each own test case that misses, and their reasons are in
 `signoff/pending`. Eight own cases miss at present. The extracted input device
@@ -867,8 +872,9 @@ Vdsat at ss, res high, 125 C and 1.62 V (`doc/design_review.rst`, finding
 4kTR in ngspice against the 10 % bar, because its body is a voltage-dependent
 expression that ngspice treats as noiseless (finding 2). The res_high_po of
 the load gives 100.00 %. Since the design point carries the drain and source
-diffusion that rf_nfet draws, the noise of the load and the cascode reads
-F - 1 of 0.00507 at ff_hot against its budget of 0.005 (`doc/hand_analysis.rst`,
+diffusion that rf_nfet draws and models VCAS's admittance, the noise of the
+load and the cascode reads F - 1 of 0.00523 at ff_hot against its budget of
+0.005 (`doc/hand_analysis.rst`,
 section 7.4). The bias current reads 0.98 mA against the plan's 0.5 mA,
 because the replica ratio of 4 that fits 0.5 mA leaves sigma/mean of M1's
 current at 0.038 against its 0.035 budget (section 6 and
@@ -1193,43 +1199,45 @@ The hand model holds VCAS's admittance from an AC run of the bias network
 tolerance is 0.1 dB. While the model held VCAS at AC ground the isolation
 read 0.60 dB to 0.82 dB under it, with a tolerance of 1.5 dB.
 
-The fault `input_fingers_halved` (`tests/faults/input_fingers_halved.patch`)
-halves M1 in the schematic. It fails no binding row, so two fault entries of
-`signoff/lna.toml` run the model check on the patched schematic, one on the
-gain and one on F - 1. On the patched schematic the gain reads 43.47 dB at
-ss_res_low against 50.45 dB (4.6 times the tolerance), and F - 1 reads
-0.237 at ss_hot against 0.120 (3.2 times), in the fault runs of
-`signoff run signoff/lna.toml`.
-
 With `--extracted NETLIST`, the check writes copies of the three benches
 into its folder in which the inline `lna` subcircuit is replaced by the
 `lna` subcircuit of the extracted netlist, its ports put in the benches'
 order by name, and runs on those. A port missing from either side, a
 missing subcircuit or a line that it cannot read stops with status 2. The
-capacitance between IN and OUT of the extracted subcircuit, read by
-`analysis.coupling`, is added to the design's 4 fF, and the isolation at
-each checked corner is then re-solved by the hand model with the sum; the
-other predictions stand. When that capacitance is zero the committed
-predictions stand and nothing is re-solved. The first line of the report
-names the coupling used. `make extracted-check` runs `signoff extract
-signoff/lna.toml lna` and then the check at every corner. On the layout of
-`make layout` it reads no capacitor between IN and OUT and misses on the
-isolation, as listed below (89 s on two cores for the check alone).
+hand model is then solved again at each checked corner with the layout's
+wiring: every capacitor of the extracted subcircuit between its nodes IN,
+X, OUT and VCAS, and from each of them to any other net, which counts as AC
+ground. The coupling from IN to OUT is one of those capacitors. A netlist
+that does not name the four nodes stops. The first line of the report
+gives the wiring used. `make extracted-check` runs `signoff extract
+signoff/lna.toml lna` and then the check at every corner (132 s on two
+cores, after `make layout netlists`); CI runs it. On the layout of
+`make layout` the wiring holds 1277 fF on the four nodes and none from IN to
+OUT, and the figures are listed below.
 
 | Figure | Worst corner | Bench | Predicted | Error over tolerance |
 |---|---|---|---|---|
-| gain_db | ss_cold | 52.580 dB | 53.179 dB | 0.400 |
-| excess | ss_hot | 0.11825 | 0.12111 | 0.079 |
+| gain_db | ff_cold | 51.180 dB | 51.178 dB | 0.001 |
+| excess | ff_cold | 0.06342 | 0.06209 | 0.071 |
 | current_ma | ss_cold | 1.8364 mA | 1.8366 mA | 0.002 |
-| isolation_db | ss_hot | 33.197 dB | 34.342 dB | 11.4 |
+| isolation_db | ss_hot | 33.197 dB | 33.185 dB | 0.118 |
 
-The isolation reads 0.84 dB to 1.15 dB under the prediction at every
-corner. At tt it reads 35.29 dB against 35.28 dB with the extracted wiring
-capacitors removed, 34.95 dB without the 18 fF from IN to M1's drain (x)
-alone and 34.69 dB without the 41 fF from OUT to VCAS alone, so the layout
-couples OUT to IN through its other nets, which the IN to OUT capacitance
-does not count. `tests/python/test_extracted.py::test_extracted_lna_at_tt`
-fails on it.
+Held to the committed predictions alone, without the wiring, the isolation
+read 0.84 dB to 1.15 dB under them at every corner. The 18 fF from IN to X
+and the 41 fF from OUT to VCAS, most of them inside the rf_nfet cells
+between their buses and gate straps, carry that difference: at tt the
+bench read 35.29 dB with every wiring capacitor removed, 34.95 dB without
+the first alone and 34.69 dB without the second alone, against 34.38 dB as
+extracted.
+
+The fault `input_fingers_halved` (`tests/faults/input_fingers_halved.patch`)
+halves M1 in the schematic and the layout alike, so LVS still passes (run
+on the patched copy with `signoff run signoff/lna.toml --only drc,lvs`). It
+fails no binding row, so two fault entries of `signoff/lna.toml` run the
+extracted check at tt on the project's own extraction of the patched
+layout (section 6.5), one on the gain and one on F - 1. There the gain reads
+45.40 dB against 51.58 dB (4.1 times the tolerance) and F - 1 0.150 against
+0.083 (2.7 times).
 
 The times on one core are listed below.
 
@@ -1248,6 +1256,113 @@ spec rows, of which the kick bench at eleven corners is about 610 s, and
 Section 6.3 projects the kick bench alone on it at 35 minutes on two cores
 with the reduced extraction that the plan names, which the layout issues
 must measure and cut.
+
+### 6.5 Layout
+
+`layout/lna.tcl` draws the LNA from the signed-off cells of section 6.1.
+`atilay::lna_parts` reads the cells' sizes from `analysis/design_point.json`,
+and `layout/build.tcl` builds the cells and places them from that one list.
+The core cell `lna_core` places the cells and draws only wires, vias, pins
+and the names of its inner nets (x, vcas, xr, pm). The top cell `lna` is the
+ptap_ring wrapper around the core on VSS, at 1 um, whose bottom side is tied
+to the core's VSS rail by via stacks every 40 um, so that
+`layout/check_isolation.tcl` finds the guard ring in the top cell's own
+paint. The check passes on the built LNA in `make test`. The layout is
+268.3 um by 144.3 um, 38,724 um2 (the area row of the run below). The
+floorplan is listed below.
+
+| Region | Contents |
+|---|---|
+| Top, left to right | IN on the left edge, M1 in its deep n-well pocket, M2 above it, RL turned by 180 degrees to its right, OUT on the right edge |
+| Top edge | VDDA rail on met3 |
+| Below the amplifier | replica row (M1r, M2r, R_shift), the pfet mirror, then the nfet mirror |
+| Right of the bias | the VCAS decoupling, the VBIAS decoupling above it |
+| Bottom edge | VSS rail on met3, joined to both decoupling plates |
+
+The nets are wired as listed below. Stacked vias are painted after every
+metal, because Magic replaces a contact that a later metal is painted over.
+
+| Net | Wiring |
+|---|---|
+| IN | met3 from M1's left gate bar to the left edge, across the guard ring |
+| X | one met3 sheet, 43.7 um wide, from M1's drain bus to M2's source bus, with via2 along both |
+| OUT | met3 strip along M2's drain bus to RL's R1 and the right edge |
+| VCAS | met3 from M2's right gate bar down the right of M2 to the pfet mirror's output, R_shift's R0 and M2r's left gate bar; met4 to the VCAS decoupling |
+| VBIAS | met4 from the VBIAS decoupling to M2r's drain, R_shift's R1, M1r's right gate bar and the right edge |
+| VSS | met3 column between M1r and M2r from M1's source bus and pocket body to the rail, with M1r's and the nfet mirror's sources |
+| VDDB | met3 over the pfet mirror's source and n-tap ring, met4 up the left side to the pocket's n-well ring, pin on the left edge |
+| IREF, pm, xr | met3 from the nfet mirror's input strap to the left edge; met3 from its output to the pfet mirror's input strap; met2 between M1r and M2r |
+
+Magic 8.3.629 writes the RPM implant of a res_poly cell only the first time
+that cell's GDS is written in a session, and without RPM the resistors
+extract as res_generic_po. The build writes every primitive first, so
+`layout/lna_gds.tcl` writes `build/gds/lna.gds` from the saved layouts in a
+session of its own.
+
+The core writes the rows of its current paths into
+`build/report/lna_core.rpt` for the current-density check of section 4.13,
+which takes the core's currents from the design point (VDDA 1.906 mA, VSS
+2.888 mA, VDDB 0.975 mA). Its cut counts are taken one short of what fits
+along each side of an array, as Magic aligns the cuts to its grid: RL's R0
+stack is counted 48 via1 cuts where the GDS holds 63. The worst row of the
+core is the via3 array that carries VDDB to the left side, at 0.599 of its
+limit, and the worst of the VSS path is the met3 column at 0.501.
+
+`signoff/lna.toml` names `build/gds/lna.gds` with parasitics "c". In the run
+`signoff run signoff/lna.toml` on six cores of this machine (7 min 12 s)
+drc, lvs, pex, spec, goals and faults passed, and the verdict was SIGNOFF
+PASS. Each row's worst corner and figure on the extracted layout are listed
+below beside the schematic's of section 6.2.
+
+| Row | Limit | Extracted layout | Corner | Schematic | Corner |
+|---|---|---|---|---|---|
+| nf | at most 1.5 dB | 0.485 dB | ss_hot | 0.499 dB | ss_hot |
+| gain | at least 18 dB | 49.36 dB | ff_hot | 49.75 dB | ff_hot |
+| idd | at most 5 mA | 2.888 mA | ff_cold | 2.888 mA | ff_cold |
+| isolation | at least 30 dB | 33.20 dB | ss_hot | 34.35 dB | ss_hot |
+| bias_mismatch | at most 0.05 | 0.0282 (40 samples) | tt | 0.0278 | tt |
+| ringdown | at most 0.5 | 0.455 | ss_hot | 0.352 | ss_hot |
+| gain_spread_db (goal) | at most 3 dB | 2.00 dB | | 2.09 dB | |
+| bias_drift (goal) | at most 0.15 | 0.026 | | 0.026 | |
+| iref_room_v (goal) | at least 0.4 V | 0.879 V | ss_cold | 0.879 V | ss_cold |
+| area (stretch) | at most 50,000 um2 | 38,724 um2 | | | |
+
+The layout's capacitance at IN (43 fF to VSS and 18 fF to X) detunes the
+tank that the committed tuning capacitor was set for, so the gain at tt
+falls from 51.84 dB to 51.36 dB. The ringdown row keeps 9 % of margin at
+ss_hot. The resistance of the wiring is not extracted yet
+(`unbuilt:lna_extracted`).
+
+The coupling check, `python -m analysis.coupling NETLIST --cell lna`, sums
+the capacitors between IN and OUT of an extracted netlist, folding the
+pieces of a split net (IN__3) into their net, and holds the sum to 2 fF or
+less. It exits 0 within the limit, 1 over it and 2 when it cannot run (a
+missing or unreadable file, a capacitor or value it cannot read, a missing
+cell or net). `make coupling` runs it on signoff's extraction, and CI runs
+it. The LNA reads 0 fF: IN and OUT lie further apart than the 8 um over
+which the kit's Magic rules couple wires. The check's hand case is two met1
+wires of 100 um at 0.5 um, whose extraction reads 5.867 fF, equal to
+44 aF x 100 um / (0.5 um + 0.25 um) from the kit's sidewall figures
+(`tests/python/test_coupling.py`).
+
+The layout faults are listed below, each a patch in `tests/faults/` and an
+entry of `signoff/lna.toml` whose build runs `make cells` in the faulted
+copy. The two entries of the halved input device are those of section 6.4.
+`layout/extract_lna.tcl` (`make own-extract`) is the project's own flat
+extraction of `build/gds/lna.gds`, with the inner nets named as the core
+labels them, for the faults whose layout no longer matches the schematic.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| metal1_spacing | a met1 tab in the core 0.1 um from M2's ring | drc |
+| guard_ring_deleted | the bare core as the top cell | `layout/check_isolation.tcl`: no guard ring |
+| cascode_gate_open | the met3 from M2's right gate bar to VCAS left out | lvs; and the gain of the extracted check at tt on the own extraction |
+| input_fingers_halved | M1 of 56 fingers in the schematic and the layout | the extracted check at tt on the own extraction: gain and F - 1 |
+
+The six entries passed in 98 s in the run above. signoff's spec check would
+catch the open gate on its own gain row only by running the whole
+specification on a clean and a faulted copy, so the entry reads the gain
+with the project's check.
 
 ## 7. Tests
 
