@@ -29,11 +29,11 @@ and carries 1.9 mA; the cascode M2 has 192 fingers of 2 um at 0.3 um; the
 load is 4 strings of res_high_po (441 Ohm at tt); IREF of 7.42 uA enters an
 nfet mirror (1:4) whose output feeds a pfet mirror (1:32), which biases both
 through a replica scaled down by 2 and a res_high_po level shift. The hand
-model predicts 0.28 dB to 0.52 dB of noise figure, 49.8 dB to 53.3 dB of
-gain, at least 34.9 dB of isolation with the 4 fF coupling budget over the
-eleven corners, and a sigma/mean of M1's current of 0.027 at most under
+model predicts 0.28 dB to 0.52 dB of noise figure, 49.7 dB to 53.2 dB of
+gain, at least 34.3 dB of isolation with the 4 fF coupling budget over the
+eleven corners, and a sigma/mean of M1's current of 0.0273 at most under
 mismatch. Every budget of the plan's section 4 closes at every corner except
-the noise of the load and the cascode, 1.4 % over at ff_hot, and the bias
+the noise of the load and the cascode, 4.6 % over at ff_hot, and the bias
 current, 0.98 mA against 0.5 mA (sections 6.4 and 7.4). The sizes and predictions are in
 analysis/design_point.json, which ``make design-point`` writes
 (analysis/design.py) and which ``make test`` holds to a fresh run of that
@@ -962,7 +962,7 @@ More M1 fingers raise gm but also Cgd1 and C_in, which raise the return path
 and the gate resistance's cost, so the series sources at ss_hot are least
 near 112 fingers. A wider M2 helps both budgets. M2 of 192 fingers closes the
 series sources and brings the load and cascode to their budget, which the
-design point misses by 1.4 % at ff_hot (section 7.4). M2 of 256 fingers
+design point misses by 4.6 % at ff_hot (section 7.4). M2 of 256 fingers
 gains under 2 % more and reaches the rf_nfet procedure's limit of 256
 fingers. The noise map below shows the M1 trade at the design point's IR
 drops.
