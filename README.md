@@ -1239,16 +1239,19 @@ layout (section 6.5), one on the gain and one on F - 1. There the gain reads
 45.40 dB against 51.58 dB (4.1 times the tolerance) and F - 1 0.150 against
 0.083 (2.7 times).
 
-The times on one core are listed below.
+The times of each bench at tt on one core are listed below, on the
+schematic (`--schematic`, before the layout) and on the capacitance
+extraction of the layout (`signoff sim signoff/lna.toml BENCH --corner tt`,
+run while CI held two other cores).
 
-| Run | Time |
-|---|---|
-| `signoff sim signoff/lna.toml op --corner tt --samples 0` | 2.3 s |
-| `signoff sim signoff/lna.toml ac --corner tt --samples 0` | 4.4 s |
-| `signoff sim signoff/lna.toml noise --corner tt --samples 0` | 2.6 s |
-| `signoff sim signoff/lna.toml op --corner tt --samples 40` | 66 s |
-| `signoff sim signoff/lna.toml startup --corner tt --schematic` | 8 s |
-| `signoff sim signoff/lna.toml kick --corner tt --schematic` | 111 s |
+| Bench | Schematic | Extracted layout |
+|---|---|---|
+| op, no mismatch (`--samples 0`) | 2.3 s | 5.5 s |
+| ac (`--samples 0`) | 4.4 s | 7.1 s |
+| noise (`--samples 0`) | 2.6 s | 6.0 s |
+| op, 40 mismatch samples | 66 s | 72 s |
+| startup | 8 s | 15 s |
+| kick, burst and floor runs | 111 s | 147 s |
 
 In the clean-clone CI run on two cores the lna sign-off took 716 s for the
 spec rows, of which the kick bench at eleven corners is about 610 s, and
@@ -1382,8 +1385,15 @@ off-chip networks of section 6, and the list of files written outside
 check of section 4.9 is run on hand-written layouts that pass and that miss
 one ring side, the guard ring, the inner rings or part of the pocket, place
 the guard ring in a child cell or over another well, or are missing, garbled
-or of another scale, and on the built test structure whole and with its
-guard ring cut, and its loop decision on unequal shapes in both orders.
+or of another scale, on a pocket cell written without a magscale line at
+the 0.01 um grid (which passes) and at the numbers of 1 2 (whose n-well
+ring then leaves the guard ring's hole), on the built test structure whole
+and with its guard ring cut, and on the built LNA, and its loop decision on
+unequal shapes in both orders. `tests/python/test_lna_layout.py` holds the
+built LNA to its plan: the core places each of the design point's cells once
+under its part's name and paints only wiring, and the top cell holds the
+core and the guard ring's paint alone; a foreign or renamed cell, a device
+in the core, another top cell and a missing layout each fail.
 The mirror's tests cover its unit order (counts, the middle place of one
 input unit and a shared centroid for an even count), its netlist and its row
 length against a calculation of its geometry. The pair's tests cover the
