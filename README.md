@@ -837,6 +837,7 @@ passes.
 | mirror_p_w24p00_l2p00_r32_bus1p50 | IN 0.030, OUT 0.945, S 0.975 | source bus | 0.822 |
 | res_poly_w1p41_l6p46_s1_p4_bus3p00 (RL) | R0, R1 1.906 | R0 bus | 0.803 |
 | res_poly_w5p73_l4p44_s1_p1 (R_shift) | R0, R1 0.945 | R0 bus | 0.597 |
+| lna_core (the LNA's wiring, section 6.5) | VDDA 1.906, VSS 2.888, VDDB 0.975 | VDDB via3 array | 0.599 |
 
 The buses set every figure: each is taken as fed from one end, so the whole
 port current crosses its width. Every column, lead, head and cut stays
