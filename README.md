@@ -37,12 +37,15 @@ section 3:
 Both first run `make setup`, which checks the tools that come with the
 machine, installs the Debian packages of section 3 where they are missing,
 and puts the packages of `requirements.txt` into `build/venv`. On this
-machine with two cores, `make test` took 588 s and `make` (the analysis and
-both sign-off runs) 1312 s in a clean-clone CI run of 1919 s in all (commit
-98463fe, `taskset -c 0,1 bash .ci/run` with an empty HOME). Before the sizes
-of section 4.11 were added, the run took 1802 s (commit 6b23787). The start-up and kick benches were to
-keep CI within 30 minutes, and that target is missed by 119 s; CI's limit
-is 60 minutes. `signoff/pending` holds no row for it, because its locked
+machine with two cores, `make test` took 834 s and `make` (the analysis,
+both sign-off runs on the layout's extraction, the coupling and the
+extracted model check) 1839 s in a clean-clone CI run of 2697 s in all
+(commit f970c44, `taskset -c 0,1 bash .ci/run` with an empty HOME, while
+other runs held the machine's other cores). That run failed only on three
+fault entries whose command read an extraction that the clean copy had not
+made, which the next commit mends. Before the layout, the run took 1919 s
+(commit 98463fe). The start-up and kick benches were to keep CI within 30
+minutes, and that target is missed; CI's limit is 60 minutes. `signoff/pending` holds no row for it, because its locked
 list admits only rows of sign-off checks and of own test cases, and the
 time is printed by `.ci/run` itself. The other targets are listed below.
 
