@@ -17,7 +17,7 @@ from . import inputs as stated
 from . import model_check
 from . import spice
 from . import stage
-from .netlist import NetlistError, logical_lines
+from .netlist import NetlistError, file_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "build" / "xschem"
@@ -131,15 +131,9 @@ def subcircuit(path, cell=CELL):
     inside it that is not an element stop."""
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchCheckError(f"bench check: cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise BenchCheckError(f"bench check: {path} is not text") from None
-    try:
-        lines = logical_lines(text.partition("\n")[2])
-    except NetlistError:
-        raise BenchCheckError(f"bench check: {path} opens with a continuation line") from None
+        lines = file_lines(path)
+    except NetlistError as error:
+        raise BenchCheckError(f"bench check: {error}") from None
 
     header = None
     body = []
@@ -240,15 +234,6 @@ def write_decks(extracted, decks, folder, cell=CELL):
                                   f"{error.strerror}") from None
         (folder / source.name).write_text(substitute(text, source, extracted))
     return folder
-
-
-def layout_coupling(extracted, cell=CELL):
-    """Capacitance between IN and OUT of the extracted subcircuit, F."""
-    try:
-        _, total = coupling_check.coupling(extracted, "IN", "OUT", cell)
-    except coupling_check.CouplingError as error:
-        raise BenchCheckError(f"bench check: {error}") from None
-    return float(total)
 
 
 def layout_wiring(extracted, cell=CELL):

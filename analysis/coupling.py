@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
-from .netlist import NetlistError, logical_lines
+from .netlist import NetlistError, file_lines
 
 # exit codes
 OVER_LIMIT = 1
@@ -71,15 +71,9 @@ def read(path):
     its name nor a parameter."""
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise CouplingError(f"coupling: cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise CouplingError(f"coupling: {path} is not text") from None
-    try:
-        lines = logical_lines(text.partition("\n")[2])
-    except NetlistError:
-        raise CouplingError(f"coupling: {path} opens with a continuation line") from None
+        lines = file_lines(path)
+    except NetlistError as error:
+        raise CouplingError(f"coupling: {error}") from None
 
     top = Scope()
     cells = {}

@@ -54,6 +54,22 @@ def logical_lines(text):
     return lines
 
 
+def file_lines(path):
+    """The logical lines of a netlist file after its title line; a missing,
+    unreadable or binary file, or one that opens with a continuation, stops."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise NetlistError(f"{path} is not text") from None
+    try:
+        return logical_lines(text.partition("\n")[2])
+    except NetlistError:
+        raise NetlistError(f"{path} opens with a continuation line") from None
+
+
 def instance(line):
     words = line.split()
     params = {}

@@ -84,21 +84,8 @@ def test_garbled_extracted_stops_the_check(folder, capsys):
 
 
 # ------------------------------------------------------------------------------
-# Coupling between IN and OUT
+# Wiring of the extracted layout
 # ------------------------------------------------------------------------------
-
-def test_layout_coupling_reads_in_to_out():
-    assert bc.layout_coupling(CASES / "extracted_same.spice") == pytest.approx(2e-15)
-    assert bc.layout_coupling(CASES / "extracted_reordered.spice") == 0
-
-
-@pytest.mark.parametrize("name, message", [
-    ("extracted_other_cell.spice", "has no subcircuit lna"),
-    ("no_such_extracted.spice", "cannot read")])
-def test_layout_coupling_of_a_bad_netlist_stops(name, message):
-    with pytest.raises(bc.BenchCheckError, match=message):
-        bc.layout_coupling(CASES / name)
-
 
 def test_layout_wiring_by_node_pair():
     """Pairs folded in either order, pieces of a net folded into it, other
