@@ -53,7 +53,7 @@ cells: kit
 PYTHON := PYTHONDONTWRITEBYTECODE=1 build/venv/bin/python
 
 # Schematic netlists in build/xschem, by xschem in batch mode (analysis/netlist.py).
-SCHEMATICS := lna tb_op tb_ac tb_noise tb_startup tb_kick
+SCHEMATICS := lna tb_op tb_ac tb_noise tb_startup tb_kick tb_spec_ac tb_spec_noise
 
 netlists: kit layout
 	rm -rf build/xschem

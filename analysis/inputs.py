@@ -13,7 +13,7 @@ DEFAULT = HERE / "inputs.toml"
 # Every key that the analysis reads, by table.
 KEYS = {
     "source": ["frequency", "coil_r", "coil_l", "temp"],
-    "parts": ["esl", "q_cap", "esr_floor", "q_ind", "r_bias", "c_block",
+    "parts": ["esl", "q_cap", "esr_floor", "q_ind", "r_bias", "r_feed", "c_block",
               "c_bypass", "c_amp"],
     "study": ["rp_min", "rp_max", "rp_points", "rn", "rn_design", "rp_first"],
     "note": ["w_eff", "v_on", "gamma", "delta", "c", "r_opt", "l_opt",

@@ -24,7 +24,13 @@ PORTS = (("IN", "in"), ("VBIAS", "out"), ("OUT", "out"), ("IREF", "in"),
 TWO_PINS = ((0, -30, "p"), (0, 30, "m"))
 
 
-BENCHES = ("op", "ac", "noise", "startup", "kick")
+BENCHES = ("op", "ac", "noise", "startup", "kick", "spec_ac", "spec_noise")
+
+# Benches of the nf, gain and isolation rows, which take the specification's
+# source (benches/spec_source.sp). The others take the bench network, and
+# tb_ac and tb_noise on it hold the design point's model check.
+SPEC_SOURCE = ("spec_ac", "spec_noise")
+SOURCE_FILE = ROOT / "benches" / "spec_source.sp"
 
 
 class SchematicError(Exception):
@@ -171,6 +177,15 @@ def network_symbol():
     return symbol("subcircuit", "@name @pinlist bench_network ctune=@ctune cblock=@cblock",
                   "name=xnet ctune=10p cblock=47p",
                   (("emf", "inout"), ("in", "out"), ("vbias", "inout")), extra)
+
+
+def source_symbol():
+    source = "[file normalize [file dirname [abs_sym_path spec_source.sym]]/../benches/spec_source.sp]"
+    extra = f'spice_sym_def="tcleval(.include {source})"'
+    return symbol("subcircuit", "@name @pinlist spec_source cblock=@cblock rbias=@rbias",
+                  "name=xsrc cblock=100p rbias=1Meg",
+                  (("emf", "inout"), ("in", "out"), ("vbias", "inout"), ("tap", "inout")),
+                  extra)
 
 
 # ------------------------------------------------------------------------------
@@ -334,13 +349,21 @@ def frequency_text(inputs):
     return f"{inputs['source']['frequency']:.9g}"
 
 
-def coil_r():
-    """Rcoil of the bench network, which the noise bench divides by."""
-    for line in dp.BENCH_NETWORK.read_text().splitlines():
+def coil_r(path):
+    """Rcoil of a bench's source file, which the noise bench divides by: a
+    number, or {name} of a .param in the same file."""
+    params = {}
+    for line in path.read_text().splitlines():
         words = line.split()
+        if len(words) >= 4 and words[0] == ".param" and words[2] == "=":
+            params[words[1]] = words[3]
         if len(words) >= 4 and words[0] == "Rcoil":
-            return float(words[3])
-    raise SchematicError(f"schematic: {dp.BENCH_NETWORK} has no Rcoil")
+            value = params.get(words[3][1:-1], "") if words[3].startswith("{") else words[3]
+            try:
+                return float(value)
+            except ValueError:
+                raise SchematicError(f"schematic: {path} gives Rcoil as {words[3]}") from None
+    raise SchematicError(f"schematic: {path} has no Rcoil")
 
 
 # The kick burst starts at the EMF at t = 0 and lasts a whole number of RF
@@ -400,15 +423,40 @@ def startup_control(design, inputs):
             ".endc"]
 
 
+def tuning_control(frequency):
+    """Control lines that tune the specification's source at the bench's
+    corner: an AC current into tap reads the susceptance there, and lshunt
+    is set to resonate it out. The run leaves vemf at ac 1 and iprobe at 0."""
+    return ["alter vemf ac = 0",
+            "alter iprobe ac = 1",
+            f"ac lin 1 {frequency} {frequency}",
+            "let susceptance = imag(1 / v(tap))",
+            f"let lshunt = 1 / ({2 * math.pi:.17g} * {frequency} * susceptance)",
+            "setplot const",
+            "let lshunt = ac1.lshunt",
+            "print lshunt",
+            "alter l.xsrc.lshunt = $&lshunt",
+            "alter iprobe ac = 0",
+            "alter vemf ac = 1"]
+
+
 def testbench(kind, design, inputs):
     sheet = Sheet()
     _, lna_places = lna_symbol()
-    _, net_places = network_symbol()
     sheet.add("lna.sym", "name=xlna", pin_places(lna_places),
               {port: port.lower() for port, _ in PORTS})
-    sheet.add("bench_network.sym", f"name=xnet ctune={design.c_tune:.9g} "
-              f"cblock={design.c_block:.9g}", pin_places(net_places),
-              {"emf": "emf", "in": "in", "vbias": "vbias"})
+    if kind in SPEC_SOURCE:
+        _, source_places = source_symbol()
+        sheet.add("spec_source.sym", f"name=xsrc cblock={design.c_block:.9g} "
+                  f"rbias={inputs['parts']['r_feed']:.9g}", pin_places(source_places),
+                  {"emf": "emf", "in": "in", "vbias": "vbias", "tap": "tap"})
+        sheet.add("isource.sym", f"name=Iprobe value={quoted('dc 0 ac 0')}", TWO_PINS,
+                  {"p": "0", "m": "tap"})
+    else:
+        _, net_places = network_symbol()
+        sheet.add("bench_network.sym", f"name=xnet ctune={design.c_tune:.9g} "
+                  f"cblock={design.c_block:.9g}", pin_places(net_places),
+                  {"emf": "emf", "in": "in", "vbias": "vbias"})
 
     # supplies, load and coupling budget; VSS returns to ground through a meter
     sheet.add("vsource.sym", "name=Vss value=0", TWO_PINS, {"p": "vss", "m": "0"})
@@ -442,6 +490,9 @@ def testbench(kind, design, inputs):
     else:
         sheet.add("isource.sym", f"name=Iref value={design.iref:.9g}", TWO_PINS,
                   {"p": "vddb", "m": "iref"})
+    tuning = tuning_control(frequency_text(inputs)) if kind in SPEC_SOURCE else []
+    if kind in SPEC_SOURCE:
+        kind = kind.removeprefix("spec_")
     if kind == "ac":
         sheet.add("isource.sym", f"name=Iinject value={quoted('dc 0 ac 0')}", TWO_PINS,
                   {"p": "0", "m": "out"})
@@ -460,7 +511,7 @@ def testbench(kind, design, inputs):
     elif kind == "kick":
         control = options + kick_control(inputs)
     elif kind == "ac":
-        control = [*options, ".control",
+        control = [*options, ".control", *tuning,
                    f"ac lin 1 {frequency} {frequency}",
                    "let gain = mag(v(out))",
                    "let gain_db = 20 * log10(gain)",
@@ -471,8 +522,16 @@ def testbench(kind, design, inputs):
                    "let isolation_db = 20 * log10(mag(v(out)) / mag(v(in)))",
                    "print isolation_db",
                    ".endc"]
+    elif tuning:
+        source = 4 * constants.BOLTZMANN * constants.T0 * coil_r(SOURCE_FILE)
+        # inoise_spectrum is onoise_spectrum over the gain from the EMF
+        control = [*options, ".control", *tuning,
+                   f"noise v(out) vemf lin 1 {frequency} {frequency} 1",
+                   f"let nf_db = 10 * log10(1 + inoise_spectrum^2 / {source:.9g})",
+                   "print nf_db",
+                   ".endc"]
     else:
-        source = 4 * constants.BOLTZMANN * constants.T0 * coil_r()
+        source = 4 * constants.BOLTZMANN * constants.T0 * coil_r(dp.BENCH_NETWORK)
         control = [*options, ".control",
                    f"ac lin 1 {frequency} {frequency}",
                    "let gain = mag(v(out))",
@@ -596,7 +655,7 @@ def held(path, design):
 
 def files(design, inputs):
     out = {"lna.sch": lna_schematic(design), "lna.sym": lna_symbol()[0],
-           "bench_network.sym": network_symbol()[0]}
+           "bench_network.sym": network_symbol()[0], "spec_source.sym": source_symbol()[0]}
     for _, kind, cell, _, _ in cells(design):
         out[f"{cell}.sym"] = cell_symbol(kind, cell)
     for kind in BENCHES:

@@ -225,14 +225,37 @@ def test_bench_deck(netlists, design, bench):
     read = netlist.read(netlists[bench])
     top = {item.name: item for item in read.top}
     assert top["xlna"].nodes == ["in", "vbias", "out", "iref", "vdda", "vddb", "vss"]
-    assert top["xnet"].nodes == ["emf", "in", "vbias"] and top["xnet"].cell == "bench_network"
-    assert read.includes == [str(dp.BENCH_NETWORK)]
-    assert "bench_network" not in read.subcircuits
+    if bench[3:] in schematic.SPEC_SOURCE:
+        assert top["xsrc"].nodes == ["emf", "in", "vbias", "tap"]
+        assert top["xsrc"].cell == "spec_source" and "xnet" not in top
+        assert read.includes == [str(schematic.SOURCE_FILE)]
+        assert float(top["xsrc"].params["cblock"]) == pytest.approx(design.c_block, rel=1e-9)
+        assert "Iprobe 0 tap dc 0 ac 0" in lines
+    else:
+        assert top["xnet"].nodes == ["emf", "in", "vbias"] and top["xnet"].cell == "bench_network"
+        assert read.includes == [str(dp.BENCH_NETWORK)] and "xsrc" not in top
+        assert float(top["xnet"].params["ctune"]) == pytest.approx(design.c_tune, rel=1e-9)
+    assert "bench_network" not in read.subcircuits and "spec_source" not in read.subcircuits
     assert "Vss vss 0 0" in lines
     assert "Cload out 0 2.5e-13 m=1" in lines
     assert "Ccouple out in 4e-15 m=1" in lines
     assert {"rshunt=1e12", "wnflag=1"} <= set(read.options)
-    assert float(top["xnet"].params["ctune"]) == pytest.approx(design.c_tune, rel=1e-9)
+
+
+def test_spec_source_benches_feed(netlists, inputs):
+    for bench in ("tb_spec_ac", "tb_spec_noise"):
+        top = {item.name: item for item in netlist.read(netlists[bench]).top}
+        assert float(top["xsrc"].params["rbias"]) == inputs["parts"]["r_feed"]
+
+
+@pytest.mark.parametrize("bench", ["tb_spec_ac", "tb_spec_noise"])
+def test_spec_source_tuned_before_every_run(netlists, bench):
+    lines = deck_lines(netlists[bench])
+    runs = [i for i, line in enumerate(lines) if line.startswith(("ac ", "noise "))]
+    tuned = lines.index("alter l.xsrc.lshunt = $&lshunt")
+    assert lines[runs[0]].startswith("ac ") and runs[0] < tuned < runs[1]
+    assert lines.index("alter iprobe ac = 1") < runs[0]
+    assert tuned < lines.index("alter iprobe ac = 0") < runs[1]
 
 
 def test_op_bench_stand_in_reference(netlists, design):
@@ -241,12 +264,33 @@ def test_op_bench_stand_in_reference(netlists, design):
     assert f".param iref = {design.iref:.9g}" in lines
 
 
+def test_noise_bench_reads_coil_of_source(netlists):
+    lines = deck_lines(netlists["tb_spec_noise"])
+    nf = [line for line in lines if line.startswith("let nf_db = ")]
+    assert schematic.coil_r(schematic.SOURCE_FILE) == 1.7
+    assert len(nf) == 1 and nf[0].startswith("let nf_db = 10 * log10(1 + inoise_spectrum^2 / ")
+    source = float(nf[0].split("/ ")[-1].rstrip(")"))
+    assert source == pytest.approx(4 * 1.380649e-23 * 290 * 1.7, rel=1e-8)
+
+
 def test_noise_bench_reads_coil_of_network(netlists):
     lines = deck_lines(netlists["tb_noise"])
     source = [line.split()[3] for line in lines if line.startswith("let source = ")]
-    assert schematic.coil_r() == 1.7
+    assert schematic.coil_r(dp.BENCH_NETWORK) == 1.7
     assert len(source) == 1 and float(source[0]) == pytest.approx(4 * 1.380649e-23 * 290 * 1.7,
                                                                   rel=1e-8)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("Rcoil emf coil {rc} noisy=0\n", "gives Rcoil as {rc}"),
+    (".param rc = 1.7x\nRcoil emf coil {rc} noisy=0\n", "gives Rcoil as {rc}"),
+    ("Rcoil emf coil one noisy=0\n", "gives Rcoil as one"),
+    ("Lcoil coil tank 56n\n", "has no Rcoil")])
+def test_coil_r_garbled(folder, text, says):
+    path = folder / "source.sp"
+    path.write_text(text)
+    with pytest.raises(schematic.SchematicError, match=says.replace("{", r"\{").replace("}", r"\}")):
+        schematic.coil_r(path)
 
 
 def test_startup_bench_ramps_both_supplies(netlists, design, inputs):

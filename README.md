@@ -1027,16 +1027,43 @@ a wrong net or an extra instance each fail there.
 
 ### 6.2 Testbenches
 
-Each testbench holds the LNA symbol, the bench network
-(`benches/bench_network.sp`, included), 250 fF from OUT to ground, the 4 fF
-coupling budget from OUT to IN and `.option rshunt=1e12`. Both supplies are
-at vdd, and ramp to it in the start-up bench. The benches are listed below.
+Each testbench holds the LNA symbol, a source network, 250 fF from OUT to
+ground, the 4 fF coupling budget from OUT to IN and `.option rshunt=1e12`.
+Both supplies are at vdd, and ramp to it in the start-up bench.
+
+The specification sets the source of the nf, gain and isolation rows: the
+coil stepped up off-chip to a parallel-equivalent source of 100 kOhm whose
+inductance resonates out the LNA input at 200 MHz. `tb_spec_ac` and
+`tb_spec_noise`, which signoff runs for those rows, include
+`benches/spec_source.sp`. There the EMF drives the coil, then a lossless
+series capacitor of 1.649 pF, which with the coil presents 100.0 kOhm at
+200 MHz, to node TAP, and a lossless shunt inductor from TAP to ground. At
+each corner the bench first drives TAP with an AC current, reads the
+susceptance there and sets the inductor to 1/(w B), so that it resonates
+out what the LNA shows through its blocking capacitor (it prints lshunt).
+With lossless step-up parts the source's noise is the coil's alone, so the
+noise figure against Rcoil equals the noise figure against 100 kOhm at
+290 K. The LNA's own off-chip parts keep their stated losses: the 100 pF
+blocking capacitor from TAP to IN, and the gate feed from VBIAS to IN, a
+noisy resistor (`r_feed` in `analysis/inputs.toml`).
+`tests/python/test_spec_source.py` holds the source to hand values: 100 kOhm
+in parallel with the feed at TAP, the tuned inductor within 1e-4 of the
+hand value for two loads, under 1e-3 of the source's conductance left
+untuned, and the network's own noise figure (the feed and the blocking
+capacitor's ESR) within 0.003 dB.
+
+The other benches include the tuned coil of section 6,
+`benches/bench_network.sp`. `tb_ac` and `tb_noise` on it hold the design
+point's model check (section 6.4); signoff does not run them. The benches
+are listed below.
 
 | Bench | IREF | Prints | Definition |
 |---|---|---|---|
 | `tb_op` | stand-in source from VDDB whose current falls to zero within 0.1 V of VDDB | idd_ma, ibias_ma, iref_room_v | current returned through VSS (on a 0 V source), which counts IREF once, current from VDDA, and VDDB less the IREF pin |
-| `tb_ac` | ideal | gain_db, isolation_db | 20 log10 of v(OUT) over the EMF at 200 MHz, and of v(OUT) over v(IN) for an AC current into OUT with the EMF shorted |
-| `tb_noise` | ideal | nf_db | 10 log10(1 + Sout/(4 k 290 K Rcoil G^2)), with G from an AC run of the same deck |
+| `tb_spec_ac` | ideal | lshunt, gain_db, isolation_db | the tuned inductor; 20 log10 of v(OUT) over the EMF at 200 MHz, and of v(OUT) over v(IN) for an AC current into OUT with the EMF shorted |
+| `tb_spec_noise` | ideal | lshunt, nf_db | the tuned inductor; 10 log10(1 + Sin/(4 k 290 K Rcoil)), with Sin the output noise over the gain from the EMF (ngspice's inoise_spectrum) |
+| `tb_ac` | ideal | gain_db, isolation_db | as `tb_spec_ac`, on the tuned coil |
+| `tb_noise` | ideal | nf_db | 10 log10(1 + Sout/(4 k 290 K Rcoil G^2)), with G from an AC run of the same deck, on the tuned coil |
 | `tb_startup` | stand-in source from the ramping VDDB | settle_us | time from the start of the supply ramp (0 to vdd in 1 us) until the current from VDDA stays within 1 % of its value at the operating point (section 6.3) |
 | `tb_kick` | ideal | ringdown | envelope of v(OUT) at 2 us after a 20 ns burst at the EMF over the envelope at 1 us, read against the floor of a run without the burst (section 6.3) |
 
