@@ -511,11 +511,15 @@ def testbench(kind, design, inputs):
     elif kind == "kick":
         control = options + kick_control(inputs)
     elif kind == "ac":
+        # with the source, the real part of the gain from IN to OUT sets the
+        # isolation (hand analysis, section 9)
+        stage = ["let stage_re = real(v(out) / v(in))", "print stage_re"] if tuning else []
         control = [*options, ".control", *tuning,
                    f"ac lin 1 {frequency} {frequency}",
                    "let gain = mag(v(out))",
                    "let gain_db = 20 * log10(gain)",
                    "print gain_db",
+                   *stage,
                    "alter vemf ac = 0",
                    "alter iinject ac = 1",
                    f"ac lin 1 {frequency} {frequency}",

@@ -577,3 +577,9 @@ and M2.
        lands, and the two pending rows go (plan, section 7.2)
      - The goals of the LNA's sign-off read the extracted rows, and the two
        pending rows went with the layout
+   * - 39
+     - The 100 kOhm source leaves isolation out of reach
+     - Fresh reviewer: best 21.17 dB in 48 resistive-load cases; chokes reaching 30 dB cost 1.69 dB NF or more
+     - high
+     - 10 MOhm feed; M1 kept at 112 fingers
+     - lna:spec:isolation in signoff/pending

@@ -24,7 +24,8 @@ committed with their generator, analysis/plots.py. Every figure below is
 from ``make analysis`` on the commit that carries this document unless a test
 is named.
 
-Sections 5 to 9 size the amplifier. M1 has 112 fingers of 2 um at 0.15 um
+Sections 5 to 8 size the amplifier for the tuned coil, and section 9 takes
+it to the specification's 100 kOhm source. M1 has 112 fingers of 2 um at 0.15 um
 and carries 1.9 mA; the cascode M2 has 192 fingers of 2 um at 0.3 um; the
 load is 4 strings of res_high_po (441 Ohm at tt); IREF of 7.42 uA enters an
 nfet mirror (1:4) whose output feeds a pfet mirror (1:32), which biases both
@@ -37,7 +38,7 @@ the noise of the load and the cascode, 4.6 % over at ff_hot, and the bias
 current, 0.98 mA against 0.5 mA (sections 6.4 and 7.4). The sizes and predictions are in
 analysis/design_point.json, which ``make design-point`` writes
 (analysis/design.py) and which ``make test`` holds to a fresh run of that
-generator. The tables of sections 5 to 9 are generated into doc/tables by
+generator. The tables of sections 5 to 8 are generated into doc/tables by
 ``make figures`` (analysis/tables.py) from the committed design point.
 
 2. Noise factor of the common-source stage
@@ -1064,3 +1065,96 @@ isolation with 4 fF from OUT to IN, and fails under 0.1 V or 30 dB
 and 5 % low passes (test_stage_iref_tolerance_at_crossing). With IREF 10 %
 high it does not, and that case stays listed in signoff/pending
 (test_stage_iref_ten_percent_high_at_crossing).
+
+9. The specification's source
+=============================
+
+The specification sets the source of the nf, gain and isolation rows: the
+coil stepped up off-chip to a parallel-equivalent source of 100 kOhm whose
+inductance resonates out the LNA input at 200 MHz (README, section 6.2).
+The sizes of sections 5 to 8 were set for the tuned coil and are kept. This
+section says what the source changes, and why the isolation row is out of
+reach with this structure.
+
+9.1 Noise figure
+----------------
+
+At 100 kOhm the source's conductance Gs is 10 uS, so every conductance at IN
+counts against it at its own temperature. The gate feed of 1 MOhm adds F - 1
+of 0.1 at 290 K and 0.137 at 125 C, and the noise figure read 1.781 dB at
+ss_hot on the capacitance extraction (``signoff run signoff/lna.toml`` with
+the 1 MOhm feed). The feed is 10 MOhm with this source (``r_feed``), which
+adds a tenth of that; the row then reads 0.76 dB to 1.41 dB, 1.41 dB at
+ss_hot (README, section 6.5). The tuned coil's benches keep the 1 MOhm feed
+of section 4.3.
+
+M1's channel noise reaches IN through the gate's susceptance, which the
+source's inductor cancels, and through the 4 fF from OUT to IN. In the
+schematic's noise deck at ss_hot with the 10 MOhm feed, M1's drain-current
+entries give 0.151 of F - 1 with the 4 fF and 0.055 without it, and the
+noise figure reads 1.004 dB and 0.570 dB (edited copies of signoff's
+ss_hot deck, not committed). A smaller M1 lowers both. With 56 fingers at the
+same 1.9 mA, the bias scaled by hand, the schematic read 0.38 dB, 0.55 dB and
+0.43 dB at tt, ss_hot and ff_hot. The generator's design point at 56 fingers
+(``make design-point`` with m1_fingers = 56, not committed) gave a layout
+that fails DRC (met3.3c) and LVS (VDDB and VSS shorted) as layout/lna.tcl
+draws it, so M1 keeps 112 fingers; at 56 the isolation also falls by 1.4 dB
+to 1.8 dB (design review, the 100 kOhm source).
+
+9.2 Isolation
+-------------
+
+With the source tuned to the loaded LNA, the isolation bench's ratio
+v(OUT)/v(IN) for a current into OUT is Av - G/Y12. Av = -Y21/Y22 is the
+voltage gain from IN to OUT, Y12 the reverse admittance (the 4 fF and the
+LNA's own), and G the conductance at IN without the share that the feedback
+brings. The susceptance that the inductor cancels includes the feedback's
+Miller share, and the conductance of that share cancels the imaginary part
+of Av's phase lag, so that::
+
+    |v(OUT)/v(IN)|^2 = (Re Av)^2 + (G / (w C12))^2
+
+G / (w C12) is about 2 (10 uS of source, 0.1 uS of feed and the LNA's
+own, over 6.95 uS for 5.5 fF), so the row reads the real part of the gain
+from IN to OUT. The ac bench prints it as stage_re. At tt the schematic
+reads Re Av = -9.97 and an isolation of 20.15 dB, which gives
+G / (w C12) = 2.0; at ss_hot -9.48 and 19.67 dB, at ff_hot -7.79 and
+18.08 dB (edited copies of signoff's decks, not committed). On the
+capacitance extraction (``signoff run signoff/lna.toml``, section 6.5 of the
+README) stage_re reads -7.59 (ff_hot) to -11.30 (ss_cold), and the
+isolation lies 0.24 dB to 0.38 dB above 20 log10 of its size at each of the
+eleven corners, which gives G / (w C12) of 2.3 to 2.7.
+
+The row needs Re Av of about 31.5 at every corner. With a resistive load,
+Re Av is at most gm1 RL = (gm1/ID) V_RL. The load's drop V_RL is about 1 V at
+1.62 V, with M1 and M2 held 0.15 V above Vdsat (section 7.2), and it falls
+with the resistors' low corner at ff_hot. gm1/ID is about 10 per volt at
+M1's density, and at the weak-inversion limit about 22 per volt at 125 C
+(1/(n kT/q) with n = 1.3), so Re Av stays under about 22 and the isolation
+under about 27 dB even there. The attempts below, on the schematic with the
+10 MOhm feed (edited copies of signoff's tt, ss_hot and ff_hot decks, not
+committed), bear this out.
+
+========================================================= ========= ========= ========= ====================
+Attempt                                                   tt (dB)   ss_hot    ff_hot    NF, tt / ss_hot / ff_hot
+========================================================= ========= ========= ========= ====================
+As built                                                  20.15     19.67     18.08     0.69 / 1.00 / 0.89
+Load of 2 strings at half the current                     19.79     18.58     17.61
+M1 of 224 fingers at 1.9 mA, weaker inversion             20.58     20.11     17.60     1.72 / 2.34 / 2.66
+M1 of 56 fingers at 1.9 mA                                18.63     16.84     16.87     0.38 / 0.55 / 0.43
+M2 of 64 fingers, less capacitance at OUT                 19.59     19.42     17.17     0.91 / 1.33 / 1.23
+The 250 fF load taken out                                 20.59     20.38     18.44     0.72 / 1.07 / 0.91
+Off-chip choke of 1.8 uH (Q 200) across one 2.4 kOhm load 32.01     31.84     29.87     2.60 / 3.37 / 2.65
+========================================================= ========= ========= ========= ====================
+
+Taking out the 250 fF load lifts the isolation by 0.4 dB only, so the output
+pole is not the limit; the load's drop is. An off-chip choke carries M1's
+current past the load, which then sets the gain alone, and the isolation
+reaches 30 dB at two of the three corners. The noise figure then fails:
+M1's drain noise returns to IN through the 4 fF in proportion to Av, and its
+share of F - 1 grows with Av squared. The fresh review of this change found
+the same conflict in 16 choke cases of its own, every one of 29.7 dB or more
+at 1.69 dB or more of noise figure, and a best of 21.17 dB in 48 cases with a
+resistive load (design review, the 100 kOhm source). The row stays listed as
+unmet in signoff/pending, with its figure on the extraction, 17.99 dB at
+ff_hot.

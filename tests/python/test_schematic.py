@@ -258,6 +258,15 @@ def test_spec_source_tuned_before_every_run(netlists, bench):
     assert tuned < lines.index("alter iprobe ac = 0") < runs[1]
 
 
+def test_spec_ac_bench_prints_stage_gain_in_gain_run(netlists):
+    lines = deck_lines(netlists["tb_spec_ac"])
+    runs = [i for i, line in enumerate(lines) if line.startswith("ac ")]
+    stage = lines.index("let stage_re = real(v(out) / v(in))")
+    assert len(runs) == 3 and runs[1] < stage < runs[2]
+    assert lines.index("alter iinject ac = 1") > stage
+    assert "stage_re" not in " ".join(deck_lines(netlists["tb_ac"]))
+
+
 def test_op_bench_stand_in_reference(netlists, design):
     lines = deck_lines(netlists["tb_op"])
     assert "B1 vddb iref I = {iref} * min(1, max(0, (v(vddb) - v(iref)) / 0.1)) m=1" in lines

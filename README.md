@@ -17,8 +17,9 @@ and pfet current mirrors of the bias, the res_high_po resistor of the load, a
 common-centroid differential pair, a MIM capacitor array with binary
 groups and a MIM decoupling array. A Tcl script checks that the input device sits in its pocket inside
 the guard ring. The amplifier follows (section 6): its schematic on the
-library's cells, and its layout from the same cells, signed off on the
-layout's capacitance extraction (section 6.5). The hand
+library's cells, and its layout from the same cells, judged on the
+layout's capacitance extraction (section 6.5), where every row but
+isolation is met. The hand
 analysis, which chose the input network and sized the amplifier, is the Python package
 `analysis/`. Its design point, `analysis/design_point.json`, holds the sizes
 that the schematic and the layout take, with the figures that the hand
@@ -859,7 +860,7 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 | Configuration | Verdict |
 |---|---|
 | signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the fifty-three cells, the LNA's among them, the rows mirror_error and res_error are met at every corner that they name, and the stretch rows are measured (mirror_sigma 0.0141, pair_offset 1.19 mV, cap_ratio 1.516 % at worst) |
-| signoff/lna.toml | SIGNOFF PASS: drc, lvs and pex pass for the layout, every row is met on its capacitance extraction at all eleven corners (section 6.5), the goals are met, the start-up row is recorded, and the six fault entries pass; the rows on the resistance extraction stay open in `signoff/pending` (`unbuilt:lna_extracted`) |
+| signoff/lna.toml | SIGNOFF OPEN: drc, lvs and pex pass for the layout, and every row but isolation is met on its capacitance extraction at all eleven corners with the specification's 100 kOhm source (section 6.5). Isolation reads 17.99 dB at ff_hot against 30 dB and stands open in `signoff/pending` (`lna:spec:isolation`): it is out of reach with this structure (hand analysis, section 9). The goals are met, the start-up row is recorded, and the six fault entries pass; the rows on the resistance extraction stay open (`unbuilt:lna_extracted`) |
 
 Open items, each own test case that misses, and their reasons are in
 `signoff/pending`. Eight own cases miss at present. The extracted input device
@@ -886,7 +887,7 @@ current at 0.038 against its 0.035 budget (section 6 and
 
 ## 6. Low-noise amplifier
 
-The amplifier's schematic is drawn (section 6.1) and its layout is not. Its specification, corners and rows are in
+The amplifier's schematic (section 6.1) and layout (section 6.5) are drawn. Its specification, corners and rows are in
 `signoff/lna.limits.toml`, its design review in `doc/design_review.rst`, and
 its hand analysis (the note's noise factor, the coil, the input network, the
 device data, the stage model and the design point) in `doc/hand_analysis.rst`.
@@ -919,12 +920,16 @@ test_check_design_point_at_every_corner).
 
 The receive coil (1.7 Ohm in series with 56 nH, Q = 41.4 at 200 MHz) is
 tuned to 200 MHz by an off-chip capacitor across it, so the amplifier sees
-the coil's own parallel equivalent of 2.91 kOhm. The coil's cold end is
+the coil's own parallel equivalent of 2.91 kOhm. This is the plan's input
+network, for which the design point is sized. The coil's cold end is
 grounded and its loop holds nothing but the coil and the tuning capacitor.
 An off-chip 100 pF blocking capacitor couples the tuned node to IN, and an
-off-chip 1 MOhm resistor feeds the gate bias from VBIAS to IN. Every LNA bench
-includes this one bench network, `benches/bench_network.sp`, whose off-chip
-parts are stated real parts.
+off-chip 1 MOhm resistor feeds the gate bias from VBIAS to IN. The bench
+network, `benches/bench_network.sp`, holds it with stated real parts. The
+operating-point, start-up and kick benches include it, and so do the model
+check's benches. The specification sets another source for the nf, gain and
+isolation rows: the coil stepped up to a parallel-equivalent 100 kOhm, with
+a 10 MOhm gate feed (section 6.2, and the hand analysis, section 9).
 Each capacitor carries 0.5 nH in series and a series resistance of X/1000 at
 200 MHz (Q = 1000) or 50 mOhm, whichever is larger, and the bias resistor is
 noisy.
@@ -1060,7 +1065,7 @@ are listed below.
 | Bench | IREF | Prints | Definition |
 |---|---|---|---|
 | `tb_op` | stand-in source from VDDB whose current falls to zero within 0.1 V of VDDB | idd_ma, ibias_ma, iref_room_v | current returned through VSS (on a 0 V source), which counts IREF once, current from VDDA, and VDDB less the IREF pin |
-| `tb_spec_ac` | ideal | lshunt, gain_db, isolation_db | the tuned inductor; 20 log10 of v(OUT) over the EMF at 200 MHz, and of v(OUT) over v(IN) for an AC current into OUT with the EMF shorted |
+| `tb_spec_ac` | ideal | lshunt, gain_db, stage_re, isolation_db | the tuned inductor; 20 log10 of v(OUT) over the coil's EMF at 200 MHz; the real part of v(OUT) over v(IN) in the same run (hand analysis, section 9.2); 20 log10 of v(OUT) over v(IN) for an AC current into OUT with the EMF shorted |
 | `tb_spec_noise` | ideal | lshunt, nf_db | the tuned inductor; 10 log10(1 + Sin/(4 k 290 K Rcoil)), with Sin the output noise over the gain from the EMF (ngspice's inoise_spectrum) |
 | `tb_ac` | ideal | gain_db, isolation_db | as `tb_spec_ac`, on the tuned coil |
 | `tb_noise` | ideal | nf_db | 10 log10(1 + Sout/(4 k 290 K Rcoil G^2)), with G from an AC run of the same deck, on the tuned coil |
@@ -1071,8 +1076,10 @@ In a sign-off run ngspice warns that the mirror subcircuits are defined
 twice, because signoff adds the cell's netlist beside the deck's own copy.
 Both come from the same file, and ngspice keeps the first.
 
-The figures of `signoff run signoff/lna.toml` on the schematic are listed
-below, with the hand model's prediction at the same corner.
+The figures below are the tuned coil's, from the sign-off run of the
+schematic before the rows took the specification's source, when signoff ran
+`tb_ac` and `tb_noise`; neither bench nor the schematic has changed since.
+The hand model's prediction at the same corner is beside each.
 
 | Row | Limit | Schematic, worst of 11 corners | Corner | Predicted |
 |---|---|---|---|---|
@@ -1343,23 +1350,36 @@ core is the via3 array that carries VDDB to the left side, at 0.599 of its
 limit, and the worst of the VSS path is the met3 column at 0.501.
 
 `signoff/lna.toml` names `build/gds/lna.gds` with parasitics "c". In the run
-`signoff run signoff/lna.toml` on six cores of this machine (7 min 12 s)
-drc, lvs, pex, spec, goals and faults passed, and the verdict was SIGNOFF
-PASS. Each row's worst corner and figure on the extracted layout are listed
-below beside the schematic's of section 6.2.
+`signoff run signoff/lna.toml` on six cores of this machine (7 min 9 s)
+drc, lvs, pex, goals and faults passed, spec was open on the isolation row
+alone, and the verdict was SIGNOFF OPEN. Each row's worst corner and figure
+on the extracted layout are listed below beside the schematic's from
+`signoff sim signoff/lna.toml ac --schematic` (and `noise`) at all eleven
+corners. nf, gain and isolation are read with the specification's source
+and the 10 MOhm feed (section 6.2), the other rows with the tuned coil.
 
 | Row | Limit | Extracted layout | Corner | Schematic | Corner |
 |---|---|---|---|---|---|
-| nf | at most 1.5 dB | 0.485 dB | ss_hot | 0.499 dB | ss_hot |
-| gain | at least 18 dB | 49.36 dB | ff_hot | 49.75 dB | ff_hot |
+| nf | at most 1.5 dB | 1.412 dB (0.762 dB to 1.412 dB) | ss_hot | 1.004 dB | ss_hot |
+| gain | at least 18 dB | 54.95 dB (54.95 dB to 59.22 dB) | ss_hot | 56.33 dB | ss_hot |
 | idd | at most 5 mA | 2.888 mA | ff_cold | 2.888 mA | ff_cold |
-| isolation | at least 30 dB | 33.20 dB | ss_hot | 34.35 dB | ss_hot |
+| isolation | at least 30 dB | 17.99 dB (17.99 dB to 21.30 dB), unmet | ff_hot | 18.09 dB | ff_hot |
 | bias_mismatch | at most 0.05 | 0.0282 (40 samples) | tt | 0.0278 | tt |
 | ringdown | at most 0.5 | 0.455 | ss_hot | 0.352 | ss_hot |
-| gain_spread_db (goal) | at most 3 dB | 2.00 dB | | 2.09 dB | |
+| gain_spread_db (goal) | at most 3 dB | 2.76 dB | | 2.42 dB | |
 | bias_drift (goal) | at most 0.15 | 0.026 | | 0.026 | |
 | iref_room_v (goal) | at least 0.4 V | 0.879 V | ss_cold | 0.879 V | ss_cold |
 | area (stretch) | at most 50,000 um2 | 38,724 um2 | | | |
+
+With the 1 MOhm feed in place of 10 MOhm, the same run read nf 1.781 dB at
+ss_hot (four corners over 1.5 dB) and isolation 18.02 dB at ff_hot (the
+commit that brought the specification's source). The isolation row reads the
+real part of the gain from IN to OUT, which a resistive load at 1.62 V holds
+near 10 (stage_re, -7.59 at ff_hot to -11.30 at ss_cold); the hand analysis,
+section 9, gives the reason and the attempts. Issue 36, which set this
+source, quoted 2.29 dB of noise figure at ss_hot with the cells' R and C and
+the 1 MOhm feed; that run is not reproduced here, and the resistance
+extraction stays open (`unbuilt:lna_extracted`).
 
 The layout's capacitance at IN (43 fF to VSS and 18 fF to X) detunes the
 tank that the committed tuning capacitor was set for, so the gain at tt
