@@ -10,8 +10,8 @@ X1 a1 0 0 res_poly_w1p41_l6p36_s1_p4
 X2 a2 0 0 res_poly_w5p73_l0p51_s1_p5
 X3 a3 0 0 res_poly_w1p41_l4p35_s4_p1
 * the LNA's load RL and level shift R_shift at the design point's sizes
-X4 a4 0 0 res_poly_w1p41_l6p46_s1_p4_bus3p00
-X5 a5 0 0 res_poly_w5p73_l4p44_s1_p1
+X4 a4 0 0 res_poly_w1p41_l6p30_s1_p4_bus3p00
+X5 a5 0 0 res_poly_w5p73_l3p90_s1_p1
 
 V1 a1 0 {vdd}
 V2 a2 0 {vdd}
@@ -31,10 +31,10 @@ print r_ohm
 echo "cell res_poly_w1p41_l4p35_s4_p1"
 let r_ohm = v(a3) / -i(v3)
 print r_ohm
-echo "cell res_poly_w1p41_l6p46_s1_p4_bus3p00"
+echo "cell res_poly_w1p41_l6p30_s1_p4_bus3p00"
 let r_ohm = v(a4) / -i(v4)
 print r_ohm
-echo "cell res_poly_w5p73_l4p44_s1_p1"
+echo "cell res_poly_w5p73_l3p90_s1_p1"
 let r_ohm = v(a5) / -i(v5)
 print r_ohm
 .endc

@@ -581,5 +581,5 @@ and M2.
      - The 100 kOhm source leaves isolation out of reach
      - Fresh reviewer: best 21.17 dB in 48 resistive-load cases; chokes reaching 30 dB cost 1.69 dB NF or more
      - high
-     - 10 MOhm feed; M1 kept at 112 fingers
+     - 10 MOhm feed; M1 halved to 56 fingers for noise
      - lna:spec:isolation in signoff/pending

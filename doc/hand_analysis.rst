@@ -24,18 +24,21 @@ committed with their generator, analysis/plots.py. Every figure below is
 from ``make analysis`` on the commit that carries this document unless a test
 is named.
 
-Sections 5 to 8 size the amplifier for the tuned coil, and section 9 takes
-it to the specification's 100 kOhm source. M1 has 112 fingers of 2 um at 0.15 um
-and carries 1.9 mA; the cascode M2 has 192 fingers of 2 um at 0.3 um; the
-load is 4 strings of res_high_po (441 Ohm at tt); IREF of 7.42 uA enters an
-nfet mirror (1:4) whose output feeds a pfet mirror (1:32), which biases both
-through a replica scaled down by 2 and a res_high_po level shift. The hand
-model predicts 0.28 dB to 0.52 dB of noise figure, 49.7 dB to 53.2 dB of
-gain, at least 34.3 dB of isolation with the 4 fF coupling budget over the
-eleven corners, and a sigma/mean of M1's current of 0.0273 at most under
-mismatch. Every budget of the plan's section 4 closes at every corner except
-the noise of the load and the cascode, 4.6 % over at ff_hot, and the bias
-current, 0.98 mA against 0.5 mA (sections 6.4 and 7.4). The sizes and predictions are in
+Sections 5 to 8 size the amplifier, and section 9 takes it to the
+specification's 100 kOhm source, which sets M1's finger count. M1 has 56
+fingers of 2 um at 0.15 um and carries 1.9 mA; the cascode M2 has 192
+fingers of 2 um at 0.3 um; the load is 4 strings of res_high_po (432 Ohm at
+tt); IREF of 7.42 uA enters an nfet mirror (1:4) whose output feeds a pfet
+mirror (1:32), which biases both through a replica scaled down by 2 and a
+res_high_po level shift. On the tuned coil the hand model predicts 0.31 dB
+to 0.58 dB of noise figure, 48.2 dB to 51.3 dB of gain, at least 35.5 dB of
+isolation with the 4 fF coupling budget over the eleven corners, and a
+sigma/mean of M1's current of 0.0349 at most under mismatch. Every budget of
+the plan's section 4 closes at every corner except four. The halved M1
+raises two on the tuned coil: the series sources at the gate read 0.0567 at
+ss_hot against 0.05, and M1's flicker noise 0.0211 against 0.02. The noise
+of the load and the cascode reads 0.0054 at ff_hot against 0.005, and the
+bias current 0.98 mA against 0.5 mA (sections 6.4, 7.4 and 9.1). The sizes and predictions are in
 analysis/design_point.json, which ``make design-point`` writes
 (analysis/design.py) and which ``make test`` holds to a fresh run of that
 generator. The tables of sections 5 to 8 are generated into doc/tables by
@@ -767,7 +770,7 @@ v(IN) for a current into OUT with the EMF shorted.
 
 Two terms have no counterpart in the kit's model and are reported as
 hand-only. The gate resistance of M1 is the value that atilay::rf_nfet
-computes for its size (3.51 Ohm for 112 fingers, the rg_ohm of its report),
+computes for its size (3.80 Ohm for 56 fingers, the rg_ohm of its report),
 in series between IN and the gate. Induced gate noise and its correlation
 come from Eq. (5) of the note with delta = 4/3 and c = j0.395, with the
 kit's gm, g_do and Cgs and the kit's gamma.
@@ -818,8 +821,8 @@ Vds - Vdsat in volts.
 .. include:: tables/design_bias.rst
 
 The mirrors deliver 0.5 % (ff_cold) to 3.2 % (ss_cold) less than 0.95 mA
-into the replica, so M1 carries 1.837 mA (ss_cold) to 1.906 mA (ff_cold),
-and its current drifts 2.6 % from tt at worst (ss_cold), against 0.6 % with
+into the replica, so M1 carries 1.835 mA (ss_cold) to 1.901 mA (ff_cold),
+and its current drifts 2.5 % from tt at worst (ss_cold), against 0.6 % with
 an ideal IREF into VCAS. The error comes mostly from channel-length
 modulation in the pfet mirror: its input sits at its Vsg of 1.04 V to
 1.34 V and its output at VDD less VCAS, 0.43 V to 0.93 V, which is 0.36 V to
@@ -839,20 +842,20 @@ The figures are listed below.
 
 .. include:: tables/design_mismatch.rst
 
-sigma/mean of M1's current is 0.0197 (ff_hot) to 0.0262 (ff_cold and
-fs_cold) over 40 samples against the plan's 0.035, and 0.0273 at tt over
-120 samples. The replica's share (M1, M2, M1r, M2r and R_shift) is 0.020 to
-0.026, the nfet mirror's 0.004 to 0.005 and the pfet mirror's 0.006 to
-0.008; at the corners of 40 samples the three add in squares to 7 % to 8 %
-above the whole, within the spread of 40 samples. At tt the whole reads
-10 % above the parts in squares: its first 40 samples read 0.0233, the
-next 40 0.0277 and the last 40 0.0311, a spread between groups of about
-two standard errors of a 40-sample figure. The figures changed from the
-last generation (0.0203 to 0.0271, and 0.0227 at tt) when VBIAS's
-decoupling went from twelve MIM units to two (section 6.5), which changes
-the devices that draw and so the draws that follow the seed. The cold corners lie 30 % above the hot ones,
-because gm/Id of M1 is higher at -40 C. Every corner draws the same seed,
-so the corners share their random draws and differ by the bias alone.
+sigma/mean of M1's current is 0.0259 (ss_hot) to 0.0349 (ff_cold) over 40
+samples against the plan's 0.035, and 0.0273 at tt over 120 samples. The
+replica's share (M1, M2, M1r, M2r and R_shift) is 0.025 to 0.033, the nfet
+mirror's 0.003 to 0.004 and the pfet mirror's 0.006 to 0.008; the three add
+in squares to within 4 % of the whole at every corner. At tt the first 40
+samples read 0.0307, the next 40 0.0263 and the last 40 0.0243, a spread
+between groups of about two standard errors of a 40-sample figure. The
+figures over the corners rose from 0.0197 to 0.0273 to the present ones
+when M1 went from 112 fingers to 56 and its replica from 56 to 28 for the
+specification's source (section 9.1): fewer fingers draw a larger spread
+of Vth. The cold corners lie 30 % above
+the hot ones, because gm/Id of M1 is higher at -40 C. Every corner draws the
+same seed, so the corners share their random draws and differ by the bias
+alone.
 
 The replica ratio was set by three recorded attempts, listed below. The
 attempts' runs are the generator's own Monte Carlo with the seed 1; the
@@ -892,7 +895,9 @@ fingers of M1 at r = 4 lower the spread but raise the series sources at the
 gate past 0.05 (section 7.2), and less current in M1 does the same. The
 design point therefore takes r = 2, and the plan's 0.5 mA for bias stays
 unmet at 0.98 mA (ff_cold), listed in signoff/pending. The supply current is
-2.79 mA to 2.89 mA against the specification's 5 mA.
+2.79 mA to 2.88 mA against the specification's 5 mA. The attempts were made
+with M1 of 112 fingers; with 56 fingers and r = 2 the cold corners reach
+0.0349, within the 0.035 budget by 0.3 %.
 
 6.5 Decoupling of VCAS and VBIAS
 --------------------------------
@@ -904,7 +909,8 @@ M2's gate moves X and, through Cgd1, IN. The study below
 (analysis/decoupling.py, ``make decoupling``) replaces the VCAS decoupling
 array of the schematic with 0 to 25 units of 20 um by 20 um cap_mim_m3_1 in
 the ac bench and reads isolation and gain at tt and ss_hot. The table is
-from its run on the committed design point.
+from its run on the design point of that time, with M1 of 112 fingers, on
+the tuned coil; it has not been run again.
 
 .. include:: tables/decoupling_study.rst
 
@@ -953,17 +959,21 @@ worst corner (ss_hot for the series sources, ff_hot for the load and
 cascode). The last row is the design point's own. The rows above it are
 recorded runs from before the mirror bias and the finger diffusion of
 section 5.1, and those above the row of 96 and 192 fingers also predate the
-5 % IREF tolerance and the twelve decoupling units. At 112 and 192 fingers the
-recorded run lies within 4 % of the design point in each noise term and
-within 0.2 dB in isolation, so the rows still show the trade.
+5 % IREF tolerance and the twelve decoupling units. At 112 and 192 fingers
+the recorded run lay within 4 % of the design point of that time in each
+noise term and within 0.2 dB in isolation, so the rows still show the
+trade on the tuned coil.
 
 .. include:: tables/design_fingers.rst
 
 More M1 fingers raise gm but also Cgd1 and C_in, which raise the return path
-and the gate resistance's cost, so the series sources at ss_hot are least
-near 112 fingers. A wider M2 helps both budgets. M2 of 192 fingers closes the
-series sources and brings the load and cascode to their budget, which the
-design point misses by 4.6 % at ff_hot (section 7.4). M2 of 256 fingers
+and the gate resistance's cost, so on the tuned coil the series sources at
+ss_hot are least near 112 fingers. The specification's 100 kOhm source sets
+M1 at 56 fingers instead (section 9.1): there M1's input capacitance is no
+longer free, and the tuned coil's series-source and flicker budgets are
+missed by 13 % and 6 % (section 7.4). A wider M2 helps both budgets. M2 of
+192 fingers brings the load and cascode to their budget, which the design
+point misses by 7.9 % at ff_hot (section 7.4). M2 of 256 fingers
 gains under 2 % more and reaches the rf_nfet procedure's limit of 256
 fingers. The noise map below shows the M1 trade at the design point's IR
 drops.
@@ -1003,14 +1013,16 @@ Each budget of the plan's section 4 at its worst corner is listed below,
 with the margins of M1 and M2 for IREF off by 5 % (test_design_budget, one
 case each), the least margin of the bias devices and the IREF pin's room
 for IREF off by 5 %, and the mismatch row from the generator's Monte Carlo.
-Every one closes except two. The noise of the load and the cascode reads
-0.00523 at ff_hot against 0.005. It read 0.00507 while the model held VCAS
-at AC ground (section 6.5), 0.00509 with the 47 pF blocking capacitor of
-section 4.6 and 0.00506 before the mirror bias. It closed at 0.00498 before
-the stage carried the rf_nfet diffusion (section 5.1), whose junction
-capacitance at X raises the share of M2's channel noise by 6.6 %.
+Every one closes except four. The series sources at the gate read 0.0567
+at ss_hot against 0.05 and M1's flicker noise 0.0211 against 0.02, because
+M1 has 56 fingers for the specification's source (section 9.1); with 112
+fingers both closed (0.0499 and 0.0125). The noise of the load and the
+cascode reads 0.0054 at ff_hot against 0.005. It read 0.00523 with 112
+fingers, 0.00507 while the model held VCAS at AC ground (section 6.5) and
+0.00498 before the stage carried the rf_nfet diffusion (section 5.1), whose
+junction capacitance at X raises the share of M2's channel noise by 6.6 %.
 The bias current reads 0.982 mA at ff_cold against 0.5 mA, which the
-mismatch budget sets (section 6.4). Both misses are listed in
+mismatch budget sets (section 6.4). The four misses are listed in
 signoff/pending.
 
 .. include:: tables/design_closing.rst
@@ -1021,7 +1033,7 @@ signoff/pending.
 The design point file also holds the predictions for M1 with half its
 fingers and the replica kept, which the input_fingers_halved fault will be
 held to. Halving M1 halves its current with gm and Cgs, so the gain falls by
-6.8 dB to 7.2 dB and F - 1 grows 1.9 to 2.0 times, far past the model
+5.9 dB to 6.2 dB and F - 1 grows 1.7 to 1.8 times, far past the model
 check's bars of 1.5 dB and 30 % (test_design_halved_predictions).
 
 .. include:: tables/design_halved.rst
@@ -1072,34 +1084,39 @@ high it does not, and that case stays listed in signoff/pending
 The specification sets the source of the nf, gain and isolation rows: the
 coil stepped up off-chip to a parallel-equivalent source of 100 kOhm whose
 inductance resonates out the LNA input at 200 MHz (README, section 6.2).
-The sizes of sections 5 to 8 were set for the tuned coil and are kept. This
-section says what the source changes, and why the isolation row is out of
-reach with this structure.
+Sections 5 to 8 size the stage on the tuned coil. This section says what
+the source changes: the gate feed and M1's finger count, and why the
+isolation row is out of reach with this structure.
 
 9.1 Noise figure
 ----------------
 
 At 100 kOhm the source's conductance Gs is 10 uS, so every conductance at IN
 counts against it at its own temperature. The gate feed of 1 MOhm adds F - 1
-of 0.1 at 290 K and 0.137 at 125 C, and the noise figure read 1.781 dB at
-ss_hot on the capacitance extraction (``signoff run signoff/lna.toml`` with
-the 1 MOhm feed). The feed is 10 MOhm with this source (``r_feed``), which
-adds a tenth of that; the row then reads 0.76 dB to 1.41 dB, 1.41 dB at
-ss_hot (README, section 6.5). The tuned coil's benches keep the 1 MOhm feed
-of section 4.3.
+of 0.1 at 290 K and 0.137 at 125 C. With M1 of 112 fingers the noise figure
+read 1.781 dB at ss_hot on the capacitance extraction with the 1 MOhm feed,
+and 1.412 dB with 10 MOhm (``signoff run signoff/lna.toml`` on each). The
+feed is 10 MOhm with this source (``r_feed``), which adds a tenth of the
+1 MOhm's share. The tuned coil's benches keep the 1 MOhm feed of section 4.3.
 
 M1's channel noise reaches IN through the gate's susceptance, which the
 source's inductor cancels, and through the 4 fF from OUT to IN. In the
-schematic's noise deck at ss_hot with the 10 MOhm feed, M1's drain-current
-entries give 0.151 of F - 1 with the 4 fF and 0.055 without it, and the
-noise figure reads 1.004 dB and 0.570 dB (edited copies of signoff's
-ss_hot deck, not committed). A smaller M1 lowers both. With 56 fingers at the
-same 1.9 mA, the bias scaled by hand, the schematic read 0.38 dB, 0.55 dB and
-0.43 dB at tt, ss_hot and ff_hot. The generator's design point at 56 fingers
-(``make design-point`` with m1_fingers = 56, not committed) gave a layout
-that fails DRC (met3.3c) and LVS (VDDB and VSS shorted) as layout/lna.tcl
-draws it, so M1 keeps 112 fingers; at 56 the isolation also falls by 1.4 dB
-to 1.8 dB (design review, the 100 kOhm source).
+schematic's noise deck at ss_hot with 112 fingers and the 10 MOhm feed, M1's
+drain-current entries gave 0.151 of F - 1 with the 4 fF and 0.055 without
+it, and the noise figure read 1.004 dB and 0.570 dB (edited copies of
+signoff's ss_hot deck, not committed). A smaller M1 lowers both, and cuts
+the gate resistance's cost, about Rg B^2 / Gs, to about a quarter, since B
+halves and Rg barely moves (3.80 Ohm against 3.51 Ohm). M1 therefore has 56
+fingers at the same
+1.9 mA, with the replica, the load and the level shift sized again by the
+generator (section 7.2). On the capacitance extraction the noise figure
+reads 0.33 dB to 0.60 dB, 0.597 dB at ss_hot (README, section 6.5), against
+0.76 dB to 1.41 dB with 112 fingers. The cost is 1.6 dB of isolation, which
+misses either way (section 9.2), and on the tuned coil the series-source and
+flicker budgets of section 7.4. The fresh review of this change also noted
+that a 10 MOhm part with a few tens of fF of body capacitance spread along
+it is a line, not a lumped resistor, at 200 MHz, and may then cost as much
+as 1 MOhm; the stated part here is lumped, and that case is not run.
 
 9.2 Isolation
 -------------
@@ -1119,11 +1136,12 @@ own, over 6.95 uS for 5.5 fF), so the row reads the real part of the gain
 from IN to OUT. The ac bench prints it as stage_re. At tt the schematic
 reads Re Av = -9.97 and an isolation of 20.15 dB, which gives
 G / (w C12) = 2.0; at ss_hot -9.48 and 19.67 dB, at ff_hot -7.79 and
-18.08 dB (edited copies of signoff's decks, not committed). On the
-capacitance extraction (``signoff run signoff/lna.toml``, section 6.5 of the
-README) stage_re reads -7.59 (ff_hot) to -11.30 (ss_cold), and the
-isolation lies 0.24 dB to 0.38 dB above 20 log10 of its size at each of the
-eleven corners, which gives G / (w C12) of 2.3 to 2.7.
+18.08 dB, all with M1 of 112 fingers (edited copies of signoff's decks, not
+committed). On the capacitance extraction with M1 of 56 fingers
+(``signoff run signoff/lna.toml``, section 6.5 of the README) stage_re
+reads -6.28 (ff_hot) to -8.94 (ss_cold), and the isolation lies 0.25 dB to
+0.43 dB above 20 log10 of its size at each of the eleven corners, which
+gives G / (w C12) of 2.0 to 2.2.
 
 The row needs Re Av of about 31.5 at every corner. With a resistive load,
 Re Av is at most gm1 RL = (gm1/ID) V_RL. The load's drop V_RL is about 1 V at
@@ -1131,9 +1149,9 @@ Re Av is at most gm1 RL = (gm1/ID) V_RL. The load's drop V_RL is about 1 V at
 with the resistors' low corner at ff_hot. gm1/ID is about 10 per volt at
 M1's density, and at the weak-inversion limit about 22 per volt at 125 C
 (1/(n kT/q) with n = 1.3), so Re Av stays under about 22 and the isolation
-under about 27 dB even there. The attempts below, on the schematic with the
-10 MOhm feed (edited copies of signoff's tt, ss_hot and ff_hot decks, not
-committed), bear this out.
+under about 27 dB even there. The attempts below, on the schematic of M1 of
+112 fingers with the 10 MOhm feed (edited copies of signoff's tt, ss_hot and
+ff_hot decks, not committed), bear this out.
 
 ========================================================= ========= ========= ========= ====================
 Attempt                                                   tt (dB)   ss_hot    ff_hot    NF, tt / ss_hot / ff_hot
@@ -1155,6 +1173,6 @@ M1's drain noise returns to IN through the 4 fF in proportion to Av, and its
 share of F - 1 grows with Av squared. The fresh review of this change found
 the same conflict in 16 choke cases of its own, every one of 29.7 dB or more
 at 1.69 dB or more of noise figure, and a best of 21.17 dB in 48 cases with a
-resistive load (design review, the 100 kOhm source). The row stays listed as
-unmet in signoff/pending, with its figure on the extraction, 17.99 dB at
-ff_hot.
+resistive load (design review, finding 39). The row stays listed as unmet
+in signoff/pending, with its figure on the extraction: 16.39 dB at ff_hot
+with M1 of 56 fingers, against 17.99 dB with 112.

@@ -292,7 +292,13 @@ proc atilay::lna_core {cells} {
     lna_put mirror_p [dict get $cells mirror_p] 7.0 [expr {$top + $gap}]
     set top [lindex [lna_box mirror_p] 3]
     set row [expr {$top + 5.8}]
-    lna_put m1r [dict get $cells m1r] 8.6 $row
+    # The VSS column runs down the middle of the 6.8 um gap after M1r, past
+    # the VDDB sheet and the pm riser (4.0 um to 5.5 um along the nfet
+    # mirror's output bus), so M1r ends at least 3.9 um right of the riser.
+    lassign [lna_port mirror_n OUT] ox1 oy1 ox2 oy2
+    lassign [saved_bbox [dict get $cells m1r]] bx1 by1 bx2 by2
+    set x [expr {max(8.6, $ox1 + 5.55 + 3.9 - ($bx2 - $bx1))}]
+    lna_put m1r [dict get $cells m1r] $x $row
     lna_put m2r [dict get $cells m2r] [expr {[lindex [lna_box m1r] 2] + 6.8}] $row
     lna_put shift [dict get $cells shift] [expr {[lindex [lna_box m2r] 2] + 9.7}] $row
     set top [expr {max([lindex [lna_box shift] 3], [lindex [lna_box m2r] 3])}]

@@ -132,4 +132,4 @@ def test_fault_patch_halves_m1(folder):
     _, design, halved = dp.load()
     assert schematic.held(path, design) == [
         f"XM1 is a {dp.fet_cell(halved.m1r)[0]}, not a {dp.pocket_cell(design.m1)[0]}"]
-    assert halved.m1.fingers == 56
+    assert halved.m1.fingers == design.m1.fingers // 2

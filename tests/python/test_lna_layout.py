@@ -87,8 +87,8 @@ def test_a_foreign_cell_fails(design, folder):
 
 
 def test_a_missing_cell_fails(design, folder):
-    core = copy_with(folder, "lna_core.mag", "use res_poly_w5p73_l4p44_s1_p1  shift",
-                     "use res_poly_w5p73_l4p44_s1_p1  shift_moved")
+    core = copy_with(folder, "lna_core.mag", "use res_poly_w5p73_l3p90_s1_p1  shift",
+                     "use res_poly_w5p73_l3p90_s1_p1  shift_moved")
     assert len(faults(core, MAG / "lna.mag", design)) == 1
 
 

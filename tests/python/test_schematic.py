@@ -62,7 +62,8 @@ def test_one_finger_fewer_fails(netlists, design, folder):
     cell = dp.fet_cell(design.m1)[0]
     path = _changed(netlists, folder, "finger", lambda text: _drop_finger(text, cell))
     assert schematic.held(path, design) == [
-        f"XM1 ({dp.pocket_cell(design.m1)[0]}) has 111 fingers against 112 in the design point"]
+        f"XM1 ({dp.pocket_cell(design.m1)[0]}) has {design.m1.fingers - 1} fingers against "
+        f"{design.m1.fingers} in the design point"]
 
 
 def test_one_replica_finger_fewer_fails(netlists, design, folder):
@@ -89,10 +90,10 @@ def test_changed_diffusion_fails(netlists, design, folder):
 def test_changed_resistor_length_fails(netlists, design, folder):
     cell = dp.resistor_cell(design.rl)[0]
     path = _changed(netlists, folder, "length",
-                    lambda text: text.replace("res_high_po_1p41 l=6.46", "res_high_po_1p41 l=6.5",
-                                              1))
+                    lambda text: text.replace(f"res_high_po_1p41 l={design.rl.l:g}",
+                                              "res_high_po_1p41 l=6.5", 1))
     assert schematic.held(path, design) == [
-        f"XRL ({cell}) has l 6.46 6.5 against 6.46 in the design point"]
+        f"XRL ({cell}) has l {design.rl.l:g} 6.5 against {design.rl.l:g} in the design point"]
 
 
 def test_changed_decoupling_fails(netlists, design, folder):
@@ -350,7 +351,7 @@ def test_built_cells_one_finger_fewer(design):
     changed = replace(design, m1=replace(design.m1, fingers=design.m1.fingers - 1))
     faults = schematic.unbuilt(changed, BUILT_LOG, BUILT_NETLISTS)
     assert faults[0] == f"XM1: {dp.pocket_cell(changed.m1)[0]} is not built"
-    assert "nf111" in faults[0]
+    assert f"nf{design.m1.fingers - 1}" in faults[0]
 
 
 def test_built_cells_resistor_length(design):

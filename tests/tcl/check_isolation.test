@@ -302,7 +302,7 @@ test isolation_built_inner_ring {the pocket cell alone, whose only top-level rin
 } {1 1}
 
 test isolation_built_lna {the built LNA: M1 in its pocket inside the top cell's guard ring} {
-    run_command [list build/mag/lna.mag rf_nfet_w2p00_l0p15_nf112_bus3p00]
+    run_command [list build/mag/lna.mag rf_nfet_w2p00_l0p15_nf56_bus3p00]
 } {0 {isolation: PASS}}
 
 test isolation_built_guard_open {the built structure with the right side of its guard ring erased} {

@@ -401,15 +401,17 @@ Area and the simulated values are from the full run
 `res` bench holds each cell at vdd on its extracted netlist at tt. Its post
 script `benches/res_error.tcl` prints error_pct, the absolute difference of
 the simulated from the computed value in percent of the computed one, which
-the locked row res_error holds to 2 %.
+the locked row res_error holds to 2 %. The rows of RL and R_shift are from
+`signoff sim signoff/primitives.toml res --corner tt`, the same bench, run
+when the design point took M1 of 56 fingers.
 
 | Cell | Segments | Area (um2) | Computed (Ohm) | Simulated (Ohm) | error_pct |
 |---|---|---|---|---|---|
 | res_poly_w1p41_l6p36_s1_p4 | 4 strings of 1, 1.41 um, l 6.36 um | 198.68 | 436.152 | 436.190 | 0.0088 |
 | res_poly_w5p73_l0p51_s1_p5 | 5 strings of 1, 5.73 um, l 0.51 um | 475.89 | 20.567 | 20.548 | 0.0908 |
 | res_poly_w1p41_l4p35_s4_p1 | 1 string of 4, 1.41 um, l 4.35 um | 177.16 | 5126.145 | 5126.184 | 0.0008 |
-| res_poly_w1p41_l6p46_s1_p4_bus3p00 (RL) | 4 strings of 1, 1.41 um, l 6.46 um, 3 um buses | 223.65 | 441.901 | 441.921 | 0.0046 |
-| res_poly_w5p73_l4p44_s1_p1 (R_shift) | 1 string of 1, 5.73 um, l 4.44 um | 292.55 | 324.726 | 324.741 | 0.0046 |
+| res_poly_w1p41_l6p30_s1_p4_bus3p00 (RL) | 4 strings of 1, 1.41 um, l 6.30 um, 3 um buses | 221.75 | 432.689 | 432.709 | 0.0047 |
+| res_poly_w5p73_l3p90_s1_p1 (R_shift) | 1 string of 1, 5.73 um, l 3.90 um | 281.87 | 294.139 | 294.154 | 0.0052 |
 
 ### 4.7 diff_pair
 
@@ -825,7 +827,7 @@ listed below. On status 2, OUT holds the cause in place of the table.
 
 The LNA's cells. `make current-density` writes CURRENTS from the design
 point (`python -m analysis.cell_currents`): each port's largest DC current
-over the eleven corners, M1's 1.906 mA (ff_cold) for M1, M2 and RL, the
+over the eleven corners, M1's 1.901 mA (ff_cold) for M1, M2 and RL, the
 replica's 0.945 mA for M1r, M2r, R_shift and the pfet mirror's output, and
 the mirrors' own input and source currents. The worst conductor of each cell
 is listed below, from `make current-density` on the built cells; every cell
@@ -833,15 +835,15 @@ passes.
 
 | Cell | Currents (mA) | Worst conductor | Ratio |
 |---|---|---|---|
-| rf_nfet_w2p00_l0p15_nf112_bus3p00 (M1) | D, S 1.906 | drain bus | 0.803 |
-| rf_nfet_w2p00_l0p30_nf192_bus3p00 (M2) | D, S 1.906 | drain bus | 0.803 |
-| rf_nfet_w2p00_l0p15_nf56_bus1p50 (M1r) | D, S 0.945 | drain bus | 0.797 |
-| rf_nfet_w2p00_l0p30_nf96_bus1p50 (M2r) | D, S 0.945 | drain bus | 0.797 |
+| rf_nfet_w2p00_l0p15_nf56_bus3p00 (M1) | D, S 1.901 | drain bus | 0.801 |
+| rf_nfet_w2p00_l0p30_nf192_bus3p00 (M2) | D, S 1.901 | drain bus | 0.801 |
+| rf_nfet_w2p00_l0p15_nf28_bus1p50 (M1r) | D, S 0.945 | drain bus | 0.796 |
+| rf_nfet_w2p00_l0p30_nf96_bus1p50 (M2r) | D, S 0.945 | drain bus | 0.796 |
 | mirror_n_w8p00_l8p00_r4 | IN 0.0074, OUT 0.030, S 0.037 | source bus | 0.078 |
-| mirror_p_w24p00_l2p00_r32_bus1p50 | IN 0.030, OUT 0.945, S 0.975 | source bus | 0.822 |
-| res_poly_w1p41_l6p46_s1_p4_bus3p00 (RL) | R0, R1 1.906 | R0 bus | 0.803 |
-| res_poly_w5p73_l4p44_s1_p1 (R_shift) | R0, R1 0.945 | R0 bus | 0.597 |
-| lna_core (the LNA's wiring, section 6.5) | VDDA 1.906, VSS 2.888, VDDB 0.975 | VDDB via3 array | 0.599 |
+| mirror_p_w24p00_l2p00_r32_bus1p50 | IN 0.030, OUT 0.945, S 0.975 | source bus | 0.821 |
+| res_poly_w1p41_l6p30_s1_p4_bus3p00 (RL) | R0, R1 1.901 | R0 bus | 0.801 |
+| res_poly_w5p73_l3p90_s1_p1 (R_shift) | R0, R1 0.945 | R0 bus | 0.597 |
+| lna_core (the LNA's wiring, section 6.5) | VDDA 1.901, VSS 2.883, VDDB 0.975 | VDDB via3 array | 0.599 |
 
 The buses set every figure: each is taken as fed from one end, so the whole
 port current crosses its width. Every column, lead, head and cut stays
@@ -860,10 +862,10 @@ The verdicts of the last full run are below (`.ci/run`, section 2).
 | Configuration | Verdict |
 |---|---|
 | signoff/primitives.toml | SIGNOFF PASS: drc, lvs and pex pass for the fifty-three cells, the LNA's among them, the rows mirror_error and res_error are met at every corner that they name, and the stretch rows are measured (mirror_sigma 0.0141, pair_offset 1.19 mV, cap_ratio 1.516 % at worst) |
-| signoff/lna.toml | SIGNOFF OPEN: drc, lvs and pex pass for the layout, and every row but isolation is met on its capacitance extraction at all eleven corners with the specification's 100 kOhm source (section 6.5). Isolation reads 17.99 dB at ff_hot against 30 dB and stands open in `signoff/pending` (`lna:spec:isolation`): it is out of reach with this structure (hand analysis, section 9). The goals are met, the start-up row is recorded, and the six fault entries pass; the rows on the resistance extraction stay open (`unbuilt:lna_extracted`) |
+| signoff/lna.toml | SIGNOFF OPEN: drc, lvs and pex pass for the layout, and every row but isolation is met on its capacitance extraction at all eleven corners with the specification's 100 kOhm source (section 6.5). Isolation reads 16.39 dB at ff_hot against 30 dB and stands open in `signoff/pending` (`lna:spec:isolation`): it is out of reach with this structure (hand analysis, section 9). The goals are met, the start-up row is recorded, and the six fault entries pass; the rows on the resistance extraction stay open (`unbuilt:lna_extracted`) |
 
 Open items, each own test case that misses, and their reasons are in
-`signoff/pending`. Eight own cases miss at present. The extracted input device
+`signoff/pending`. Ten own cases miss at present. The extracted input device
 reads 15.6 Ohm of gate resistance against the 9.73 Ohm of the finger line,
 because of the lumped extraction of section 4.1. The first plan's 100 kOhm
 input network costs 4.0 dB on its own with parts of stated Q. That case is
@@ -873,14 +875,16 @@ point of the reference note's Table II (500 nH, 250 mV) is reproduced 23 % to
 (`doc/hand_analysis.rst`, section 2.3). With IREF 10 % above its value, twice
 the tolerance that the design point is sized for, M2 keeps only 0.045 V over
 Vdsat at ss, res high, 125 C and 1.62 V (`doc/design_review.rst`, finding
-17). The kit's res_xhigh_po_1p41 at the load's geometry gives 1.42 % of
+17). The kit's res_xhigh_po_1p41 at the load's geometry gives 1.45 % of
 4kTR in ngspice against the 10 % bar, because its body is a voltage-dependent
 expression that ngspice treats as noiseless (finding 2). The res_high_po of
 the load gives 100.00 %. Since the design point carries the drain and source
 diffusion that rf_nfet draws and models VCAS's admittance, the noise of the
-load and the cascode reads F - 1 of 0.00523 at ff_hot against its budget of
+load and the cascode reads F - 1 of 0.0054 at ff_hot against its budget of
 0.005 (`doc/hand_analysis.rst`,
-section 7.4). The bias current reads 0.98 mA against the plan's 0.5 mA,
+section 7.4). M1 has 56 fingers for the specification's 100 kOhm source, so
+on the tuned coil the series sources at the gate read 0.0567 against 0.05
+and M1's flicker noise 0.0211 against 0.02 (the same section). The bias current reads 0.98 mA against the plan's 0.5 mA,
 because the replica ratio of 4 that fits 0.5 mA leaves sigma/mean of M1's
 current at 0.038 against its 0.035 budget (section 6 and
 `doc/hand_analysis.rst`, section 6.4).
@@ -893,30 +897,31 @@ its hand analysis (the note's noise factor, the coil, the input network, the
 device data, the stage model and the design point) in `doc/hand_analysis.rst`.
 
 The design point (`analysis/design_point.json`) is a common-source cascode of
-nfet_01v8: M1 of 112 fingers of 2 um at 0.15 um, M2 of 192 fingers of 2 um at
-0.3 um, a res_high_po load of 441 Ohm at tt, no degeneration and 1.9 mA with
-ideal mirrors. IREF of 7.42 uA is sourced into an nfet mirror (1:4, drawn by
+nfet_01v8: M1 of 56 fingers of 2 um at 0.15 um, M2 of 192 fingers of 2 um at
+0.3 um, a res_high_po load of 432 Ohm at tt, no degeneration and 1.9 mA with
+ideal mirrors. M1's finger count is set by the specification's 100 kOhm
+source (`doc/hand_analysis.rst`, section 9.1). IREF of 7.42 uA is sourced into an nfet mirror (1:4, drawn by
 `atilay::mirror`), whose output pulls on a pfet mirror (1:32) that pushes
 0.95 mA into the cascode gate node. From there the current flows through a
 res_high_po level shift and a replica of M1 and M2 scaled down by 2, which
 sets the cascode gate and the gate bias and holds the replica's drain at M1's
 drain voltage. The ratio of 2 is set by the mismatch budget
 (`doc/hand_analysis.rst`, section 6.4). The hand model predicts the figures
-below over the eleven corners (`make design-point`); every one is held to
+below over the eleven corners on the tuned coil (`make design-point`); every one is held to
 ngspice within its bar at every corner (`make test`,
 test_check_design_point_at_every_corner).
 
 | Figure | Predicted | Worst corner |
 |---|---|---|
-| Noise figure, every term | 0.28 dB to 0.52 dB | 0.52 dB at ss_hot |
-| Gain from EMF to OUT | 49.7 dB to 53.2 dB (51.8 dB at tt) | spread 2.1 dB at ff_hot |
-| Isolation with 4 fF from OUT to IN, VCAS decoupled by 9.76 pF | 34.3 dB to 35.4 dB | 34.3 dB at ss_hot |
-| M1 current, mirrors in place | 1.837 mA to 1.906 mA | drift 2.6 % at ss_cold |
-| sigma/mean of M1's current, mismatch, one kit device per finger | 0.0197 to 0.0273 (120 samples at tt, 40 elsewhere) | 0.0273 at tt, budget 0.035 |
+| Noise figure, every term | 0.32 dB to 0.58 dB | 0.58 dB at ss_hot |
+| Gain from EMF to OUT | 48.2 dB to 51.3 dB (49.9 dB at tt) | spread 1.7 dB at ff_hot |
+| Isolation with 4 fF from OUT to IN, VCAS decoupled by 9.76 pF | 35.5 dB to 36.2 dB | 35.5 dB at ss_hot |
+| M1 current, mirrors in place | 1.835 mA to 1.901 mA | drift 2.5 % at ss_cold |
+| sigma/mean of M1's current, mismatch, one kit device per finger | 0.0259 to 0.0349 (120 samples at tt, 40 elsewhere) | 0.0349 at ff_cold, budget 0.035 |
 | Room between the IREF pin and VDDB | 0.88 V to 1.28 V | 0.88 V at ss_cold, budget 0.4 V |
 | Least Vds - Vdsat of any device | 0.148 V | M1r at ff_hot |
-| Supply current, IREF counted once | 2.79 mA to 2.89 mA | bias current 0.98 mA at ff_cold against the plan's 0.5 mA (listed miss) |
-| Input capacitance | moves 11 fF | ss_cold |
+| Supply current, IREF counted once | 2.79 mA to 2.88 mA | bias current 0.98 mA at ff_cold against the plan's 0.5 mA (listed miss) |
+| Input capacitance | moves 8 fF | ff_res_high |
 
 The receive coil (1.7 Ohm in series with 56 nH, Q = 41.4 at 200 MHz) is
 tuned to 200 MHz by an off-chip capacitor across it, so the amplifier sees
@@ -987,7 +992,7 @@ xschem reads from `build/netlist` when netlisting. LVS of the layout will
 therefore compare like with like. The cells are listed below; each is built
 by `layout/build.tcl` from `analysis/design_point.json` and signed off in
 `signoff/primitives.toml`. Areas are the bounding boxes of the cells' GDS
-from `make layout`, 15,681 um2 in all before wiring against the area row's
+from `make layout`, 15,151 um2 in all before wiring against the area row's
 50,000 um2,
 and the current density of each cell's worst conductor from
 `make current-density` (section 4.13), with each port's largest current
@@ -995,14 +1000,14 @@ over the corners from the design point.
 
 | Instance | Part | Cell | Area (um2) | Worst conductor, ratio to its limit at 125 C |
 |---|---|---|---|---|
-| XM1 | M1 in its deep n-well pocket | rf_nfet_w2p00_l0p15_nf112_bus3p00_dnw | 1011 | drain and source bus, 0.803 |
-| XM2 | M2 | rf_nfet_w2p00_l0p30_nf192_bus3p00 | 1265 | drain and source bus, 0.803 |
-| XMR1 | M1r | rf_nfet_w2p00_l0p15_nf56_bus1p50 | 220 | drain and source bus, 0.797 |
-| XMR2 | M2r | rf_nfet_w2p00_l0p30_nf96_bus1p50 | 474 | drain and source bus, 0.797 |
-| XRL | RL | res_poly_w1p41_l6p46_s1_p4_bus3p00 | 224 | R0 bus, 0.803 |
-| XRS | R_shift | res_poly_w5p73_l4p44_s1_p1 | 293 | R0 bus, 0.597 |
+| XM1 | M1 in its deep n-well pocket | rf_nfet_w2p00_l0p15_nf56_bus3p00_dnw | 591 | drain and source bus, 0.801 |
+| XM2 | M2 | rf_nfet_w2p00_l0p30_nf192_bus3p00 | 1265 | drain and source bus, 0.801 |
+| XMR1 | M1r | rf_nfet_w2p00_l0p15_nf28_bus1p50 | 123 | drain and source bus, 0.796 |
+| XMR2 | M2r | rf_nfet_w2p00_l0p30_nf96_bus1p50 | 474 | drain and source bus, 0.796 |
+| XRL | RL | res_poly_w1p41_l6p30_s1_p4_bus3p00 | 222 | R0 bus, 0.801 |
+| XRS | R_shift | res_poly_w5p73_l3p90_s1_p1 | 282 | R0 bus, 0.597 |
 | XMN | nfet mirror | mirror_n_w8p00_l8p00_r4 | 1239 | source bus, 0.078 |
-| XMP | pfet mirror | mirror_p_w24p00_l2p00_r32_bus1p50 | 4743 | source bus, 0.822 |
+| XMP | pfet mirror | mirror_p_w24p00_l2p00_r32_bus1p50 | 4743 | source bus, 0.821 |
 | XCC | VCAS decoupling, 9.76 pF | mim_decap_w20p00_l20p00_r3_c4 | 5296 | no DC current |
 | XCB | VBIAS decoupling, 1.63 pF | mim_decap_w20p00_l20p00_r1_c2 | 916 | no DC current |
 
@@ -1076,28 +1081,9 @@ In a sign-off run ngspice warns that the mirror subcircuits are defined
 twice, because signoff adds the cell's netlist beside the deck's own copy.
 Both come from the same file, and ngspice keeps the first.
 
-The figures below are the tuned coil's, from the sign-off run of the
-schematic before the rows took the specification's source, when signoff ran
-`tb_ac` and `tb_noise`; neither bench nor the schematic has changed since.
-The hand model's prediction at the same corner is beside each.
-
-| Row | Limit | Schematic, worst of 11 corners | Corner | Predicted |
-|---|---|---|---|---|
-| nf | at most 1.5 dB | 0.499 dB | ss_hot | 0.496 dB (kit terms) |
-| gain | at least 18 dB | 49.75 dB | ff_hot | 49.75 dB |
-| idd | at most 5 mA | 2.888 mA | ff_cold | 2.888 mA |
-| isolation | at least 30 dB | 34.35 dB | ss_hot | 34.34 dB |
-| bias_mismatch | at most 0.05 | 0.0278 (40 samples) | tt | |
-| ringdown | at most 0.5 | 0.352 | ss_hot | |
-| startup (stretch) | none | 718 us | fs_cold | 705 us at tt (section 6.3) |
-| iref_room_v (goal) | at least 0.4 V | 0.879 V | ss_cold | 0.879 V |
-| gain_spread_schematic_db (goal) | at most 3 dB | 2.09 dB | | |
-| bias_drift_schematic (goal) | at most 0.15 | 0.026 | | |
-
-Until a layout exists signoff names each row's figure `spec.ROW.schematic`,
-so the locked goals gain_spread_db and bias_drift find no figure and stand
-open in `signoff/pending`. The two goals named `_schematic` compute the same
-spread and drift from the schematic rows.
+On the tuned coil, `tb_ac` and `tb_noise` hold the hand model at every
+corner in the model check (section 6.4). The rows' figures from signoff, on
+the layout and on the schematic, are in section 6.5.
 
 ### 6.3 Start-up and kick
 
@@ -1222,14 +1208,14 @@ The tolerances are listed below.
 
 The worst corner of each figure is listed below, from
 `python -m analysis.bench_check` on the netlists of `make netlists` (33 runs,
-99 s on four workers).
+25 s on six workers).
 
 | Figure | Worst corner | Bench | Predicted | Error over tolerance |
 |---|---|---|---|---|
-| gain_db | sf_cold | 52.727 dB | 52.732 dB | 0.003 |
-| excess | ff_cold | 0.06423 | 0.06341 | 0.043 |
-| current_ma | ss_cold | 1.8364 mA | 1.8366 mA | 0.002 |
-| isolation_db | ss_hot | 34.347 dB | 34.342 dB | 0.051 |
+| gain_db | ss_hot | 49.569 dB | 49.573 dB | 0.003 |
+| excess | ff_cold | 0.07556 | 0.07517 | 0.017 |
+| current_ma | ss_cold | 1.8353 mA | 1.8354 mA | 0.001 |
+| isolation_db | ss_hot | 35.534 dB | 35.532 dB | 0.026 |
 
 The hand model holds VCAS's admittance from an AC run of the bias network
 (`doc/hand_analysis.rst`, section 6.2), so the isolation agrees within
@@ -1248,25 +1234,24 @@ X, OUT and VCAS, and from each of them to any other net, which counts as AC
 ground. The coupling from IN to OUT is one of those capacitors. A netlist
 that does not name the four nodes stops. The first line of the report
 gives the wiring used. `make extracted-check` runs `signoff extract
-signoff/lna.toml lna` and then the check at every corner (132 s on two
-cores, after `make layout netlists`); CI runs it. On the layout of
-`make layout` the wiring holds 1277 fF on the four nodes and none from IN to
-OUT, and the figures are listed below.
+signoff/lna.toml lna` and then the check at every corner (63 s for both
+`make coupling extracted-check` on six cores, after `make layout
+netlists`); CI runs it. On the layout of `make layout` the wiring holds
+1207 fF on the four nodes and none from IN to OUT, and the figures are
+listed below.
 
 | Figure | Worst corner | Bench | Predicted | Error over tolerance |
 |---|---|---|---|---|
-| gain_db | ff_cold | 51.180 dB | 51.178 dB | 0.001 |
-| excess | ff_cold | 0.06342 | 0.06209 | 0.071 |
-| current_ma | ss_cold | 1.8364 mA | 1.8366 mA | 0.002 |
-| isolation_db | ss_hot | 33.197 dB | 33.185 dB | 0.118 |
+| gain_db | ss_hot | 49.286 dB | 49.289 dB | 0.002 |
+| excess | ff_cold | 0.07491 | 0.07440 | 0.023 |
+| current_ma | ss_cold | 1.8353 mA | 1.8354 mA | 0.001 |
+| isolation_db | ss_hot | 34.845 dB | 34.838 dB | 0.068 |
 
 Held to the committed predictions alone, without the wiring, the isolation
-read 0.84 dB to 1.15 dB under them at every corner. The 18 fF from IN to X
-and the 41 fF from OUT to VCAS, most of them inside the rf_nfet cells
-between their buses and gate straps, carry that difference: at tt the
-bench read 35.29 dB with every wiring capacitor removed, 34.95 dB without
-the first alone and 34.69 dB without the second alone, against 34.38 dB as
-extracted.
+at ss_hot reads 0.69 dB under them (34.845 dB against 35.532 dB). The
+re-solved predictions add the layout's wiring between the model's nodes,
+9 fF from IN to X and 41 fF from OUT to VCAS among it, most of them inside
+the rf_nfet cells between their buses and gate straps.
 
 The fault `input_fingers_halved` (`tests/faults/input_fingers_halved.patch`)
 halves M1 in the schematic and the layout alike, so LVS still passes (run
@@ -1274,8 +1259,8 @@ on the patched copy with `signoff run signoff/lna.toml --only drc,lvs`). It
 fails no binding row, so two fault entries of `signoff/lna.toml` run the
 extracted check at tt on the project's own extraction of the patched
 layout (section 6.5), one on the gain and one on F - 1. There the gain reads
-45.40 dB against 51.58 dB (4.1 times the tolerance) and F - 1 0.150 against
-0.083 (2.7 times).
+44.01 dB against 49.74 dB (3.8 times the tolerance) and F - 1 0.167 against
+0.098 (2.3 times).
 
 The times of each bench at tt on one core are listed below, on the
 schematic (`--schematic`, before the layout) and on the capacitance
@@ -1309,7 +1294,7 @@ ptap_ring wrapper around the core on VSS, at 1 um, whose bottom side is tied
 to the core's VSS rail by via stacks every 40 um, so that
 `layout/check_isolation.tcl` finds the guard ring in the top cell's own
 paint. The check passes on the built LNA in `make test`. The layout is
-268.3 um by 144.3 um, 38,724 um2 (the area row of the run below). The
+268.6 um by 143.5 um, 38,536 um2 (the area row of the run below). The
 floorplan is listed below.
 
 | Region | Contents |
@@ -1330,7 +1315,7 @@ metal, because Magic replaces a contact that a later metal is painted over.
 | OUT | met3 strip along M2's drain bus to RL's R1 and the right edge |
 | VCAS | met3 from M2's right gate bar down the right of M2 to the pfet mirror's output, R_shift's R0 and M2r's left gate bar; met4 to the VCAS decoupling |
 | VBIAS | met4 from the VBIAS decoupling to M2r's drain, R_shift's R1, M1r's right gate bar and the right edge |
-| VSS | met3 column between M1r and M2r from M1's source bus and pocket body to the rail, with M1r's and the nfet mirror's sources |
+| VSS | met3 column between M1r and M2r from M1's source bus and pocket body to the rail, with M1r's and the nfet mirror's sources; M1r is placed to end at least 3.9 um right of the pm riser, so that the column clears the VDDB sheet and the riser |
 | VDDB | met3 over the pfet mirror's source and n-tap ring, met4 up the left side to the pocket's n-well ring, pin on the left edge |
 | IREF, pm, xr | met3 from the nfet mirror's input strap to the left edge; met3 from its output to the pfet mirror's input strap; met2 between M1r and M2r |
 
@@ -1342,50 +1327,53 @@ session of its own.
 
 The core writes the rows of its current paths into
 `build/report/lna_core.rpt` for the current-density check of section 4.13,
-which takes the core's currents from the design point (VDDA 1.906 mA, VSS
-2.888 mA, VDDB 0.975 mA). Its cut counts are taken one short of what fits
+which takes the core's currents from the design point (VDDA 1.901 mA, VSS
+2.883 mA, VDDB 0.975 mA). Its cut counts are taken one short of what fits
 along each side of an array, as Magic aligns the cuts to its grid: RL's R0
 stack is counted 48 via1 cuts where the GDS holds 63. The worst row of the
 core is the via3 array that carries VDDB to the left side, at 0.599 of its
-limit, and the worst of the VSS path is the met3 column at 0.501.
+limit, and the worst of the VSS path is the met3 column at 0.500.
 
 `signoff/lna.toml` names `build/gds/lna.gds` with parasitics "c". In the run
-`signoff run signoff/lna.toml` on six cores of this machine (7 min 9 s)
+`signoff run signoff/lna.toml` on six cores of this machine (5 min 44 s)
 drc, lvs, pex, goals and faults passed, spec was open on the isolation row
 alone, and the verdict was SIGNOFF OPEN. Each row's worst corner and figure
 on the extracted layout are listed below beside the schematic's from
-`signoff sim signoff/lna.toml ac --schematic` (and `noise`) at all eleven
-corners. nf, gain and isolation are read with the specification's source
-and the 10 MOhm feed (section 6.2), the other rows with the tuned coil.
+`signoff sim signoff/lna.toml BENCH --schematic` at all eleven corners.
+nf, gain and isolation are read with the specification's source and the
+10 MOhm feed (section 6.2), the other rows with the tuned coil.
 
 | Row | Limit | Extracted layout | Corner | Schematic | Corner |
 |---|---|---|---|---|---|
-| nf | at most 1.5 dB | 1.412 dB (0.762 dB to 1.412 dB) | ss_hot | 1.004 dB | ss_hot |
-| gain | at least 18 dB | 54.95 dB (54.95 dB to 59.22 dB) | ss_hot | 56.33 dB | ss_hot |
-| idd | at most 5 mA | 2.888 mA | ff_cold | 2.888 mA | ff_cold |
-| isolation | at least 30 dB | 17.99 dB (17.99 dB to 21.30 dB), unmet | ff_hot | 18.09 dB | ff_hot |
-| bias_mismatch | at most 0.05 | 0.0282 (40 samples) | tt | 0.0278 | tt |
-| ringdown | at most 0.5 | 0.455 | ss_hot | 0.352 | ss_hot |
-| gain_spread_db (goal) | at most 3 dB | 2.76 dB | | 2.42 dB | |
-| bias_drift (goal) | at most 0.15 | 0.026 | | 0.026 | |
-| iref_room_v (goal) | at least 0.4 V | 0.879 V | ss_cold | 0.879 V | ss_cold |
-| area (stretch) | at most 50,000 um2 | 38,724 um2 | | | |
+| nf | at most 1.5 dB | 0.597 dB (0.330 dB to 0.597 dB) | ss_hot | 0.467 dB | ss_hot |
+| gain | at least 18 dB | 55.91 dB (55.91 dB to 59.06 dB) | ss_hot | 56.93 dB | ss_hot |
+| idd | at most 5 mA | 2.884 mA | ff_cold | 2.884 mA | ff_cold |
+| isolation | at least 30 dB | 16.39 dB (16.39 dB to 19.28 dB), unmet | ff_hot | 16.52 dB | ff_hot |
+| bias_mismatch | at most 0.05 | 0.0269 (40 samples) | tt | 0.0309 | tt |
+| ringdown | at most 0.5 | 0.119 | ff_cold | 0.077 | ss_hot |
+| gain_spread_db (goal) | at most 3 dB | 2.01 dB | | 1.82 dB | |
+| bias_drift (goal) | at most 0.15 | 0.025 | | | |
+| iref_room_v (goal) | at least 0.4 V | 0.879 V | ss_cold | | |
+| startup (stretch) | none | 680 us at tt (656 us to 701 us) | | | |
+| area (stretch) | at most 50,000 um2 | 38,536 um2 | | | |
 
-With the 1 MOhm feed in place of 10 MOhm, the same run read nf 1.781 dB at
-ss_hot (four corners over 1.5 dB) and isolation 18.02 dB at ff_hot (the
-commit that brought the specification's source). The isolation row reads the
-real part of the gain from IN to OUT, which a resistive load at 1.62 V holds
-near 10 (stage_re, -7.59 at ff_hot to -11.30 at ss_cold); the hand analysis,
-section 9, gives the reason and the attempts. Issue 36, which set this
-source, quoted 2.29 dB of noise figure at ss_hot with the cells' R and C and
-the 1 MOhm feed; that run is not reproduced here, and the resistance
-extraction stays open (`unbuilt:lna_extracted`).
-
-The layout's capacitance at IN (43 fF to VSS and 18 fF to X) detunes the
-tank that the committed tuning capacitor was set for, so the gain at tt
-falls from 51.84 dB to 51.36 dB. The ringdown row keeps 9 % of margin at
-ss_hot. The resistance of the wiring is not extracted yet
+With M1 of 112 fingers, the design point sized for the tuned coil alone,
+the same run read nf 1.781 dB at ss_hot with the 1 MOhm feed (four corners
+over 1.5 dB) and 1.412 dB with 10 MOhm, and isolation 18.02 dB and
+17.99 dB at ff_hot (the two commits before M1 took 56 fingers). The
+isolation row reads the real part of the gain from IN to OUT, which a
+resistive load at 1.62 V holds near 7 to 9 here (stage_re, -6.28 at ff_hot
+to -8.94 at ss_cold); the hand analysis, section 9, gives the reason and the
+attempts. Issue 36, which set this source, quoted 2.29 dB of noise figure at
+ss_hot with the cells' R and C, M1 of 112 fingers and the 1 MOhm feed; that
+run is not reproduced here, and the resistance extraction stays open
 (`unbuilt:lna_extracted`).
+
+The layout adds 23 fF from IN to VSS and 9 fF from IN to X, which the
+specification's source tunes out at each corner; on the tuned coil it
+detunes the tank that the committed tuning capacitor was set for. The
+ringdown row, on the tuned coil, reads 0.119 at worst against 0.5. The
+resistance of the wiring is not extracted yet (`unbuilt:lna_extracted`).
 
 The coupling check, `python -m analysis.coupling NETLIST --cell lna`, sums
 the capacitors between IN and OUT of an extracted netlist, folding the
@@ -1411,7 +1399,7 @@ labels them, for the faults whose layout no longer matches the schematic.
 | metal1_spacing | a met1 tab in the core 0.1 um from M2's ring | drc |
 | guard_ring_deleted | the bare core as the top cell | `layout/check_isolation.tcl`: no guard ring |
 | cascode_gate_open | the met3 from M2's right gate bar to VCAS left out | lvs; and the gain of the extracted check at tt on the own extraction |
-| input_fingers_halved | M1 of 56 fingers in the schematic and the layout | the extracted check at tt on the own extraction: gain and F - 1 |
+| input_fingers_halved | M1 of 28 fingers in the schematic and the layout | the extracted check at tt on the own extraction: gain and F - 1 |
 
 The six entries passed in 98 s in the run above. signoff's spec check would
 catch the open gate on its own gain row only by running the whole
