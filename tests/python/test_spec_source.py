@@ -7,11 +7,23 @@ import math
 import pytest
 
 from analysis import compare, constants, spice
+from analysis import inputs as stated
 from analysis import schematic
 
 SUBCIRCUIT = schematic.SOURCE_FILE
 OMEGA = 2 * math.pi * 200e6
-RCOIL, LCOIL = 1.7, 56e-9
+SOURCE = stated.load()["source"]
+RCOIL, LCOIL = SOURCE["coil_r"], SOURCE["coil_l"]
+
+
+def _params(path):
+    """.param name = value lines of a deck, values as written."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0] == ".param" and words[2] == "=":
+            found[words[1]] = words[3]
+    return found
 
 
 def _deck(title, load, body):
@@ -44,6 +56,15 @@ def _hand_lshunt(cin):
     z_block = complex(esr, OMEGA * 0.5e-9 - 1 / (OMEGA * 100e-12))
     total = coil + 1 / (z_block + z_in)
     return 1 / (OMEGA * total.imag), total
+
+
+def test_source_coil_is_the_stated_coil():
+    """The source file writes the coil of analysis/inputs.toml, which the
+    bench network takes from its generator."""
+    params = _params(SUBCIRCUIT)
+    assert float(params["rcoil"]) == RCOIL
+    assert float(params["lcoil"].replace("n", "e-9")) == pytest.approx(LCOIL, rel=1e-12)
+    assert schematic.coil_r(SUBCIRCUIT) == RCOIL
 
 
 def test_series_capacitor_of_the_issue():
